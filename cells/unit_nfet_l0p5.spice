@@ -1,0 +1,6 @@
+* unit_nfet_l0p5: one nfet_01v8 of W = 4 um, L = 0.5 um, between two dummies
+.subckt unit_nfet_l0p5 d g s b
+XM1 d g s b sky130_fd_pr__nfet_01v8 w=4 l=0.5
+XDUMMY1 d b b b sky130_fd_pr__nfet_01v8 w=4 l=0.5
+XDUMMY2 s b b b sky130_fd_pr__nfet_01v8 w=4 l=0.5
+.ends

@@ -1,0 +1,78 @@
+Design review
+=============
+
+The plan of the block was given, with the specification and the locked limits, to reviewers who had no part in it. They worked concrete cases through it by hand calculation, small ngspice runs of kit devices and linear macromodels, since no transistor-level DVCC existed then. A second set of cases was found later by reading the plan and the specification. Each failing case is listed below with the fix now in the plan and the test or run that covers it. Where that test is not built yet, the pending row that holds it is named.
+
+The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the voltage and current tracking factors alpha and beta of the DVCC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - ngspice drops tc1 and tc2 of the res_xhigh_po body, whose value is an expression in v(t1,t2). A 50 kOhm kit resistor reads about 51.7 to 51.8 kOhm from -40 C to 125 C, where the model card gives 58.6 and 39.0 kOhm. Every corner run sees a flat resistor, which hides the hot supply current and the fo drift.
+     - high
+     - Bench rt rewrites each res_xhigh_po to the body length that gives R(T) and runs the ac and supply decks. The rows q_rt, notch_depth_rt and supply_current_rt bind, and fo_all_corners is measured by rt. The simulator fault stays open as the tool row kit:res_xhigh_po_tc.
+     - A test that runs one kit resistor through the rewrite at -40 C and 125 C and holds it to 1.178 and 0.784 of R(27 C) within 1 %. Not built: pending bench:rt.
+   * - 2
+     - Every current goes as UT/Rref and rises 1.69 times from 27 C to 125 C. A 27 uA budget becomes 45.7 uA at the hot corners, while flat-resistor runs read about 35 uA and pass.
+     - high
+     - The block is budgeted at about 23.5 uA at 27 C, and the sizer holds 40 uA at 125 C with R(T).
+     - supply_current_rt at all eleven corners, and a sizer test of its hot-corner current against rt at tt_hot. Not built: pending dvcc_biquad:spec:supply_current_rt and sizer:sizing.
+   * - 3
+     - A Miller capacitor from the amplifier output to X carries a current into X that the Z outputs do not copy. With 8.6 pF the macromodel has 33 degrees of margin and misses fo (290 kHz), Q (1.22) and the notch (13.7 dB). The best 60 degree Miller design still leaves Zx(fo) at 12 % of R and a 22.6 dB notch.
+     - high
+     - The loop is compensated at the amplifier output node to a rail with a series resistor, and X carries nothing but its filter element and parasitics. Stability is judged inside the filter.
+     - Stability bench on the whole block (margin, peaking, Zx at fo), tracking bench with beta as the complex ratio i_z/i_x at fo, and a sizer test that refuses an X stage of 75 uS against 10.1 pF. Not built: pending bench:stability, bench:tracking and sizer:sizing.
+   * - 4
+     - The notch is far more sensitive than the 3 % tracking rows. alpha1 = 0.97 alone gives 27.4 dB, and with beta2 = 1.03 it gives 23.7 dB. Z copies of pfet 40/1 mismatch by 2.2 % sigma, and 95 of 100 sets of 40 samples then miss 25 dB.
+     - high
+     - One notch budget in the sizer, summed as complex terms at fo with the random part at three sigma. R1 and R2 bodies of about 270 um2, and output PMOS gm/ID chosen from matching with the gate load fed back into the loop design.
+     - Equation-layer tests that reproduce the notch figures, and notch_depth_mc on the schematic before layout and after extraction. Not built: pending sizer:equations and dvcc_biquad:spec:notch_depth_mc.
+   * - 5
+     - The first CI plan took 78 to 108 minutes on two cores, against 60, because every ngspice start loads the kit in about 5 s.
+     - high
+     - Runs are counted (about 150). allpass, startup and stability run at tt, ss_cold and ff_hot only, and the hd3 record is the shortest coherent one.
+     - .ci/run prints the time of every step, and the closing note of the unit-cell work gives one run pinned to two cores.
+   * - 6
+     - The Z1 copy and the X stage inject their current noise into R1 at n2. Small devices give about 290 uVrms at Vo2 from 1 kHz to 1 MHz, against 200 uVrms.
+     - medium
+     - Noise is budgeted by device group, with area and low gm/ID on the X and Z devices and their sinks rather than on the input pairs.
+     - Noise bench breakdown at tt and tt_hot, compared at one point with the sizer. Not built: pending bench:noise and sizer:sizing.
+   * - 7
+     - With tracking errors the planned connection gives a denominator that differs from equation (3) of the reference paper in the sign of the first-order alpha2 and beta2 terms of omega_o and Q.
+     - medium
+     - Case 12 shows that equation (3) belongs to the paper's connection and the plan's denominator to the planned one. The equation layer keeps both forms until the connection of case 12 is adopted.
+     - tests/connection.test (connection-beta2-* and connection-alpha2-*), and the sensitivity proof at +1 % and -1 %. Not built: pending proof:sensitivities.
+   * - 8
+     - The ac bench read fo at the -90 degree point of Vo2 and Q as a peak ratio. With R2 halved it reads 367.6 kHz and 1.73 where the poles are at 450.16 kHz and Q = 1.414.
+     - medium
+     - fo and Q come from a second-order fit of the pole pair, checked once against .pz on the ideal netlist, and the notch is read at the fitted fo.
+     - A test of the fit on the ideal netlist at R2 = 25 kOhm, beta1 = 1.03 and beta2 = 1.01 against .pz. Not built: pending bench:ac and proof:ideal_types.
+   * - 9
+     - In the planned connection n3 has no filter capacitor, so any capacitance on it floors the notch at about Cn3/C2 (300 fF gives 30.7 dB). A load on vo1 draws an X current that the Z outputs do not copy.
+     - medium
+     - A Cn3 budget of 150 fF including a 50 fF load, and every output drives only a buffer input. The datasheet states the allowed load of each output. With the connection of case 12, n3 becomes the X node and the floor moves, so the budget is derived again there.
+     - The ac bench with 0, 50 and 500 fF on vo3 at tt, against the equation layer. Not built: pending bench:ac.
+   * - 10
+     - A Z sink widened by 20 % moves only the DC level at Vo2 and fails no row, while doubling the Z copy fails everything. Neither makes a useful planted fault.
+     - medium
+     - The planted fault makes the Z1 PMOS copy one unit larger than X (about 6 %), which fails notch_depth while q passes. The sink case is written as a test and listed as a miss.
+     - The missized_z_mirror fault and a tests:miss row for the sink case. Not built: pending fault:missized_z_mirror.
+   * - 11
+     - At 125 C the reference starts on leakage alone, so a broken start-up leg shows only at the typical and cold corners.
+     - low
+     - The startup rows run at tt and ss_cold among their three corners.
+     - Startup bench rows. Not built: pending bench:startup and reference:beta_ref.
+   * - 12
+     - The planned connection is not the paper's circuit. Equation (1) cannot tell the two apart, but with tracking errors only the connection with Y2 and Z2+ at n1 and X at n3 gives equation (3). At beta2 = 1.01 the ideal-source decks give 319.90 kHz for that connection and 316.73 kHz for the planned one, each matching its own denominator to within 0.05 %.
+     - high
+     - The block follows the paper's connection: Y1 and Z1+ at n2, Y2 and Z2+ at n1 with C2 to vin3, X at n3 with R2 to vin4. The equation layer, the port table, the notch budget and the X loop design are done on that connection. X then drives R2 instead of C2, so the loop load and the stability case of finding 3 change, and that part of the plan gets the same review again before sizing.
+     - tests/connection.test runs both connections as ideal-source decks (tests/cases/connection_paper.sp and connection_planned.sp) at a = b = 1, beta2 = 1.01, alpha2 = 1.01 and beta1 = 1.03 against .pz. The rest is not built: pending sizer:equations, proof:ideal_types and sizer:sizing.
+
+The reviewers also worked these cases and found no fault: the connection reproduces equation (1) for all four inputs and three outputs, the allpass point of 450.16 kHz at Q = 1.414 is right, the input-pair tail keeps at least 0.10 V at fs and -40 C with a 0.8 V input, HD3 at 10 kHz has a large margin, and a shorted reference resistor alone draws 35 to 41 uA.

@@ -1,0 +1,2 @@
+.subckt pair d g s b
+.ends

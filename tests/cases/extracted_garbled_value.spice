@@ -1,0 +1,3 @@
+.subckt pair d g s b
+X0 d g s b sky130_fd_pr__nfet_01v8 w=4u l=0.5
+.ends

@@ -1,0 +1,111 @@
+# Reads the kit devices of one subcircuit from a netlist that Magic's ext2spice wrote.
+
+namespace eval extracted {}
+
+proc extracted::read_devices {path cell} {
+    if {![file readable $path]} {
+        error "no extracted netlist at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    # JOIN CONTINUATION LINES
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match +* $line] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+
+    set inside 0
+    set found 0
+    set devices {}
+    foreach line $lines {
+        set line [string trim $line]
+        if {$line eq "" || [string match {\**} $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $words 0]]
+        if {$keyword eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $cell}]
+            set found [expr {$found || $inside}]
+            continue
+        }
+        if {$keyword eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {![string match {[xX]*} $line]} {
+            error "unparsed line in $path: $line"
+        }
+        lappend devices [parse_device $line $path]
+    }
+
+    if {!$found} {
+        error "no subcircuit $cell in $path"
+    }
+    if {![llength $devices]} {
+        error "subcircuit $cell in $path holds no device"
+    }
+    return $devices
+}
+
+# A device line is X<name> d g s b <model> key=value ...
+proc extracted::parse_device {line path} {
+    set words [regexp -all -inline {\S+} $line]
+    set positional {}
+    set parameters [dict create]
+    foreach word [lrange $words 1 end] {
+        if {[regexp {^([A-Za-z_]+)=(.*)$} $word -> key value]} {
+            if {![string is double -strict $value]} {
+                error "garbled value $word in $path: $line"
+            }
+            dict set parameters [string tolower $key] $value
+        } else {
+            lappend positional $word
+        }
+    }
+    if {[llength $positional] != 5} {
+        error "a MOS device needs four nets and a model in $path: $line"
+    }
+    foreach key {w l} {
+        if {![dict exists $parameters $key]} {
+            error "no $key= on a device in $path: $line"
+        }
+    }
+    return [dict create name [lindex $words 0] \
+        nets [lrange $positional 0 3] model [lindex $positional 4] \
+        w [dict get $parameters w] l [dict get $parameters l]]
+}
+
+# Runs Magic's extraction on one GDS cell inside folder, which takes the .ext files.
+proc extracted::extract_gds {gds cell folder} {
+    global env
+    set magicrc [file join $env(PDK_ROOT) $env(PDK) libs.tech magic $env(PDK).magicrc]
+    file mkdir $folder
+    set script [file join $folder extract_$cell.tcl]
+    set channel [open $script w]
+    puts $channel [list gds read [file normalize $gds]]
+    puts $channel [list load $cell]
+    puts $channel "extract all"
+    puts $channel "ext2spice lvs"
+    puts $channel [list ext2spice -o $cell.extracted.spice]
+    puts $channel "quit -noprompt"
+    close $channel
+    set here [pwd]
+    cd $folder
+    set code [catch {exec magic -dnull -noconsole -rcfile $magicrc [file tail $script] 2>@1} log]
+    cd $here
+    set netlist [file join $folder $cell.extracted.spice]
+    if {$code || ![file exists $netlist]} {
+        error "Magic extraction of $cell failed:\n$log"
+    }
+    return $netlist
+}

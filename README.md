@@ -1,0 +1,35 @@
+# decade biquad sizer
+
+The product is `dvcc_biquad`, a voltage-mode universal biquad on sky130A built from one differential voltage current conveyor (DVCC), two grounded capacitors and two resistors. It has four inputs and three outputs and runs from a single 1.8 V supply with the signal ground at 0.9 V. A Tcl sizer turns a biquad specification (fo, Q and circuit type) into a sized netlist and tile counts, and Magic Tcl scripts paint and tile the layout. Only nfet_01v8, pfet_01v8, res_xhigh_po and cap_mim_m3_1 of the kit are used.
+
+The product point is type (e) of "Voltage-Mode Universal Biquadratic Filter Using Single DVCC" (Section 2), with R1 = R2 = 50 kOhm and C1 = C2 = 10 pF. It gives fo = 318.3 kHz and Q = 1, with the notch at Vo1, the lowpass at Vo2 and the highpass at Vo3.
+
+## State
+
+The unit transistor cells are drawn and signed off. Everything else of the block is still open and listed in `signoff/pending`.
+
+| Cell | Device | W (um) | L (um) |
+|---|---|---|---|
+| unit_nfet_l0p5, unit_nfet_l1p0, unit_nfet_l2p0 | nfet_01v8 | 4 | 0.5, 1, 2 |
+| unit_pfet_l0p5, unit_pfet_l1p0, unit_pfet_l2p0 | pfet_01v8 | 4 | 0.5, 1, 2 |
+
+doc/cells.md gives the drawing rules of the cells, and doc/design_review.rst the findings of the design review with the test or pending row that covers each.
+
+## Use
+
+On a fresh machine two commands do all the set-up and work:
+
+```
+make        # builds every layout from source, prints signoff/pending, runs the sign-off
+make test   # the tcltest suite; its last line reads 'N passed, N failed'
+```
+
+`make layout` builds the layouts alone into build/layout, and `make clean` removes build/. `.ci/run` installs the Debian packages it finds missing (tcl, tcllib, make, ngspice, netgen-lvs, klayout), then runs `make test`, `make layout` and the sign-off, and prints the time of each step. A failing test stays in the suite as a `tests:miss:NAME` row of signoff/pending, and `tests/all.tcl` fails when such a row no longer fails.
+
+## Sign-off
+
+The project needs the machine's `signoff` command. Its configuration is `signoff/dvcc_biquad.toml`, which includes the locked limits in `signoff/dvcc_biquad.limits.toml`. Open items stand in `signoff/pending`. The last line of `signoff run signoff/dvcc_biquad.toml` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+
+## Tools
+
+The machine provides Magic, Netgen, KLayout, ngspice, tclsh with tcllib and tcltest, and the sky130A kit under `$PDK_ROOT` (default /opt/pdk). Magic, the kit and `signoff` have no Debian package, so `.ci/run` stops with a message where one of them is missing. Every package that the requirements name is served here, and none is replaced.
