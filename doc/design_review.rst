@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the block was given, with the specification and the locked limits, to reviewers who had no part in it. They worked concrete cases through it by hand calculation, small ngspice runs of kit devices and linear macromodels, since no transistor-level DVCC existed then. A second set of cases was found later by reading the plan and the specification. Each failing case is listed below with the fix now in the plan and the test or run that covers it. Where that test is not built yet, the pending row that holds it is named.
+The plan of the block was given, with the specification and the locked limits, to reviewers who had no part in it. They worked concrete cases through it by hand calculation, small ngspice runs of kit devices and linear macromodels, since no transistor-level DVCC existed then. A second set of cases was found later by reading the plan and the specification. Cases 12 to 14 are that set, each checked by the shortest ngspice run that shows it. Each failing case is listed below with the fix now in the plan and the test or run that covers it. Where that test is not built yet, the pending row that holds it is named.
 
 The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the voltage and current tracking factors alpha and beta of the DVCC.
 
@@ -17,8 +17,8 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
    * - 1
      - ngspice drops tc1 and tc2 of the res_xhigh_po body, whose value is an expression in v(t1,t2). A 50 kOhm kit resistor reads about 51.7 to 51.8 kOhm from -40 C to 125 C, where the model card gives 58.6 and 39.0 kOhm. Every corner run sees a flat resistor, which hides the hot supply current and the fo drift.
      - high
-     - Bench rt rewrites each res_xhigh_po to the body length that gives R(T) and runs the ac and supply decks. The rows q_rt, notch_depth_rt and supply_current_rt bind, and fo_all_corners is measured by rt. The simulator fault stays open as the tool row kit:res_xhigh_po_tc.
-     - A test that runs one kit resistor through the rewrite at -40 C and 125 C and holds it to 1.178 and 0.784 of R(27 C) within 1 %. Not built: pending bench:rt.
+     - Bench rt rewrites each res_xhigh_po to the body length that gives R(T) and runs the ac and supply decks. The rows q_rt, notch_depth_rt and supply_current_rt bind, and fo_all_corners is measured by rt. The simulator fault stays open as the tool row kit:res_xhigh_po_tc. Note that ngspice does apply tc1 and tc2 given on such a resistor's instance line. The kit's older ngspice model set does that with tc1 = -1.47e-3 and reads 34.99, 31.53 and 27.79 kOhm for the same resistor (tests/cases/kit_resistor_op.sp run against libs.tech/ngspice/sky130.lib.spice), while the continuous set's card has tc1 = -1.47e-3 - 5e-7 times the sheet resistance, -2.47e-3 at 2000 Ohm per square. Bench rt takes R(T) from the continuous card.
+     - kit-resistor-3 in tests/kit_resistor.test holds one kit resistor (w = 0.69 um, l = 10 um) flat within 0.5 % from -40 C to 125 C in the kit's continuous model set, which the sign-off runs load. It reads 31.51, 31.52 and 31.49 kOhm at -40, 27 and 125 C. A test that runs the same resistor through the rewrite and holds it to 1.178 and 0.784 of R(27 C) within 1 % is not built: pending bench:rt.
    * - 2
      - Every current goes as UT/Rref and rises 1.69 times from 27 C to 125 C. A 27 uA budget becomes 45.7 uA at the hot corners, while flat-resistor runs read about 35 uA and pass.
      - high
@@ -48,7 +48,7 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - With tracking errors the planned connection gives a denominator that differs from equation (3) of the reference paper in the sign of the first-order alpha2 and beta2 terms of omega_o and Q.
      - medium
      - Case 12 shows that equation (3) belongs to the paper's connection and the plan's denominator to the planned one. The equation layer keeps both forms until the connection of case 12 is adopted.
-     - tests/connection.test (connection-beta2-* and connection-alpha2-*), and the sensitivity proof at +1 % and -1 %. Not built: pending proof:sensitivities.
+     - tests/connection.test (the tests named ``connection-beta2-*`` and ``connection-alpha2-*``), and the sensitivity proof at +1 % and -1 %. Not built: pending proof:sensitivities.
    * - 8
      - The ac bench read fo at the -90 degree point of Vo2 and Q as a peak ratio. With R2 halved it reads 367.6 kHz and 1.73 where the poles are at 450.16 kHz and Q = 1.414.
      - medium
@@ -74,5 +74,15 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - high
      - The block follows the paper's connection: Y1 and Z1+ at n2, Y2 and Z2+ at n1 with C2 to vin3, X at n3 with R2 to vin4. The equation layer, the port table, the notch budget and the X loop design are done on that connection. X then drives R2 instead of C2, so the loop load and the stability case of finding 3 change, and that part of the plan gets the same review again before sizing.
      - tests/connection.test runs both connections as ideal-source decks (tests/cases/connection_paper.sp and connection_planned.sp) at a = b = 1, beta2 = 1.01, alpha2 = 1.01 and beta1 = 1.03 against .pz. The rest is not built: pending sizer:equations, proof:ideal_types and sizer:sizing.
+   * - 13
+     - No run covers low resistors at 125 C, where the supply current is highest. The kit's low-resistor corner reads 0.850 of typical at 27 C, and its card tc1 of -2.32e-3 makes that 0.866 at 125 C, so the 35.5 uA that the budget draws at 125 C with typical resistors becomes 41.0 uA. The CI corners all use typical passives, and the flat resistor of finding 1 hides the rise in every corner run.
+     - high
+     - The crossing study runs the supply deck through bench rt at tt, 125 C and 1.8 V with low passives (the kit sets res and cap low together), and the sizer holds 40 uA there. That brings the 27 C budget at typical resistors to about 20.5 uA.
+     - kit-resistor-2 in tests/kit_resistor.test holds the low corner at 0.850 of typical. The rest is not built: pending study:crossings, bench:rt, bench:supply and sizer:sizing.
+   * - 14
+     - ngspice gives a resistor whose value is an expression in node voltages no noise unless its instance line sets noisy=1, and the kit's res_xhigh_po body is such a resistor. In .noise one kit resistor of 31.5 kOhm gives 1.75 nV/sqrt(Hz) at 27 C, the thermal noise of its two 92 Ohm heads alone, against 22.9 nV/sqrt(Hz) for the whole resistor. The noise bench would leave out the 33 uVrms (about 38 uVrms at 125 C) that R1 and R2 add at Vo2 by the first noise estimate, so a reading of 198 uVrms could stand for about 202 uVrms.
+     - high
+     - The kit's instance line can't be changed, so the noise bench adds the body's 4kT/R to every res_xhigh_po of the netlist under test, as a noise current between its terminals copied from an unloaded plain resistor of the body value. One resistor alone is held to 4kT/R.
+     - kit-resistor-4 in tests/kit_resistor.test holds the kit resistor's density to that of its heads within 2 %. The added source and its one-resistor check are not built: pending bench:noise and dvcc_biquad:spec:noise_lp.
 
 The reviewers also worked these cases and found no fault: the connection reproduces equation (1) for all four inputs and three outputs, the allpass point of 450.16 kHz at Q = 1.414 is right, the input-pair tail keeps at least 0.10 V at fs and -40 C with a 0.8 V input, HD3 at 10 kHz has a large margin, and a shorted reference resistor alone draws 35 to 41 uA.
