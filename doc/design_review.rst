@@ -75,9 +75,9 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - The block follows the paper's connection: Y1 and Z1+ at n2, Y2 and Z2+ at n1 with C2 to vin3, X at n3 with R2 to vin4. The equation layer, the port table, the notch budget and the X loop design are done on that connection. X then drives R2 instead of C2, so the loop load and the stability case of finding 3 change, and that part of the plan gets the same review again before sizing.
      - tests/connection.test runs both connections as ideal-source decks (tests/cases/connection_paper.sp and connection_planned.sp) at a = b = 1, beta2 = 1.01, alpha2 = 1.01 and beta1 = 1.03 against .pz. The rest is not built: pending sizer:equations, proof:ideal_types and sizer:sizing.
    * - 13
-     - No run covers low resistors at 125 C, where the supply current is highest. The kit's low-resistor corner reads 0.850 of typical at 27 C, and its card tc1 of -2.32e-3 makes that 0.866 at 125 C, so the 35.5 uA that the budget draws at 125 C with typical resistors becomes 41.0 uA. The CI corners all use typical passives, and the flat resistor of finding 1 hides the rise in every corner run.
+     - No run covers low resistors at 125 C, where the supply current is highest. The kit's low-resistor corner reads 0.850 of typical at 27 C (kit-resistor-2). Worked by hand from the card's tc1 (-2.32e-3 there, -2.47e-3 at typical) and tc2, that becomes 0.866 at 125 C, so the 35.5 uA that the budget draws at 125 C with typical resistors becomes 41.0 uA. The CI corners all use typical passives, and the flat resistor of finding 1 hides the rise in every corner run.
      - high
-     - The crossing study runs the supply deck through bench rt at tt, 125 C and 1.8 V with low passives (the kit sets res and cap low together), and the sizer holds 40 uA there. That brings the 27 C budget at typical resistors to about 20.5 uA.
+     - The crossing study runs the supply deck through bench rt at tt, 125 C and 1.8 V with low passives (the kit sets res and cap low together), and the sizer holds 40 uA there. With the rise of 1.69 from 27 C to 125 C of finding 2, that brings the 27 C budget at typical resistors to about 20.5 uA (40 uA / 1.69 / 1.155, by hand).
      - kit-resistor-2 in tests/kit_resistor.test holds the low corner at 0.850 of typical. The rest is not built: pending study:crossings, bench:rt, bench:supply and sizer:sizing.
    * - 14
      - ngspice gives a resistor whose value is an expression in node voltages no noise unless its instance line sets noisy=1, and the kit's res_xhigh_po body is such a resistor. In .noise one kit resistor of 31.5 kOhm gives 1.75 nV/sqrt(Hz) at 27 C, the thermal noise of its two 92 Ohm heads alone, against 22.9 nV/sqrt(Hz) for the whole resistor. The noise bench would leave out the 33 uVrms (about 38 uVrms at 125 C) that R1 and R2 add at Vo2 by the first noise estimate, so a reading of 198 uVrms could stand for about 202 uVrms.
