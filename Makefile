@@ -5,7 +5,7 @@ UNIT_CELLS := $(foreach device,nfet pfet,$(foreach length,l0p5 l1p0 l2p0,unit_$(
 LAYOUTS := $(UNIT_CELLS:%=build/layout/%.gds)
 PAINTER := layout/build_unit.tcl layout/paint_unit.tcl layout/unit_cells.tcl
 
-.PHONY: all layout signoff test clean
+.PHONY: all layout signoff test tables clean
 
 all: signoff
 
@@ -22,6 +22,10 @@ signoff: layout
 
 test:
 	tclsh tests/all.tcl
+
+# Regenerates the committed gm/ID tables under gmid/tables.
+tables:
+	$(MAKE) -C gmid tables
 
 clean:
 	rm -rf build

@@ -33,7 +33,7 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - The notch is far more sensitive than the 3 % tracking rows. alpha1 = 0.97 alone gives 27.4 dB, and with beta2 = 1.03 it gives 23.7 dB. Z copies of pfet 40/1 mismatch by 2.2 % sigma, and 95 of 100 sets of 40 samples then miss 25 dB.
      - high
      - One notch budget in the sizer, summed as complex terms at fo with the random part at three sigma. R1 and R2 bodies of about 270 um2, and output PMOS gm/ID chosen from matching with the gate load fed back into the loop design.
-     - Equation-layer tests that reproduce the notch figures, and notch_depth_mc on the schematic before layout and after extraction. Not built: pending sizer:equations and dvcc_biquad:spec:notch_depth_mc.
+     - Equation-layer tests that reproduce the notch figures, and notch_depth_mc on the schematic before layout and after extraction. Not built: pending sizer:equations and dvcc_biquad:spec:notch_depth_mc. The AVT that the random part is sized from is in the gm/ID tables (gmid/tables/mismatch.csv), held to the kit's card and to a device of four times the area by gmid-avt-1 and gmid-avt-2 in tests/gmid.test. With AVT = 8.3 mV um a pfet 40/1 pair differs by 1.3 mV in threshold, and at 5 uA the tt table gives gm/ID = 16.6, so the currents differ by 2.2 %, as the case states.
    * - 5
      - The first CI plan took 78 to 108 minutes on two cores, against 60, because every ngspice start loads the kit in about 5 s.
      - high
@@ -43,7 +43,7 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - The Z1 copy and the X stage inject their current noise into R1 at n2. Small devices give about 290 uVrms at Vo2 from 1 kHz to 1 MHz, against 200 uVrms.
      - medium
      - Noise is budgeted by device group, with area and low gm/ID on the X and Z devices and their sinks rather than on the input pairs.
-     - Noise bench breakdown at tt and tt_hot, compared at one point with the sizer. Not built: pending bench:noise and sizer:sizing.
+     - Noise bench breakdown at tt and tt_hot, compared at one point with the sizer. Not built: pending bench:noise and sizer:sizing. The drain current noise densities that the sizer will read are in the gm/ID tables, held at one point to .noise across a noiseless load by gmid-point-3 in tests/gmid.test.
    * - 7
      - With tracking errors the planned connection gives a denominator that differs from equation (3) of the reference paper in the sign of the first-order alpha2 and beta2 terms of omega_o and Q.
      - medium

@@ -2,6 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set casesFolder [file join [file dirname [file normalize [info script]]] cases]
+source [file join [file dirname [file normalize [info script]]] compare.tcl]
 set plannedDeck [file join $casesFolder connection_planned.sp]
 set paperDeck [file join $casesFolder connection_paper.sp]
 
@@ -203,16 +204,6 @@ proc deck_responses {deck} {
 }
 
 # COMPARISON
-# A test body returns the list of misses, so an empty result is a pass and a
-# failure prints the figures that missed.
-proc miss {label measured expected tolerance} {
-    set error [expr {abs($measured - $expected) / abs($expected)}]
-    if {$error > $tolerance} {
-        return [list [format "%s %.6g against %.6g (%.3f %%)" $label $measured $expected [expr {100 * $error}]]]
-    }
-    return {}
-}
-
 proc pair_misses {measured expected tolerance} {
     lassign $measured fo q
     lassign $expected foExpected qExpected

@@ -1,7 +1,10 @@
 package require tcltest
 namespace import ::tcltest::*
 
-set casesFolder [file join [file dirname [file normalize [info script]]] cases]
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root sizer ngspice.tcl]
+source [file join $root tests compare.tcl]
+set casesFolder [file join $root tests cases]
 set operatingDeck [file join $casesFolder kit_resistor_op.sp]
 set noiseDeck [file join $casesFolder kit_resistor_noise.sp]
 
@@ -16,64 +19,19 @@ set head [expr {188.2 / ($width - 0.056 + 1.41)}]
 set body [expr {$sheet * ($length - 0.0592) / ($width - 0.056)}]
 
 # RUNS
-# The copy gets the kit library and the temperature after its title line.
 proc run_deck {deck corner temperature name} {
-    global env
-    foreach variable {PDK_ROOT PDK} {
-        if {![info exists env($variable)]} {
-            error "$variable is not set"
-        }
-    }
-    set library [file join $env(PDK_ROOT) $env(PDK) libs.tech combined sky130.lib.spice]
-    if {![file exists $library]} {
-        error "no kit library at $library"
-    }
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice is not on the PATH"
-    }
-    if {![file exists $deck]} {
-        error "no deck at $deck"
-    }
-
-    set channel [open $deck]
-    set lines [split [read $channel] \n]
-    close $channel
-    set lines [linsert $lines 1 ".lib $library $corner" ".temp $temperature"]
-
     close [file tempfile folder kit_resistor]
     file delete $folder
-    file mkdir $folder
     try {
-        set copy [file join $folder [file tail $deck]]
-        set channel [open $copy w]
-        puts -nonewline $channel [join $lines \n]
-        close $channel
-        set failed [catch {exec ngspice -b $copy 2>@1} log]
+        set log [ngspice::run $deck $folder $corner $temperature]
     } finally {
         file delete -force $folder
-    }
-
-    if {[regexp -line -nocase {^.*\merror\M.*$} $log line]} {
-        set failed 1
-    } else {
-        set line [lindex [split [string trim $log] \n] end]
-    }
-    if {$failed} {
-        error "ngspice failed on [file tail $deck] at $corner, $temperature C: [string trim $line]"
     }
     if {![regexp -line "^$name = (\\S+)\$" $log -> value]
             || ![string is double -strict $value] || $value <= 0} {
         error "no $name in the ngspice output of [file tail $deck]"
     }
     return $value
-}
-
-proc miss {label measured expected tolerance} {
-    set error [expr {abs($measured - $expected) / abs($expected)}]
-    if {$error > $tolerance} {
-        return [list [format "%s %.6g against %.6g (%.2f %%)" $label $measured $expected [expr {100 * $error}]]]
-    }
-    return {}
 }
 
 proc thermal_density {resistance celsius} {

@@ -1,0 +1,1 @@
+package ifneeded gmid 1.0 [list source [file join $dir gmid.tcl]]

@@ -1,0 +1,5 @@
+kind = "analog"
+
+[[spec]]
+name = "fo"
+min = 1

@@ -1,0 +1,9 @@
+# A test body returns the list of misses, so an empty result is a pass and a
+# failure prints the figures that missed.
+proc miss {label measured expected tolerance} {
+    set error [expr {abs($measured - $expected) / abs($expected)}]
+    if {$error > $tolerance} {
+        return [list [format "%s %.6g against %.6g (%.3f %%)" $label $measured $expected [expr {100 * $error}]]]
+    }
+    return {}
+}

@@ -6,14 +6,14 @@ The product point is type (e) of "Voltage-Mode Universal Biquadratic Filter Usin
 
 ## State
 
-The unit transistor cells are drawn and signed off. Everything else of the block is still open and listed in `signoff/pending`.
+The unit transistor cells are drawn and signed off, and the gm/ID tables of their devices are generated. Everything else of the block is still open and listed in `signoff/pending`.
 
 | Cell | Device | W (um) | L (um) |
 |---|---|---|---|
 | unit_nfet_l0p5, unit_nfet_l1p0, unit_nfet_l2p0 | nfet_01v8 | 4 | 0.5, 1, 2 |
 | unit_pfet_l0p5, unit_pfet_l1p0, unit_pfet_l2p0 | pfet_01v8 | 4 | 0.5, 1, 2 |
 
-doc/cells.md gives the drawing rules of the cells, and doc/design_review.rst the findings of the design review with the test or pending row that covers each.
+doc/cells.md gives the drawing rules of the cells, doc/gmid.md the gm/ID, noise and mismatch tables that the sizer reads, and doc/design_review.rst the findings of the design review with the test or pending row that covers each.
 
 ## Use
 
@@ -24,7 +24,7 @@ make        # builds every layout from source, prints signoff/pending, runs the 
 make test   # the tcltest suite; its last line reads 'N passed, N failed'
 ```
 
-`make layout` builds the layouts alone into build/layout, and `make clean` removes build/. `.ci/run` installs the Debian packages it finds missing (tcl, tcllib, make, ngspice, netgen-lvs, klayout), then runs `make test`, `make layout` and the sign-off, and prints the time of each step. A failing test stays in the suite as a `tests:miss:NAME` row of signoff/pending, and `tests/all.tcl` fails when such a row no longer fails.
+`make layout` builds the layouts alone into build/layout, `make tables` regenerates the committed gm/ID tables under gmid/tables (about 45 s on 8 cores), and `make clean` removes build/. `.ci/run` installs the Debian packages it finds missing (tcl, tcllib, make, ngspice, netgen-lvs, klayout), then runs `make test`, `make layout` and the sign-off, and prints the time of each step. A failing test stays in the suite as a `tests:miss:NAME` row of signoff/pending, and `tests/all.tcl` fails when such a row no longer fails.
 
 ## Sign-off
 
@@ -32,4 +32,4 @@ The project needs the machine's `signoff` command. Its configuration is `signoff
 
 ## Tools
 
-The machine provides Magic, Netgen, KLayout, ngspice, tclsh with tcllib and tcltest, and the sky130A kit under `$PDK_ROOT` (default /opt/pdk). Magic, the kit and `signoff` have no Debian package, so `.ci/run` stops with a message where one of them is missing. Every package that the requirements name is served here, and none is replaced.
+The machine provides Magic, Netgen, KLayout, ngspice, tclsh with tcllib and tcltest, and the sky130A kit under `$PDK_ROOT` (default /opt/pdk). The plot of doc/gmid.md is drawn with gnuplot (Debian package gnuplot-nox), which CI does not need. Magic, the kit and `signoff` have no Debian package, so `.ci/run` stops with a message where one of them is missing. Every package that the requirements name is served here, and none is replaced.
