@@ -53,15 +53,20 @@ proc gmid::finite {text} {
         && abs($text) < 1e300}]
 }
 
-# Returns a dict of column name to list of values. Columns named in text may
-# hold any word; every other field must be a finite number.
-proc gmid::read_table {path wanted {text {}}} {
+proc gmid::read_lines {path what} {
     if {![file readable $path]} {
-        error "no table at $path"
+        error "no $what at $path"
     }
     set channel [open $path]
     set lines [split [read $channel] \n]
     close $channel
+    return $lines
+}
+
+# Returns a dict of column name to list of values. Columns named in text may
+# hold any word; every other field must be a finite number.
+proc gmid::read_table {path wanted {text {}}} {
+    set lines [read_lines $path table]
 
     set header {}
     set rows {}
@@ -303,12 +308,7 @@ proc gmid::mismatch {device length {width 4}} {
 # process, vdd and temp. Any line of such a table that is not a plain key and
 # value fails.
 proc gmid::corners {path} {
-    if {![file readable $path]} {
-        error "no limits file at $path"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [read_lines $path "limits file"]
 
     set corners {}
     set inside 0
