@@ -35,12 +35,10 @@ namespace eval build {
 # READING NGSPICE OUTPUT
 # wrdata with one scale and vector names: a header row, then numbers.
 proc build::read_columns {path} {
-    if {![file readable $path]} {
-        error "no ngspice output at $path"
+    set lines [gmid::read_lines $path "ngspice output"]
+    while {[llength $lines] && [string trim [lindex $lines end]] eq ""} {
+        set lines [lrange $lines 0 end-1]
     }
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
     set header [regexp -all -inline {\S+} [lindex $lines 0]]
     set columns [dict create]
     foreach name $header {
