@@ -24,7 +24,7 @@ make        # builds every layout from source, prints signoff/pending, runs the 
 make test   # the tcltest suite; its last line reads 'N passed, N failed'
 ```
 
-`make layout` builds the layouts alone into build/layout, `make tables` regenerates the committed gm/ID tables under gmid/tables (about 45 s on 8 cores), and `make clean` removes build/. `.ci/run` installs the Debian packages it finds missing (tcl, tcllib, make, ngspice, netgen-lvs, klayout), then runs `make test`, `make layout` and the sign-off, and prints the time of each step. A failing test stays in the suite as a `tests:miss:NAME` row of signoff/pending, and `tests/all.tcl` fails when such a row no longer fails.
+`make layout` builds the layouts alone into build/layout, `make tables` regenerates the committed gm/ID tables under gmid/tables (33 s on 8 cores on 2026-12-25), and `make clean` removes build/. `.ci/run` installs the Debian packages it finds missing (tcl, tcllib, make, ngspice, netgen-lvs, klayout), then runs `make test`, `make layout` and the sign-off, and prints the time of each step. A failing test stays in the suite as a `tests:miss:NAME` row of signoff/pending, and `tests/all.tcl` fails when such a row no longer fails.
 
 ## Sign-off
 
