@@ -47,13 +47,13 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
    * - 7
      - With tracking errors the planned connection gives a denominator that differs from equation (3) of the reference paper in the sign of the first-order alpha2 and beta2 terms of omega_o and Q.
      - medium
-     - Case 12 shows that equation (3) belongs to the paper's connection and the plan's denominator to the planned one. The equation layer keeps both forms until the connection of case 12 is adopted.
+     - Case 12 shows that equation (3) belongs to the paper's connection and the plan's denominator to the planned one. The block follows the paper's connection, and the equation layer holds equation (3) alone.
      - tests/connection.test (the tests named ``connection-beta2-*`` and ``connection-alpha2-*``), and the sensitivity proof at +1 % and -1 %. Not built: pending proof:sensitivities.
    * - 8
      - The ac bench read fo at the -90 degree point of Vo2 and Q as a peak ratio. With R2 halved it reads 367.6 kHz and 1.73 where the poles are at 450.16 kHz and Q = 1.414.
      - medium
      - fo and Q come from a second-order fit of the pole pair, checked once against .pz on the ideal netlist, and the notch is read at the fitted fo.
-     - A test of the fit on the ideal netlist at R2 = 25 kOhm, beta1 = 1.03 and beta2 = 1.01 against .pz. Not built: pending bench:ac and proof:ideal_types.
+     - tests/equations.test holds the pole-pair fit of the equation layer to .pz on ideal-source decks within 0.1 % in every case, among them R2 = 25 kOhm, beta1 = 1.03 and beta2 = 1.01 at the product point (equations-proof-pz-product_r2_half, equations-proof-pz-product_b1_1p03 and equations-proof-pz-product_b2_1p01). equations-shortcut reads 367.6 kHz and 1.73 at the -90 degree point of Vo2 with R2 halved. The ac bench that uses the fit and reads the notch at the fitted fo is not built: pending bench:ac.
    * - 9
      - In the planned connection n3 has no filter capacitor, so any capacitance on it floors the notch at about Cn3/C2 (300 fF gives 30.7 dB). A load on vo1 draws an X current that the Z outputs do not copy.
      - medium
@@ -73,7 +73,7 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - The planned connection is not the paper's circuit. Equation (1) cannot tell the two apart, but with tracking errors only the connection with Y2 and Z2+ at n1 and X at n3 gives equation (3). At beta2 = 1.01 the ideal-source decks give 319.90 kHz for that connection and 316.73 kHz for the planned one, each matching its own denominator to within 0.05 %.
      - high
      - The block follows the paper's connection: Y1 and Z1+ at n2, Y2 and Z2+ at n1 with C2 to vin3, X at n3 with R2 to vin4. The equation layer, the port table, the notch budget and the X loop design are done on that connection. X then drives R2 instead of C2, so the loop load and the stability case of finding 3 change, and that part of the plan gets the same review again before sizing.
-     - tests/connection.test runs both connections as ideal-source decks (tests/cases/connection_paper.sp and connection_planned.sp) at a = b = 1, beta2 = 1.01, alpha2 = 1.01 and beta1 = 1.03 against .pz. The rest is not built: pending sizer:equations, proof:ideal_types and sizer:sizing.
+     - tests/connection.test runs both connections as ideal-source decks (tests/cases/connection_paper.sp and connection_planned.sp) at a = b = 1, beta2 = 1.01, alpha2 = 1.01 and beta1 = 1.03 against .pz. The equation layer (sizer/biquad.tcl) is built on the paper's connection, and tests/equations.test holds all thirteen types against ideal-source decks of it (the tests named ``equations-proof-*``), with equation (4) against .pz at alpha1, alpha2, beta1 and beta2 of 0.97 and 1.03. The sizing is not built: pending sizer:sizing.
    * - 13
      - No run covers low resistors at 125 C, where the supply current is highest. The kit's low-resistor corner reads 0.850 of typical at 27 C (kit-resistor-2). Worked by hand from the card's tc1 (-2.32e-3 there, -2.47e-3 at typical) and tc2, that becomes 0.866 at 125 C, so the 35.5 uA that the budget draws at 125 C with typical resistors becomes 41.0 uA. The CI corners all use typical passives, and the flat resistor of finding 1 hides the rise in every corner run.
      - high

@@ -1,4 +1,8 @@
-namespace eval ngspice {}
+namespace eval ngspice {
+    variable running 0
+    variable finished {}
+    variable output
+}
 
 proc ngspice::library {} {
     global env
@@ -14,26 +18,30 @@ proc ngspice::library {} {
     return $library
 }
 
-# Runs a copy of the deck in its own folder, with the kit section, the
-# temperature and any extra lines put below the title line. Returns the log.
-# The start-up file in the folder is the only one read, so that nothing in HOME
-# changes a run.
-proc ngspice::run {deck folder section temperature {lines {}}} {
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice is not on the PATH"
+proc ngspice::kit_lines {section temperature} {
+    return [list ".lib [library] $section" ".temp $temperature"]
+}
+
+proc ngspice::cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        error "nproc did not give the number of cores: $count"
     }
+    return $count
+}
+
+# Writes a copy of the deck with the extra lines below its title line, and a
+# start-up file. That file is the only one ngspice reads, so that nothing in
+# HOME changes a run.
+proc ngspice::prepare {deck folder lines} {
     if {![file exists $deck]} {
         error "no deck at $deck"
     }
-    set library [library]
-
     set channel [open $deck]
     set text [split [read $channel] \n]
     close $channel
-    set text [linsert $text 1 ".lib $library $section" ".temp $temperature" {*}$lines]
+    set text [linsert $text 1 {*}$lines]
 
     file mkdir $folder
-    set folder [file normalize $folder]
     set name [file tail $deck]
     set channel [open [file join $folder $name] w]
     puts -nonewline $channel [join $text \n]
@@ -41,8 +49,132 @@ proc ngspice::run {deck folder section temperature {lines {}}} {
     set channel [open [file join $folder .spiceinit] w]
     puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
     close $channel
+    return $name
+}
 
+# ngspice often exits with status 0 after an error, so the log is searched too.
+proc ngspice::judge {log name where failed} {
+    set output ""
+    if {[file exists $log]} {
+        set channel [open $log]
+        set output [read $channel]
+        close $channel
+    } else {
+        set failed 1
+    }
+    if {[regexp -line -nocase {^.*\m(error|fatal|aborted)\M.*$} $output line]
+            || [regexp -line {^.*Timestep too small.*$} $output line]} {
+        set failed 1
+    } else {
+        set line [lindex [split [string trim $output] \n] end]
+    }
+    if {$failed} {
+        error "ngspice failed on $name$where: [string trim $line] (see $log)"
+    }
+    return $output
+}
+
+# The output comes through the pipe and goes to the log once the run has ended.
+proc ngspice::collect {channel index log} {
+    variable running
+    variable finished
+    variable output
+    append output($index) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set failed [catch {close $channel}]
+    set file [open $log w]
+    puts -nonewline $file $output($index)
+    close $file
+    unset output($index)
+    dict set finished $index $failed
+    incr running -1
+}
+
+# Runs each job {deck folder lines} in its own folder, as many at once as
+# workers allows, and returns the logs in the order of the jobs. A failed run
+# fails the batch once every run has ended.
+proc ngspice::batch {jobs {workers 0}} {
+    variable running
+    variable finished
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on the PATH"
+    }
+    if {$workers < 1} {
+        set workers [cores]
+    }
+
+    set names {}
+    set logs {}
+    foreach job $jobs {
+        if {[llength $job] != 3} {
+            error "a job is {deck folder lines}, not: $job"
+        }
+        lassign $job deck folder lines
+        set folder [file normalize $folder]
+        set name [prepare $deck $folder $lines]
+        lappend names $name
+        lappend logs [file join $folder [file rootname $name].log]
+    }
+
+    set running 0
+    set finished {}
+    set here [pwd]
+    set index 0
+    foreach name $names log $logs {
+        while {$running >= $workers} {
+            vwait ngspice::running
+        }
+        set folder [file dirname $log]
+        cd $folder
+        try {
+            set channel [open |[list env SPICE_USERINIT_DIR=$folder OMP_NUM_THREADS=1 \
+                ngspice -b $name 2>@1] r]
+        } finally {
+            cd $here
+        }
+        fconfigure $channel -blocking 0
+        fileevent $channel readable [list ngspice::collect $channel $index $log]
+        incr running
+        incr index
+    }
+    while {$running > 0} {
+        vwait ngspice::running
+    }
+
+    set outputs {}
+    set problems {}
+    set index 0
+    foreach name $names log $logs {
+        set failed [dict get $finished $index]
+        incr index
+        if {[catch {judge $log $name "" $failed} output]} {
+            lappend problems $output
+        } else {
+            lappend outputs $output
+        }
+    }
+    if {[llength $problems]} {
+        error [join $problems \n]
+    }
+    return $outputs
+}
+
+# Runs one deck against the kit at a corner and temperature, and returns the log.
+proc ngspice::run {deck folder section temperature {lines {}}} {
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on the PATH"
+    }
+    if {![file exists $deck]} {
+        error "no deck at $deck"
+    }
+    set lines [concat [kit_lines $section $temperature] $lines]
+    set folder [file normalize $folder]
+    set name [prepare $deck $folder $lines]
     set log [file join $folder [file rootname $name].log]
+
     set here [pwd]
     cd $folder
     try {
@@ -52,21 +184,5 @@ proc ngspice::run {deck folder section temperature {lines {}}} {
     } finally {
         cd $here
     }
-
-    set output ""
-    if {[file exists $log]} {
-        set channel [open $log]
-        set output [read $channel]
-        close $channel
-    }
-    if {[regexp -line -nocase {^.*\m(error|fatal|aborted)\M.*$} $output line]
-            || [regexp -line {^.*Timestep too small.*$} $output line]} {
-        set failed 1
-    } else {
-        set line [lindex [split [string trim $output] \n] end]
-    }
-    if {$failed} {
-        error "ngspice failed on $name at $section, $temperature C: [string trim $line] (see $log)"
-    }
-    return $output
+    return [judge $log $name " at $section, $temperature C" $failed]
 }

@@ -2,6 +2,8 @@ package require tcltest
 namespace import ::tcltest::*
 
 set casesFolder [file join [file dirname [file normalize [info script]]] cases]
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] sizer]
+package require biquad
 source [file join [file dirname [file normalize [info script]]] compare.tcl]
 set plannedDeck [file join $casesFolder connection_planned.sp]
 set paperDeck [file join $casesFolder connection_paper.sp]
@@ -56,28 +58,7 @@ proc pair_from_denominator {coefficients} {
     return [list [expr {$omega / (2 * acos(-1))}] [expr {$omega * $square / $linear}]]
 }
 
-# POLE PAIR
-proc pair_from_poles {poles} {
-    lassign $poles first second
-    lassign $first real1 imaginary1
-    lassign $second real2 imaginary2
-    set product [expr {$real1 * $real2 - $imaginary1 * $imaginary2}]
-    set sum [expr {$real1 + $real2}]
-    if {$product <= 0 || $sum >= 0} {
-        error "poles $poles are not a stable pair"
-    }
-    set omega [expr {sqrt($product)}]
-    if {abs($imaginary1 + $imaginary2) > 1e-6 * $omega} {
-        error "poles $poles are not a conjugate pair"
-    }
-    return [list [expr {$omega / (2 * acos(-1))}] [expr {-$omega / $sum}]]
-}
-
 # NGSPICE OUTPUT
-proc finite_number {text} {
-    return [expr {[string is double -strict $text] && $text == $text && abs($text) < 1e300}]
-}
-
 proc read_results {log} {
     if {![file exists $log]} {
         error "no ngspice output at $log"
@@ -86,34 +67,23 @@ proc read_results {log} {
     set text [read $channel]
     close $channel
 
-    set poles {}
     set responses {}
     foreach line [split $text \n] {
         set line [string trim $line]
-        if {[string match pole(* $line]} {
-            if {![regexp {^pole\(\d+\) = (\S+),(\S+)$} $line -> real imaginary]
-                    || ![finite_number $real] || ![finite_number $imaginary]} {
-                error "unparsable pole line: $line"
-            }
-            lappend poles [list $real $imaginary]
-        } elseif {[string match frequency* $line]} {
-            if {![regexp {^frequency = (\S+),} $line -> frequency] || ![finite_number $frequency]} {
+        if {[string match frequency* $line]} {
+            if {![regexp {^frequency = (\S+),} $line -> frequency] || ![biquad::finite $frequency]} {
                 error "unparsable frequency line: $line"
             }
             lappend responses $frequency
         } elseif {[string match vm(* $line]} {
-            if {![regexp {^vm\(n[123]\) = (\S+)$} $line -> magnitude] || ![finite_number $magnitude]
+            if {![regexp {^vm\(n[123]\) = (\S+)$} $line -> magnitude] || ![biquad::finite $magnitude]
                     || ![llength $responses]} {
                 error "unparsable magnitude line: $line"
             }
             lset responses end [concat [lindex $responses end] $magnitude]
         }
     }
-
-    if {[llength $poles] != 2} {
-        error "expected two poles in $log, found [llength $poles]"
-    }
-    return [dict create poles $poles responses $responses]
+    return [dict create poles [biquad::read_poles $text] responses $responses]
 }
 
 # RUNS
@@ -191,7 +161,8 @@ proc deck_pair {deck point} {
     global results points
     if {![dict exists $results $deck $point]} {
         set run [run_deck $deck [dict get $points $point]]
-        dict set results $deck $point [pair_from_poles [dict get $run poles]]
+        set pair [biquad::pair_from_poles [dict get $run poles]]
+        dict set results $deck $point [list [dict get $pair fo] [dict get $pair q]]
         dict set results $deck $point,responses [dict get $run responses]
     }
     return [dict get $results $deck $point]
@@ -340,7 +311,7 @@ test connection-reader-count "a single pole is an error" -setup {
     read_results $log
 } -cleanup {
     file delete -force $folder
-} -returnCodes error -match glob -result {expected two poles in *, found 1}
+} -returnCodes error -result {expected two poles, found 1}
 
 proc garbled_copy {deck pattern replacement} {
     set folder [make_run_folder]

@@ -1,0 +1,578 @@
+package require math::complexnumbers
+package require math::linearalgebra
+package require math::polynomials
+
+namespace eval biquad {
+    variable pi [expr {acos(-1)}]
+    variable parts {R1 R2 C1 C2}
+    variable factors {a1 a2 b1 b2}
+    variable inputs {vin1 vin2 vin3 vin4}
+    variable outputs {vo1 vo2 vo3}
+
+    # THIRTEEN TYPES
+    # Section 2 of "Voltage-Mode Universal Biquadratic Filter Using Single
+    # DVCC". A condition is {text left right}, two expressions in R1, R2, C1,
+    # C2, G1 and G2 that must be equal.
+    variable types {
+        a {signals vin1 conditions {} responses {vo1 lowpass vo3 bandpass}}
+        b {signals vin2 conditions {} responses {vo1 bandpass vo3 highpass}}
+        c {signals vin3 conditions {{R2 = R1} {$R2} {$R1}} responses {vo1 highpass vo2 bandpass}}
+        d {signals vin4 conditions {{C2 = C1} {$C2} {$C1}} responses {vo2 bandpass vo3 lowpass}}
+        e {signals {vin1 vin3} conditions {{R2 = R1} {$R2} {$R1}}
+            responses {vo1 notch vo2 lowpass vo3 highpass}}
+        f {signals {vin1 vin3} conditions {{2 C2 G2 = C1 G2 + 2 C2 G1} {2 * $C2 * $G2} {$C1 * $G2 + 2 * $C2 * $G1}}
+            responses {vo1 allpass vo3 highpass}}
+        g {signals {vin1 vin4} conditions {{R2 = R1} {$R2} {$R1}} responses {vo1 bandpass vo2 lowpass}}
+        h {signals {vin2 vin3} conditions {{C2 = C1} {$C2} {$C1}} responses {vo2 highpass vo3 bandpass}}
+        i {signals {vin2 vin4} conditions {{C2 = C1} {$C2} {$C1}}
+            responses {vo1 lowpass vo2 highpass vo3 notch}}
+        j {signals {vin2 vin4} conditions {{2 C2 G2 = 2 C1 G2 + C2 G1} {2 * $C2 * $G2} {2 * $C1 * $G2 + $C2 * $G1}}
+            responses {vo1 lowpass vo3 allpass}}
+        k {signals {vin3 vin4} conditions {} responses {vo2 bandpass}}
+        l {signals {vin1 vin3 vin4} conditions {{C2 = C1} {$C2} {$C1} {R2 = 2 R1} {$R2} {2 * $R1}}
+            responses {vo1 highpass vo2 lowpass}}
+        m {signals {vin2 vin3 vin4} conditions {{R2 = R1} {$R2} {$R1} {C2 = 0.5 C1} {$C2} {0.5 * $C1}}
+            responses {vo2 highpass vo3 lowpass}}
+    }
+}
+
+# DESIGN VALUES
+proc biquad::finite {text} {
+    return [expr {[string is double -strict $text] && $text == $text && abs($text) < 1e300}]
+}
+
+# Takes name value pairs of R1, R2, C1, C2 (ohm, farad) and the tracking
+# factors a1, a2, b1, b2, which default to 1.
+proc biquad::design {args} {
+    variable parts
+    variable factors
+    if {[llength $args] == 1} {
+        set args [lindex $args 0]
+    }
+    if {[llength $args] % 2} {
+        error "design values come in name value pairs: $args"
+    }
+    set design [dict create a1 1.0 a2 1.0 b1 1.0 b2 1.0]
+    foreach {name value} $args {
+        if {$name ni [concat $parts $factors]} {
+            error "unknown design value $name, the values are [join [concat $parts $factors] {, }]"
+        }
+        if {![finite $value]} {
+            error "$name is not a number: $value"
+        }
+        if {$value <= 0} {
+            error "$name must be positive, got $value"
+        }
+        dict set design $name [expr {double($value)}]
+    }
+    foreach name $parts {
+        if {![dict exists $design $name]} {
+            error "missing value $name"
+        }
+    }
+    dict set design G1 [expr {1.0 / [dict get $design R1]}]
+    dict set design G2 [expr {1.0 / [dict get $design R2]}]
+    return $design
+}
+
+proc biquad::signals {signals} {
+    variable inputs
+    if {![llength $signals]} {
+        error "no input carries the signal"
+    }
+    foreach input $signals {
+        if {$input ni $inputs} {
+            error "unknown input $input, the inputs are [join $inputs {, }]"
+        }
+    }
+    if {[llength [lsort -unique $signals]] != [llength $signals]} {
+        error "an input is named twice: $signals"
+    }
+    return $signals
+}
+
+# POLYNOMIALS
+# Coefficients run from s^0 upwards, padded to s^2.
+proc biquad::poly {coefficients} {
+    return [::math::polynomials::polynomial $coefficients]
+}
+
+proc biquad::coefficients {polynomial} {
+    set list [::math::polynomials::allCoeffsPolyn $polynomial]
+    while {[llength $list] < 3} {
+        lappend list 0.0
+    }
+    return $list
+}
+
+proc biquad::plus {first second} {
+    return [::math::polynomials::addPolyn $first $second]
+}
+
+proc biquad::minus {first second} {
+    return [::math::polynomials::subPolyn $first $second]
+}
+
+proc biquad::times {first second} {
+    return [::math::polynomials::multPolyn $first $second]
+}
+
+# TRANSFER FUNCTIONS
+# Equation (3) as printed.
+proc biquad::denominator {design} {
+    dict with design {}
+    return [list \
+        [expr {$G1 * $G2 * $a2 * $b2}] \
+        [expr {$C1 * $G2 * $a2 * $b2 + $C2 * $G1 - $C2 * $G2 * $a1 * $b1}] \
+        [expr {$C1 * $C2}]]
+}
+
+# Nodal equations of the connection with the port relations of equation (2):
+#   n1: s C2 (V1 - Vin3) = b2 Ix
+#   n2: (G1 + s C1) V2 - G1 Vin1 - s C1 Vin2 = b1 Ix
+#   n3: V3 = a1 V2 - a2 V1, Ix = G2 (V3 - Vin4)
+# solved by Cramer's rule. Returns the denominator and a numerator per output.
+proc biquad::transfer {design signals} {
+    set signals [signals $signals]
+    dict with design {}
+    foreach input {vin1 vin2 vin3 vin4} {
+        set weight($input) [expr {$input in $signals ? 1.0 : 0.0}]
+    }
+
+    set n1V1 [poly [list [expr {$a2 * $b2 * $G2}] $C2]]
+    set n1V2 [poly [list [expr {-$a1 * $b2 * $G2}]]]
+    set n2V1 [poly [list [expr {$a2 * $b1 * $G2}]]]
+    set n2V2 [poly [list [expr {$G1 - $a1 * $b1 * $G2}] $C1]]
+    set n1Source [poly [list [expr {-$b2 * $G2 * $weight(vin4)}] [expr {$C2 * $weight(vin3)}]]]
+    set n2Source [poly [list [expr {$G1 * $weight(vin1) - $b1 * $G2 * $weight(vin4)}] \
+        [expr {$C1 * $weight(vin2)}]]]
+
+    set determinant [minus [times $n1V1 $n2V2] [times $n1V2 $n2V1]]
+    set vo1 [minus [times $n1Source $n2V2] [times $n1V2 $n2Source]]
+    set vo2 [minus [times $n1V1 $n2Source] [times $n2V1 $n1Source]]
+    set vo3 [minus [times [poly $a1] $vo2] [times [poly $a2] $vo1]]
+
+    return [dict create \
+        denominator [coefficients $determinant] \
+        vo1 [coefficients $vo1] \
+        vo2 [coefficients $vo2] \
+        vo3 [coefficients $vo3]]
+}
+
+# OMEGA_O AND Q
+# Equation (4), refused where the s term of equation (3) is not positive.
+proc biquad::pair {design} {
+    variable pi
+    dict with design {}
+    set damping [expr {$C1 * $G2 * $a2 * $b2 + $C2 * $G1 - $C2 * $G2 * $a1 * $b1}]
+    if {$damping <= 0} {
+        error [format "no stable pole pair: C1 G2 a2 b2 + C2 G1 - C2 G2 a1 b1 is %.4g S F, not positive" $damping]
+    }
+    set omega [expr {sqrt($G1 * $G2 * $a2 * $b2 / ($C1 * $C2))}]
+    set q [expr {sqrt($C1 * $C2 * $G1 * $G2 * $a2 * $b2) / $damping}]
+    return [dict create omega $omega fo [expr {$omega / (2 * $pi)}] q $q]
+}
+
+# COMPLEX VALUES
+proc biquad::evaluate {coefficients s} {
+    set value [::math::complexnumbers::complex 0.0 0.0]
+    foreach coefficient [lreverse $coefficients] {
+        set value [::math::complexnumbers::+ \
+            [::math::complexnumbers::* $value $s] \
+            [::math::complexnumbers::complex $coefficient 0.0]]
+    }
+    return $value
+}
+
+proc biquad::response {numerator denominator frequency} {
+    variable pi
+    set s [::math::complexnumbers::complex 0.0 [expr {2 * $pi * $frequency}]]
+    return [::math::complexnumbers::/ [evaluate $numerator $s] [evaluate $denominator $s]]
+}
+
+# Both roots of c0 + c1 s + c2 s^2. The smaller root comes from c0 over the
+# larger, so that a root near zero keeps its digits.
+proc biquad::roots {coefficients} {
+    lassign $coefficients c0 c1 c2
+    if {$c2 == 0} {
+        error "not a second-order polynomial: $coefficients"
+    }
+    set root [::math::complexnumbers::sqrt [::math::complexnumbers::complex \
+        [expr {$c1 * $c1 - 4 * $c2 * $c0}] 0.0]]
+    set sign [expr {$c1 < 0 ? -1.0 : 1.0}]
+    set q [::math::complexnumbers::* \
+        [::math::complexnumbers::complex -0.5 0.0] \
+        [::math::complexnumbers::+ [::math::complexnumbers::complex $c1 0.0] \
+            [::math::complexnumbers::* [::math::complexnumbers::complex $sign 0.0] $root]]]
+    set first [::math::complexnumbers::/ $q [::math::complexnumbers::complex $c2 0.0]]
+    if {[::math::complexnumbers::mod $q] == 0} {
+        return [list $first $first]
+    }
+    set second [::math::complexnumbers::/ [::math::complexnumbers::complex $c0 0.0] $q]
+    return [list $first $second]
+}
+
+proc biquad::pair_from_poles {poles} {
+    variable pi
+    if {[llength $poles] != 2} {
+        error "a pole pair needs two poles, not: $poles"
+    }
+    lassign $poles first second
+    lassign $first real1 imaginary1
+    lassign $second real2 imaginary2
+    set product [expr {$real1 * $real2 - $imaginary1 * $imaginary2}]
+    set sum [expr {$real1 + $real2}]
+    if {$product <= 0 || $sum >= 0} {
+        error "poles $poles are not a stable pair"
+    }
+    set omega [expr {sqrt($product)}]
+    if {abs($imaginary1 + $imaginary2) > 1e-6 * $omega} {
+        error "poles $poles are not a conjugate pair"
+    }
+    return [dict create omega $omega fo [expr {$omega / (2 * $pi)}] q [expr {-$omega / $sum}]]
+}
+
+# RESPONSES
+# Coefficients scaled to s / omega_o over the s^2 term of the denominator, so
+# that a tolerance means the same at every frequency and impedance level.
+proc biquad::normalised {numerator denominator} {
+    lassign $denominator d0 d1 d2
+    set omega [expr {sqrt($d0 / $d2)}]
+    set scaled {}
+    foreach coefficient $numerator power {0 1 2} {
+        lappend scaled [expr {$coefficient * pow($omega, $power) / ($d2 * $omega * $omega)}]
+    }
+    return [list $scaled [expr {$d1 * $omega / $d0}]]
+}
+
+proc biquad::classify {numerator denominator {tolerance 1e-9}} {
+    lassign [normalised $numerator $denominator] scaled damping
+    lassign $scaled m0 m1 m2
+    set largest [expr {max(abs($m0), abs($m1), abs($m2))}]
+    if {$largest == 0} {
+        return zero
+    }
+    set floor [expr {$tolerance * $largest}]
+    set present {}
+    foreach value $scaled {
+        lappend present [expr {abs($value) > $floor}]
+    }
+    switch -- [join $present {}] {
+        100 {return lowpass}
+        010 {return bandpass}
+        001 {return highpass}
+        101 {
+            if {abs($m0 - $m2) <= $floor} {
+                return notch
+            }
+        }
+        111 {
+            if {abs($m0 - $m2) <= $floor && abs($m1 + $m0 * $damping) <= $floor} {
+                return allpass
+            }
+        }
+    }
+    return other
+}
+
+# The gain that names each response: at DC for lowpass, notch and allpass, at
+# high frequency for highpass, and at omega_o for bandpass. Any other
+# numerator is given as |H(j omega_o)|.
+proc biquad::gain {kind numerator denominator} {
+    variable pi
+    lassign $numerator n0 n1 n2
+    lassign $denominator d0 d1 d2
+    switch -- $kind {
+        lowpass - notch - allpass {return [expr {$n0 / $d0}]}
+        highpass {return [expr {$n2 / $d2}]}
+        bandpass {return [expr {$n1 / $d1}]}
+        other {
+            set frequency [expr {sqrt($d0 / $d2) / (2 * $pi)}]
+            return [::math::complexnumbers::mod [response $numerator $denominator $frequency]]
+        }
+    }
+    error "unknown response $kind"
+}
+
+# TYPES
+proc biquad::type {name} {
+    variable types
+    if {![dict exists $types $name]} {
+        error "unknown type $name, the types are a to m"
+    }
+    return [dict get $types $name]
+}
+
+proc biquad::check_type {name design {tolerance 1e-9}} {
+    set conditions [dict get [type $name] conditions]
+    dict with design {}
+    foreach {text left right} $conditions {
+        set left [expr $left]
+        set right [expr $right]
+        if {abs($left - $right) > $tolerance * max(abs($left), abs($right))} {
+            error [format "type (%s) needs %s, and R1 = %.6g, R2 = %.6g, C1 = %.6g, C2 = %.6g do not give it" \
+                $name $text $R1 $R2 $C1 $C2]
+        }
+    }
+    return $name
+}
+
+# The transfer functions of a type, with the response of each output: the
+# kind the type names there, or other.
+proc biquad::type_transfer {name design {tolerance 1e-9}} {
+    variable outputs
+    check_type $name $design $tolerance
+    pair $design
+    set type [type $name]
+    set transfer [transfer $design [dict get $type signals]]
+    foreach output $outputs {
+        set kind other
+        if {[dict exists $type responses $output]} {
+            set kind [dict get $type responses $output]
+        }
+        dict set transfer kinds $output $kind
+    }
+    return $transfer
+}
+
+# SELF-CHECK
+# Section 4 of the reference paper, and the product point.
+proc biquad::self_check {} {
+    set points {
+        {R1 10e3 R2 10e3 C1 50e-12 C2 50e-12} 318.31e3 1.0
+        {R1 10e3 R2 5e3 C1 50e-12 C2 50e-12} 450.16e3 1.414
+        {R1 50e3 R2 50e3 C1 10e-12 C2 10e-12} 318.31e3 1.0
+    }
+    foreach {values fo q} $points {
+        set pair [pair [design $values]]
+        if {abs([dict get $pair fo] - $fo) > 1e-4 * $fo || abs([dict get $pair q] - $q) > 1e-3 * $q} {
+            error [format "the equation layer gives %.6g Hz and Q %.5g for %s, not %.6g Hz and %.5g" \
+                [dict get $pair fo] [dict get $pair q] $values $fo $q]
+        }
+    }
+    return ok
+}
+
+# NGSPICE OUTPUT
+proc biquad::read_poles {text} {
+    set poles {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {![string match pole(* $line]} {
+            continue
+        }
+        if {![regexp {^pole\(\d+\) = (\S+),(\S+)$} $line -> real imaginary]
+                || ![finite $real] || ![finite $imaginary]} {
+            error "unparsable pole line: $line"
+        }
+        lappend poles [list $real $imaginary]
+    }
+    if {[llength $poles] != 2} {
+        error "expected two poles, found [llength $poles]"
+    }
+    return $poles
+}
+
+# Reads a wrdata file of complex vectors written with wr_singlescale and
+# wr_vecnames: frequency, then the real and imaginary part of each vector.
+proc biquad::read_ac {path} {
+    if {![file exists $path]} {
+        error "no ac data at $path"
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+
+    set header [lindex $lines 0]
+    if {[lindex $header 0] ne "frequency" || [llength $header] < 3 || [llength $header] % 2 == 0} {
+        error "no ac header in $path: $header"
+    }
+    set names {}
+    foreach {real imaginary} [lrange $header 1 end] {
+        if {$real ne $imaginary} {
+            error "ac header of $path does not pair real and imaginary parts: $header"
+        }
+        lappend names $real
+    }
+
+    set frequencies {}
+    set responses [lrepeat [llength $names] {}]
+    foreach line [lrange $lines 1 end] {
+        if {[llength $line] != [llength $header]} {
+            error "unparsable ac line in $path: $line"
+        }
+        foreach value $line {
+            if {![finite $value]} {
+                error "unparsable ac line in $path: $line"
+            }
+        }
+        lappend frequencies [lindex $line 0]
+        set index 0
+        foreach {real imaginary} [lrange $line 1 end] {
+            lset responses $index [concat [lindex $responses $index] [list [list $real $imaginary]]]
+            incr index
+        }
+    }
+    if {![llength $frequencies]} {
+        error "no ac points in $path"
+    }
+    return [dict create names $names frequencies $frequencies responses $responses]
+}
+
+# POLE-PAIR FIT
+# Fits N(s) / (s^2 + a1 s + a0), one denominator for every output, by linear
+# least squares on N - H D = H s^2 (Levy), then reweighted by 1 / |D| from the
+# last solution (Sanathanan and Koerner) a fixed number of times. s is scaled
+# to the centre of the points and each output to its largest magnitude, which
+# keeps the normal equations well enough conditioned to solve directly.
+proc biquad::fit_once {frequencies responses} {
+    variable pi
+    set reference [expr {2 * $pi * sqrt([lindex $frequencies 0] * [lindex $frequencies end])}]
+    set outputs [llength $responses]
+    set unknowns [expr {2 + 3 * $outputs}]
+
+    set scales {}
+    foreach values $responses {
+        set largest 0.0
+        foreach value $values {
+            set largest [expr {max($largest, [::math::complexnumbers::mod $value])}]
+        }
+        if {$largest == 0} {
+            error "an output is zero at every point of the fit"
+        }
+        lappend scales $largest
+    }
+
+    set weights [lrepeat [llength $frequencies] 1.0]
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set normal [lrepeat $unknowns [lrepeat $unknowns 0.0]]
+        set right [lrepeat $unknowns 0.0]
+        set output 0
+        foreach values $responses scale $scales {
+            set column [expr {2 + 3 * $output}]
+            foreach frequency $frequencies value $values weight $weights {
+                set x [expr {2 * $pi * $frequency / $reference}]
+                set hr [expr {[lindex $value 0] / $scale}]
+                set hi [expr {[lindex $value 1] / $scale}]
+                set rows [list \
+                    [list 0 [expr {-$weight * $hr}] 1 [expr {$weight * $x * $hi}] \
+                        $column $weight [expr {$column + 2}] [expr {-$weight * $x * $x}]] \
+                    [expr {-$weight * $x * $x * $hr}] \
+                    [list 0 [expr {-$weight * $hi}] 1 [expr {-$weight * $x * $hr}] \
+                        [expr {$column + 1}] [expr {$weight * $x}]] \
+                    [expr {-$weight * $x * $x * $hi}]]
+                foreach {row target} $rows {
+                    foreach {i vi} $row {
+                        lset right $i [expr {[lindex $right $i] + $vi * $target}]
+                        foreach {j vj} $row {
+                            lset normal $i $j [expr {[lindex $normal $i $j] + $vi * $vj}]
+                        }
+                    }
+                }
+            }
+            incr output
+        }
+        set solution [::math::linearalgebra::solveGauss $normal $right]
+        lassign $solution a0 a1
+
+        set weights {}
+        foreach frequency $frequencies {
+            set x [expr {2 * $pi * $frequency / $reference}]
+            lappend weights [expr {1.0 / hypot($a0 - $x * $x, $a1 * $x)}]
+        }
+    }
+
+    foreach value $solution {
+        if {![finite $value]} {
+            error "the pole-pair fit did not converge: $solution"
+        }
+    }
+    if {$a0 <= 0 || $a1 <= 0} {
+        error [format "the fit found no stable pole pair (s^2 %+.4g s %+.4g at the centre of the points)" $a1 $a0]
+    }
+
+    set denominator [list [expr {$a0 * $reference * $reference}] [expr {$a1 * $reference}] 1.0]
+    set numerators {}
+    set residual 0.0
+    set output 0
+    foreach values $responses scale $scales {
+        lassign [lrange $solution [expr {2 + 3 * $output}] [expr {4 + 3 * $output}]] b0 b1 b2
+        set numerator [list \
+            [expr {$b0 * $scale * $reference * $reference}] \
+            [expr {$b1 * $scale * $reference}] \
+            [expr {$b2 * $scale}]]
+        lappend numerators $numerator
+        foreach frequency $frequencies value $values {
+            set error [::math::complexnumbers::mod [::math::complexnumbers::- \
+                [response $numerator $denominator $frequency] $value]]
+            set residual [expr {max($residual, $error / $scale)}]
+        }
+        incr output
+    }
+    set omega [expr {sqrt([lindex $denominator 0])}]
+    return [dict create \
+        omega $omega \
+        fo [expr {$omega / (2 * $pi)}] \
+        q [expr {$omega / [lindex $denominator 1]}] \
+        denominator $denominator \
+        numerators $numerators \
+        residual $residual \
+        points [llength $frequencies]]
+}
+
+# Fits every point, then once more on the points within a factor window of
+# the first fo. The fit fails where the model misses a point by more than
+# limit of that output's largest magnitude.
+proc biquad::fit {frequencies responses {limit 0.01} {window 2.0}} {
+    if {![llength $responses]} {
+        error "no output to fit"
+    }
+    set previous 0
+    foreach frequency $frequencies {
+        if {![finite $frequency] || $frequency <= $previous} {
+            error "fit frequencies must be positive and rising, not: $frequency"
+        }
+        set previous $frequency
+    }
+    foreach values $responses {
+        if {[llength $values] != [llength $frequencies]} {
+            error "an output has [llength $values] values for [llength $frequencies] frequencies"
+        }
+        foreach value $values {
+            if {[llength $value] != 2 || ![finite [lindex $value 0]] || ![finite [lindex $value 1]]} {
+                error "not a complex value: $value"
+            }
+        }
+    }
+    if {[llength $frequencies] < 5} {
+        error "a pole-pair fit needs 5 points or more, got [llength $frequencies]"
+    }
+
+    set first [fit_once $frequencies $responses]
+    set fo [dict get $first fo]
+    set kept {}
+    set index 0
+    foreach frequency $frequencies {
+        if {$frequency >= $fo / $window && $frequency <= $fo * $window} {
+            lappend kept $index
+        }
+        incr index
+    }
+    if {[llength $kept] < 5} {
+        error [format "only %d points lie within a factor %g of the first fit's %.6g Hz" \
+            [llength $kept] $window $fo]
+    }
+    set subset [lrange $frequencies [lindex $kept 0] [lindex $kept end]]
+    set values {}
+    foreach output $responses {
+        lappend values [lrange $output [lindex $kept 0] [lindex $kept end]]
+    }
+    set result [fit_once $subset $values]
+    if {[dict get $result residual] > $limit} {
+        error [format "the pole-pair fit misses by %.3g %% of an output's peak, over the limit of %.3g %%" \
+            [expr {100 * [dict get $result residual]}] [expr {100 * $limit}]]
+    }
+    return $result
+}
+
+package provide biquad 1.0

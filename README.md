@@ -6,14 +6,14 @@ The product point is type (e) of "Voltage-Mode Universal Biquadratic Filter Usin
 
 ## State
 
-The unit transistor cells are drawn and signed off, and the gm/ID tables of their devices are generated. Everything else of the block is still open and listed in `signoff/pending`.
+The unit transistor cells are drawn and signed off, and the gm/ID tables of their devices are generated. The equation layer gives the transfer functions, the thirteen circuit types and omega_o and Q with tracking errors, and is proved on ideal-source decks. Everything else of the block is still open and listed in `signoff/pending`.
 
 | Cell | Device | W (um) | L (um) |
 |---|---|---|---|
 | unit_nfet_l0p5, unit_nfet_l1p0, unit_nfet_l2p0 | nfet_01v8 | 4 | 0.5, 1, 2 |
 | unit_pfet_l0p5, unit_pfet_l1p0, unit_pfet_l2p0 | pfet_01v8 | 4 | 0.5, 1, 2 |
 
-doc/cells.md gives the drawing rules of the cells, doc/gmid.md the gm/ID, noise and mismatch tables that the sizer reads, and doc/design_review.rst the findings of the design review with the test or pending row that covers each.
+doc/cells.md gives the drawing rules of the cells, doc/gmid.md the gm/ID, noise and mismatch tables that the sizer reads, doc/equations.md the equation layer and its proof, and doc/design_review.rst the findings of the design review with the test or pending row that covers each.
 
 ## Use
 

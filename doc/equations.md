@@ -1,0 +1,89 @@
+# Equation layer
+
+The equation layer (package `biquad` in sizer/biquad.tcl) gives the three output transfer functions of the block for any component values, tracking factors and input assignment. It follows the connection of "Voltage-Mode Universal Biquadratic Filter Using Single DVCC" (Section 2, Figure 1), which the block uses.
+
+| Element | From | To |
+|---|---|---|
+| DVCC Y1, Z1+ | n2 (Vo2) | |
+| DVCC Y2, Z2+ | n1 (Vo1) | |
+| DVCC X | n3 (Vo3) | |
+| R1 | vin1 | n2 |
+| C1 | n2 | vin2 |
+| C2 | n1 | vin3 |
+| R2 | n3 | vin4 |
+
+## Transfer functions
+
+With the port relations of equation (2) of the paper (Vx = a1 Vy1 - a2 Vy2, Iz = b Ix, a and b standing for alpha and beta), the nodes obey
+
+    n1:  s C2 (V1 - Vin3) = b2 Ix
+    n2:  (G1 + s C1) V2 - G1 Vin1 - s C1 Vin2 = b1 Ix
+    n3:  V3 = a1 V2 - a2 V1,  Ix = G2 (V3 - Vin4)
+
+The layer solves these by Cramer's rule on polynomials in s. Each signal input is driven with 1 and every other input is grounded. The determinant is equation (3) of the paper,
+
+    D(s) = C1 C2 s^2 + (a2 b2 C1 G2 + C2 G1 - a1 b1 C2 G2) s + a2 b2 G1 G2
+
+and with a = b = 1 the numerators are those of equation (1). omega_o and Q come from equation (4). A design whose s term of D is not positive has no stable pole pair and is refused.
+
+## Thirteen types
+
+Each type is held as data: the inputs that carry the signal (all others grounded), the component conditions, and the response at each output that the paper names there. The layer refuses a type whose condition is not met, and names the condition. The default tolerance on a condition is 1e-9 of the larger side, and a caller can pass a looser one (the sizer will, for an R2 trimmed against Zx). An output that the paper does not name is marked other.
+
+| Type | Signal at | Condition | Vo1 | Vo2 | Vo3 | Proof values | fo (kHz) | Q |
+|---|---|---|---|---|---|---|---|---|
+| a | vin1 | none | lowpass | other | bandpass | 10 kOhm, 50 pF | 318.31 | 1 |
+| b | vin2 | none | bandpass | other | highpass | 10 kOhm, 50 pF | 318.31 | 1 |
+| c | vin3 | R2 = R1 | highpass | bandpass | other | 10 kOhm, 50 pF | 318.31 | 1 |
+| d | vin4 | C2 = C1 | other | bandpass | lowpass | 10 kOhm, 50 pF | 318.31 | 1 |
+| e | vin1, vin3 | R2 = R1 | notch | lowpass | highpass | 10 kOhm, 50 pF | 318.31 | 1 |
+| f | vin1, vin3 | 2 C2 G2 = C1 G2 + 2 C2 G1 | allpass | other | highpass | R2 = 5 kOhm | 450.16 | 1.414 |
+| g | vin1, vin4 | R2 = R1 | bandpass | lowpass | other | 10 kOhm, 50 pF | 318.31 | 1 |
+| h | vin2, vin3 | C2 = C1 | other | highpass | bandpass | 10 kOhm, 50 pF | 318.31 | 1 |
+| i | vin2, vin4 | C2 = C1 | lowpass | highpass | notch | 10 kOhm, 50 pF | 318.31 | 1 |
+| j | vin2, vin4 | 2 C2 G2 = 2 C1 G2 + C2 G1 | lowpass | other | allpass | C1 = 25 pF | 450.16 | 1.414 |
+| k | vin3, vin4 | none | other | bandpass | other | 10 kOhm, 50 pF | 318.31 | 1 |
+| l | vin1, vin3, vin4 | C2 = C1, R2 = 2 R1 | highpass | lowpass | other | R2 = 20 kOhm | 225.08 | 0.707 |
+| m | vin2, vin3, vin4 | R2 = R1, C2 = 0.5 C1 | other | highpass | lowpass | C2 = 25 pF | 450.16 | 0.707 |
+
+The proof values start from R1 = R2 = 10 kOhm and C1 = C2 = 50 pF, and the column names only what differs. Inverted responses (the highpass at Vo3 of type (e), for example) are listed by kind, and their gain carries the sign.
+
+The letters follow the paper's list in order. Our copy of the paper breaks at a figure inside type (f) and gives it a lowpass at Vo2 and a highpass at Vo3. Equation (1) gives Vo3 = -s^2 C1 C2 / D, a highpass, as the paper's Figure 4 shows. Vo2 of type (f) is G2 (G1 - s C1 / 2) / D, whose zero lies at s = +2 G1 / C1 in the right half plane, so the layer marks it other.
+
+The layer classifies a numerator by its coefficients scaled to s / omega_o (a zero coefficient is one under 1e-9 of the largest), and the type tests hold every named response to that. The gain that names a response is taken at DC for a lowpass, notch or allpass, at high frequency for a highpass and at omega_o for a bandpass. For an output marked other it is |H(j omega_o)|.
+
+The layer checks itself on the paper's points (`biquad::self_check`): 10 kOhm and 50 pF give 318.31 kHz at Q = 1, R2 = 5 kOhm gives 450.16 kHz at Q = 1.414, and the product point of 50 kOhm and 10 pF gives 318.31 kHz at Q = 1.
+
+## Pole-pair fit
+
+fo and Q of a simulated response come from a fit of the pole pair, never from a phase point or a peak. With R2 halved the -90 degree point of Vo2 lies at 367.6 kHz and the gain there is 1.73 times the DC gain, while the poles are at 450.16 kHz and Q = 1.414 (test equations-shortcut, on the layer's own Vo2).
+
+`biquad::fit` fits N_k(s) / (s^2 + a1 s + a0) to every output k at once, with one denominator. It solves the linearised problem N - H D = H s^2 by least squares (Levy's method), then reweights each point by 1/|D| of the last solution (Sanathanan and Koerner), four passes in all. Frequencies are scaled to the centre of the points and each output to its own peak. The fit runs once on every point and once more on the points within a factor of 2 of the first fo. It fails when the model misses any point by more than 1 % of that output's peak, when it finds no stable pair, or with fewer than 5 points.
+
+A pole close to the pair biases the fit. A third pole at 1 MHz under the product point's response moves the fitted fo to 312.3 kHz and leaves a residual of 1.2 %, so the default limit refuses it. A third pole at 3 MHz moves fo to 318.0 kHz (0.1 %) and leaves 0.09 % (test equations-fit-third-pole). The real DVCC's own poles must therefore sit well above fo, or the ac bench must narrow its window.
+
+## Proof against ngspice
+
+tests/cases/ideal holds one ideal-source deck per case, written by tests/cases/ideal/generate.tcl from the case table tests/cases/ideal/cases.tcl. The DVCC is controlled sources: two voltage-controlled voltage sources make X from a1 V(n2) - a2 V(n1), a zero-volt source senses the X current, and two current-controlled current sources copy it into n2 and n1 with gains b1 and b2. Each deck runs .ac from 10 kHz to 10 MHz at 50 points per decade and .pz. tests/equations.test runs all 26 decks at once over the cores (one ngspice thread each) and checks:
+
+| Check | Cases | Tolerance |
+|---|---|---|
+| fo and Q of the fit against equation (4) | all 26 | 1 % |
+| fo and Q of the fit against .pz | all 26, among them R2 = 25 kOhm, beta1 = 1.03 and beta2 = 1.01 at the product point | 0.1 % |
+| gain of every output against the layer | all 26 | 1 % |
+| every .ac point of every output against the layer | all 26 | 0.1 % of the output's peak |
+| omega_o and Q of equation (4) against .pz | alpha1, alpha2, beta1, beta2 at 0.97 and 1.03, one at a time | 0.1 % |
+
+The cases are the thirteen types at the values above, types (a) and (k) at unequal values (Q = 5.5 and 0.64), the product point, R2 halved at the product point, the eight tracking points and beta2 = 1.01. A test holds every committed deck to the generator's output.
+
+In `make test` on 2026-12-25 the worst deviation over the 26 cases was 2e-11 % between the fit and the layer and 3e-10 % between .pz and the layer (the summary line that tests/equations.test prints). These are ideal networks, so the agreement shows that the layer and the fit are right, not how well the fit copes with a real DVCC.
+
+Bad input fails with a message: an unknown type, a zero or negative component or tracking factor, a missing or unknown value, a garbled number (a SPICE suffix such as 10k counts as garbled), an unknown or repeated input, a type whose condition is not met, and, in the fit and its readers, missing or garbled ac data, garbled pole lines and frequencies out of order.
+
+## What tcllib gives and what was written
+
+Polynomial products, sums and differences come from math::polynomials, complex arithmetic from math::complexnumbers, the fit's linear solve from math::linearalgebra (solveGauss on the normal equations), and the bisection of the shortcut test from math::calculus. tcllib has no polynomial root finder and its math::polynomials evaluates only at real points, so the layer has its own quadratic roots (with the small root taken as c0 over the large one, to keep its digits) and its own evaluation at complex s. The fit itself (Levy's rows and the reweighting) is written here, because tcllib has no rational fit.
+
+## Not covered yet
+
+The sensitivities of equation (5) and the notch of Vo1 with every term of the notch budget (node capacitances and conductances, complex Zx) are not in the layer yet. They are held by the pending row sizer:equations.
