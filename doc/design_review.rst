@@ -62,7 +62,7 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
    * - 10
      - A Z sink widened by 20 % moves only the DC level at Vo2 and fails no row, while doubling the Z copy fails everything. Neither makes a useful planted fault.
      - medium
-     - The planted fault makes the Z1 PMOS copy one unit larger than X (about 6 %), which fails notch_depth while q passes. The sink case is written as a test and listed as a miss.
+     - The planted fault gives the Z1 PMOS copy one unit more per twelve units of X (about 8 %, so beta1 = 1.083, which the review puts at a 20.8 dB notch and Q = 1.09, not yet run here). It fails notch_depth while q passes. The sink case is written as a test and listed as a miss.
      - The missized_z_mirror fault and a tests:miss row for the sink case. Not built: pending fault:missized_z_mirror.
    * - 11
      - At 125 C the reference starts on leakage alone, so a broken start-up leg shows only at the typical and cold corners.

@@ -37,8 +37,20 @@ namespace eval biquad {
 }
 
 # DESIGN VALUES
+# A plain decimal number, so that hexadecimal, padded or suffixed text is no
+# number here even where Tcl would read it.
 proc biquad::finite {text} {
-    return [expr {[string is double -strict $text] && $text == $text && abs($text) < 1e300}]
+    return [expr {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+        && abs($text) < 1e300}]
+}
+
+proc biquad::checked {design} {
+    foreach name {R1 R2 C1 C2 G1 G2 a1 a2 b1 b2} {
+        if {![dict exists $design $name]} {
+            error "not a design made by biquad::design: no $name"
+        }
+    }
+    return $design
 }
 
 # Takes name value pairs of R1, R2, C1, C2 (ohm, farad) and the tracking
@@ -53,10 +65,15 @@ proc biquad::design {args} {
         error "design values come in name value pairs: $args"
     }
     set design [dict create a1 1.0 a2 1.0 b1 1.0 b2 1.0]
+    set given {}
     foreach {name value} $args {
         if {$name ni [concat $parts $factors]} {
             error "unknown design value $name, the values are [join [concat $parts $factors] {, }]"
         }
+        if {$name in $given} {
+            error "$name is given twice"
+        }
+        lappend given $name
         if {![finite $value]} {
             error "$name is not a number: $value"
         }
@@ -120,6 +137,7 @@ proc biquad::times {first second} {
 # TRANSFER FUNCTIONS
 # Equation (3) as printed.
 proc biquad::denominator {design} {
+    checked $design
     dict with design {}
     return [list \
         [expr {$G1 * $G2 * $a2 * $b2}] \
@@ -134,6 +152,7 @@ proc biquad::denominator {design} {
 # solved by Cramer's rule. Returns the denominator and a numerator per output.
 proc biquad::transfer {design signals} {
     set signals [signals $signals]
+    checked $design
     dict with design {}
     foreach input {vin1 vin2 vin3 vin4} {
         set weight($input) [expr {$input in $signals ? 1.0 : 0.0}]
@@ -163,13 +182,22 @@ proc biquad::transfer {design signals} {
 # Equation (4), refused where the s term of equation (3) is not positive.
 proc biquad::pair {design} {
     variable pi
+    checked $design
     dict with design {}
-    set damping [expr {$C1 * $G2 * $a2 * $b2 + $C2 * $G1 - $C2 * $G2 * $a1 * $b1}]
+    set range [format "values out of range: R1 = %g, R2 = %g, C1 = %g, C2 = %g give no finite omega_o and Q" \
+        $R1 $R2 $C1 $C2]
+    if {[catch {expr {$C1 * $G2 * $a2 * $b2 + $C2 * $G1 - $C2 * $G2 * $a1 * $b1}} damping]} {
+        error $range
+    }
     if {$damping <= 0} {
         error [format "no stable pole pair: C1 G2 a2 b2 + C2 G1 - C2 G2 a1 b1 is %.4g S F, not positive" $damping]
     }
-    set omega [expr {sqrt($G1 * $G2 * $a2 * $b2 / ($C1 * $C2))}]
-    set q [expr {sqrt($C1 * $C2 * $G1 * $G2 * $a2 * $b2) / $damping}]
+    if {[catch {
+        set omega [expr {sqrt($G1 * $G2 * $a2 * $b2 / ($C1 * $C2))}]
+        set q [expr {sqrt($C1 * $C2 * $G1 * $G2 * $a2 * $b2) / $damping}]
+    }] || ![finite $omega] || ![finite $q] || $omega == 0 || $q == 0} {
+        error $range
+    }
     return [dict create omega $omega fo [expr {$omega / (2 * $pi)}] q $q]
 }
 
@@ -305,6 +333,10 @@ proc biquad::type {name} {
 
 proc biquad::check_type {name design {tolerance 1e-9}} {
     set conditions [dict get [type $name] conditions]
+    if {![finite $tolerance] || $tolerance < 0} {
+        error "a tolerance is a number of 0 or more, not: $tolerance"
+    }
+    checked $design
     dict with design {}
     foreach {text left right} $conditions {
         set left [expr $left]
@@ -472,7 +504,9 @@ proc biquad::fit_once {frequencies responses} {
             }
             incr output
         }
-        set solution [::math::linearalgebra::solveGauss $normal $right]
+        if {[catch {::math::linearalgebra::solveGauss $normal $right} solution]} {
+            error "the pole-pair fit is singular: the points hold no pole pair"
+        }
         lassign $solution a0 a1
 
         set weights {}

@@ -1,5 +1,6 @@
 namespace eval ngspice {
     variable running 0
+    variable peak 0
     variable finished {}
     variable output
 }
@@ -98,6 +99,7 @@ proc ngspice::collect {channel index log} {
 # fails the batch once every run has ended.
 proc ngspice::batch {jobs {workers 0}} {
     variable running
+    variable peak
     variable finished
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not on the PATH"
@@ -120,6 +122,7 @@ proc ngspice::batch {jobs {workers 0}} {
     }
 
     set running 0
+    set peak 0
     set finished {}
     set here [pwd]
     set index 0
@@ -138,6 +141,7 @@ proc ngspice::batch {jobs {workers 0}} {
         fconfigure $channel -blocking 0
         fileevent $channel readable [list ngspice::collect $channel $index $log]
         incr running
+        set peak [expr {max($peak, $running)}]
         incr index
     }
     while {$running > 0} {

@@ -118,6 +118,64 @@ test equations-equation-4 "equation (4) gives the roots of equation (3)" -body {
 } -result {}
 
 # THIRTEEN TYPES
+# Typed from the list of Section 2 of the reference paper, in its order:
+# signal inputs, conditions and the responses it names. Type (f) follows
+# equation (1) at Vo3 (see doc/equations.md).
+set paperTypes {
+    a {vin1} {} {vo1 lowpass vo3 bandpass}
+    b {vin2} {} {vo1 bandpass vo3 highpass}
+    c {vin3} {{R2 = R1}} {vo1 highpass vo2 bandpass}
+    d {vin4} {{C2 = C1}} {vo2 bandpass vo3 lowpass}
+    e {vin1 vin3} {{R2 = R1}} {vo1 notch vo2 lowpass vo3 highpass}
+    f {vin1 vin3} {{2 C2 G2 = C1 G2 + 2 C2 G1}} {vo1 allpass vo3 highpass}
+    g {vin1 vin4} {{R2 = R1}} {vo1 bandpass vo2 lowpass}
+    h {vin2 vin3} {{C2 = C1}} {vo2 highpass vo3 bandpass}
+    i {vin2 vin4} {{C2 = C1}} {vo1 lowpass vo2 highpass vo3 notch}
+    j {vin2 vin4} {{2 C2 G2 = 2 C1 G2 + C2 G1}} {vo1 lowpass vo3 allpass}
+    k {vin3 vin4} {} {vo2 bandpass}
+    l {vin1 vin3 vin4} {{C2 = C1} {R2 = 2 R1}} {vo1 highpass vo2 lowpass}
+    m {vin2 vin3 vin4} {{R2 = R1} {C2 = 0.5 C1}} {vo2 highpass vo3 lowpass}
+}
+
+# Gains of the named responses at the proof values, worked from equation (1)
+# by hand. With C1 = C2 = C and G1 = G2 = G, for example, type (k) gives
+# Vo2 = -2 s C G / (s^2 C^2 + s C G + G^2), a bandpass gain of -2.
+set handGains {
+    a {vo1 1 vo3 1}
+    b {vo1 1 vo3 1}
+    c {vo1 1 vo2 -1}
+    d {vo2 -1 vo3 1}
+    e {vo1 1 vo2 1 vo3 -1}
+    f {vo1 1 vo3 -1}
+    g {vo1 -1 vo2 1}
+    h {vo2 1 vo3 -1}
+    i {vo1 -1 vo2 1 vo3 1}
+    j {vo1 -1 vo3 1}
+    k {vo2 -2}
+    l {vo1 1 vo2 1}
+    m {vo2 1 vo3 1}
+}
+
+# fo and Q at the proof values, worked from equation (4) by hand.
+set handPairs {
+    type_a 318.31e3 1.0    type_b 318.31e3 1.0    type_c 318.31e3 1.0
+    type_d 318.31e3 1.0    type_e 318.31e3 1.0    type_f 450.16e3 1.4142
+    type_g 318.31e3 1.0    type_h 318.31e3 1.0    type_i 318.31e3 1.0
+    type_j 450.16e3 1.4142 type_k 318.31e3 1.0    type_l 225.08e3 0.70711
+    type_m 450.16e3 0.70711
+    type_a_unequal 290.58e3 5.4772 type_k_unequal 355.88e3 0.63888
+}
+
+foreach {letter signals conditions responses} $paperTypes {
+    test equations-table-$letter "type ($letter) is held as the paper lists it" -body {
+        set type [biquad::type $letter]
+        list \
+            [expr {[dict get $type signals] eq $signals}] \
+            [expr {[lmap {text left right} [dict get $type conditions] {set text}] eq $conditions}] \
+            [expr {[dict get $type responses] eq $responses}]
+    } -result {1 1 1}
+}
+
 dict for {name case} $ideal_cases {
     if {![regexp {^type_([a-m])$} $name -> letter]} {
         continue
@@ -132,6 +190,23 @@ dict for {name case} $ideal_cases {
             }
         }
         set misses
+    } -result {}
+
+    test equations-gain-$letter "type ($letter) has the gains worked by hand" -body {
+        set transfer [biquad::type_transfer $letter [biquad::design [dict get $case values]]]
+        set misses {}
+        dict for {output gain} [dict get $handGains $letter] {
+            set kind [dict get $transfer kinds $output]
+            lappend misses {*}[miss "$output $kind" \
+                [biquad::gain $kind [dict get $transfer $output] [dict get $transfer denominator]] $gain 1e-9]
+        }
+        set misses
+    } -result {}
+}
+
+foreach {name fo q} $handPairs {
+    test equations-pair-$name "case $name has the fo and Q worked by hand" -body {
+        pair_misses [biquad::pair [biquad::design [dict get $ideal_cases $name values]]] $fo $q 1e-4
     } -result {}
 }
 
@@ -159,11 +234,13 @@ set refusals {
     h {C1 49.5e-12} {C2 = C1}
     i {C2 50.5e-12} {C2 = C1}
     j {C1 50e-12} {2 C2 G2 = 2 C1 G2 + C2 G1}
+    l {C2 40e-12} {C2 = C1}
     l {R2 10e3} {R2 = 2 R1}
+    m {R2 12e3} {R2 = R1}
     m {C2 50e-12} {C2 = 0.5 C1}
 }
 foreach {letter change condition} $refusals {
-    test equations-refuse-$letter "type ($letter) is refused without $condition" -body {
+    test equations-refuse-$letter-[lindex $change 0] "type ($letter) is refused without $condition" -body {
         set values [dict merge [dict get $ideal_cases type_$letter values] $change]
         biquad::type_transfer $letter [biquad::design $values]
     } -returnCodes error -result "*needs $condition,*" -match glob
@@ -214,6 +291,32 @@ test equations-bad-infinite "an infinite value is refused" -body {
     biquad::design R1 Inf R2 10e3 C1 50e-12 C2 50e-12
 } -returnCodes error -result {R1 is not a number: Inf}
 
+test equations-bad-hex "a hexadecimal number is refused" -body {
+    biquad::design R1 0x2710 R2 10e3 C1 50e-12 C2 50e-12
+} -returnCodes error -result {R1 is not a number: 0x2710}
+
+test equations-bad-padded "a number padded with blanks is refused" -body {
+    biquad::design R1 10e3 R2 { 10e3 } C1 50e-12 C2 50e-12
+} -returnCodes error -result {R2 is not a number:  10e3 }
+
+test equations-bad-repeated "a value given twice is refused" -body {
+    biquad::design R1 10e3 R2 10e3 C1 50e-12 C2 50e-12 R1 20e3
+} -returnCodes error -result {R1 is given twice}
+
+test equations-bad-range "values that give no finite omega_o are refused" -body {
+    biquad::pair [biquad::design R1 1e-200 R2 1e-200 C1 1e-200 C2 1e-200]
+} -returnCodes error -result {values out of range: *} -match glob
+
+test equations-bad-design "a dictionary not made by biquad::design is refused" -body {
+    biquad::transfer {R1 10e3 R2 10e3 C1 50e-12 C2 50e-12} vin1
+} -returnCodes error -result {not a design made by biquad::design: no G1}
+
+foreach tolerance {-1e-9 x} {
+    test equations-bad-tolerance-$tolerance "a tolerance of $tolerance is refused" -body {
+        biquad::check_type e [biquad::design $paper] $tolerance
+    } -returnCodes error -result "a tolerance is a number of 0 or more, not: $tolerance"
+}
+
 test equations-bad-name "an unknown value name is refused" -body {
     biquad::design R1 10e3 R2 10e3 R3 10e3 C1 50e-12 C2 50e-12
 } -returnCodes error -result {unknown design value R3, the values are R1, R2, C1, C2, a1, a2, b1, b2}
@@ -260,6 +363,35 @@ test equations-shortcut "with R2 halved the -90 degree point of Vo2 reads 367.6 
         [miss gain $gain 1.732 2e-4] \
         [pair_misses [biquad::pair [biquad::design R1 50e3 R2 25e3 C1 10e-12 C2 10e-12]] 450.16e3 1.4142 1e-4]
 } -result {}
+
+# CLASSIFICATION
+# Numerators over s^2 + s + 1, so omega_o = 1 and Q = 1.
+foreach {label numerator kind} {
+    lowpass {2 0 0} lowpass
+    bandpass {0 -1 0} bandpass
+    highpass {0 0 3} highpass
+    notch {1 0 1} notch
+    notch-off {1 0 2} other
+    notch-inverted {-1 0 -1} notch
+    notch-signs {1 0 -1} other
+    allpass {1 -1 1} allpass
+    allpass-damping {1 -0.5 1} other
+    allpass-ends {1 -1 2} other
+    lowpass-zero {1 1 0} other
+    zero {0 0 0} zero
+} {
+    test equations-classify-$label "$numerator over s^2 + s + 1 is $kind" -body {
+        biquad::classify $numerator {1 1 1}
+    } -result $kind
+}
+
+test equations-classify-scaled "a notch with real values keeps its kind" -body {
+    biquad::classify {4e-10 0 1e-22} {4e-10 2e-16 1e-22}
+} -result notch
+
+test equations-classify-near "a notch zero 1e-6 off omega_o is other" -body {
+    biquad::classify {4.000004e-10 0 1e-22} {4e-10 2e-16 1e-22}
+} -result other
 
 # ROOTS AND POLES
 test equations-roots-real "roots of (s + 1)(s + 1e6) keep the small root's digits" -body {
@@ -396,6 +528,11 @@ test equations-fit-zero "an output that is zero everywhere fails" -body {
     lassign [type_sweep e $paper] frequencies responses
     biquad::fit $frequencies [list [lrepeat [llength $frequencies] {0.0 0.0}]]
 } -returnCodes error -result {an output is zero at every point of the fit}
+
+test equations-fit-flat "a flat response holds no pole pair" -body {
+    set frequencies [lmap index {1 2 3 4 5 6 7 8} {expr {$index * 1e5}}]
+    biquad::fit $frequencies [list [lrepeat 8 {1.0 0.0}]]
+} -returnCodes error -result {the pole-pair fit is singular: the points hold no pole pair}
 
 test equations-fit-window "a window with too few points fails" -body {
     lassign [type_sweep e $paper 11] frequencies responses
@@ -552,6 +689,21 @@ dict for {name case} $ideal_cases {
         }
         set misses
     } -result {}
+
+    if {[regexp {^type_([a-m])$} $name -> letter]} {
+        test equations-proof-hand-$name "case $name: the fitted gains are those worked by hand" -body {
+            set fit [fitted $name]
+            set transfer [case_transfer $name]
+            set misses {}
+            dict for {output gain} [dict get $handGains $letter] {
+                set index [lsearch {vo1 vo2 vo3} $output]
+                set kind [dict get $transfer kinds $output]
+                set measured [biquad::gain $kind [lindex [dict get $fit numerators] $index] [dict get $fit denominator]]
+                lappend misses {*}[miss "$output $kind gain" $measured $gain 0.01]
+            }
+            set misses
+        } -result {}
+    }
 
     test equations-proof-ac-$name "case $name: every .ac point is within 0.1 % of the output's peak" -body {
         set ac [dict get [run $name] ac]

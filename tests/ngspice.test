@@ -95,6 +95,30 @@ test ngspice-cores "the core count is a positive whole number" -body {
     expr {[ngspice::cores] >= 1}
 } -result 1
 
+proc peak_of {count workers} {
+    global ideal
+    set folder [scratch]
+    set jobs {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend jobs [list [file join $ideal type_a.sp] [file join $folder run$index] {}]
+    }
+    try {
+        ngspice::batch $jobs $workers
+    } finally {
+        file delete -force $folder
+    }
+    return $ngspice::peak
+}
+
+test ngspice-batch-spread "runs overlap up to the worker count and no further" -body {
+    list [peak_of 4 1] [peak_of 4 3] [peak_of 2 3]
+} -result {1 3 2}
+
+test ngspice-batch-cores "without a worker count the batch takes every core" -body {
+    set cores [ngspice::cores]
+    expr {[peak_of [expr {$cores + 1}] 0] == $cores}
+} -result 1
+
 test ngspice-start-up "each run folder has a start-up file with one thread" -setup {
     set folder [scratch]
 } -body {

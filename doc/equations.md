@@ -24,7 +24,7 @@ The layer solves these by Cramer's rule on polynomials in s. Each signal input i
 
     D(s) = C1 C2 s^2 + (a2 b2 C1 G2 + C2 G1 - a1 b1 C2 G2) s + a2 b2 G1 G2
 
-and with a = b = 1 the numerators are those of equation (1). omega_o and Q come from equation (4). A design whose s term of D is not positive has no stable pole pair and is refused.
+and with a = b = 1 the numerators are those of equation (1). omega_o and Q come from equation (4). `biquad::transfer` gives the polynomials of any design, while `biquad::pair` and `biquad::type_transfer` refuse a design whose s term of D is not positive, because it has no stable pole pair.
 
 ## Thirteen types
 
@@ -48,9 +48,9 @@ Each type is held as data: the inputs that carry the signal (all others grounded
 
 The proof values start from R1 = R2 = 10 kOhm and C1 = C2 = 50 pF, and the column names only what differs. Inverted responses (the highpass at Vo3 of type (e), for example) are listed by kind, and their gain carries the sign.
 
-The letters follow the paper's list in order. Our copy of the paper breaks at a figure inside type (f) and gives it a lowpass at Vo2 and a highpass at Vo3. Equation (1) gives Vo3 = -s^2 C1 C2 / D, a highpass, as the paper's Figure 4 shows. Vo2 of type (f) is G2 (G1 - s C1 / 2) / D, whose zero lies at s = +2 G1 / C1 in the right half plane, so the layer marks it other.
+Our copy of the paper labels only type (m), so the letters were given by counting its list in order. The list breaks at a figure inside type (f), and the fragment after the figure is read as the end of (f). That reading gives thirteen types and makes (e) and (i) the types with three outputs, as the paper's conclusion says. The copy then gives type (f) a lowpass at Vo2 and a highpass at Vo3. Equation (1) gives Vo3 = -s^2 C1 C2 / D, a highpass, as the paper's Figure 4 shows. Vo2 of type (f) is G2 (G1 - s C1 / 2) / D, whose zero lies at s = +2 G1 / C1 in the right half plane, so the layer marks it other.
 
-The layer classifies a numerator by its coefficients scaled to s / omega_o (a zero coefficient is one under 1e-9 of the largest), and the type tests hold every named response to that. The gain that names a response is taken at DC for a lowpass, notch or allpass, at high frequency for a highpass and at omega_o for a bandpass. For an output marked other it is |H(j omega_o)|.
+The layer classifies a numerator by its coefficients scaled to s / omega_o (a zero coefficient is one under 1e-9 of the largest), and the type tests hold every named response to that. The tests also hold the type table to the paper's list typed out separately in tests/equations.test, and the gains and the fo and Q of the table above to values worked by hand. The response names of a type are what it is meant to give. With tracking errors the same names stay, although the notch or allpass is then no longer exact. The gain that names a response is taken at DC for a lowpass, notch or allpass, at high frequency for a highpass and at omega_o for a bandpass. For an output marked other it is |H(j omega_o)|.
 
 The layer checks itself on the paper's points (`biquad::self_check`): 10 kOhm and 50 pF give 318.31 kHz at Q = 1, R2 = 5 kOhm gives 450.16 kHz at Q = 1.414, and the product point of 50 kOhm and 10 pF gives 318.31 kHz at Q = 1.
 
@@ -58,7 +58,7 @@ The layer checks itself on the paper's points (`biquad::self_check`): 10 kOhm an
 
 fo and Q of a simulated response come from a fit of the pole pair, never from a phase point or a peak. With R2 halved the -90 degree point of Vo2 lies at 367.6 kHz and the gain there is 1.73 times the DC gain, while the poles are at 450.16 kHz and Q = 1.414 (test equations-shortcut, on the layer's own Vo2).
 
-`biquad::fit` fits N_k(s) / (s^2 + a1 s + a0) to every output k at once, with one denominator. It solves the linearised problem N - H D = H s^2 by least squares (Levy's method), then reweights each point by 1/|D| of the last solution (Sanathanan and Koerner), four passes in all. Frequencies are scaled to the centre of the points and each output to its own peak. The fit runs once on every point and once more on the points within a factor of 2 of the first fo. It fails when the model misses any point by more than 1 % of that output's peak, when it finds no stable pair, or with fewer than 5 points.
+`biquad::fit` fits N_k(s) / (s^2 + a1 s + a0) to every output k at once, with one denominator. It solves the linearised problem N(s) - H(s) (a1 s + a0) = H(s) s^2 by least squares (Levy's method), then reweights each point by 1/|D| of the last solution (Sanathanan and Koerner), four passes in all. Frequencies are scaled to the centre of the points and each output to its own peak. The fit runs once on every point and once more on the points within a factor of 2 of the first fo. It fails when the model misses any point of that second pass by more than 1 % of the output's peak, when it finds no stable pair, when the points hold no pole pair at all (a flat response), or with fewer than 5 points.
 
 A pole close to the pair biases the fit. A third pole at 1 MHz under the product point's response moves the fitted fo to 312.3 kHz and leaves a residual of 1.2 %, so the default limit refuses it. A third pole at 3 MHz moves fo to 318.0 kHz (0.1 %) and leaves 0.09 % (test equations-fit-third-pole). The real DVCC's own poles must therefore sit well above fo, or the ac bench must narrow its window.
 
@@ -78,7 +78,7 @@ The cases are the thirteen types at the values above, types (a) and (k) at unequ
 
 In `make test` on 2026-12-25 the worst deviation over the 26 cases was 2e-11 % between the fit and the layer and 3e-10 % between .pz and the layer (the summary line that tests/equations.test prints). These are ideal networks, so the agreement shows that the layer and the fit are right, not how well the fit copes with a real DVCC.
 
-Bad input fails with a message: an unknown type, a zero or negative component or tracking factor, a missing or unknown value, a garbled number (a SPICE suffix such as 10k counts as garbled), an unknown or repeated input, a type whose condition is not met, and, in the fit and its readers, missing or garbled ac data, garbled pole lines and frequencies out of order.
+Bad input fails with a message: an unknown type, a zero or negative component or tracking factor, a missing, repeated or unknown value, a garbled number (only plain decimal numbers are taken, so 10k, 0x2710 and padded text count as garbled), values that give no finite omega_o, an unknown or repeated input, a type whose condition is not met, a tolerance that is negative or no number, and, in the fit and its readers, missing or garbled ac data, garbled pole lines and frequencies out of order.
 
 ## What tcllib gives and what was written
 
