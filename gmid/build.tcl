@@ -33,32 +33,18 @@ namespace eval build {
 }
 
 # READING NGSPICE OUTPUT
-# wrdata with one scale and vector names: a header row, then numbers.
 proc build::read_columns {path} {
-    set lines [gmid::read_lines $path "ngspice output"]
-    while {[llength $lines] && [string trim [lindex $lines end]] eq ""} {
-        set lines [lrange $lines 0 end-1]
-    }
-    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    lassign [gmid::read_wrdata $path] header rows
     set columns [dict create]
     foreach name $header {
         dict set columns $name {}
     }
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != [llength $header]} {
-            error "line $number of $path has [llength $fields] fields, not [llength $header]"
-        }
-        foreach name $header field $fields {
-            if {![gmid::finite $field]} {
-                error "line $number of $path: '$field' is not a number"
-            }
+    foreach row $rows {
+        foreach name $header field $row {
             dict lappend columns $name $field
         }
     }
-    if {[llength $lines] < 3} {
+    if {[llength $rows] < 2} {
         error "$path holds too few rows"
     }
     return $columns

@@ -1,3 +1,4 @@
+package require gmid
 package require math::complexnumbers
 package require math::linearalgebra
 package require math::polynomials
@@ -37,12 +38,8 @@ namespace eval biquad {
 }
 
 # DESIGN VALUES
-# A plain decimal number, so that hexadecimal, padded or suffixed text is no
-# number here even where Tcl would read it.
-proc biquad::finite {text} {
-    return [expr {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
-        && abs($text) < 1e300}]
-}
+# Numbers are read with gmid::finite, which takes plain decimal text only, so
+# that hexadecimal, padded or suffixed values are refused.
 
 proc biquad::checked {design} {
     foreach name {R1 R2 C1 C2 G1 G2 a1 a2 b1 b2} {
@@ -74,7 +71,7 @@ proc biquad::design {args} {
             error "$name is given twice"
         }
         lappend given $name
-        if {![finite $value]} {
+        if {![gmid::finite $value]} {
             error "$name is not a number: $value"
         }
         if {$value <= 0} {
@@ -120,10 +117,6 @@ proc biquad::coefficients {polynomial} {
         lappend list 0.0
     }
     return $list
-}
-
-proc biquad::plus {first second} {
-    return [::math::polynomials::addPolyn $first $second]
 }
 
 proc biquad::minus {first second} {
@@ -195,7 +188,7 @@ proc biquad::pair {design} {
     if {[catch {
         set omega [expr {sqrt($G1 * $G2 * $a2 * $b2 / ($C1 * $C2))}]
         set q [expr {sqrt($C1 * $C2 * $G1 * $G2 * $a2 * $b2) / $damping}]
-    }] || ![finite $omega] || ![finite $q] || $omega == 0 || $q == 0} {
+    }] || ![gmid::finite $omega] || ![gmid::finite $q] || $omega == 0 || $q == 0} {
         error $range
     }
     return [dict create omega $omega fo [expr {$omega / (2 * $pi)}] q $q]
@@ -333,7 +326,7 @@ proc biquad::type {name} {
 
 proc biquad::check_type {name design {tolerance 1e-9}} {
     set conditions [dict get [type $name] conditions]
-    if {![finite $tolerance] || $tolerance < 0} {
+    if {![gmid::finite $tolerance] || $tolerance < 0} {
         error "a tolerance is a number of 0 or more, not: $tolerance"
     }
     checked $design
@@ -394,7 +387,7 @@ proc biquad::read_poles {text} {
             continue
         }
         if {![regexp {^pole\(\d+\) = (\S+),(\S+)$} $line -> real imaginary]
-                || ![finite $real] || ![finite $imaginary]} {
+                || ![gmid::finite $real] || ![gmid::finite $imaginary]} {
             error "unparsable pole line: $line"
         }
         lappend poles [list $real $imaginary]
@@ -408,14 +401,7 @@ proc biquad::read_poles {text} {
 # Reads a wrdata file of complex vectors written with wr_singlescale and
 # wr_vecnames: frequency, then the real and imaginary part of each vector.
 proc biquad::read_ac {path} {
-    if {![file exists $path]} {
-        error "no ac data at $path"
-    }
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-
-    set header [lindex $lines 0]
+    lassign [gmid::read_wrdata $path] header rows
     if {[lindex $header 0] ne "frequency" || [llength $header] < 3 || [llength $header] % 2 == 0} {
         error "no ac header in $path: $header"
     }
@@ -426,27 +412,19 @@ proc biquad::read_ac {path} {
         }
         lappend names $real
     }
+    if {![llength $rows]} {
+        error "no ac points in $path"
+    }
 
     set frequencies {}
     set responses [lrepeat [llength $names] {}]
-    foreach line [lrange $lines 1 end] {
-        if {[llength $line] != [llength $header]} {
-            error "unparsable ac line in $path: $line"
-        }
-        foreach value $line {
-            if {![finite $value]} {
-                error "unparsable ac line in $path: $line"
-            }
-        }
-        lappend frequencies [lindex $line 0]
+    foreach row $rows {
+        lappend frequencies [lindex $row 0]
         set index 0
-        foreach {real imaginary} [lrange $line 1 end] {
+        foreach {real imaginary} [lrange $row 1 end] {
             lset responses $index [concat [lindex $responses $index] [list [list $real $imaginary]]]
             incr index
         }
-    }
-    if {![llength $frequencies]} {
-        error "no ac points in $path"
     }
     return [dict create names $names frequencies $frequencies responses $responses]
 }
@@ -517,7 +495,7 @@ proc biquad::fit_once {frequencies responses} {
     }
 
     foreach value $solution {
-        if {![finite $value]} {
+        if {![gmid::finite $value]} {
             error "the pole-pair fit did not converge: $solution"
         }
     }
@@ -558,12 +536,18 @@ proc biquad::fit_once {frequencies responses} {
 # the first fo. The fit fails where the model misses a point by more than
 # limit of that output's largest magnitude.
 proc biquad::fit {frequencies responses {limit 0.01} {window 2.0}} {
+    if {![gmid::finite $limit] || $limit <= 0} {
+        error "a fit limit is a positive number, not: $limit"
+    }
+    if {![gmid::finite $window] || $window <= 1} {
+        error "a fit window is a number over 1, not: $window"
+    }
     if {![llength $responses]} {
         error "no output to fit"
     }
     set previous 0
     foreach frequency $frequencies {
-        if {![finite $frequency] || $frequency <= $previous} {
+        if {![gmid::finite $frequency] || $frequency <= $previous} {
             error "fit frequencies must be positive and rising, not: $frequency"
         }
         set previous $frequency
@@ -573,7 +557,7 @@ proc biquad::fit {frequencies responses {limit 0.01} {window 2.0}} {
             error "an output has [llength $values] values for [llength $frequencies] frequencies"
         }
         foreach value $values {
-            if {[llength $value] != 2 || ![finite [lindex $value 0]] || ![finite [lindex $value 1]]} {
+            if {[llength $value] != 2 || ![gmid::finite [lindex $value 0]] || ![gmid::finite [lindex $value 1]]} {
                 error "not a complex value: $value"
             }
         }

@@ -63,6 +63,33 @@ proc gmid::read_lines {path what} {
     return $lines
 }
 
+# wrdata with one scale and vector names: the header's names and the rows of
+# numbers. Blank lines at the end are dropped, and any other line must hold a
+# number under every name.
+proc gmid::read_wrdata {path} {
+    set lines [read_lines $path "ngspice output"]
+    while {[llength $lines] && [string trim [lindex $lines end]] eq ""} {
+        set lines [lrange $lines 0 end-1]
+    }
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    set rows {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $header]} {
+            error "line $number of $path has [llength $fields] fields, not [llength $header]"
+        }
+        foreach field $fields {
+            if {![finite $field]} {
+                error "line $number of $path: '$field' is not a number"
+            }
+        }
+        lappend rows $fields
+    }
+    return [list $header $rows]
+}
+
 # Returns a dict of column name to list of values. Columns named in text may
 # hold any word; every other field must be a finite number.
 proc gmid::read_table {path wanted {text {}}} {

@@ -71,12 +71,12 @@ proc read_results {log} {
     foreach line [split $text \n] {
         set line [string trim $line]
         if {[string match frequency* $line]} {
-            if {![regexp {^frequency = (\S+),} $line -> frequency] || ![biquad::finite $frequency]} {
+            if {![regexp {^frequency = (\S+),} $line -> frequency] || ![gmid::finite $frequency]} {
                 error "unparsable frequency line: $line"
             }
             lappend responses $frequency
         } elseif {[string match vm(* $line]} {
-            if {![regexp {^vm\(n[123]\) = (\S+)$} $line -> magnitude] || ![biquad::finite $magnitude]
+            if {![regexp {^vm\(n[123]\) = (\S+)$} $line -> magnitude] || ![gmid::finite $magnitude]
                     || ![llength $responses]} {
                 error "unparsable magnitude line: $line"
             }

@@ -534,6 +534,17 @@ test equations-fit-flat "a flat response holds no pole pair" -body {
     biquad::fit $frequencies [list [lrepeat 8 {1.0 0.0}]]
 } -returnCodes error -result {the pole-pair fit is singular: the points hold no pole pair}
 
+foreach {label limit window message} {
+    limit-zero 0 2 {a fit limit is a positive number, not: 0}
+    limit-garbled 1x 2 {a fit limit is a positive number, not: 1x}
+    window-one 0.01 1 {a fit window is a number over 1, not: 1}
+    window-garbled 0.01 two {a fit window is a number over 1, not: two}
+} {
+    test equations-fit-$label "a fit $label is refused" -body {
+        biquad::fit {*}[type_sweep e $paper] $limit $window
+    } -returnCodes error -result $message
+}
+
 test equations-fit-window "a window with too few points fails" -body {
     lassign [type_sweep e $paper 11] frequencies responses
     biquad::fit $frequencies $responses 0.01 1.2
@@ -568,11 +579,12 @@ test equations-ac-read "a wrdata file gives frequencies and complex values" -set
 } -result {{v(n1) v(n2)} 2 {1.0e+00 -3.1e-02}}
 
 foreach {label text message} [list \
-    missing {} {no ac data at *} \
-    header " freq v(n1) v(n1)\n$acRow" {no ac header in *} \
+    missing {} {no ngspice output at *} \
+    header " freq v(n1) v(n1)\n 1.0e+04 9.9e-01 -3.1e-02\n" {no ac header in *} \
     unpaired " frequency v(n1) v(n2) v(n2) v(n1)\n$acRow" {ac header of * does not pair *} \
-    short "$acHeader 1.0e+04 9.9e-01 -3.1e-02 1.0e+00\n" {unparsable ac line in *} \
-    nan "$acHeader 1.0e+04 9.9e-01 nan 1.0e+00 -3.1e-02\n" {unparsable ac line in *} \
+    short "$acHeader 1.0e+04 9.9e-01 -3.1e-02 1.0e+00\n" {line 2 of * has 4 fields, not 5} \
+    nan "$acHeader 1.0e+04 9.9e-01 nan 1.0e+00 -3.1e-02\n" {line 2 of *: 'nan' is not a number} \
+    blank "$acHeader\n$acRow" {line 2 of * has 0 fields, not 5} \
     empty $acHeader {no ac points in *}] {
     test equations-ac-$label "ac data that is $label fails" -setup {
         set folder [scratch]
