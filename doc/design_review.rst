@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the block was given, with the specification and the locked limits, to reviewers who had no part in it. They worked concrete cases through it by hand calculation, small ngspice runs of kit devices and linear macromodels, since no transistor-level DVCC existed then. A second set of cases was found later by reading the plan and the specification. Cases 12 to 14 are that set, each checked by the shortest ngspice run that shows it. Each failing case is listed below with the fix now in the plan and the test or run that covers it. Where that test is not built yet, the pending row that holds it is named.
+The plan of the block was given, with the specification and the locked limits, to reviewers who had no part in it. They worked concrete cases through it by hand calculation, small ngspice runs of kit devices and linear macromodels, since no transistor-level DVCC existed then. A second set of cases was found later by reading the plan and the specification. Cases 12 to 14 are that set, each checked by the shortest ngspice run that shows it. The plan then moved to the paper's connection (case 12), and cases 15 to 18 come from one more review of the revised plan by a reviewer who had no part in it. Each failing case is listed below with the fix now in the plan and the test or run that covers it. Where that test is not built yet, the pending row that holds it is named.
 
 The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the voltage and current tracking factors alpha and beta of the DVCC.
 
@@ -30,10 +30,10 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - The loop is compensated at the amplifier output node to a rail with a series resistor, and X carries nothing but its filter element and parasitics. Stability is judged inside the filter.
      - Stability bench on the whole block (margin, peaking, Zx at fo), tracking bench with beta as the complex ratio i_z/i_x at fo, and a sizer test that refuses an X stage of 75 uS against 10.1 pF. Not built: pending bench:stability, bench:tracking and sizer:sizing.
    * - 4
-     - The notch is far more sensitive than the 3 % tracking rows. alpha1 = 0.97 alone gives 27.4 dB, and with beta2 = 1.03 it gives 23.7 dB. Z copies of pfet 40/1 mismatch by 2.2 % sigma, and 95 of 100 sets of 40 samples then miss 25 dB.
+     - The notch is far more sensitive than the 3 % tracking rows. alpha1 = 0.97 alone gives 27.4 dB. Z copies of pfet 40/1 mismatch by 2.2 % sigma, and 95 of 100 sets of 40 samples then miss 25 dB. The review also gave 23.7 dB for alpha1 = 0.97 with beta2 = 1.03, which is the planned connection's figure. In the paper's connection beta2 leaves the notch whole, and the pair gives 27.6 dB.
      - high
      - One notch budget in the sizer, summed as complex terms at fo with the random part at three sigma. R1 and R2 bodies of about 270 um2, and output PMOS gm/ID chosen from matching with the gate load fed back into the loop design.
-     - Equation-layer tests that reproduce the notch figures, and notch_depth_mc on the schematic before layout and after extraction. Not built: pending sizer:equations and dvcc_biquad:spec:notch_depth_mc. The AVT that the random part is sized from is in the gm/ID tables (gmid/tables/mismatch.csv), held to the kit's card and to a device of four times the area by gmid-avt-1 and gmid-avt-2 in tests/gmid.test. With AVT = 8.3 mV um a pfet 40/1 pair differs by 1.3 mV in threshold, and at 5 uA the tt table gives gm/ID = 16.6, so the currents differ by 2.2 %, as the case states.
+     - tests/equations.test holds the notch function of the equation layer (``biquad::notch``) to ideal-source decks of the paper's connection: equations-notch-figure-notch_a1_0p97 reads 27.44 dB in the layer and in ngspice, and equations-notch-spice-notch_a1_0p97_b2_1p03 reads 27.62 dB in both. connection-case-4 in tests/connection.test reads 23.7 dB from the planned connection's deck and 27.6 dB from the paper's. notch_depth_mc on the schematic before layout and after extraction is not built: pending dvcc_biquad:spec:notch_depth_mc. The AVT that the random part is sized from is in the gm/ID tables (gmid/tables/mismatch.csv), held to the kit's card and to a device of four times the area by gmid-avt-1 and gmid-avt-2 in tests/gmid.test. With AVT = 8.3 mV um a pfet 40/1 pair differs by 1.3 mV in threshold, and at 5 uA the tt table gives gm/ID = 16.6, so the currents differ by 2.2 %, as the case states.
    * - 5
      - The first CI plan took 78 to 108 minutes on two cores, against 60, because every ngspice start loads the kit in about 5 s.
      - high
@@ -45,25 +45,25 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - Noise is budgeted by device group, with area and low gm/ID on the X and Z devices and their sinks rather than on the input pairs.
      - Noise bench breakdown at tt and tt_hot, compared at one point with the sizer. Not built: pending bench:noise and sizer:sizing. The drain current noise densities that the sizer will read are in the gm/ID tables, held at one point to .noise across a noiseless load by gmid-point-3 in tests/gmid.test.
    * - 7
-     - With tracking errors the planned connection gives a denominator that differs from equation (3) of the reference paper in the sign of the first-order alpha2 and beta2 terms of omega_o and Q.
+     - With tracking errors the planned connection gives a denominator that differs from equation (3) of the reference paper in the sign of the first-order alpha2 and beta2 terms of omega_o and Q. In type (f) its Q sensitivity to a2 b2 is -0.5, where equation (5) gives -1.5.
      - medium
-     - Case 12 shows that equation (3) belongs to the paper's connection and the plan's denominator to the planned one. The block follows the paper's connection, and the equation layer holds equation (3) alone.
-     - tests/connection.test (the tests named ``connection-beta2-*`` and ``connection-alpha2-*``), and the sensitivity proof at +1 % and -1 %. Not built: pending proof:sensitivities.
+     - Case 12 shows that equation (3) belongs to the paper's connection and the plan's denominator to the planned one. The block follows the paper's connection, and the equation layer holds equations (3), (4) and (5) alone.
+     - tests/connection.test (the tests named ``connection-beta2-*`` and ``connection-alpha2-*``). In tests/equations.test, equations-sens-spice-product, -unequal and -allpass hold equation (5) to .pz of ideal-source decks of the paper's connection with each of C1, C2, G1, G2, alpha1, alpha2, beta1 and beta2 at +1 % and -1 % (among them alpha2 = 1.01 and beta2 = 1.01) within 0.002, and equations-sens-case-7 reads -1.50 for a2 and b2 in type (f).
    * - 8
      - The ac bench read fo at the -90 degree point of Vo2 and Q as a peak ratio. With R2 halved it reads 367.6 kHz and 1.73 where the poles are at 450.16 kHz and Q = 1.414.
      - medium
      - fo and Q come from a second-order fit of the pole pair, checked once against .pz on the ideal netlist, and the notch is read at the fitted fo.
      - tests/equations.test holds the pole-pair fit of the equation layer to .pz on ideal-source decks within 0.1 % in every case, among them R2 = 25 kOhm, beta1 = 1.03 and beta2 = 1.01 at the product point (equations-proof-pz-product_r2_half, equations-proof-pz-product_b1_1p03 and equations-proof-pz-product_b2_1p01). equations-shortcut reads 367.6 kHz and 1.73 at the -90 degree point of Vo2 with R2 halved. The ac bench that uses the fit and reads the notch at the fitted fo is not built: pending bench:ac.
    * - 9
-     - In the planned connection n3 has no filter capacitor, so any capacitance on it floors the notch at about Cn3/C2 (300 fF gives 30.7 dB). A load on vo1 draws an X current that the Z outputs do not copy.
+     - Capacitance at a node that no filter capacitor holds floors the notch. In the planned connection that was n3 (300 fF gave 30.7 dB). In the paper's connection n3 is the X node, and the current into its capacitance flows through X, so both Z outputs copy it: 100 fF at n3 gives 37.1 dB and 500 fF 23.4 dB. Capacitance at n1 floors the notch at about Cn1/C2 (100 fF gives 40.0 dB), and a conductance at n3, such as a load on vo3, is copied too.
      - medium
-     - A Cn3 budget of 150 fF including a 50 fF load, and every output drives only a buffer input. The datasheet states the allowed load of each output. With the connection of case 12, n3 becomes the X node and the floor moves, so the budget is derived again there.
-     - The ac bench with 0, 50 and 500 fF on vo3 at tt, against the equation layer. Not built: pending bench:ac.
+     - Cn3 and Zx form one vector line of the notch budget (1 %), and Cn1/C2 with its 50 fF load has its own line (0.5 %). Every output drives only a buffer input, vo3 takes no resistive load, and the datasheet states the allowed load of each output.
+     - In tests/equations.test, equations-notch-figure-notch_cn1_100f, -notch_cn3_100f and -notch_cn3_150f, and equations-notch-spice-notch_cn3_50f and -notch_cn3_500f hold the layer to ideal-source decks with 50, 100, 150 and 500 fF at n3 and 100 fF at n1. The ac bench with 0, 50 and 500 fF on vo3 at tt against the equation layer is not built: pending bench:ac.
    * - 10
      - A Z sink widened by 20 % moves only the DC level at Vo2 and fails no row, while doubling the Z copy fails everything. Neither makes a useful planted fault.
      - medium
-     - The planted fault gives the Z1 PMOS copy one unit more per twelve units of X (about 8 %, so beta1 = 1.083, which the review puts at a 20.8 dB notch and Q = 1.09, not yet run here). It fails notch_depth while q passes. The sink case is written as a test and listed as a miss.
-     - The missized_z_mirror fault and a tests:miss row for the sink case. Not built: pending fault:missized_z_mirror.
+     - The planted fault gives the Z1 PMOS copy one unit more per twelve units of X (about 8 %, so beta1 = 1.083 at n2), which fails notch_depth while q passes. The sink case is written as a test and listed as a miss.
+     - beta1 = 1.083 gives 20.87 dB at Q = 1.091 in the layer and on the ideal-source deck (equations-notch-figure-notch_b1_1p083, equations-notch-q-b1 and equations-notch-hand-b1 in tests/equations.test), as the review states. The fault itself and the tests:miss row for the sink case are not built: pending fault:missized_z_mirror.
    * - 11
      - At 125 C the reference starts on leakage alone, so a broken start-up leg shows only at the typical and cold corners.
      - low
@@ -84,5 +84,25 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - high
      - The kit's instance line can't be changed, so the noise bench adds the body's 4kT/R to every res_xhigh_po of the netlist under test, as a noise current between its terminals copied from an unloaded plain resistor of the body value. One resistor alone is held to 4kT/R.
      - kit-resistor-4 in tests/kit_resistor.test holds the kit resistor's density to that of its heads within 2 %. The added source and its one-resistor check are not built: pending bench:noise and dvcc_biquad:spec:noise_lp.
+   * - 15
+     - A 1 % Zx rule needs a loop gain of 100 at fo and a crossover near 32 MHz, above the n3 pole at fo C2/Cn3 (21 MHz for 150 fF). A two-pole model gives 44 degrees of margin, and 32 degrees with 300 fF.
+     - high
+     - Zx and Cn3 are one vector line of the notch budget, since an inductive Zx cancels Cn3. The crossover is placed near the n3 pole, Cn3 is held under 200 fF, and the magnitude of Zx at fo meets the 2 % rule.
+     - equations-notch-cancel and equations-notch-figure-notch_cn3_150f_zx in tests/equations.test: with Zx = 383 + j720 Ohm, 150 fF at n3 gives 41.97 dB in the layer and on the ideal-source deck, where 150 fF alone gives 33.60 dB and that Zx alone 36.2 dB. The stability bench (margin, Zx at fo) and the ac bench with 0, 50 and 150 fF on vo3 are not built: pending bench:stability and bench:ac.
+   * - 16
+     - alpha1 and alpha2 both follow the ratio of the two tail currents, which the plan gave no area. A 10 um2 tail at gm/ID 10 spreads by 1.8 %, and all 40 samples then hold 25 dB with a probability of 0.33 to 0.75.
+     - medium
+     - The tail ratio is a line of the random budget, sized for about 0.35 % (a few hundred um2 per tail).
+     - The sizer's random budget test and notch_depth_mc. Not built: pending sizer:sizing and dvcc_biquad:spec:notch_depth_mc. The notch function that the budget will use is held to the ideal-source decks at alpha1 = 0.99 and alpha2 = 0.99 (equations-notch-figure-notch_a1_0p99 and -notch_a2_0p99).
+   * - 17
+     - Budget entries: 0.1 uS at n2 gives 43.0 dB, not 46.0 (that is the figure at n3), and conductance at n3 had no line, although both Z outputs copy it. 0.4 uS of X output conductance gives 34 dB, and a 1 MOhm load on vo3 26 dB.
+     - low
+     - The table was corrected, a line for conductance at n3 added, vo3 takes no resistive load, and X is cascoded together with the Z outputs where they are.
+     - The equations-notch-figure-* tests in tests/equations.test hold every line of the plan's notch table and these figures to ideal-source decks within 0.5 dB, in the layer and in ngspice: 0.1 uS at n2 43.02 dB, at n3 46.02 dB, 0.4 uS at n3 33.98 dB and 1 uS at n3 26.02 dB.
+   * - 18
+     - A reading of 1.110 and 0.882 of R(27 C) at -40 C and 125 C was taken to show that bench rt applies the tempco twice. Those runs loaded the kit's older model set, which puts tc1 = -1.47e-3 on the instance line. The continuous set, which the sign-off runs load, reads 31.51, 31.52 and 31.49 kOhm at -40, 27 and 125 C, so the tool row of case 1 stands.
+     - wrong as stated
+     - The two model sets disagree on tc1. The plan takes R(T) from the continuous card, the set the sign-off loads and the larger current rise, and the rt rewrite refuses to run unless a lone kit resistor reads flat in the model set it is given.
+     - kit-resistor-3 in tests/kit_resistor.test holds the flat resistor in the continuous set, and row 1 gives the older set's reading. The rewrite's refusal test on the older model set is not built: pending bench:rt.
 
 The reviewers also worked these cases and found no fault: the connection reproduces equation (1) for all four inputs and three outputs, the allpass point of 450.16 kHz at Q = 1.414 is right, the input-pair tail keeps at least 0.10 V at fs and -40 C with a 0.8 V input, HD3 at 10 kHz has a large margin, and a shorted reference resistor alone draws 35 to 41 uA.

@@ -9,6 +9,8 @@ namespace eval biquad {
     variable factors {a1 a2 b1 b2}
     variable inputs {vin1 vin2 vin3 vin4}
     variable outputs {vo1 vo2 vo3}
+    variable elements {C1 C2 G1 G2 a1 a2 b1 b2}
+    variable terms {Zx Cn1 Cn2 Cn3 Gn1 Gn2 Gn3}
 
     # THIRTEEN TYPES
     # Section 2 of "Voltage-Mode Universal Biquadratic Filter Using Single
@@ -376,6 +378,224 @@ proc biquad::self_check {} {
         }
     }
     return ok
+}
+
+# SENSITIVITIES
+# Equation (5) as printed, which leaves the tracking factors out of each
+# ratio, so it is exact only where they are 1. omega_o does not depend on a1
+# and b1 (equation (4)), which the paper does not list.
+proc biquad::sensitivities {design} {
+    checked $design
+    dict with design {}
+    set damping [expr {$C1 * $G2 + $C2 * $G1 - $C2 * $G2}]
+    if {$damping <= 0} {
+        error [format "no stable pole pair: C1 G2 + C2 G1 - C2 G2 is %.4g S F, not positive" $damping]
+    }
+    set low [expr {($C2 * $G1 - $C1 * $G2 - $C2 * $G2) / (2 * $damping)}]
+    set tracking [expr {$C2 * $G2 / $damping}]
+    return [dict create \
+        omega {C1 -0.5 C2 -0.5 G1 0.5 G2 0.5 a1 0.0 a2 0.5 b1 0.0 b2 0.5} \
+        q [dict create \
+            C1 $low \
+            C2 [expr {($C1 * $G2 + $C2 * $G2 - $C2 * $G1) / (2 * $damping)}] \
+            G1 [expr {($C1 * $G2 - $C2 * $G1 - $C2 * $G2) / (2 * $damping)}] \
+            G2 [expr {($C2 * $G1 + $C2 * $G2 - $C1 * $G2) / (2 * $damping)}] \
+            a1 $tracking \
+            a2 $low \
+            b1 $tracking \
+            b2 $low]]
+}
+
+# The design with one of C1, C2, G1, G2, a1, a2, b1, b2 multiplied by factor.
+# A conductance moves its resistor by the inverse factor.
+proc biquad::perturbed {design element factor} {
+    variable elements
+    checked $design
+    if {$element ni $elements} {
+        error "unknown element $element, the elements are [join $elements {, }]"
+    }
+    if {![gmid::finite $factor] || $factor <= 0} {
+        error "a factor is a positive number, not: $factor"
+    }
+    dict set design $element [expr {[dict get $design $element] * $factor}]
+    switch -- $element {
+        G1 {dict set design R1 [expr {1.0 / [dict get $design G1]}]}
+        G2 {dict set design R2 [expr {1.0 / [dict get $design G2]}]}
+    }
+    return $design
+}
+
+# omega_o and Q from the nodal determinant, not from equation (4).
+proc biquad::nodal_pair {design} {
+    variable pi
+    lassign [dict get [transfer $design vin1] denominator] d0 d1 d2
+    if {$d0 <= 0 || $d1 <= 0 || $d2 <= 0} {
+        error [format "no stable pole pair: the nodal determinant is %.4g + %.4g s + %.4g s^2" $d0 $d1 $d2]
+    }
+    set omega [expr {sqrt($d0 / $d2)}]
+    return [dict create omega $omega fo [expr {$omega / (2 * $pi)}] q [expr {sqrt($d0 * $d2) / $d1}]]
+}
+
+# Central differences of omega_o and Q of the nodal determinant, each element
+# moved by the factors 1 + step and 1 - step.
+proc biquad::difference_sensitivities {design {step 1e-4}} {
+    variable elements
+    checked $design
+    if {![gmid::finite $step] || $step <= 0 || $step >= 0.5} {
+        error "a step is a number over 0 and under 0.5, not: $step"
+    }
+    set centre [nodal_pair $design]
+    set result [dict create omega {} q {}]
+    foreach element $elements {
+        set up [nodal_pair [perturbed $design $element [expr {1 + $step}]]]
+        set down [nodal_pair [perturbed $design $element [expr {1 - $step}]]]
+        foreach key {omega q} {
+            dict set result $key $element [expr {
+                ([dict get $up $key] - [dict get $down $key]) / (2 * $step * [dict get $centre $key])}]
+        }
+    }
+    return $result
+}
+
+# NOTCH
+# Terms of the notch budget beside the tracking factors and R1 / R2: Zx as
+# {real imaginary} in ohm at omega_o of equation (4), and the capacitance
+# (farad) and conductance (siemens) from n1, n2 and n3 to ground. Every term
+# must be named, so that a budget cannot leave one out unseen.
+proc biquad::terms {values} {
+    variable terms
+    if {[llength $values] % 2} {
+        error "notch terms come in name value pairs: $values"
+    }
+    set checked [dict create]
+    foreach {name value} $values {
+        if {$name ni $terms} {
+            error "unknown notch term $name, the terms are [join $terms {, }]"
+        }
+        if {[dict exists $checked $name]} {
+            error "notch term $name is given twice"
+        }
+        set parts [expr {$name eq "Zx" ? 2 : 1}]
+        if {[llength $value] != $parts} {
+            error "notch term $name needs $parts number[expr {$parts > 1 ? {s, real and imaginary} : {}}], not: $value"
+        }
+        foreach part $value {
+            if {![gmid::finite $part]} {
+                error "notch term $name is not a number: $value"
+            }
+            if {$part < 0} {
+                error "notch term $name must not be negative, got $value"
+            }
+        }
+        dict set checked $name [lmap part $value {expr {double($part)}}]
+    }
+    foreach name $terms {
+        if {![dict exists $checked $name]} {
+            error "missing notch term $name"
+        }
+    }
+    return $checked
+}
+
+# Nodal equations with the terms. Zx is a resistor and an inductor in series
+# with X, which give the stated Zx at omega_o of equation (4).
+#   n1: s C2 (V1 - Vin3) + Yn1 V1 = b2 Ix
+#   n2: (G1 + s C1) V2 - G1 Vin1 - s C1 Vin2 + Yn2 V2 = b1 Ix
+#   n3: V3 = a1 V2 - a2 V1 - Zx Ix,  Ix = G2 (V3 - Vin4) + Yn3 V3
+# Ix is eliminated with P = 1 + Zx (G2 + Yn3). Returns Vo1, Vo2 and Vo3 at
+# one frequency (hertz, 0 for DC) as complex values.
+proc biquad::loaded {design terms signals frequency} {
+    variable pi
+    set signals [signals $signals]
+    checked $design
+    set terms [terms $terms]
+    if {![gmid::finite $frequency] || $frequency < 0} {
+        error "a frequency is a number of 0 or more, not: $frequency"
+    }
+    foreach input {vin1 vin2 vin3 vin4} {
+        set weight($input) [expr {$input in $signals ? 1.0 : 0.0}]
+    }
+    dict with design {}
+    lassign [dict get $terms Zx] rx xx
+    set inductance [expr {$xx / [dict get [pair $design] omega]}]
+    set omega [expr {2 * $pi * $frequency}]
+
+    set s [list 0.0 $omega]
+    set zx [list $rx [expr {$omega * $inductance}]]
+    foreach node {1 2 3} {
+        set y$node [list [lindex [dict get $terms Gn$node] 0] [expr {$omega * [lindex [dict get $terms Cn$node] 0]}]]
+    }
+    set total [cadd [list $G2 0.0] $y3]
+    set p [cadd {1.0 0.0} [cmul $zx $total]]
+    set k [cdiv $total $p]
+    set f [cdiv [list $G2 0.0] $p]
+
+    set sc1 [cmul $s [list $C1 0.0]]
+    set sc2 [cmul $s [list $C2 0.0]]
+    set a11 [cadd [cadd $sc2 $y1] [cscale $k [expr {$b2 * $a2}]]]
+    set a12 [cscale $k [expr {-$b2 * $a1}]]
+    set a21 [cscale $k [expr {$b1 * $a2}]]
+    set a22 [csub [cadd [list $G1 0.0] [cadd $sc1 $y2]] [cscale $k [expr {$b1 * $a1}]]]
+    set right1 [csub [cscale $sc2 $weight(vin3)] [cscale $f [expr {$b2 * $weight(vin4)}]]]
+    set right2 [csub [cadd [list [expr {$G1 * $weight(vin1)}] 0.0] [cscale $sc1 $weight(vin2)]] \
+        [cscale $f [expr {$b1 * $weight(vin4)}]]]
+
+    set determinant [csub [cmul $a11 $a22] [cmul $a12 $a21]]
+    if {[::math::complexnumbers::mod $determinant] == 0} {
+        error "the loaded network is singular at $frequency Hz"
+    }
+    set v1 [cdiv [csub [cmul $right1 $a22] [cmul $a12 $right2]] $determinant]
+    set v2 [cdiv [csub [cmul $a11 $right2] [cmul $a21 $right1]] $determinant]
+    set internal [csub [cscale $v2 $a1] [cscale $v1 $a2]]
+    set v3 [cdiv [cadd $internal [cscale $zx [expr {$G2 * $weight(vin4)}]]] $p]
+    return [list $v1 $v2 $v3]
+}
+
+proc biquad::cadd {x y} {list [expr {[lindex $x 0] + [lindex $y 0]}] [expr {[lindex $x 1] + [lindex $y 1]}]}
+proc biquad::csub {x y} {list [expr {[lindex $x 0] - [lindex $y 0]}] [expr {[lindex $x 1] - [lindex $y 1]}]}
+proc biquad::cscale {x factor} {list [expr {[lindex $x 0] * $factor}] [expr {[lindex $x 1] * $factor}]}
+proc biquad::cmul {x y} {::math::complexnumbers::* $x $y}
+proc biquad::cdiv {x y} {::math::complexnumbers::/ $x $y}
+
+# Depth of the notch at Vo1 in type (e): the DC gain over |Vo1| at the fitted
+# pole frequency, in dB. e is Vo1 at fo over the DC gain. Vo1 and Vo2 are
+# fitted over fo / 10 to 10 fo at 50 points per decade, as the ac decks sweep.
+# Vo3 is left out because it carries the drop over Zx, which is not second
+# order. A notch deeper than round-off can show is given as 300 dB.
+proc biquad::notch {design terms} {
+    checked $design
+    set terms [terms $terms]
+    set fo [dict get [pair $design] fo]
+    set frequencies {}
+    for {set point -50} {$point <= 50} {incr point} {
+        lappend frequencies [expr {$fo * pow(10.0, $point / 50.0)}]
+    }
+    set responses {{} {}}
+    foreach frequency $frequencies {
+        lassign [loaded $design $terms {vin1 vin3} $frequency] vo1 vo2
+        lset responses 0 [concat [lindex $responses 0] [list $vo1]]
+        lset responses 1 [concat [lindex $responses 1] [list $vo2]]
+    }
+    set fit [fit $frequencies $responses]
+    set passband [lindex [loaded $design $terms {vin1 vin3} 0] 0]
+    set atFo [lindex [loaded $design $terms {vin1 vin3} [dict get $fit fo]] 0]
+    set e [cdiv $atFo $passband]
+    return [dict create \
+        depth [depth [::math::complexnumbers::mod $e]] \
+        e $e \
+        fo [dict get $fit fo] \
+        q [dict get $fit q] \
+        residual [dict get $fit residual]]
+}
+
+proc biquad::depth {ratio} {
+    if {![gmid::finite $ratio] || $ratio < 0} {
+        error "a notch ratio is a number of 0 or more, not: $ratio"
+    }
+    if {$ratio < 1e-15} {
+        return 300.0
+    }
+    return [expr {-20 * log10($ratio)}]
 }
 
 # NGSPICE OUTPUT

@@ -22,6 +22,7 @@ set points {
     beta2  {b2 1.01}
     alpha2 {a2 1.01}
     beta1  {b1 1.03}
+    case4  {a1 0.97 b2 1.03}
 }
 
 # DENOMINATORS
@@ -313,7 +314,7 @@ test connection-reader-count "a single pole is an error" -setup {
     file delete -force $folder
 } -returnCodes error -result {expected two poles, found 1}
 
-proc garbled_copy {deck pattern replacement} {
+proc edited_copy {deck pattern replacement {name garbled.sp}} {
     set folder [make_run_folder]
     set channel [open $deck]
     set text [read $channel]
@@ -322,7 +323,7 @@ proc garbled_copy {deck pattern replacement} {
         file delete -force $folder
         error "no line of $deck matches $pattern"
     }
-    set copy [file join $folder garbled.sp]
+    set copy [file join $folder $name]
     set channel [open $copy w]
     puts -nonewline $channel $garbled
     close $channel
@@ -330,7 +331,7 @@ proc garbled_copy {deck pattern replacement} {
 }
 
 test connection-deck-syntax "a deck with a broken value is an error" -setup {
-    set copy [garbled_copy $paperDeck {^C2 n1 vin3 \{c2\}$} "C2 n1 vin3 \{c2"]
+    set copy [edited_copy $paperDeck {^C2 n1 vin3 \{c2\}$} "C2 n1 vin3 \{c2"]
 } -body {
     run_deck $copy
 } -cleanup {
@@ -340,11 +341,31 @@ test connection-deck-syntax "a deck with a broken value is an error" -setup {
 # Without its sense source ngspice still runs the control block and prints the
 # constant plot where the poles would be.
 test connection-deck-sense "a deck without the X sense source is an error" -setup {
-    set copy [garbled_copy $paperDeck {^Vx .*$} {}]
+    set copy [edited_copy $paperDeck {^Vx .*$} {}]
 } -body {
     run_deck $copy
 } -cleanup {
     file delete -force [file dirname $copy]
 } -returnCodes error -match glob -result {ngspice failed on garbled.sp: *}
+
+# CASE 4 OF THE DESIGN REVIEW
+# The review's 23.7 dB for a1 = 0.97 with b2 = 1.03 is the planned
+# connection's notch. Each deck runs again with its middle ac point moved to
+# its own pole frequency, and the notch is Vo1 at 100 Hz over Vo1 there.
+proc notch_at_poles {deck point} {
+    global points
+    set fo [lindex [deck_pair $deck $point] 0]
+    set copy [edited_copy $deck {^ac lin 1 318\.31k 318\.31k$} [format "ac lin 1 %.9g %.9g" $fo $fo] poles.sp]
+    try {
+        set responses [dict get [run_deck $copy [dict get $points $point]] responses]
+    } finally {
+        file delete -force [file dirname $copy]
+    }
+    return [format %.1f [expr {20 * log10([lindex $responses 0 1] / [lindex $responses 1 1])}]]
+}
+
+test connection-case-4 "a1 = 0.97 with b2 = 1.03 gives 23.7 dB in the planned connection, 27.6 dB in the paper's" -body {
+    list [notch_at_poles $plannedDeck case4] [notch_at_poles $paperDeck case4]
+} -result {23.7 27.6}
 
 cleanupTests

@@ -6,7 +6,7 @@ The product point is type (e) of "Voltage-Mode Universal Biquadratic Filter Usin
 
 ## State
 
-The unit transistor cells are drawn and signed off, and the gm/ID tables of their devices are generated. The equation layer gives the transfer functions, the thirteen circuit types and omega_o and Q with tracking errors, and is proved on ideal-source decks. Everything else of the block is still open and listed in `signoff/pending`.
+The unit transistor cells are drawn and signed off, and the gm/ID tables of their devices are generated. The equation layer gives the transfer functions, the thirteen circuit types, omega_o and Q with tracking errors, the sensitivities of equation (5) and the notch of Vo1 with every term of the notch budget, and is proved on ideal-source decks. Everything else of the block is still open and listed in `signoff/pending`.
 
 | Cell | Device | W (um) | L (um) |
 |---|---|---|---|

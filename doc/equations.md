@@ -64,7 +64,7 @@ A pole close to the pair biases the fit. A third pole at 1 MHz under the product
 
 ## Proof against ngspice
 
-tests/cases/ideal holds one ideal-source deck per case, written by tests/cases/ideal/generate.tcl from the case table tests/cases/ideal/cases.tcl. The DVCC is controlled sources: two voltage-controlled voltage sources make X from a1 V(n2) - a2 V(n1), a zero-volt source senses the X current, and two current-controlled current sources copy it into n2 and n1 with gains b1 and b2. Each deck runs .ac from 10 kHz to 10 MHz at 50 points per decade and .pz. tests/equations.test runs all 26 decks at once over the cores (one ngspice thread each) and checks:
+tests/cases/ideal holds the ideal-source decks, written by tests/cases/ideal/generate.tcl from the case table tests/cases/ideal/cases.tcl. The DVCC is controlled sources: two voltage-controlled voltage sources make X from a1 V(n2) - a2 V(n1), a zero-volt source senses the X current, and two current-controlled current sources copy it into n2 and n1 with gains b1 and b2. The 26 proof decks run .ac from 10 kHz to 10 MHz at 50 points per decade and .pz. The sensitivity decks run .pz alone and the notch decks .ac alone (below). tests/equations.test runs all 101 decks at once over the cores (one ngspice thread each) and checks:
 
 | Check | Cases | Tolerance |
 |---|---|---|
@@ -80,10 +80,75 @@ In `make test` on 2026-12-25 the worst deviation over the 26 cases was 2e-11 % b
 
 Bad input fails with a message: an unknown type, a zero or negative component or tracking factor, a missing, repeated or unknown value, a garbled number (only plain decimal numbers are taken, so 10k, 0x2710 and padded text count as garbled), values that give no finite omega_o, an unknown or repeated input, a type whose condition is not met, a tolerance that is negative or no number, and, in the fit and its readers, missing or garbled ac data, garbled pole lines and frequencies out of order.
 
+## Sensitivities
+
+`biquad::sensitivities` gives equation (5) of the paper as printed. The printed ratios leave the tracking factors out, so they are exact where a = b = 1 and approximate elsewhere. omega_o has a sensitivity of 1/2 to G1, G2, a2 and b2, -1/2 to C1 and C2, and none to a1 and b1. `biquad::difference_sensitivities` gives the same figures as central differences of omega_o and Q of the nodal determinant, each of C1, C2, G1, G2, a1, a2, b1 and b2 moved up and down by a step (1e-4 unless given). A conductance is moved through its resistor.
+
+The proof runs .pz on 51 decks: three points as they stand, and each of the eight elements at 1.01 and 0.99 times its value at each point. The sensitivities from .pz are (x(+1 %) - x(-1 %)) / (0.02 x).
+
+| Q sensitivity by equation (5) | C1 | C2 | G1 | G2 | a1, b1 | a2, b2 |
+|---|---|---|---|---|---|---|
+| Product point, type (e): 50 kOhm, 10 pF | -0.5 | 0.5 | -0.5 | 0.5 | 1.0 | -0.5 |
+| Unequal point, type (a): R1 = 30 kOhm, R2 = 60 kOhm, C1 = 12 pF, C2 = 8 pF | -0.1 | 0.1 | -0.3 | 0.3 | 0.4 | -0.1 |
+| Allpass point, type (f): R2 = 25 kOhm | -1.5 | 1.5 | -0.5 | 0.5 | 2.0 | -1.5 |
+
+tests/equations.test holds equation (5) to values worked by hand at all three points (within 1e-12), to the layer's differences at all three (within 1e-6) and to the .pz differences (within 0.002, which a factor of 2 or a wrong sign cannot pass). The .pz differences also match the layer's own differences at the same 1 % steps within 1e-6. In `make test` on 2026-12-25 .pz agreed with equation (5) within 0.0008 at every element and point (the summary line of tests/equations.test), so the printed equation (5) agrees with the netlist of the paper's connection and no case is listed as a miss. At the allpass point Q moves by -1.5 times a change of a2 or b2. The planned connection of the first review gave -0.5 there (design review, case 7).
+
+## Notch
+
+The notch of Vo1 in type (e) is the row that sets most sizes, so the layer computes it with every term of the notch budget at once. `biquad::loaded` solves the nodal equations with the terms:
+
+    n1:  s C2 (V1 - Vin3) + Yn1 V1 = b2 Ix
+    n2:  (G1 + s C1) V2 - G1 Vin1 - s C1 Vin2 + Yn2 V2 = b1 Ix
+    n3:  V3 = a1 V2 - a2 V1 - Zx Ix,  Ix = G2 (V3 - Vin4) + Yn3 V3
+
+where Ynk = Gnk + s Cnk. The current into Cn3 and Gn3 flows through X, so both Z outputs copy it. `biquad::notch` takes a design (R1, R2, C1, C2 and the tracking factors, so the R1 to R2 ratio is part of it) and these terms, every one of which must be named:
+
+| Term | Meaning | Unit |
+|---|---|---|
+| Zx | X output impedance at omega_o, real and imaginary part | Ohm |
+| Cn1, Cn2, Cn3 | capacitance from n1, n2, n3 to ground | F |
+| Gn1, Gn2, Gn3 | conductance from n1, n2, n3 to ground | S |
+
+Zx is held as a resistor and an inductor in series that give the stated value at omega_o of equation (4), so it stays inductive across the sweep as a closed loop's output impedance does. The layer refuses a missing, repeated, unknown, garbled or negative term. The response is computed as complex values, so terms that cancel are seen to cancel.
+
+The depth is read the way the ac bench will read it. Vo1 and Vo2 are fitted for the pole pair over fo/10 to 10 fo at 50 points per decade, and the depth is the DC gain of Vo1 over |Vo1| at the fitted fo, in dB. The layer also returns e, the complex ratio of those two. The DC gain is a1/a2 with tracking errors, so a1 = 0.97 reads 27.4 dB against the DC gain where it would read 27.7 dB against the input. Vo3 is left out of the fit, because with Zx it carries the drop over Zx and is no second-order response. With Zx = 383 + j720 Ohm and 150 fF at n3 a fit that takes Vo3 misses by 1.48 % and fails the 1 % limit (test equations-notch-vo3), so the ac bench must fit Vo1 and Vo2 alone. A notch deeper than round-off can show is given as 300 dB.
+
+The 24 notch decks are type (e) at the product point with the terms below. Each sweeps .ac, and the test fits Vo1 and Vo2 of the sweep and then runs the deck again at the fitted fo and at 1 Hz. The figures are from `make test` on 2026-12-25 (the table that tests/equations.test prints). The budget figure is the plan's or the design review's for the same term.
+
+| Terms (all others 0) | Budget figure | Layer | ngspice | fo (kHz) | Q |
+|---|---|---|---|---|---|
+| alpha1 = 0.97 | 27.4 dB | 27.44 dB | 27.44 dB | 318.31 | 0.971 |
+| alpha1 = 0.99 | 37.0 dB | 36.99 dB | 36.99 dB | 318.31 | 0.990 |
+| alpha2 = 0.99 | 40.0 dB | 39.96 dB | 39.96 dB | 316.71 | 1.005 |
+| beta1 = 0.99 | 40.1 dB | 40.09 dB | 40.09 dB | 318.31 | 0.990 |
+| beta1 = 1.083 | 20.8 dB at Q = 1.09 | 20.87 dB | 20.87 dB | 318.31 | 1.091 |
+| R1 1 % over R2 | 40.0 dB | 40.00 dB | 40.00 dB | 316.73 | 1.005 |
+| alpha1 = 0.97, beta2 = 1.03 | none (see below) | 27.62 dB | 27.62 dB | 323.05 | 0.957 |
+| beta2 = 1.03 | over 60 dB | 299 dB | 233 dB | 323.05 | 0.985 |
+| C1 3 % high | over 60 dB | 291 dB | 254 dB | 313.64 | 0.985 |
+| C2 3 % high | over 60 dB | 300 dB | 253 dB | 313.64 | 1.015 |
+| 100 fF at n1 | 40.0 dB | 40.04 dB | 40.04 dB | 316.73 | 1.005 |
+| 100 fF at n2 | over 60 dB | 291 dB | 232 dB | 316.73 | 0.995 |
+| 50 fF at n3 | none | 43.05 dB | 43.05 dB | 318.31 | 0.995 |
+| 100 fF at n3 | 37.1 dB | 37.08 dB | 37.08 dB | 318.31 | 0.990 |
+| 150 fF at n3 | 33.6 dB | 33.60 dB | 33.60 dB | 318.31 | 0.985 |
+| 500 fF at n3 | none | 23.43 dB | 23.43 dB | 318.31 | 0.952 |
+| 150 fF at n3, Zx = 383 + j720 Ohm | 42.0 dB | 41.97 dB | 41.97 dB | 317.19 | 0.996 |
+| Zx = 500 Ohm | 40.1 dB | 40.09 dB | 40.09 dB | 316.73 | 0.995 |
+| Zx = j500 Ohm | 36.9 dB | 37.01 dB | 37.01 dB | 318.27 | 1.010 |
+| 0.1 uS at n1 | over 60 dB | 290 dB | 238 dB | 318.31 | 0.995 |
+| 0.1 uS at n2 | 43.0 dB | 43.02 dB | 43.02 dB | 319.10 | 0.998 |
+| 0.1 uS at n3 | 46.0 dB | 46.02 dB | 46.02 dB | 319.10 | 1.002 |
+| 0.4 uS at n3 | 34.0 dB | 33.98 dB | 33.98 dB | 321.48 | 1.010 |
+| 1 uS at n3 (1 MOhm load) | 26.0 dB | 26.02 dB | 26.02 dB | 326.17 | 1.025 |
+
+Every budget figure is met within 0.5 dB by both, and the layer agrees with ngspice within 0.05 dB wherever the notch is under 60 dB (within 0.01 dB in this run). Over 60 dB both are limited by round-off and are held only to lie over 60 dB. Every .ac point of Vo1, Vo2 and Vo3 in the notch decks lies within 0.1 % of the output's peak from the loaded network. Two cases are also worked by hand at C1 = C2 and G1 = G2: alpha1 = 1 - d gives e = d (1 + j) / (1 - d^2), and beta1 = 1 + d gives e = -d / (1 - d) with Q = 1 / (1 - d). The layer meets both within 1e-9.
+
+The design review put alpha1 = 0.97 with beta2 = 1.03 at 23.7 dB. That is the planned connection's figure. tests/connection.test reads 23.7 dB from the planned connection's deck at its own poles and 27.6 dB from the paper's, as the layer gives, because beta2 leaves the notch of the paper's connection whole.
+
+A term that doubles e takes 6.02 dB off the notch. tests/equations.test holds that within 0.25 dB for alpha1, alpha2, beta1, R1, real and imaginary Zx, Cn1, Cn3, Gn2 and Gn3. Zx = 383 + j720 Ohm and 150 fF at n3 cancel in part: together they give 42.0 dB, where 150 fF alone gives 33.6 dB.
+
 ## What tcllib gives and what was written
 
 Polynomial products, sums and differences come from math::polynomials, complex arithmetic from math::complexnumbers, the fit's linear solve from math::linearalgebra (solveGauss on the normal equations), and the bisection of the shortcut test from math::calculus. tcllib has no polynomial root finder and its math::polynomials evaluates only at real points, so the layer has its own quadratic roots (with the small root taken as c0 over the large one, to keep its digits) and its own evaluation at complex s. The fit itself (Levy's rows and the reweighting) is written here, because tcllib has no rational fit.
-
-## Not covered yet
-
-The sensitivities of equation (5) and the notch of Vo1 with every term of the notch budget (node capacitances and conductances, complex Zx) are not in the layer yet. They are held by the pending row sizer:equations.
