@@ -112,7 +112,7 @@ where Ynk = Gnk + s Cnk. The current into Cn3 and Gn3 flows through X, so both Z
 
 Zx is held as a resistor and an inductor in series that give the stated value at omega_o of equation (4), so it stays inductive across the sweep as a closed loop's output impedance does. The layer refuses a missing, repeated, unknown, garbled or negative term. The response is computed as complex values, so terms that cancel are seen to cancel.
 
-The depth is read the way the ac bench will read it. Vo1 and Vo2 are fitted for the pole pair over fo/10 to 10 fo at 50 points per decade, and the depth is the DC gain of Vo1 over |Vo1| at the fitted fo, in dB. The layer also returns e, the complex ratio of those two. The DC gain is a1/a2 with tracking errors, so a1 = 0.97 reads 27.4 dB against the DC gain where it would read 27.7 dB against the input. Vo3 is left out of the fit, because with Zx it carries the drop over Zx and is no second-order response. With Zx = 383 + j720 Ohm and 150 fF at n3 a fit that takes Vo3 misses by 1.48 % and fails the 1 % limit (test equations-notch-vo3), so the ac bench must fit Vo1 and Vo2 alone. A notch deeper than round-off can show is given as 300 dB.
+The depth is read the way the ac bench will read it. Vo1 and Vo2 are fitted for the pole pair over fo/10 to 10 fo at 50 points per decade, and the depth is the DC gain of Vo1 over |Vo1| at the fitted fo, in dB. The layer also returns e, which is Vo1 at fo over the DC gain as a complex number. The DC gain is a1/a2 with tracking errors, so against the input a1 = 0.97 would read 20 log10(1/0.97) = 0.26 dB deeper. Vo3 is left out of the fit, because with Zx it carries the drop over Zx and is no second-order response. With Zx = 383 + j720 Ohm and 150 fF at n3 a fit that takes Vo3 misses by 1.48 % and fails the 1 % limit (test equations-notch-vo3), so the ac bench must fit Vo1 and Vo2 alone. A notch deeper than round-off can show is given as 300 dB.
 
 The 24 notch decks are type (e) at the product point with the terms below. Each sweeps .ac, and the test fits Vo1 and Vo2 of the sweep and then runs the deck again at the fitted fo and at 1 Hz. The figures are from `make test` on 2026-12-25 (the table that tests/equations.test prints). The budget figure is the plan's or the design review's for the same term.
 
@@ -147,7 +147,7 @@ Every budget figure is met within 0.5 dB by both, and the layer agrees with ngsp
 
 The design review put alpha1 = 0.97 with beta2 = 1.03 at 23.7 dB. That is the planned connection's figure. tests/connection.test reads 23.7 dB from the planned connection's deck at its own poles and 27.6 dB from the paper's, as the layer gives, because beta2 leaves the notch of the paper's connection whole.
 
-A term that doubles e takes 6.02 dB off the notch. tests/equations.test holds that within 0.25 dB for alpha1, alpha2, beta1, R1, real and imaginary Zx, Cn1, Cn3, Gn2 and Gn3. Zx = 383 + j720 Ohm and 150 fF at n3 cancel in part: together they give 42.0 dB, where 150 fF alone gives 33.6 dB.
+A term that doubles e takes 6.02 dB off the notch. tests/equations.test holds that within 0.25 dB for alpha1, alpha2, beta1, R1, real and imaginary Zx, Cn1, Cn3, Gn2 and Gn3. Zx = 383 + j720 Ohm and 150 fF at n3 cancel in part: together they give 42.0 dB, where 150 fF alone gives 33.6 dB and that Zx alone 36.2 dB (36.1 dB in the plan; test equations-notch-cancel).
 
 ## What tcllib gives and what was written
 
