@@ -551,11 +551,14 @@ proc biquad::loaded {design terms signals frequency} {
     return [list $v1 $v2 $v3]
 }
 
-proc biquad::cadd {x y} {list [expr {[lindex $x 0] + [lindex $y 0]}] [expr {[lindex $x 1] + [lindex $y 1]}]}
-proc biquad::csub {x y} {list [expr {[lindex $x 0] - [lindex $y 0]}] [expr {[lindex $x 1] - [lindex $y 1]}]}
-proc biquad::cscale {x factor} {list [expr {[lindex $x 0] * $factor}] [expr {[lindex $x 1] * $factor}]}
-proc biquad::cmul {x y} {::math::complexnumbers::* $x $y}
-proc biquad::cdiv {x y} {::math::complexnumbers::/ $x $y}
+interp alias {} biquad::cadd {} ::math::complexnumbers::+
+interp alias {} biquad::csub {} ::math::complexnumbers::-
+interp alias {} biquad::cmul {} ::math::complexnumbers::*
+interp alias {} biquad::cdiv {} ::math::complexnumbers::/
+
+proc biquad::cscale {x factor} {
+    return [::math::complexnumbers::* $x [list $factor 0.0]]
+}
 
 # Depth of the notch at Vo1 in type (e): the DC gain over |Vo1| at the fitted
 # pole frequency, in dB. e is Vo1 at fo over the DC gain. Vo1 and Vo2 are

@@ -45,12 +45,8 @@ dict for {point case} $sensitivity_points {
     dict set sensitivity_cases sens_$point [dict merge $case {analysis poles}]
     foreach element {C1 C2 G1 G2 a1 a2 b1 b2} {
         foreach {direction factor} {up 1.01 down 0.99} {
-            set values [dict merge {a1 1 a2 1 b1 1 b2 1} [dict get $case values]]
-            switch -- $element {
-                G1 {dict set values R1 [expr {[dict get $values R1] / $factor}]}
-                G2 {dict set values R2 [expr {[dict get $values R2] / $factor}]}
-                default {dict set values $element [expr {[dict get $values $element] * $factor}]}
-            }
+            set design [biquad::perturbed [biquad::design [dict get $case values]] $element $factor]
+            set values [dict filter $design key R1 R2 C1 C2 a1 a2 b1 b2]
             dict set sensitivity_cases sens_${point}_[string tolower $element]_$direction \
                 [dict create type [dict get $case type] values $values analysis poles]
         }

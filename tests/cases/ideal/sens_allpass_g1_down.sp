@@ -1,6 +1,6 @@
 Ideal DVCC biquad, case sens_allpass_g1_down, type (f), written by tests/cases/ideal/generate.tcl
-.param r1=50505.05050505051 r2=25e3 c1=10e-12 c2=10e-12
-.param a1=1 a2=1 b1=1 b2=1
+.param r1=50505.0505050505 r2=25000.0 c1=1e-11 c2=1e-11
+.param a1=1.0 a2=1.0 b1=1.0 b2=1.0
 
 * INPUTS
 Vsig sig 0 dc 0 ac 1

@@ -1,6 +1,6 @@
 Ideal DVCC biquad, case sens_product_a1_down, type (e), written by tests/cases/ideal/generate.tcl
-.param r1=50e3 r2=50e3 c1=10e-12 c2=10e-12
-.param a1=0.99 a2=1 b1=1 b2=1
+.param r1=50000.0 r2=50000.0 c1=1e-11 c2=1e-11
+.param a1=0.99 a2=1.0 b1=1.0 b2=1.0
 
 * INPUTS
 Vsig sig 0 dc 0 ac 1

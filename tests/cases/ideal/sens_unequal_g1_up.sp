@@ -1,6 +1,6 @@
 Ideal DVCC biquad, case sens_unequal_g1_up, type (a), written by tests/cases/ideal/generate.tcl
-.param r1=29702.970297029704 r2=60e3 c1=12e-12 c2=8e-12
-.param a1=1 a2=1 b1=1 b2=1
+.param r1=29702.970297029704 r2=60000.0 c1=1.2e-11 c2=8e-12
+.param a1=1.0 a2=1.0 b1=1.0 b2=1.0
 
 * INPUTS
 Vsig sig 0 dc 0 ac 1
