@@ -568,18 +568,8 @@ proc biquad::cscale {x factor} {
 proc biquad::notch {design terms} {
     checked $design
     set terms [terms $terms]
-    set fo [dict get [pair $design] fo]
-    set frequencies {}
-    for {set point -50} {$point <= 50} {incr point} {
-        lappend frequencies [expr {$fo * pow(10.0, $point / 50.0)}]
-    }
-    set responses {{} {}}
-    foreach frequency $frequencies {
-        lassign [loaded $design $terms {vin1 vin3} $frequency] vo1 vo2
-        lset responses 0 [concat [lindex $responses 0] [list $vo1]]
-        lset responses 1 [concat [lindex $responses 1] [list $vo2]]
-    }
-    set fit [fit $frequencies $responses]
+    set frequencies [notch_frequencies [dict get [pair $design] fo]]
+    set fit [fit $frequencies [lrange [loaded_sweep $design $terms {vin1 vin3} $frequencies] 0 1]]
     set passband [lindex [loaded $design $terms {vin1 vin3} 0] 0]
     set atFo [lindex [loaded $design $terms {vin1 vin3} [dict get $fit fo]] 0]
     set e [cdiv $atFo $passband]
@@ -589,6 +579,29 @@ proc biquad::notch {design terms} {
         fo [dict get $fit fo] \
         q [dict get $fit q] \
         residual [dict get $fit residual]]
+}
+
+# fo / 10 to 10 fo at 50 points per decade, the sweep of the notch decks.
+proc biquad::notch_frequencies {fo} {
+    set frequencies {}
+    for {set point -50} {$point <= 50} {incr point} {
+        lappend frequencies [expr {$fo * pow(10.0, $point / 50.0)}]
+    }
+    return $frequencies
+}
+
+# The loaded network over a list of frequencies: three lists, Vo1, Vo2 and Vo3.
+proc biquad::loaded_sweep {design terms signals frequencies} {
+    set vo1 {}
+    set vo2 {}
+    set vo3 {}
+    foreach frequency $frequencies {
+        lassign [loaded $design $terms $signals $frequency] value1 value2 value3
+        lappend vo1 $value1
+        lappend vo2 $value2
+        lappend vo3 $value3
+    }
+    return [list $vo1 $vo2 $vo3]
 }
 
 proc biquad::depth {ratio} {

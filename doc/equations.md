@@ -110,7 +110,7 @@ where Ynk = Gnk + s Cnk. The current into Cn3 and Gn3 flows through X, so both Z
 | Cn1, Cn2, Cn3 | capacitance from n1, n2, n3 to ground | F |
 | Gn1, Gn2, Gn3 | conductance from n1, n2, n3 to ground | S |
 
-Zx is held as a resistor and an inductor in series that give the stated value at omega_o of equation (4), so it stays inductive across the sweep as a closed loop's output impedance does. The layer refuses a missing, repeated, unknown, garbled or negative term. The response is computed as complex values, so terms that cancel are seen to cancel.
+Zx is held as a resistor and an inductor in series that give the stated value at omega_o of equation (4), so it stays inductive across the sweep as a closed loop's output impedance does. The layer refuses a missing, repeated, unknown, garbled or negative term. The response is computed as complex values, so terms that cancel are seen to cancel. `biquad::loaded_sweep` gives Vo1, Vo2 and Vo3 over a list of frequencies, and `biquad::notch_frequencies` the notch's sweep of fo/10 to 10 fo at 50 points per decade.
 
 The depth is read the way the ac bench will read it. Vo1 and Vo2 are fitted for the pole pair over fo/10 to 10 fo at 50 points per decade, and the depth is the DC gain of Vo1 over |Vo1| at the fitted fo, in dB. The layer also returns e, which is Vo1 at fo over the DC gain as a complex number. The DC gain is a1/a2 with tracking errors, so against the input a1 = 0.97 would read 20 log10(1/0.97) = 0.26 dB deeper. Vo3 is left out of the fit, because with Zx it carries the drop over Zx and is no second-order response. With Zx = 383 + j720 Ohm and 150 fF at n3 a fit that takes Vo3 misses by 1.48 % and fails the 1 % limit (test equations-notch-vo3), so the ac bench must fit Vo1 and Vo2 alone. A notch deeper than round-off can show is given as 300 dB.
 
