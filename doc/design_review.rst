@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the block was given, with the specification and the locked limits, to reviewers who had no part in it. They worked concrete cases through it by hand calculation, small ngspice runs of kit devices and linear macromodels, since no transistor-level DVCC existed then. A second set of cases was found later by reading the plan and the specification. Cases 12 to 14 are that set, each checked by the shortest ngspice run that shows it. The plan then moved to the paper's connection (case 12), and cases 15 to 18 come from one more review of the revised plan by a reviewer who had no part in it. Each failing case is listed below with the fix now in the plan and the test or run that covers it. Where that test is not built yet, the pending row that holds it is named.
+The plan of the block was given, with the specification and the locked limits, to reviewers who had no part in it. They worked concrete cases through it by hand calculation, small ngspice runs of kit devices and linear macromodels, since no transistor-level DVCC existed then. A second set of cases was found later by reading the plan and the specification. Cases 12 to 14 are that set, each checked by the shortest ngspice run that shows it. The plan then moved to the paper's connection (case 12), and cases 15 to 18 come from one more review of the revised plan by a reviewer who had no part in it. Cases 19 to 23 come from a reading, by one more reviewer who had no part in them, of the work that carries the plan from the equation layer to the reference. Nothing was simulated for them; each rests on the probe figures of the plan and on arithmetic. Each failing case is listed below with the fix now in the plan and the test or run that covers it. Where that test is not built yet, the pending row that holds it is named.
 
 The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the voltage and current tracking factors alpha and beta of the DVCC.
 
@@ -33,7 +33,7 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - The notch is far more sensitive than the 3 % tracking rows. alpha1 = 0.97 alone gives 27.4 dB. Z copies of pfet 40/1 mismatch by 2.2 % sigma, and 95 of 100 sets of 40 samples then miss 25 dB. The review also gave 23.7 dB for alpha1 = 0.97 with beta2 = 1.03, which is the planned connection's figure. In the paper's connection beta2 leaves the notch whole, and the pair gives 27.6 dB.
      - high
      - One notch budget in the sizer, summed as complex terms at fo with the random part at three sigma. R1 and R2 bodies of about 270 um2, and output PMOS gm/ID chosen from matching with the gate load fed back into the loop design.
-     - tests/equations.test holds the notch function of the equation layer (``biquad::notch``) to ideal-source decks of the paper's connection: equations-notch-figure-notch_a1_0p97 reads 27.44 dB in the layer and in ngspice, and equations-notch-spice-notch_a1_0p97_b2_1p03 reads 27.62 dB in both. connection-case-4 in tests/connection.test reads 23.7 dB from the planned connection's deck and 27.6 dB from the paper's. notch_depth_mc on the schematic before layout and after extraction is not built: pending dvcc_biquad:spec:notch_depth_mc. The AVT that the random part is sized from is in the gm/ID tables (gmid/tables/mismatch.csv), held to the kit's card and to a device of four times the area by gmid-avt-1 and gmid-avt-2 in tests/gmid.test. With AVT = 8.3 mV um a pfet 40/1 pair differs by 1.3 mV in threshold, and at 5 uA the tt table gives gm/ID = 16.6, so the currents differ by 2.2 %, as the case states.
+     - tests/equations.test holds the notch function of the equation layer (``biquad::notch``) to ideal-source decks of the paper's connection: equations-notch-figure-notch_a1_0p97 reads 27.44 dB in the layer and in ngspice, and equations-notch-spice-notch_a1_0p97_b2_1p03 reads 27.62 dB in both. connection-case-4 in tests/connection.test reads 23.7 dB from the planned connection's deck and 27.6 dB from the paper's. The sizer gives R1 and R2 a body of 808 um2 each at the product point (w = 5.73 um), so that they differ by 0.23 % sigma, and sizer-width in tests/sizer.test shows that the next narrower kit width (2.85 um, 197 um2) would exceed the 0.40 % that the random part allows this line. notch_depth_mc on the schematic before layout and after extraction is not built: pending dvcc_biquad:spec:notch_depth_mc. The AVT that the random part is sized from is in the gm/ID tables (gmid/tables/mismatch.csv), held to the kit's card and to a device of four times the area by gmid-avt-1 and gmid-avt-2 in tests/gmid.test. With AVT = 8.3 mV um a pfet 40/1 pair differs by 1.3 mV in threshold, and at 5 uA the tt table gives gm/ID = 16.6, so the currents differ by 2.2 %, as the case states.
    * - 5
      - The first CI plan took 78 to 108 minutes on two cores, against 60, because every ngspice start loads the kit in about 5 s.
      - high
@@ -73,7 +73,7 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - The planned connection is not the paper's circuit. Equation (1) cannot tell the two apart, but with tracking errors only the connection with Y2 and Z2+ at n1 and X at n3 gives equation (3). At beta2 = 1.01 the ideal-source decks give 319.90 kHz for that connection and 316.73 kHz for the planned one, each matching its own denominator to within 0.05 %.
      - high
      - The block follows the paper's connection: Y1 and Z1+ at n2, Y2 and Z2+ at n1 with C2 to vin3, X at n3 with R2 to vin4. The equation layer, the port table, the notch budget and the X loop design are done on that connection. X then drives R2 instead of C2, so the loop load and the stability case of finding 3 change, and that part of the plan gets the same review again before sizing.
-     - tests/connection.test runs both connections as ideal-source decks (tests/cases/connection_paper.sp and connection_planned.sp) at a = b = 1, beta2 = 1.01, alpha2 = 1.01 and beta1 = 1.03 against .pz. The equation layer (sizer/biquad.tcl) is built on the paper's connection, and tests/equations.test holds all thirteen types against ideal-source decks of it (the tests named ``equations-proof-*``), with equation (4) against .pz at alpha1, alpha2, beta1 and beta2 of 0.97 and 1.03. The sizing is not built: pending sizer:sizing.
+     - tests/connection.test runs both connections as ideal-source decks (tests/cases/connection_paper.sp and connection_planned.sp) at a = b = 1, beta2 = 1.01, alpha2 = 1.01 and beta1 = 1.03 against .pz. The equation layer (sizer/biquad.tcl) is built on the paper's connection, and tests/equations.test holds all thirteen types against ideal-source decks of it (the tests named ``equations-proof-*``), with equation (4) against .pz at alpha1, alpha2, beta1 and beta2 of 0.97 and 1.03. The passives are sized on it (sizer/passives.tcl, doc/sizer.md), and the DVCC sizing is not built: pending sizer:sizing.
    * - 13
      - No run covers low resistors at 125 C, where the supply current is highest. The kit's low-resistor corner reads 0.850 of typical at 27 C (kit-resistor-2). Worked by hand from the card's tc1 (-2.32e-3 there, -2.47e-3 at typical) and tc2, that becomes 0.866 at 125 C, so the 35.5 uA that the budget draws at 125 C with typical resistors becomes 41.0 uA. The CI corners all use typical passives, and the flat resistor of finding 1 hides the rise in every corner run.
      - high
@@ -104,5 +104,31 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - wrong as stated
      - The two model sets disagree on tc1. The plan takes R(T) from the continuous card, the set the sign-off loads and the larger current rise, and the rt rewrite refuses to run unless a lone kit resistor reads flat in the model set it is given.
      - kit-resistor-3 in tests/kit_resistor.test holds the flat resistor in the continuous set, and row 1 gives the older set's reading. The rewrite's refusal test on the older model set is not built: pending bench:rt.
+
+   * - 19
+     - No probe point meets the magnitude of Zx(fo) under 2 % of R2, 55 degrees of margin and the notch over 40 samples together (1.2 to 1.4 kOhm at 55 to 64 degrees). A sizer that refuses and writes nothing would leave the reference and every later step without a design.
+     - high
+     - The sizer refuses only requests that no design can serve. Otherwise it writes its best design with the unmet binding rows and their predicted figures named, exits with status 2, and each such row stays in the pending list with its best figure until three recorded attempts show it met or out of reach. No limit moves.
+     - sizer-command-unmet in tests/sizer.test reads the unmet row q_rt and its figure from design.tcl, with status 2, through a limits file of the tests whose q_rt row starts at 1.0101, and sizer-command-next shows the sizer taking a later design that meets such a row where one exists. The DVCC rows at the product point are not predicted yet: pending sizer:sizing.
+   * - 20
+     - The current table put the bias distribution at 0.5 uA, while the probes fed 7 uA of bias legs that the plan mirrors 1:4 (1.75 uA). With the probes' 16.8 uA the block comes to 20.05 uA at 27 C and 39.1 uA at 125 C with low resistors, 2 % under the row. A hot-current check made from UT/R by the sizer's own formula could not fail.
+     - high
+     - The table follows the probe figures and states how thin the margin is. The hot current is checked by simulating the DVCC with its reference through the rt rewrite at 125 C with low resistors, beside the sizer's prediction.
+     - Not built: pending reference:beta_ref, bench:rt and sizer:sizing. The sizer's corner table already carries that corner (ll_hot, the kit's ll section at 125 C), where R1 reads 0.679 of its typical 27 C value.
+   * - 21
+     - The DVCC sizing's second simulation compares noise with the resistor noise source of case 14, which nothing built yet, and needs flicker densities.
+     - high
+     - The noise source is built with that second simulation, and one resistor alone is held to 4kT/R. The densities come from the gm/ID tables at 1 kHz and 1 MHz, a flicker and a white part fitted from the two.
+     - Not built: pending sizer:sizing and bench:noise. The densities at 1 kHz and 1 MHz are in the gm/ID tables, held at one point by gmid-point-3 in tests/gmid.test.
+   * - 22
+     - The started flag asked for the bias current within 5 % of its final value and n1, n2 and n3 near vcm. A reference that never starts has a final value of zero, and with no current every filter node sits at vcm through R1 and R2, so a dead block passes.
+     - high
+     - The flag needs the reference current within 5 % of the operating point found from the intended solution and above half of the sizer's value at that corner, every DVCC tail above half of its sized current, and the filter nodes near vcm.
+     - Not built: pending bench:startup and reference:beta_ref.
+   * - 23
+     - R1 and R2 are whole numbers of one R unit, but the Zx cancellation shortens R2 by 1 to 3 %, which a unit of several kOhm cannot reach, and the halved_r2_tiles fault would miss a trim part.
+     - medium
+     - R2 is whole units and one trim segment of the unit's width, set by the sizer at 0.5 % or better, and the fault halves both.
+     - In tests/sizer.test, sizer-trim-resolution reaches every R2 from 48.5 to 50 kOhm within 0.25 % (one 5 nm step of the segment is 1.76 Ohm), sizer-trim-gapless every R2 from one unit and a shortest segment up to 20 kOhm within 1 Ohm, and sizer-spice-trimmed-tt-27 runs a design with a segment as kit devices. The fault is not written: pending fault:halved_r2_tiles.
 
 The reviewers also worked these cases and found no fault: the connection reproduces equation (1) for all four inputs and three outputs, the allpass point of 450.16 kHz at Q = 1.414 is right, the input-pair tail keeps at least 0.10 V at fs and -40 C with a 0.8 V input, HD3 at 10 kHz has a large margin, and a shorted reference resistor alone draws 35 to 41 uA.

@@ -330,14 +330,15 @@ proc gmid::mismatch {device length {width 4}} {
     return $found
 }
 
-# CORNERS
-# Reads the [[corner]] tables of a limits file into a list of dicts with name,
-# process, vdd and temp. Any line of such a table that is not a plain key and
-# value fails.
-proc gmid::corners {path} {
+# LIMITS FILE
+# Reads every [[header]] table of a limits file into a list of dicts. A value
+# is a quoted string, a plain number, true or false, or a list of quoted
+# strings in brackets. Any other line of such a table fails, and so does a
+# table that lacks one of the keys named in needed.
+proc gmid::tables {path header needed} {
     set lines [read_lines $path "limits file"]
 
-    set corners {}
+    set tables {}
     set inside 0
     set number 0
     foreach line [concat $lines {{[end]}}] {
@@ -345,32 +346,40 @@ proc gmid::corners {path} {
         set line [string trim $line]
         if {[string match {\[*} $line]} {
             if {$inside} {
-                foreach key {name process vdd temp} {
-                    if {![dict exists $corner $key]} {
-                        error "a corner in $path ending at line $number has no $key"
+                foreach key $needed {
+                    if {![dict exists $table $key]} {
+                        error "a $header in $path ending at line $number has no $key"
                     }
                 }
-                lappend corners $corner
+                lappend tables $table
             }
-            set inside [expr {$line eq {[[corner]]}}]
-            set corner {}
+            set inside [expr {$line eq "\[\[$header\]\]"}]
+            set table {}
             continue
         }
         if {!$inside || $line eq "" || [string match #* $line]} {
             continue
         }
         if {[regexp {^(\w+)\s*=\s*"([^"]*)"$} $line -> key value]} {
-            dict set corner $key $value
-        } elseif {[regexp {^(\w+)\s*=\s*(\S+)$} $line -> key value] && [finite $value]} {
-            dict set corner $key $value
+            dict set table $key $value
+        } elseif {[regexp {^(\w+)\s*=\s*(\S+)$} $line -> key value]
+                && ([finite $value] || $value in {true false})} {
+            dict set table $key $value
+        } elseif {[regexp {^(\w+)\s*=\s*\[\s*("[^"]*"(\s*,\s*"[^"]*")*)\s*\]$} $line -> key items]} {
+            dict set table $key [regexp -all -inline {[^",\s][^"]*} $items]
         } else {
             error "line $number of $path is not read: $line"
         }
     }
-    if {![llength $corners]} {
-        error "no corners in $path"
+    if {![llength $tables]} {
+        error "no ${header}s in $path"
     }
-    return $corners
+    return $tables
+}
+
+# The [[corner]] tables, each with name, process, vdd and temp.
+proc gmid::corners {path} {
+    return [tables $path corner {name process vdd temp}]
 }
 
 # WORST CORNER

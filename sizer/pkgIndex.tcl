@@ -1,2 +1,5 @@
 package ifneeded gmid 1.0 [list source [file join $dir gmid.tcl]]
 package ifneeded biquad 1.0 [list source [file join $dir biquad.tcl]]
+package ifneeded passives 1.0 [list source [file join $dir passives.tcl]]
+package ifneeded worst 1.0 [list source [file join $dir worst.tcl]]
+package ifneeded sizer 1.0 [list source [file join $dir sizer.tcl]]

@@ -1,0 +1,5 @@
+[[spec]]
+name = "q"
+figure = "ac.q"
+min = "low"
+max = 1.15

@@ -1,0 +1,4 @@
+[[spec]]
+name = "q"
+min = 0.85
+max = 1.15

@@ -1,0 +1,4 @@
+[[spec]]
+name = "q"
+figure = "ac.q"
+unit = ""

@@ -6,14 +6,14 @@ The product point is type (e) of "Voltage-Mode Universal Biquadratic Filter Usin
 
 ## State
 
-The unit transistor cells are drawn and signed off, and the gm/ID tables of their devices are generated. The equation layer gives the transfer functions, the thirteen circuit types, omega_o and Q with tracking errors, the sensitivities of equation (5) and the notch of Vo1 with every term of the notch budget, and is proved on ideal-source decks. Everything else of the block is still open and listed in `signoff/pending`.
+The unit transistor cells are drawn and signed off, and the gm/ID tables of their devices are generated. The equation layer gives the transfer functions, the thirteen circuit types, omega_o and Q with tracking errors, the sensitivities of equation (5) and the notch of Vo1 with every term of the notch budget, and is proved on ideal-source decks. The sizer sizes R1, R2, C1 and C2 as whole res_xhigh_po and cap_mim_m3_1 units for any type, fo and Q, and predicts fo and Q at every corner with the DVCC still ideal. Everything else of the block, the DVCC sizing first, is still open and listed in `signoff/pending`.
 
 | Cell | Device | W (um) | L (um) |
 |---|---|---|---|
 | unit_nfet_l0p5, unit_nfet_l1p0, unit_nfet_l2p0 | nfet_01v8 | 4 | 0.5, 1, 2 |
 | unit_pfet_l0p5, unit_pfet_l1p0, unit_pfet_l2p0 | pfet_01v8 | 4 | 0.5, 1, 2 |
 
-doc/cells.md gives the drawing rules of the cells, doc/gmid.md the gm/ID, noise and mismatch tables that the sizer reads, doc/equations.md the equation layer and its proof, and doc/design_review.rst the findings of the design review with the test or pending row that covers each.
+doc/cells.md gives the drawing rules of the cells, doc/gmid.md the gm/ID, noise and mismatch tables that the sizer reads, doc/equations.md the equation layer and its proof, doc/sizer.md the sizer and its figures at the product point, and doc/design_review.rst the findings of the design review with the test or pending row that covers each.
 
 ## Use
 
@@ -23,6 +23,14 @@ On a fresh machine two commands do all the set-up and work:
 make        # builds every layout from source, prints signoff/pending, runs the sign-off
 make test   # the tcltest suite; its last line reads 'N passed, N failed'
 ```
+
+The sizer runs on its own:
+
+```
+tclsh sizer/size.tcl -fo 318.3e3 -q 1 -type e -out build/product
+```
+
+It writes build/product/design.tcl and prints the design and its figures at every corner. It exits with 0 when the design is written, 1 when the request is refused (nothing is written) and 2 when the best design it found misses a binding row, which it names.
 
 `make layout` builds the layouts alone into build/layout, `make tables` regenerates the committed gm/ID tables under gmid/tables (33 s on 8 cores on 2026-12-25), and `make clean` removes build/. `.ci/run` installs the Debian packages it finds missing (tcl, tcllib, make, ngspice, netgen-lvs, klayout), then runs `make test`, `make layout` and the sign-off, and prints the time of each step. A failing test stays in the suite as a `tests:miss:NAME` row of signoff/pending, and `tests/all.tcl` fails when such a row no longer fails.
 
