@@ -174,14 +174,11 @@ proc passives::segment_resistance {length {section tt} {temperature 27.0} {flat 
 proc passives::split_r2 {ohms} {
     variable counts
     variable trim
-    variable units
-    variable card
     set unit [unit_resistance]
     lassign [dict get $counts R] fewest most
     lassign [trim_range] shortest longest
     set grid [dict get $trim grid]
-    set step [expr {[dict get [set [namespace current]::sheet] nom] * $grid
-        / ([dict get $units R w] - [dict get $card widthShrink])}]
+    set step [expr {[segment_resistance [expr {$shortest + $grid}]] - [segment_resistance $shortest]}]
 
     set whole [expr {round($ohms / $unit)}]
     if {$whole >= $fewest && $whole <= $most && abs($ohms - $whole * $unit) <= $step / 2} {
@@ -200,8 +197,6 @@ proc passives::split_r2 {ohms} {
 
 # VALUES OF A DESIGN
 proc passives::values {passives section temperature {flat 0}} {
-    variable units
-    dict with units C {}
     set unit [unit_resistance $section $temperature $flat]
     set capacitor [unit_capacitance $section]
     return [dict create \
@@ -223,6 +218,7 @@ proc passives::predict {passives section temperature {flat 0}} {
 proc passives::check_request {type fo q} {
     variable counts
     variable pi
+    variable within
     biquad::type $type
     if {![gmid::finite $fo] || $fo <= 0} {
         error "fo must be a positive number of Hz, not: $fo"
@@ -235,7 +231,7 @@ proc passives::check_request {type fo q} {
     set lowest [expr {1.0 / (2 * $pi * $rMost * [unit_resistance] * $cMost * [unit_capacitance])}]
     set highest [expr {1.0 / (2 * $pi * $rFewest * [unit_resistance] * $cFewest * [unit_capacitance])}]
     set fixed [fixed_q $type]
-    if {$fixed ne "" && abs($q / $fixed - 1) > [set [namespace current]::within]} {
+    if {$fixed ne "" && abs($q / $fixed - 1) > $within} {
         error [format "type (%s) gives Q = %.4f alone, not %s" $type $fixed $q]
     }
     if {$fo < $lowest || $fo > $highest} {
