@@ -406,6 +406,17 @@ proc passives::candidates {type fo q} {
         }
         error $text
     }
+    # The two rules of a type without conditions can find the same design.
+    set seen {}
+    set unique {}
+    foreach item $found {
+        if {![dict exists $seen [lindex $item 0]]} {
+            dict set seen [lindex $item 0] 1
+            lappend unique $item
+        }
+    }
+    set found $unique
+
     # lsort is stable, so the last key sorted is the first one.
     foreach index {6 5 4 3} {
         set found [lsort -real -index $index $found]

@@ -174,9 +174,15 @@ proc sizer::write {design folder generator} {
     file mkdir $folder
     set path [file join $folder design.tcl]
     set channel [open $path.part w]
-    puts $channel [list generator $generator]
-    dict for {key value} $design {
-        puts $channel [list $key $value]
+    try {
+        puts $channel [list generator $generator]
+        dict for {key value} $design {
+            puts $channel [list $key $value]
+        }
+    } on error {message options} {
+        close $channel
+        file delete $path.part
+        return -options $options $message
     }
     close $channel
     file rename -force $path.part $path

@@ -202,6 +202,19 @@ foreach {index file pattern} {
     } -returnCodes error -match glob -result $pattern
 }
 
+# LIMITS TABLES
+test gmid-tables-boolean "a boolean other than true or false is not read" -body {
+    gmid::tables [file join $fixtures tables_boolean.toml] spec {name figure}
+} -returnCodes error -match glob -result {line 5 of *tables_boolean.toml is not read: stretch = yes}
+
+test gmid-tables-header "only the named header's tables are read" -body {
+    llength [gmid::tables [file join $fixtures tables_header.toml] spec {name figure}]
+} -result 1
+
+test gmid-tables-list "a list of three quoted strings, one with a space" -body {
+    dict get [lindex [gmid::tables [file join $fixtures tables_list.toml] spec {name figure}] 0] corners
+} -result {tt {ss cold} ff_hot}
+
 # WORST CORNER
 test gmid-worst-1 {the greatest of two unequal values, given in one order} {
     gmid::greatest {tt 0.66 fs_cold 0.73}

@@ -182,6 +182,23 @@ test sizer-cap-corners "the capacitor corners by hand" -body {
         [miss "high C" [passives::unit_capacitance hh] [expr {2.23e-15 * 15.905 * 15.905}] 1e-9]
 } -result {}
 
+# hl and lh are the sections where the resistor and capacitor corners differ.
+test sizer-sections-hand "R and C units by hand at hl and lh, 27 C" -body {
+    set headLaw [expr {1 - 4.3e-4 * 2 - 1.3e-5 * 4}]
+    set misses {}
+    foreach {section rs scale area grow} {hl 2300.0 1.125 1.78e-15 0.055 lh 1700.0 0.875 2.23e-15 0.245} {
+        lappend misses {*}[miss "R unit at $section" [passives::unit_resistance $section 27] \
+            [expr {$rs * (14.095 - 0.0592) / 5.674 + 2 * 188.2 / 7.084 * $scale * $headLaw}] 1e-9]
+        lappend misses {*}[miss "C unit at $section" [passives::unit_capacitance $section] \
+            [expr {$area * (15.66 + $grow) ** 2}] 1e-9]
+    }
+    set misses
+} -result {}
+
+test sizer-unit-narrowest "w = 0.35 um, the kit's narrowest, is a res_xhigh_po" -body {
+    expr {[passives::resistance 0.35 10 tt 27] > 0}
+} -result 1
+
 foreach {index call pattern} {
     1 {passives::unit_resistance nokit 27}  {unknown kit section nokit, *}
     2 {passives::unit_resistance tt 27x}   {a temperature is a number of degrees C, not: 27x}
@@ -208,6 +225,10 @@ test sizer-width "w = 5.73 um holds R1 to R2 under 0.40 % at 50 kOhm and w = 2.8
     }
     set result
 } -result {2.85 0 5.73 1}
+
+test sizer-ratio-sigma "R1 to R2 sigma of unequal areas" -body {
+    miss sigma [passives::ratio_sigma 100.0 400.0] [expr {0.0464 * sqrt(1 / 100.0 + 1 / 400.0)}] 1e-12
+} -result {}
 
 test sizer-width-product "the product's R1 to R2 sigma is 0.231 %" -body {
     set area [expr {10 * 5.73 * 14.095}]
@@ -243,7 +264,58 @@ test sizer-level "of the designs of a type without conditions, the one nearest 5
     }
     list [llength $spreads] [expr {[lindex $spreads 0] == [tcl::mathfunc::min {*}$spreads]}] \
         [expr {[lindex $spreads end] > [lindex $spreads 0]}]
-} -result {27 1 1}
+} -result {20 1 1}
+
+# Keys worked out here, apart from the sizer: level to four places, segment,
+# error, units.
+test sizer-ranking "designs come by level, then without a segment, then error, then units" -body {
+    set bad {}
+    foreach {type fo q} {e 318.3e3 1 d 318.3e3 1 b 318.3e3 1.2} {
+        set keys {}
+        foreach item [passives::candidates $type $fo $q] {
+            lassign $item passives foItem qItem
+            set values [passives::values $passives tt 27]
+            lappend keys [list \
+                [format %.4f [expr {abs(log(sqrt([dict get $values R1] * [dict get $values R2]) / 50e3))}]] \
+                [expr {[dict get $passives R2 trim] != 0}] \
+                [expr {abs($foItem / $fo - 1) + abs($qItem / $q - 1)}] \
+                [expr {[dict get $passives R1 units] + [dict get $passives R2 units]
+                    + [dict get $passives C1 units] + [dict get $passives C2 units]}]]
+        }
+        set sorted $keys
+        foreach index {3 2 1 0} {
+            set sorted [lsort -real -index $index $sorted]
+        }
+        if {$sorted ne $keys} {
+            lappend bad $type
+        }
+    }
+    set bad
+} -result {}
+
+test sizer-rules-b "a type without conditions is also sized with R2 set by fo" -body {
+    set count 0
+    foreach item [passives::candidates b 318.3e3 1] {
+        set passives [lindex $item 0]
+        if {[dict get $passives R2 units] != [dict get $passives R1 units] || [dict get $passives R2 trim] != 0} {
+            incr count
+        }
+    }
+    expr {$count > 0}
+} -result 1
+
+test sizer-no-repeats "a design found by both rules of a type is given once" -body {
+    set list [lmap item [passives::candidates a 318.3e3 1] {lindex $item 0}]
+    expr {[llength $list] == [llength [lsort -unique $list]]}
+} -result 1
+
+test sizer-half-odd "an odd C1 has no half" -body {
+    list [passives::c_counts half 7] [passives::c_counts half 8]
+} -result {{} 4}
+
+test sizer-type-l-most "type (l) at 37.5 kHz takes R2 of 24 units, the most" -body {
+    lindex [passives::candidates l 37.5e3 0.7071] 0 0
+} -result {R1 {units 12 trim 0} R2 {units 24 trim 0} C1 {units 100} C2 {units 100}}
 
 test sizer-whole-first "a type with R2 set by fo takes whole units where they serve" -body {
     dict get [lindex [passives::candidates d 318.3e3 1] 0 0] R2
@@ -297,6 +369,10 @@ test sizer-trim-gapless "every R2 from one unit and a shortest segment up is rea
     }
     lrange $misses 0 4
 } -result {}
+
+test sizer-trim-most "the most units and a segment are reached" -body {
+    passives::split_r2 [expr {24 * [passives::unit_resistance] + [passives::segment_resistance 8.0]}]
+} -result {24 8.000}
 
 test sizer-trim-whole "whole units take no segment" -body {
     passives::split_r2 [expr {10 * [passives::unit_resistance]}]
@@ -499,6 +575,10 @@ foreach {index row values expected} {
     } -result $expected
 }
 
+test sizer-worst-tie-target "a value on the target ties with one a rounding step off it" -body {
+    worst::pick {tt 1.0 ss_cold 1.0000000000000002} {tt ss_cold} {farthest 1.0}
+} -result {value 1.0 corners {tt ss_cold}}
+
 test sizer-worst-order "tied corners come in the order of the corners, not of the values" -body {
     dict get [worst::pick {ss_cold 27.5 tt 27.5} {tt ss_cold} least] corners
 } -result {tt ss_cold}
@@ -548,6 +628,7 @@ foreach {index file pattern} {
     3 rows_no_limit.toml  {row q in *rows_no_limit.toml has neither min nor max}
     4 rows_no_figure.toml {a spec in *rows_no_figure.toml ending at line 6 has no figure}
     5 no_rows.toml        {no limits file at *no_rows.toml}
+    6 rows_equal.toml     {row q in *rows_equal.toml: min 1.0 is not under max 1.0}
 } {
     test sizer-rows-bad-$index "bad rows ($file) fail" -body {
         worst::rows [file join $casesFolder $file]
@@ -557,6 +638,44 @@ foreach {index file pattern} {
 test sizer-rows-unknown "an unknown row fails" -body {
     worst::row [worst::rows $limits] nokit_row
 } -returnCodes error -result {no row nokit_row among the limits}
+
+test sizer-applies "the locked rows hold type (e) alone, inside the fo and q rows with their edges" -body {
+    set rows [worst::rows $limits]
+    list [sizer::applies $rows a 318.3e3 1] [sizer::applies $rows e 318.3e3 1] \
+        [sizer::applies $rows e 318.3e3 0.85] [sizer::applies $rows e 318.3e3 1.15] \
+        [sizer::applies $rows e 302385 1] [sizer::applies $rows e 334215 1] \
+        [sizer::applies $rows e 318.3e3 1.1501] [sizer::applies $rows e 302384 1]
+} -result {0 1 1 1 1 1 0 0}
+
+test sizer-judge-keys "ac rows take the flat figures, rt rows those with R(T), and a row its own corners" -body {
+    set rows {
+        {name fo figure ac.fo_khz min 300 max 340 corners tt}
+        {name fo_all figure ac.fo_khz min 300 max 340}
+        {name q figure ac.q min 0.85 max 1.15}
+        {name q_rt figure rt.q min 0.85 max 1.15}
+    }
+    set corners {
+        tt {fo 318e3 fo_flat 318e3 q 1.0 q_flat 1.0}
+        tt_hot {fo 405e3 fo_flat 319e3 q 1.2 q_flat 1.01}
+    }
+    set results [sizer::judge_rows $rows $corners {tt tt_hot}]
+    list [dict get $results fo judged] [dict get $results fo_all value] [dict get $results fo_all outside] \
+        [dict get $results q value] [dict get $results q_rt value] [dict get $results q_rt outside]
+} -result {1 318.0 {} 1.01 1.2 tt_hot}
+
+# An odd design list makes the write fail after design.tcl.part is opened.
+test sizer-write-kept "a failed write leaves design.tcl as it was, and no part file" -setup {
+    set folder [scratch]
+    set channel [open [file join $folder design.tcl] w]
+    puts $channel "earlier design"
+    close $channel
+} -body {
+    list [catch {sizer::write {type e request} $folder test}] \
+        [read_text [file join $folder design.tcl]] [lsort [glob -tails -directory $folder *]]
+} -cleanup {
+    file delete -force $folder
+} -result {1 {earlier design
+} design.tcl}
 
 # COMMAND
 test sizer-command "the product point is written, with its figures at every corner" -setup {

@@ -1,0 +1,5 @@
+[[spec]]
+name = "area"
+figure = "a"
+max = 1
+stretch = yes
