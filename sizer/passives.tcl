@@ -349,8 +349,8 @@ proc passives::passives_of {r1 r2 trim c1 c2} {
 # Every count of R1, R2 (with its segment), C1 and C2 that puts fo and Q
 # within 1 % of the request at tt and 27 C and meets the type's conditions, as
 # a list of {passives fo q}, best first: the impedance level nearest 50 kOhm,
-# then no trim segment, then the smaller error, then fewer units. Where none is found the nearest
-# miss is given in the error.
+# then no trim segment, then the smaller error, then fewer units. Where none
+# is found the nearest miss is given in the error.
 proc passives::candidates {type fo q} {
     variable rules
     variable counts
@@ -360,7 +360,6 @@ proc passives::candidates {type fo q} {
     check_request $type $fo $q
     set omega [expr {2 * $pi * $fo}]
     lassign [dict get $counts C] fewest most
-    set unit [unit_resistance]
 
     set found {}
     set nearest {}
