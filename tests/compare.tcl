@@ -7,3 +7,11 @@ proc miss {label measured expected tolerance} {
     }
     return {}
 }
+
+# An empty folder of its own under TMPDIR.
+proc scratch {} {
+    close [file tempfile folder test]
+    file delete $folder
+    file mkdir $folder
+    return $folder
+}

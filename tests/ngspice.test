@@ -3,14 +3,8 @@ namespace import ::tcltest::*
 
 set testsFolder [file dirname [file normalize [info script]]]
 source [file join [file dirname $testsFolder] sizer ngspice.tcl]
+source [file join $testsFolder compare.tcl]
 set ideal [file join $testsFolder cases ideal]
-
-proc scratch {} {
-    close [file tempfile folder ngspice]
-    file delete $folder
-    file mkdir $folder
-    return $folder
-}
 
 proc garbled_deck {folder} {
     global ideal

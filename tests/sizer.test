@@ -7,18 +7,12 @@ lappend auto_path [file join $root sizer]
 package require sizer
 source [file join $root sizer ngspice.tcl]
 source [file join $testsFolder compare.tcl]
+source [file join $testsFolder cases ideal generate.tcl]
 
 set casesFolder [file join $testsFolder cases sizer]
 set limits [file join $root signoff dvcc_biquad.limits.toml]
 set command [file join $root sizer size.tcl]
 set pi [expr {acos(-1)}]
-
-proc scratch {} {
-    close [file tempfile folder sizer]
-    file delete $folder
-    file mkdir $folder
-    return $folder
-}
 
 proc read_text {path} {
     set channel [open $path]
@@ -230,9 +224,11 @@ test sizer-ratio-sigma "R1 to R2 sigma of unequal areas" -body {
     miss sigma [passives::ratio_sigma 100.0 400.0] [expr {0.0464 * sqrt(1 / 100.0 + 1 / 400.0)}] 1e-12
 } -result {}
 
-test sizer-width-product "the product's R1 to R2 sigma is 0.231 %" -body {
-    set area [expr {10 * 5.73 * 14.095}]
-    miss sigma [expr {100 * [passives::ratio_sigma $area $area]}] [expr {100 * sqrt(2) * 0.0464 / sqrt($area)}] 1e-9
+# By hand: ten bodies of 5.73 um by 14.095 um are 807.6 um2, and
+# sqrt(2) 4.64 % / sqrt(807.6) = 0.2309 %.
+test sizer-width-product "the product's design holds R1 to R2 at 0.231 % sigma" -body {
+    set design [sizer::design e 318.3e3 1 [passives::candidates e 318.3e3 1] $limits]
+    miss sigma [dict get $design matching r1_r2_sigma_pct] 0.2309 0.001
 } -result {}
 
 # PRODUCT AND PAPER'S POINTS
@@ -418,11 +414,7 @@ proc kit_deck {name design} {
     set r [dict get $design units R]
     set c [dict get $design units C]
     set lines [list "Kit passives of $name around an ideal DVCC, written by tests/sizer.test" \
-        "Vsig sig 0 dc 0 ac 1"]
-    foreach input {vin1 vin2 vin3 vin4} {
-        set number [string index $input end]
-        lappend lines [expr {$input in $signals ? "Vin$number $input sig 0" : "Vin$number $input 0 0"}]
-    }
+        {*}[ideal::input_lines $signals]]
     foreach {part from to} {R1 vin1 n2 R2 n3 vin4} {
         set lengths [lrepeat [dict get $passives $part units] [dict get $r l]]
         if {[dict get $passives $part trim] != 0} {
@@ -442,12 +434,7 @@ proc kit_deck {name design} {
             lappend lines "X${part}_$index $top $bottom sky130_fd_pr__cap_mim_m3_1 w=[dict get $c w] l=[dict get $c l]"
         }
     }
-    lappend lines \
-        "Ey1 xy1 0 n2 0 1" \
-        "Ey2 xy2 xy1 0 n1 1" \
-        "Vx xy2 n3 0" \
-        "Fz1 0 n2 Vx 1" \
-        "Fz2 0 n1 Vx 1" \
+    lappend lines {*}[ideal::dvcc_lines {1 1 1 1} 0 0 0] \
         ".control" \
         "set num_threads=1" \
         "set wr_singlescale" \

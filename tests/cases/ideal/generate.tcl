@@ -8,6 +8,45 @@ lappend auto_path [file join [file dirname [file dirname [file dirname $ideal::f
 package require biquad
 source [file join $ideal::folder cases.tcl]
 
+# The signal source and the four inputs, each on the signal or at ground.
+proc ideal::input_lines {signals} {
+    set lines [list "Vsig sig 0 dc 0 ac 1"]
+    foreach input {vin1 vin2 vin3 vin4} {
+        set number [string index $input end]
+        if {$input in $signals} {
+            lappend lines "Vin$number $input sig 0"
+        } else {
+            lappend lines "Vin$number $input 0 0"
+        }
+    }
+    return $lines
+}
+
+# The controlled-source DVCC with the tracking factors a1, a2, b1 and b2 as
+# written in factors, and Zx as a resistor and an inductor that give
+# resistance + j reactance at omega.
+proc ideal::dvcc_lines {factors resistance reactance omega} {
+    lassign $factors a1 a2 b1 b2
+    set lines [list "Ey1 xy1 0 n2 0 $a1" "Ey2 xy2 xy1 0 n1 $a2"]
+    set chain [list xy2]
+    if {$resistance > 0} {
+        lappend chain xr
+    }
+    if {$reactance > 0} {
+        lappend chain xl
+    }
+    lappend chain n3
+    lappend lines "Vx xy2 [lindex $chain 1] 0"
+    if {$resistance > 0} {
+        lappend lines "Rx [lrange $chain 1 2] $resistance"
+    }
+    if {$reactance > 0} {
+        lappend lines [format "Lx %s %.12g" [lrange $chain end-1 end] [expr {$reactance / $omega}]]
+    }
+    lappend lines "Fz1 0 n2 Vx $b1" "Fz2 0 n1 Vx $b2"
+    return $lines
+}
+
 # A case sweeps .ac and finds the poles unless its analysis says poles (the
 # poles alone) or response (.ac alone). With a frequency the deck reads Vo1 at
 # 1 Hz and at that frequency instead, for the notch.
@@ -29,15 +68,7 @@ proc ideal::deck {name case {frequency {}}} {
         [format ".param a1=%s a2=%s b1=%s b2=%s" {*}[lmap key {a1 a2 b1 b2} {dict get $values $key}]] \
         "" \
         "* INPUTS" \
-        "Vsig sig 0 dc 0 ac 1"]
-    foreach input {vin1 vin2 vin3 vin4} {
-        set number [string index $input end]
-        if {$input in $signals} {
-            lappend lines "Vin$number $input sig 0"
-        } else {
-            lappend lines "Vin$number $input 0 0"
-        }
-    }
+        {*}[input_lines $signals]]
     lappend lines \
         "" \
         "* PASSIVES" \
@@ -46,31 +77,10 @@ proc ideal::deck {name case {frequency {}}} {
         "C2 n1 vin3 {c2}" \
         "R2 n3 vin4 {r2}" \
         "" \
-        "* DVCC, Y1 AND Z1 AT N2, Y2 AND Z2 AT N1, X AT N3" \
-        "Ey1 xy1 0 n2 0 {a1}" \
-        "Ey2 xy2 xy1 0 n1 {a2}"
-
-    # Zx as a resistor and an inductor that give it at omega_o
+        "* DVCC, Y1 AND Z1 AT N2, Y2 AND Z2 AT N1, X AT N3"
     lassign [dict get $terms Zx] resistance reactance
-    set chain [list xy2]
-    if {$resistance > 0} {
-        lappend chain xr
-    }
-    if {$reactance > 0} {
-        lappend chain xl
-    }
-    lappend chain n3
-    lappend lines "Vx xy2 [lindex $chain 1] 0"
-    if {$resistance > 0} {
-        lappend lines "Rx [lrange $chain 1 2] $resistance"
-    }
-    if {$reactance > 0} {
-        set omega [dict get [biquad::pair [biquad::design [dict get $case values]]] omega]
-        lappend lines [format "Lx %s %.12g" [lrange $chain end-1 end] [expr {$reactance / $omega}]]
-    }
-    lappend lines \
-        "Fz1 0 n2 Vx {b1}" \
-        "Fz2 0 n1 Vx {b2}"
+    set omega [dict get [biquad::pair [biquad::design [dict get $case values]]] omega]
+    lappend lines {*}[dvcc_lines {{{a1}} {{a2}} {{b1}} {{b2}}} $resistance $reactance $omega]
 
     set loads {}
     foreach node {1 2 3} {

@@ -16,7 +16,7 @@ writes build/product/design.tcl and prints the passives, the predicted figures a
 | R2 trim segment | sky130_fd_pr__res_xhigh_po | w = 5.73 um, l = 1.0 to 15.295 um on the 5 nm grid | 385 to 5423 Ohm |
 | C unit | sky130_fd_pr__cap_mim_m3_1 | 15.66 um by 15.66 um | 499.9 fF |
 
-The R unit's width comes from matching. The random part of the notch budget is 0.7 % sigma over three lines (tail ratio, X to Z1, R1 to R2), so R1 to R2 may take 0.40 % sigma. The kit's card gives 4.64 %·um/sqrt(WL) for the body, so at 50 kOhm each resistor needs about 265 um2 of body. res_xhigh_po comes in the widths 0.35, 0.69, 1.41, 2.85 and 5.73 um only. At 2.85 um a 50 kOhm resistor has 197 um2 and R1 to R2 spreads by 0.47 %, and at 5.73 um it has 808 um2 and spreads by 0.23 %, so we take 5.73 um. The price is capacitance to the substrate: one unit carries 9.7 fF of body, and R2's ten units put about a third of their 97 fF at n3, where it joins the Zx and Cn3 line of the notch budget. The length gives 5 kOhm at tt and 27 C, so that 50 kOhm and the paper's 10 kOhm and 5 kOhm are whole units.
+The R unit's width comes from matching. The random part of the notch budget is 0.7 % sigma over three lines (tail ratio, X to Z1, R1 to R2), so R1 to R2 may take 0.40 % sigma. The kit's card gives 4.64 %·um/sqrt(WL) for the body, so at 50 kOhm each resistor needs about 265 um2 of body (by hand, and sizer-width in tests/sizer.test). res_xhigh_po comes in the widths 0.35, 0.69, 1.41, 2.85 and 5.73 um only. At 2.85 um a 50 kOhm resistor has 197 um2 and R1 to R2 spreads by 0.47 %, and at 5.73 um it has 808 um2 and spreads by 0.23 %, so we take 5.73 um. The price is capacitance to the substrate. Worked by hand from the card (0.106 fF/um2 over the body and its heads), one unit carries 9.7 fF, and R2's ten units put about a third of their 97 fF at n3 (a distributed line seen from one end), where it joins the Zx and Cn3 line of the notch budget. The length gives 5 kOhm at tt and 27 C, so that 50 kOhm and the paper's 10 kOhm and 5 kOhm are whole units.
 
 The C unit is square and 0.5 pF, so that 10 pF is 20 units and the paper's 50 pF is 100. Matching does not set it, because C1 and C2 errors move fo and Q but leave the notch whole (doc/equations.md), and the card's 0.47 %·um/sqrt(WL) is small at any size here. The choice is between 0.5 pF and 1 pF. With 1 pF units and at most 50 of them, type (e) at Q = 1 has gaps in fo above 150 kHz where no counts come within 1 %. With 0.5 pF units, every fo from the lowest one up to 1.29 MHz is reached (an enumeration of the count products, run once outside the tests on 2026-12-25). C2's bottom plate goes to vin3 and C1's to vin2, the driven inputs, so that the plates' own capacitance does not load n1 or n2.
 
@@ -26,7 +26,7 @@ The trim segment has the unit's width. Its shortest body is 1.0 um, and it runs 
 
 | Part | Counts | Reason |
 |---|---|---|
-| R1, R2 | 1 to 24 units (5 to 120 kOhm) | Over 24 units R2's body puts about 78 fF at n3, half of the 150 fF that the X loop allows there, and each resistor has 1940 um2 of body. |
+| R1, R2 | 1 to 24 units (5 to 120 kOhm) | Over 24 units R2's body puts about 78 fF at n3 (by hand, as above), half of the 150 fF that the X loop allows there, and each resistor has 1940 um2 of body. |
 | R2 trim | none or one segment | The Zx cancellation and fo between whole counts. |
 | C1, C2 | 1 to 100 units (0.5 to 50 pF) | The tiler places C1 and C2 in one common-centroid array of at most 200 units, which holds the paper's 50 pF. |
 
