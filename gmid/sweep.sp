@@ -1,6 +1,6 @@
 gm/ID sweep of the unit devices
 * The runner puts the kit library and the temperature below the title line.
-.param vds=0.9 vsb=0.2
+.param vds=0.9 vdslow=0.2 vsb=0.2
 
 VG g 0 dc 0 ac 1
 EP gp 0 g 0 -1
@@ -16,6 +16,12 @@ VCB20 g gb20 0
 VCP05 gp gp05 0
 VCP10 gp gp10 0
 VCP20 gp gp20 0
+VCNL05 g gnl05 0
+VCNL10 g gnl10 0
+VCNL20 g gnl20 0
+VCPL05 gp gpl05 0
+VCPL10 gp gpl10 0
+VCPL20 gp gpl20 0
 
 * NFET, VSB = 0
 VN05 dn05 0 {vds}
@@ -41,8 +47,23 @@ XP05 dp05 gp05 0 0 sky130_fd_pr__pfet_01v8 w=4 l=0.5
 XP10 dp10 gp10 0 0 sky130_fd_pr__pfet_01v8 w=4 l=1
 XP20 dp20 gp20 0 0 sky130_fd_pr__pfet_01v8 w=4 l=2
 
+* LOW DRAIN VOLTAGE, VSB = 0
+VNL05 dnl05 0 {vdslow}
+VNL10 dnl10 0 {vdslow}
+VNL20 dnl20 0 {vdslow}
+XNL05 dnl05 gnl05 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5
+XNL10 dnl10 gnl10 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1
+XNL20 dnl20 gnl20 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2
+VPL05 dpl05 0 {-vdslow}
+VPL10 dpl10 0 {-vdslow}
+VPL20 dpl20 0 {-vdslow}
+XPL05 dpl05 gpl05 0 0 sky130_fd_pr__pfet_01v8 w=4 l=0.5
+XPL10 dpl10 gpl10 0 0 sky130_fd_pr__pfet_01v8 w=4 l=1
+XPL20 dpl20 gpl20 0 0 sky130_fd_pr__pfet_01v8 w=4 l=2
+
 * NOISE OUTPUTS
 * Each drain current is turned into a voltage at 1 V/A, because .noise reads only voltages.
+* The devices at the low drain voltage have none, as they get no noise tables.
 HN05 on05 0 VN05 1
 HN10 on10 0 VN10 1
 HN20 on20 0 VN20 1
@@ -56,26 +77,26 @@ HP20 op20 0 VP20 1
 .control
 set wr_singlescale
 set wr_vecnames
-foreach device n05 n10 n20 b05 b10 b20
+foreach device n05 n10 n20 b05 b10 b20 nl05 nl10 nl20
   save i(v$device) @m.x{$device}.msky130_fd_pr__nfet_01v8[gm] @m.x{$device}.msky130_fd_pr__nfet_01v8[gds]
 end
-foreach device p05 p10 p20
+foreach device p05 p10 p20 pl05 pl10 pl20
   save i(v$device) @m.x{$device}.msky130_fd_pr__pfet_01v8[gm] @m.x{$device}.msky130_fd_pr__pfet_01v8[gds]
 end
 
 * SWEEP
 dc VG 0 1.8 0.01
-foreach device n05 n10 n20 b05 b10 b20
+foreach device n05 n10 n20 b05 b10 b20 nl05 nl10 nl20
   let id_$device = -i(v$device)
   let gm_$device = @m.x{$device}.msky130_fd_pr__nfet_01v8[gm]
   let gds_$device = @m.x{$device}.msky130_fd_pr__nfet_01v8[gds]
 end
-foreach device p05 p10 p20
+foreach device p05 p10 p20 pl05 pl10 pl20
   let id_$device = i(v$device)
   let gm_$device = @m.x{$device}.msky130_fd_pr__pfet_01v8[gm]
   let gds_$device = @m.x{$device}.msky130_fd_pr__pfet_01v8[gds]
 end
-foreach device n05 n10 n20 b05 b10 b20 p05 p10 p20
+foreach device n05 n10 n20 b05 b10 b20 p05 p10 p20 nl05 nl10 nl20 pl05 pl10 pl20
   wrdata sweep_{$device}.txt id_$device gm_$device gds_$device
 end
 
@@ -92,7 +113,7 @@ while step <= 180
   let vgs = step * 0.01
   alter VG dc = $&vgs
   ac lin 1 1meg 1meg
-  foreach device n05 n10 n20 b05 b10 b20 p05 p10 p20
+  foreach device n05 n10 n20 b05 b10 b20 p05 p10 p20 nl05 nl10 nl20 pl05 pl10 pl20
     let cgg = abs(imag(i(vc$device))) / (2 * pi * 1e6)
     echo "gate $device $&vgs $&cgg"
   end

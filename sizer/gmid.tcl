@@ -10,6 +10,7 @@ namespace eval gmid {
     variable noiseColumns {vgs id_per_um sid_1k_per_um sid_1meg_per_um}
     variable mismatchColumns {device length_um width_um samples sigma_vt_mv avt_mv_um sigma_beta_pct abeta_pct_um}
     variable bodyBiases {nfet {0 0.2} pfet {0}}
+    variable drainVoltages {0.9 0.2}   ;# |Vds| (V), tables at 0.2 V have Vsb = 0
 }
 source [file join $gmid::root layout unit_cells.tcl]
 
@@ -28,20 +29,43 @@ proc gmid::body_bias {device vsb} {
     error "no $device table at Vsb = $vsb V: use one of [join [dict get $bodyBiases $device] {, }] (V)"
 }
 
-proc gmid::stem {device length corner vsb} {
+proc gmid::drain_voltage {vds} {
+    variable drainVoltages
+    if {![string is double -strict $vds]} {
+        error "drain voltage '$vds' is not a number"
+    }
+    foreach allowed $drainVoltages {
+        if {abs($vds - $allowed) < 1e-9} {
+            return $allowed
+        }
+    }
+    error "no table at |Vds| = $vds V: use one of [join $drainVoltages {, }] (V)"
+}
+
+proc gmid::stem {device length corner vsb {vds 0.9}} {
     set vsb [body_bias $device $vsb]
+    set vds [drain_voltage $vds]
+    if {$vsb != 0 && $vds != 0.9} {
+        error "no $device table at Vsb = $vsb V and |Vds| = $vds V: the tables at |Vds| = $vds V have Vsb = 0"
+    }
     set name [string map {unit_ {}} [unit_cells::cell_name $device $length]]
     set name [string map {nfet_ nfet_01v8_ pfet_ pfet_01v8_} $name]
     if {$vsb != 0} {
         append name _vsb[string map {. p} [format %.1f $vsb]]
     }
+    if {$vds != 0.9} {
+        append name _vds[string map {. p} [format %.1f $vds]]
+    }
     return ${name}_$corner
 }
 
-proc gmid::describe {device length corner vsb} {
+proc gmid::describe {device length corner vsb {vds 0.9}} {
     set text "${device}_01v8 L = [unit_cells::check_length $length] um"
     if {$vsb != 0} {
         append text ", Vsb = $vsb V"
+    }
+    if {$vds != 0.9} {
+        append text ", |Vds| = $vds V"
     }
     return "$text at $corner"
 }
@@ -161,10 +185,10 @@ proc gmid::load {path wanted} {
     return $table
 }
 
-proc gmid::table {device length corner {vsb 0}} {
+proc gmid::table {device length corner {vsb 0} {vds 0.9}} {
     variable folder
     variable columns
-    set path [file join $folder [stem $device $length $corner $vsb].csv]
+    set path [file join $folder [stem $device $length $corner $vsb $vds].csv]
     set table [load $path $columns]
 
     # Lookups read only the rows from the peak of gm/ID up. Below it the drain
@@ -218,10 +242,10 @@ proc gmid::check_value {quantity value} {
 # quantity is gm_id (1/V) or id_per_um (A/um). Returns a dict of every column
 # at that point: vgs (|Vgs| for pfet, V), id_per_um (A/um), gm_id (1/V),
 # gm_gds, ft (Hz) and cgg_per_um (F/um).
-proc gmid::point {device length corner quantity value {vsb 0}} {
+proc gmid::point {device length corner quantity value {vsb 0} {vds 0.9}} {
     check_value $quantity $value
-    set table [table $device $length $corner $vsb]
-    set where [describe $device $length $corner $vsb]
+    set table [table $device $length $corner $vsb $vds]
+    set where [describe $device $length $corner $vsb $vds]
     switch -- $quantity {
         gm_id {
             set peak [dict get $table peak]
@@ -264,8 +288,8 @@ proc gmid::point {device length corner quantity value {vsb 0}} {
     return [at_vgs $table $vgs]
 }
 
-proc gmid::range {device length corner {vsb 0}} {
-    set table [table $device $length $corner $vsb]
+proc gmid::range {device length corner {vsb 0} {vds 0.9}} {
+    set table [table $device $length $corner $vsb $vds]
     set peak [dict get $table peak]
     set branch [lrange [dict get $table gm_id] $peak end]
     return [dict create \
@@ -415,10 +439,10 @@ proc gmid::greatest {values} {
 }
 
 # One column of a lookup at every corner, as a dict of corner to value.
-proc gmid::across {device length corners quantity value column {vsb 0}} {
+proc gmid::across {device length corners quantity value column {vsb 0} {vds 0.9}} {
     set result {}
     foreach corner $corners {
-        dict set result $corner [dict get [point $device $length $corner $quantity $value $vsb] $column]
+        dict set result $corner [dict get [point $device $length $corner $quantity $value $vsb $vds] $column]
     }
     return $result
 }

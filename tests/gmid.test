@@ -41,9 +41,10 @@ proc scratch {} {
 }
 
 # NAMES
-test gmid-name-1 {table names carry device, length, body bias and corner} {
-    list [gmid::stem nfet 1 tt 0] [gmid::stem nfet 0.5 tt_cold 0.2] [gmid::stem pfet 2 ff_hot 0]
-} {nfet_01v8_l1p0_tt nfet_01v8_l0p5_vsb0p2_tt_cold pfet_01v8_l2p0_ff_hot}
+test gmid-name-1 {table names carry device, length, body bias, drain voltage and corner} {
+    list [gmid::stem nfet 1 tt 0] [gmid::stem nfet 0.5 tt_cold 0.2] [gmid::stem pfet 2 ff_hot 0] \
+        [gmid::stem nfet 1 tt 0 0.9] [gmid::stem nfet 1 tt 0 0.2] [gmid::stem pfet 0.5 ss_hot 0 0.2]
+} {nfet_01v8_l1p0_tt nfet_01v8_l0p5_vsb0p2_tt_cold pfet_01v8_l2p0_ff_hot nfet_01v8_l1p0_tt nfet_01v8_l1p0_vds0p2_tt pfet_01v8_l0p5_vds0p2_ss_hot}
 
 test gmid-name-2 {a pfet has no body-biased table} -body {
     gmid::stem pfet 1 tt 0.2
@@ -60,6 +61,22 @@ test gmid-name-4 {a garbled body bias is refused} -body {
 test gmid-name-5 {a length without a unit cell is refused} -body {
     gmid::stem nfet 0.7 tt 0
 } -returnCodes error -match glob -result {length 0.7 um has no unit cell*}
+
+test gmid-name-6 {a drain voltage off the tables is refused} -body {
+    gmid::stem nfet 1 tt 0 0.5
+} -returnCodes error -result {no table at |Vds| = 0.5 V: use one of 0.9, 0.2 (V)}
+
+test gmid-name-7 {a lookup at a drain voltage off the tables is refused} -body {
+    gmid::point pfet 2 tt gm_id 15 0 0.5
+} -returnCodes error -result {no table at |Vds| = 0.5 V: use one of 0.9, 0.2 (V)}
+
+test gmid-name-8 {a body bias together with the low drain voltage is refused} -body {
+    gmid::range nfet 1 tt 0.2 0.2
+} -returnCodes error -result {no nfet table at Vsb = 0.2 V and |Vds| = 0.2 V: the tables at |Vds| = 0.2 V have Vsb = 0}
+
+test gmid-name-9 {a garbled drain voltage is refused} -body {
+    gmid::across nfet 1 tt gm_id 15 vgs 0 0.2x
+} -returnCodes error -result {drain voltage '0.2x' is not a number}
 
 # LOOKUPS ON A TEST TABLE
 test gmid-lookup-1 {a lookup by gm/ID interpolates between two rows} -body {
@@ -436,27 +453,90 @@ test gmid-echo-5 {a missing point fails} -body {
 } -returnCodes error -result {expected 2 noise points of n10 at tt}
 
 # COMMITTED TABLES
+# Device, length, body bias and |Vds| of every gm/ID table of a corner. Those
+# at 0.9 V also have a noise table.
+set tableSet {
+    nfet 0.5 0 0.9   nfet 1 0 0.9   nfet 2 0 0.9
+    nfet 0.5 0.2 0.9 nfet 1 0.2 0.9 nfet 2 0.2 0.9
+    pfet 0.5 0 0.9   pfet 1 0 0.9   pfet 2 0 0.9
+    nfet 0.5 0 0.2   nfet 1 0 0.2   nfet 2 0 0.2
+    pfet 0.5 0 0.2   pfet 1 0 0.2   pfet 2 0 0.2
+}
+
 # Where 1/(n UT) puts the peak of gm/ID at 27 C for n from 1.1 to 1.6.
 set thermal [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]
-foreach {device length vsb} {nfet 0.5 0 nfet 1 0 nfet 2 0 nfet 0.5 0.2 nfet 1 0.2 nfet 2 0.2 pfet 0.5 0 pfet 1 0 pfet 2 0} {
-    test gmid-peak-$device-$length-$vsb "the peak of gm/ID of $device L = $length, Vsb = $vsb lies at 1/(n UT)" -body {
-        set peak [lindex [dict get [gmid::range $device $length tt $vsb] gm_id] 1]
+foreach {device length vsb vds} $tableSet {
+    set name gmid-peak-$device-$length-$vsb
+    if {$vds != 0.9} {
+        append name -vds$vds
+    }
+    test $name "the peak of gm/ID of $device L = $length, Vsb = $vsb, |Vds| = $vds lies at 1/(n UT)" -body {
+        set peak [lindex [dict get [gmid::range $device $length tt $vsb $vds] gm_id] 1]
         set slope [expr {1.0 / ($peak * $thermal)}]
         expr {$slope >= 1.1 && $slope <= 1.6 ? "" : "n = $slope from a peak of $peak"}
     } -result {}
 }
 
-test gmid-tables-1 {every corner has all eighteen tables, and each loads} -body {
+test gmid-tables-1 {every corner has all twenty-four tables, and each loads} -body {
     set missing {}
+    set count 0
     foreach corner $cornerNames {
-        foreach {device length vsb} {nfet 0.5 0 nfet 1 0 nfet 2 0 nfet 0.5 0.2 nfet 1 0.2 nfet 2 0.2 pfet 0.5 0 pfet 1 0 pfet 2 0} {
-            if {[catch {gmid::range $device $length $corner $vsb} message]
-                    || [catch {gmid::noise $device $length $corner [lindex [dict get [gmid::range $device $length $corner $vsb] id_per_um] 1] $vsb} message]} {
+        foreach {device length vsb vds} $tableSet {
+            if {[catch {gmid::range $device $length $corner $vsb $vds} range]} {
+                lappend missing $range
+                continue
+            }
+            incr count
+            if {$vds != 0.9} {
+                continue
+            }
+            if {[catch {gmid::noise $device $length $corner [lindex [dict get $range id_per_um] 1] $vsb} message]} {
                 lappend missing $message
+            } else {
+                incr count
             }
         }
     }
-    set missing
+    list $count $missing
+} -result {264 {}}
+
+# The second comment line of each table names the biases it was run at.
+test gmid-tables-2 {every gm/ID table states its own drain voltage and body bias} -body {
+    set wrong {}
+    foreach corner $cornerNames {
+        foreach {device length vsb vds} $tableSet {
+            set path [file join $committed [gmid::stem $device $length $corner $vsb $vds].csv]
+            set channel [open $path]
+            gets $channel
+            gets $channel line
+            close $channel
+            if {![string match "*, |Vds| = $vds V, Vsb = $vsb V, corner $corner" $line]} {
+                lappend wrong "[file tail $path]: $line"
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+# Nearer the edge of saturation the output conductance is higher. Swapped
+# files would show the opposite.
+test gmid-tables-3 {gm/gds at |Vds| = 0.2 V is below that at 0.9 V for the same gm/ID} -body {
+    set wrong {}
+    foreach corner $cornerNames {
+        foreach {device length vsb vds} $tableSet {
+            if {$vds == 0.9} {
+                continue
+            }
+            foreach level {10 15} {
+                set low [dict get [gmid::point $device $length $corner gm_id $level 0 0.2] gm_gds]
+                set high [dict get [gmid::point $device $length $corner gm_id $level 0 0.9] gm_gds]
+                if {$low >= $high} {
+                    lappend wrong "$device L = $length at $corner, gm/ID = $level: $low at 0.2 V, $high at 0.9 V"
+                }
+            }
+        }
+    }
+    set wrong
 } -result {}
 
 # The kit's card gives each device a threshold sigma of A / sqrt(W L), with
@@ -492,13 +572,16 @@ set rload 100e3
 set points [dict create \
     n [gmid::point nfet 1 tt gm_id 15] \
     b [gmid::point nfet 1 tt gm_id 15 0.2] \
-    p [gmid::point pfet 2 tt gm_id 15]]
+    p [gmid::point pfet 2 tt gm_id 15] \
+    nl [gmid::point nfet 1 tt gm_id 15 0 0.2] \
+    pl [gmid::point pfet 2 tt gm_id 15 0 0.2]]
 
 proc point_run {} {
     global cases points rload
     set width 4
-    set parameters [format ".param vgn=%.6f vgb=%.6f vgp=%.6f vln=%.6f vlp=%.6f rload=%g" \
+    set parameters [format ".param vgn=%.6f vgb=%.6f vgp=%.6f vgnl=%.6f vgpl=%.6f vln=%.6f vlp=%.6f rload=%g" \
         [dict get $points n vgs] [dict get $points b vgs] [dict get $points p vgs] \
+        [dict get $points nl vgs] [dict get $points pl vgs] \
         [expr {0.9 + [dict get $points n id_per_um] * $width * $rload}] \
         [expr {0.9 + [dict get $points p id_per_um] * $width * $rload}] $rload]
     set folder [scratch]
@@ -514,7 +597,7 @@ proc point_run {} {
         }
     }
     foreach name {id_n id_b id_p gm_n gm_b gm_p gds_n gds_b gds_p gds_ln gds_lp vd_ln vd_lp
-            cgg_n cgg_p ft_n ft_p sv_n_1k sv_n_1meg sv_p_1k sv_p_1meg} {
+            id_nl id_pl gm_nl gm_pl gds_nl gds_pl cgg_n cgg_p ft_n ft_p sv_n_1k sv_n_1meg sv_p_1k sv_p_1meg} {
         if {![dict exists $values $name]} {
             error "no $name in the output of gmid_point.sp"
         }
@@ -526,12 +609,12 @@ if {[catch {point_run} run]} {
     set runError $run
 }
 
-test gmid-point-1 {id and gm of each device agree with its table within 1 %} -body {
+test gmid-point-1 {id and gm of each device, at 0.9 V and 0.2 V, agree with its table within 1 %} -body {
     if {$runError ne ""} {
         error $runError
     }
     set misses {}
-    foreach device {n b p} {
+    foreach device {n b p nl pl} {
         lappend misses {*}[miss "$device id per um" [expr {[dict get $run id_$device] / 4}] [dict get $points $device id_per_um] 0.01]
         lappend misses {*}[miss "$device gm/ID" [expr {[dict get $run gm_$device] / [dict get $run id_$device]}] 15 0.01]
         lappend misses {*}[miss "$device gm/gds" [expr {[dict get $run gm_$device] / [dict get $run gds_$device]}] [dict get $points $device gm_gds] 0.01]
@@ -583,11 +666,12 @@ test gmid-regenerate-1 {the tt tables regenerated now agree with the committed o
     set folder [scratch]
     try {
         build::corner tt [file join $folder tables] [file join $folder run]
-        gmid::compare $committed [file join $folder tables] tt 0.001
+        list [llength [glob -nocomplain -directory [file join $folder tables] *_tt.csv *_tt_noise.csv]] \
+            [gmid::compare $committed [file join $folder tables] tt 0.001]
     } finally {
         file delete -force $folder
     }
-} -result {}
+} -result {24 {}}
 
 foreach folder $scratchFolders {
     file delete -force $folder
