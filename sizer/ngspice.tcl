@@ -190,3 +190,79 @@ proc ngspice::run {deck folder section temperature {lines {}}} {
     }
     return [judge $log $name " at $section, $temperature C" $failed]
 }
+
+# BODY NOISE
+# The res_xhigh_po body is an expression in v(t1,t2), so ngspice gives it no
+# noise. After each instance line a plain resistor of the body's value is
+# placed across a 0 V source, and an F source of gain 1 puts that current
+# between the instance's outer terminals. Note that this current also flows
+# through the heads, so the body's noise voltage comes out (body + heads) /
+# body too high, and the whole density reads 0.6 % high at w 0.69 and 1.1 %
+# high for the R unit.
+lappend auto_path [file dirname [file normalize [info script]]]
+
+proc ngspice::body_noise {text section} {
+    package require passives
+    set model sky130_fd_pr__res_xhigh_po
+    set lines {}
+    set open ""
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        lappend lines $line
+        set clean [string trim [regsub {\s[;$].*} $line {}]]
+        if {$open ne ""} {
+            if {[string match +* $clean]} {
+                error "continuation at line $number of the $model $open"
+            }
+            if {$clean eq "" || [string match {\**} $clean]} {
+                continue
+            }
+            set open ""
+        }
+        if {![regexp -nocase "^x\\S*\\s.*\\m$model\\M" $clean]} {
+            continue
+        }
+        set where "at line $number: $clean"
+        set clean [regsub -all {\s*=\s*} $clean =]
+        if {![regexp -nocase "^(\\S+)\\s+(\\S+)\\s+(\\S+)\\s+\\S+\\s+$model\\M(.*)\$" $clean \
+                -> name first second parameters]} {
+            error "unparsed $model $where"
+        }
+
+        # Parameters
+        set values {}
+        foreach {-> key value} [regexp -all -inline {([^\s=]+)=(\S*)} $parameters] {
+            dict set values [string tolower $key] $value
+        }
+        foreach key {m mult} {
+            if {[dict exists $values $key] && (![string is double -strict [dict get $values $key]]
+                    || [dict get $values $key] != 1)} {
+                error "$key=[dict get $values $key] instead of 1 $where"
+            }
+        }
+        foreach key {w l} {
+            if {![dict exists $values $key] || ![string is double -strict [dict get $values $key]]} {
+                error "no numeric $key $where"
+            }
+        }
+
+        # Body value
+        if {[catch {passives::corner_of $section} corner]} {
+            error "$corner, $where"
+        }
+        set width [dict get $values w]
+        set length [expr {[dict get $values l] - [dict get $passives::card lengthShrink]}]
+        # Below w 0.69 the kit narrows the body further for current crowding.
+        set effective [expr {$width - [dict get $passives::card widthShrink] - 0.0672 * max(0.69 - $width, 0)}]
+        if {$effective <= 0 || $length <= 0} {
+            error "no body for w=$width and l=[dict get $values l] $where"
+        }
+        set body [expr {[dict get $passives::sheet [lindex $corner 0]] * $length / $effective}]
+
+        set node ${name}_body
+        lappend lines "R$node $node 0 [format %.10g $body]" "V$node $node 0 0" "F$node $first $second V$node 1"
+        set open $where
+    }
+    return [join $lines \n]
+}

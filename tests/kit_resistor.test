@@ -89,4 +89,108 @@ test kit-resistor-7 {a missing deck fails} -body {
     run_deck [file join $casesFolder no_such_deck.sp] tt 27 resistance
 } -returnCodes error -match glob -result {no deck at *no_such_deck.sp}
 
+# BODY NOISE
+# The R unit at w = 5.73 um and l = 14.095 um.
+set unitHead [expr {188.2 / (5.73 - 0.056 + 1.41)}]
+set unitBody [expr {$sheet * (14.095 - 0.0592) / (5.73 - 0.056)}]
+set unitNoiseDeck [file join $casesFolder kit_resistor_unit_noise.sp]
+set line "XR1 in out 0 sky130_fd_pr__res_xhigh_po w=0.69 l=10"
+
+# Body and heads by hand. The body stays flat, the heads follow tc1 = -4.3e-4
+# and tc2 = -1.3e-5 from 25 C, and ll scales the sheet by 0.85 and the heads
+# by 0.875.
+proc whole {body head section celsius} {
+    set delta [expr {$celsius - 25.0}]
+    set head [expr {$head * (1 - 4.3e-4 * $delta - 1.3e-5 * $delta * $delta)}]
+    if {$section eq "ll"} {
+        set body [expr {$body * 0.85}]
+        set head [expr {$head * 0.875}]
+    }
+    return [expr {$body + 2 * $head}]
+}
+
+proc noisy_run {deck section temperature name} {
+    set folder [scratch]
+    set copy [file join $folder [file tail $deck]]
+    try {
+        set channel [open $deck]
+        set text [read $channel]
+        close $channel
+        set channel [open $copy w]
+        puts -nonewline $channel [ngspice::body_noise $text $section]
+        close $channel
+        return [run_deck $copy $section $temperature $name]
+    } finally {
+        file delete -force $folder
+    }
+}
+
+proc whole_misses {deck body head} {
+    set misses {}
+    foreach {section celsius} {tt 27 tt 125 ll 27} {
+        set density [noisy_run $deck $section $celsius density]
+        set expected [thermal_density [whole $body $head $section $celsius] $celsius]
+        lappend misses {*}[miss "density at $section, $celsius C" $density $expected 0.05]
+    }
+    return $misses
+}
+
+test kit-resistor-8 {with its body source the w 0.69 resistor reads its whole 4kT/R} -body {
+    whole_misses $noiseDeck $body $head
+} -result {}
+
+test kit-resistor-9 {with its body source the R unit reads its whole 4kT/R} -body {
+    whole_misses $unitNoiseDeck $unitBody $unitHead
+} -result {}
+
+test kit-resistor-10 {the body source leaves the operating point alone} -body {
+    miss resistance [noisy_run $operatingDeck tt 27 resistance] [run_deck $operatingDeck tt 27 resistance] 1e-6
+} -result {}
+
+test kit-resistor-11 {a resistor inside a subcircuit gets its body source there} -body {
+    set deck [file join $casesFolder kit_resistor_subckt_noise.sp]
+    miss density [noisy_run $deck tt 27 density] [thermal_density [whole $body $head tt 27] 27] 0.05
+} -result {}
+
+# A clash would stop ngspice with a device that already exists, and a lost
+# source would take the density down by a factor of 1.41.
+test kit-resistor-12 {two resistors in one scope get a body source each} -body {
+    set deck [file join $casesFolder kit_resistor_pair_noise.sp]
+    miss density [noisy_run $deck tt 27 density] [thermal_density [expr {2 * [whole $body $head tt 27]}] 27] 0.05
+} -result {}
+
+test kit-resistor-13 {a text without res_xhigh_po comes back unchanged} -body {
+    set text "rc\nV1 in 0 dc 0 ac 1\nR1 in out 10k\nC1 out 0 1p\n* sky130_fd_pr__res_xhigh_po\n.end\n"
+    expr {[ngspice::body_noise $text tt] eq $text}
+} -result 1
+
+# BODY NOISE, BAD INPUT
+test kit-resistor-14 {a resistor without w fails} -body {
+    ngspice::body_noise "title\n[string map {w=0.69 {}} $line]" tt
+} -returnCodes error -result {no numeric w at line 2: XR1 in out 0 sky130_fd_pr__res_xhigh_po  l=10}
+
+test kit-resistor-15 {a resistor without l fails} -body {
+    ngspice::body_noise "title\n[string map {l=10 {}} $line]" tt
+} -returnCodes error -result {no numeric l at line 2: XR1 in out 0 sky130_fd_pr__res_xhigh_po w=0.69}
+
+test kit-resistor-16 {a resistor with a parameter for w fails} -body {
+    ngspice::body_noise "title\n[string map {w=0.69 {w = {width}}} $line]" tt
+} -returnCodes error -result {no numeric w at line 2: XR1 in out 0 sky130_fd_pr__res_xhigh_po w = {width} l=10}
+
+test kit-resistor-17 {a resistor with m=2 fails} -body {
+    ngspice::body_noise "title\n$line m=2" tt
+} -returnCodes error -result {m=2 instead of 1 at line 2: XR1 in out 0 sky130_fd_pr__res_xhigh_po w=0.69 l=10 m=2}
+
+test kit-resistor-18 {a resistor with mult=4 fails} -body {
+    ngspice::body_noise "title\n$line mult=4" tt
+} -returnCodes error -result {mult=4 instead of 1 at line 2: XR1 in out 0 sky130_fd_pr__res_xhigh_po w=0.69 l=10 mult=4}
+
+test kit-resistor-19 {a continuation after a resistor fails} -body {
+    ngspice::body_noise "title\n$line\n+ m=1" tt
+} -returnCodes error -result {continuation at line 3 of the sky130_fd_pr__res_xhigh_po at line 2: XR1 in out 0 sky130_fd_pr__res_xhigh_po w=0.69 l=10}
+
+test kit-resistor-20 {an unknown kit section fails} -body {
+    ngspice::body_noise "title\n$line" nokit
+} -returnCodes error -result {unknown kit section nokit, the sections are tt, ss, ff, sf, fs, ll, hl, lh, hh, at line 2: XR1 in out 0 sky130_fd_pr__res_xhigh_po w=0.69 l=10}
+
 cleanupTests
