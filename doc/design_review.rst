@@ -23,17 +23,17 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - Every current goes as UT/Rref and rises 1.69 times from 27 C to 125 C. A 27 uA budget becomes 45.7 uA at the hot corners, while flat-resistor runs read about 35 uA and pass.
      - high
      - The block is budgeted at about 23.5 uA at 27 C, and the sizer holds 40 uA at 125 C with R(T).
-     - supply_current_rt at all eleven corners, and a sizer test of its hot-corner current against rt at tt_hot. Not built: pending dvcc_biquad:spec:supply_current_rt and sizer:sizing.
+     - The sizer predicts every current as UT over R(T) (dvcc-bias-1 and dvcc-bias-2 in tests/dvcc.test hold the factor by hand, 1.953 at ll_hot) and holds 40 uA there: 18.56 uA at 27 C and 36.24 uA at ll_hot at the product point. dvcc-tracking-3 holds the DVCC's current in ngspice at tt (17.00 uA) to the sizer within 5 %. supply_current_rt at all eleven corners and the hot current through the real reference are not built: pending dvcc_biquad:spec:supply_current_rt, bench:rt and reference:beta_ref.
    * - 3
      - A Miller capacitor from the amplifier output to X carries a current into X that the Z outputs do not copy. With 8.6 pF the macromodel has 33 degrees of margin and misses fo (290 kHz), Q (1.22) and the notch (13.7 dB). The best 60 degree Miller design still leaves Zx(fo) at 12 % of R and a 22.6 dB notch.
      - high
      - The loop is compensated at the amplifier output node to a rail with a series resistor, and X carries nothing but its filter element and parasitics. Stability is judged inside the filter.
-     - Stability bench on the whole block (margin, peaking, Zx at fo), tracking bench with beta as the complex ratio i_z/i_x at fo, and a sizer test that refuses an X stage of 75 uS against 10.1 pF. Not built: pending bench:stability, bench:tracking and sizer:sizing.
+     - dvcc-netlist-5 in tests/dvcc.test refuses a Miller capacitor from the amplifier output to X, and the sized DVCC is compensated from the amplifier output to vdd. tests/dvcc.test runs the sized DVCC as kit devices: the tracking copies read beta as the complex ratio i_z/i_x at fo (dvcc-tracking-1), and the loop broken at the X pair reads 58.5 degrees against the sizer's 58.2 (dvcc-loop-3). The stability bench of the sign-off (margin, peaking, Zx at fo) is not built: pending bench:stability and bench:tracking.
    * - 4
      - The notch is far more sensitive than the 3 % tracking rows. alpha1 = 0.97 alone gives 27.4 dB. Z copies of pfet 40/1 mismatch by 2.2 % sigma, and 95 of 100 sets of 40 samples then miss 25 dB. The review also gave 23.7 dB for alpha1 = 0.97 with beta2 = 1.03, which is the planned connection's figure. In the paper's connection beta2 leaves the notch whole, and the pair gives 27.6 dB.
      - high
      - One notch budget in the sizer, summed as complex terms at fo with the random part at three sigma. R1 and R2 bodies of about 270 um2, and output PMOS gm/ID chosen from matching with the gate load fed back into the loop design.
-     - tests/equations.test holds the notch function of the equation layer (``biquad::notch``) to ideal-source decks of the paper's connection: equations-notch-figure-notch_a1_0p97 reads 27.44 dB in the layer and in ngspice, and equations-notch-spice-notch_a1_0p97_b2_1p03 reads 27.62 dB in both. connection-case-4 in tests/connection.test reads 23.7 dB from the planned connection's deck and 27.6 dB from the paper's. The sizer gives R1 and R2 a body of 808 um2 each at the product point (w = 5.73 um), so that they differ by 0.23 % sigma, and sizer-width in tests/sizer.test shows that the next narrower kit width (2.85 um, 197 um2) would exceed the 0.40 % that the random part allows this line. notch_depth_mc on the schematic before layout and after extraction is not built: pending dvcc_biquad:spec:notch_depth_mc. The AVT that the random part is sized from is in the gm/ID tables (gmid/tables/mismatch.csv), held to the kit's card and to a device of four times the area by gmid-avt-1 and gmid-avt-2 in tests/gmid.test. With AVT = 8.3 mV um a pfet 40/1 pair differs by 1.3 mV in threshold, and at 5 uA the tt table gives gm/ID = 16.6, so the currents differ by 2.2 %, as the case states.
+     - tests/equations.test holds the notch function of the equation layer (``biquad::notch``) to ideal-source decks of the paper's connection: equations-notch-figure-notch_a1_0p97 reads 27.44 dB in the layer and in ngspice, and equations-notch-spice-notch_a1_0p97_b2_1p03 reads 27.62 dB in both. connection-case-4 in tests/connection.test reads 23.7 dB from the planned connection's deck and 27.6 dB from the paper's. The sizer gives R1 and R2 a body of 808 um2 each at the product point (w = 5.73 um), so that they differ by 0.23 % sigma, and sizer-width in tests/sizer.test shows that the next narrower kit width (2.85 um, 197 um2) would exceed the 0.40 % that the random part allows this line. The sizer holds the notch with every term as a vector at fo and the random part at three sigma (27.1 dB at the product point), and forty tt_mm samples of the sized schematic read at least 29.6 dB (dvcc-mismatch-2 and dvcc-mismatch-3 in tests/dvcc.test). notch_depth_mc after extraction is not built: pending dvcc_biquad:spec:notch_depth_mc. The AVT that the random part is sized from is in the gm/ID tables (gmid/tables/mismatch.csv), held to the kit's card and to a device of four times the area by gmid-avt-1 and gmid-avt-2 in tests/gmid.test. With AVT = 8.3 mV um a pfet 40/1 pair differs by 1.3 mV in threshold, and at 5 uA the tt table gives gm/ID = 16.6, so the currents differ by 2.2 %, as the case states.
    * - 5
      - The first CI plan took 78 to 108 minutes on two cores, against 60, because every ngspice start loads the kit in about 5 s.
      - high
@@ -43,7 +43,7 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - The Z1 copy and the X stage inject their current noise into R1 at n2. Small devices give about 290 uVrms at Vo2 from 1 kHz to 1 MHz, against 200 uVrms.
      - medium
      - Noise is budgeted by device group, with area and low gm/ID on the X and Z devices and their sinks rather than on the input pairs.
-     - Noise bench breakdown at tt and tt_hot, compared at one point with the sizer. Not built: pending bench:noise and sizer:sizing. The drain current noise densities that the sizer will read are in the gm/ID tables, held at one point to .noise across a noiseless load by gmid-point-3 in tests/gmid.test.
+     - The sizer predicts the noise at Vo2 by device group from the tables' densities: 108.2 uVrms at tt, the Z1 and Z2 stages half of it, and dvcc-filter-3 in tests/dvcc.test holds it to a .noise run of the sized schematic (110.2 uVrms) within 20 %. The densities are held at one point to .noise across a noiseless load by gmid-point-3 in tests/gmid.test. The noise bench of the sign-off with its breakdown at tt and tt_hot is not built: pending bench:noise.
    * - 7
      - With tracking errors the planned connection gives a denominator that differs from equation (3) of the reference paper in the sign of the first-order alpha2 and beta2 terms of omega_o and Q. In type (f) its Q sensitivity to a2 b2 is -0.5, where equation (5) gives -1.5.
      - medium
@@ -73,27 +73,27 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - The planned connection is not the paper's circuit. Equation (1) cannot tell the two apart, but with tracking errors only the connection with Y2 and Z2+ at n1 and X at n3 gives equation (3). At beta2 = 1.01 the ideal-source decks give 319.90 kHz for that connection and 316.73 kHz for the planned one, each matching its own denominator to within 0.05 %.
      - high
      - The block follows the paper's connection: Y1 and Z1+ at n2, Y2 and Z2+ at n1 with C2 to vin3, X at n3 with R2 to vin4. The equation layer, the port table, the notch budget and the X loop design are done on that connection. X then drives R2 instead of C2, so the loop load and the stability case of finding 3 change, and that part of the plan gets the same review again before sizing.
-     - tests/connection.test runs both connections as ideal-source decks (tests/cases/connection_paper.sp and connection_planned.sp) at a = b = 1, beta2 = 1.01, alpha2 = 1.01 and beta1 = 1.03 against .pz. The equation layer (sizer/biquad.tcl) is built on the paper's connection, and tests/equations.test holds all thirteen types against ideal-source decks of it (the tests named ``equations-proof-*``), with equation (4) against .pz at alpha1, alpha2, beta1 and beta2 of 0.97 and 1.03. The passives are sized on it (sizer/passives.tcl, doc/sizer.md), and the DVCC sizing is not built: pending sizer:sizing.
+     - tests/connection.test runs both connections as ideal-source decks (tests/cases/connection_paper.sp and connection_planned.sp) at a = b = 1, beta2 = 1.01, alpha2 = 1.01 and beta1 = 1.03 against .pz. The equation layer (sizer/biquad.tcl) is built on the paper's connection, and tests/equations.test holds all thirteen types against ideal-source decks of it (the tests named ``equations-proof-*``), with equation (4) against .pz at alpha1, alpha2, beta1 and beta2 of 0.97 and 1.03. The passives and the DVCC are sized on it (sizer/passives.tcl, sizer/dvcc.tcl and the sizer notes), and tests/dvcc.test runs the sized DVCC in its type (e) connection as kit devices.
    * - 13
      - No run covers low resistors at 125 C, where the supply current is highest. The kit's low-resistor corner reads 0.850 of typical at 27 C (kit-resistor-2). Worked by hand from the card's tc1 (-2.32e-3 there, -2.47e-3 at typical) and tc2, that becomes 0.866 at 125 C, so the 35.5 uA that the budget draws at 125 C with typical resistors becomes 41.0 uA. The CI corners all use typical passives, and the flat resistor of finding 1 hides the rise in every corner run.
      - high
      - The crossing study runs the supply deck through bench rt at tt, 125 C and 1.8 V with low passives (the kit sets res and cap low together), and the sizer holds 40 uA there. With the rise of 1.69 from 27 C to 125 C of finding 2, that brings the 27 C budget at typical resistors to about 20.5 uA (40 uA / 1.69 / 1.155, by hand).
-     - kit-resistor-2 in tests/kit_resistor.test holds the low corner at 0.850 of typical. The rest is not built: pending study:crossings, bench:rt, bench:supply and sizer:sizing.
+     - kit-resistor-2 in tests/kit_resistor.test holds the low corner at 0.850 of typical. The sizer holds the current at ll_hot, 36.24 uA at the product point (dvcc-bias-1 holds the factor by hand). The rest is not built: pending study:crossings, bench:rt and bench:supply.
    * - 14
      - ngspice gives a resistor whose value is an expression in node voltages no noise unless its instance line sets noisy=1, and the kit's res_xhigh_po body is such a resistor. In .noise one kit resistor of 31.5 kOhm gives 1.75 nV/sqrt(Hz) at 27 C, the thermal noise of its two 92 Ohm heads alone, against 22.9 nV/sqrt(Hz) for the whole resistor. The noise bench would leave out the 33 uVrms (about 38 uVrms at 125 C) that R1 and R2 add at Vo2 by the first noise estimate, so a reading of 198 uVrms could stand for about 202 uVrms.
      - high
      - The kit's instance line can't be changed, so the noise bench adds the body's 4kT/R to every res_xhigh_po of the netlist under test, as a noise current between its terminals copied from an unloaded plain resistor of the body value. One resistor alone is held to 4kT/R.
-     - kit-resistor-4 in tests/kit_resistor.test holds the kit resistor's density to that of its heads within 2 %. The added source and its one-resistor check are not built: pending bench:noise and dvcc_biquad:spec:noise_lp.
+     - kit-resistor-4 in tests/kit_resistor.test holds the kit resistor's density to that of its heads within 2 %. ``ngspice::body_noise`` adds the source, and kit-resistor-8 and -9 hold one resistor alone (w = 0.69 um and the R unit) to 4kT/R of the whole resistor within 5 % at tt and 27 C, tt and 125 C and ll; it reads 0.6 to 1.1 % high, because the copied current also flows through the heads. The noise bench of the sign-off is not built: pending bench:noise and dvcc_biquad:spec:noise_lp.
    * - 15
      - A 1 % Zx rule needs a loop gain of 100 at fo and a crossover near 32 MHz, above the n3 pole at fo C2/Cn3 (21 MHz for 150 fF). A two-pole model gives 44 degrees of margin, and 32 degrees with 300 fF.
      - high
      - Zx and Cn3 are one vector line of the notch budget, since an inductive Zx cancels Cn3. The crossover is placed near the n3 pole, Cn3 is held under 200 fF, and the magnitude of Zx at fo meets the 2 % rule.
-     - equations-notch-cancel and equations-notch-figure-notch_cn3_150f_zx in tests/equations.test: with Zx = 383 + j720 Ohm, 150 fF at n3 gives 41.97 dB in the layer and on the ideal-source deck, where 150 fF alone gives 33.60 dB and that Zx alone 36.2 dB, against 36.1 dB in the plan. The stability bench (margin, Zx at fo) and the ac bench with 0, 50 and 150 fF on vo3 are not built: pending bench:stability and bench:ac.
+     - equations-notch-cancel and equations-notch-figure-notch_cn3_150f_zx in tests/equations.test: with Zx = 383 + j720 Ohm, 150 fF at n3 gives 41.97 dB in the layer and on the ideal-source deck, where 150 fF alone gives 33.60 dB and that Zx alone 36.2 dB, against 36.1 dB in the plan. The sizer holds Zx and Cn3 as one line and 55 degrees at every corner. Capacitance at n3 costs margin, so the sizer cancels the imaginary part of e at n1 instead (dvcc-cancel-1), and the product point misses the 2 % rule: the magnitude of Zx(fo) is 2.53 % of R2 at tt by the sizer and 2.46 % in ngspice (dvcc-tracking-2), 3.21 % at ll_hot, pending sizer:sizing with three recorded attempts. The stability bench and the ac bench with 0, 50 and 150 fF on vo3 are not built: pending bench:stability and bench:ac.
    * - 16
      - alpha1 and alpha2 both follow the ratio of the two tail currents, which the plan gave no area. A 10 um2 tail at gm/ID 10 spreads by 1.8 %, and all 40 samples then hold 25 dB with a probability of 0.33 to 0.75.
      - medium
      - The tail ratio is a line of the random budget, sized for about 0.35 % (a few hundred um2 per tail).
-     - The sizer's random budget test and notch_depth_mc. Not built: pending sizer:sizing and dvcc_biquad:spec:notch_depth_mc. The notch function that the budget will use is held to the ideal-source decks at alpha1 = 0.99 and alpha2 = 0.99 (equations-notch-figure-notch_a1_0p99 and -notch_a2_0p99).
+     - The tail ratio is a line of the sizer's random part. The product point's tails are 32 units of 4/2 each and spread by 0.75 % by the sizer, and forty tt_mm samples read alpha1 spreading by 0.77 % (dvcc-mismatch-1 in tests/dvcc.test). notch_depth_mc after extraction is not built: pending dvcc_biquad:spec:notch_depth_mc.
    * - 17
      - Budget entries: 0.1 uS at n2 gives 43.0 dB, not 46.0 (that is the figure at n3), and conductance at n3 had no line, although both Z outputs copy it. 0.4 uS of X output conductance gives 34 dB, and a 1 MOhm load on vo3 26 dB.
      - low
@@ -109,17 +109,17 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - No probe point meets the magnitude of Zx(fo) under 2 % of R2, 55 degrees of margin and the notch over 40 samples together (1.2 to 1.4 kOhm at 55 to 64 degrees). A sizer that refuses and writes nothing would leave the reference and every later step without a design.
      - high
      - The sizer refuses only requests that no design can serve. Otherwise it writes its best design with the unmet binding rows and their predicted figures named, exits with status 2, and each such row stays in the pending list with its best figure until three recorded attempts show it met or out of reach. No limit moves.
-     - sizer-command-unmet in tests/sizer.test reads the unmet row q_rt and its figure from design.tcl, with status 2, through a limits file of the tests whose q_rt row starts at 1.0101, and sizer-command-next shows the sizer taking a later design that meets such a row where one exists. The DVCC rows at the product point are not predicted yet: pending sizer:sizing.
+     - sizer-command-unmet in tests/sizer.test reads the unmet row q_rt and its figure from design.tcl, with status 2, through a limits file of the tests whose q_rt row starts at 1.0101, and sizer-command-next shows the sizer taking a later design that meets such a row where one exists. At the product point the sizer writes its best DVCC and names x_port (3.21 %) as unmet with status 2 (dvcc-product-1 in tests/dvcc.test), and the pending row sizer:sizing holds it.
    * - 20
      - The current table put the bias distribution at 0.5 uA, while the probes fed 7 uA of bias legs that the plan mirrors 1:4 (1.75 uA). With the probes' 16.8 uA the block comes to 20.05 uA at 27 C and 39.1 uA at 125 C with low resistors, 2 % under the row. A hot-current check made from UT/R by the sizer's own formula could not fail.
      - high
      - The table follows the probe figures and states how thin the margin is. The hot current is checked by simulating the DVCC with its reference through the rt rewrite at 125 C with low resistors, beside the sizer's prediction.
-     - Not built: pending reference:beta_ref, bench:rt and sizer:sizing. The sizer's corner table already carries that corner (ll_hot, the kit's ll section at 125 C), where R1 reads 0.679 of its typical 27 C value.
+     - The sizer's current at ll_hot (36.24 uA at the product point) comes from its own devices and stand-in legs with 1.5 uA held for the reference, and dvcc-tracking-3 holds the DVCC's current at tt to ngspice within 5 %. The hot current through the real reference is not built: pending reference:beta_ref and bench:rt.
    * - 21
      - The DVCC sizing's second simulation compares noise with the resistor noise source of case 14, which nothing built yet, and needs flicker densities.
      - high
      - The noise source is built with that second simulation, and one resistor alone is held to 4kT/R. The densities come from the gm/ID tables at 1 kHz and 1 MHz, a flicker and a white part fitted from the two.
-     - Not built: pending sizer:sizing and bench:noise. The densities at 1 kHz and 1 MHz are in the gm/ID tables, held at one point by gmid-point-3 in tests/gmid.test.
+     - The body noise source and its one-resistor tests (kit-resistor-8 and -9 in tests/kit_resistor.test) are built with the DVCC sizing's second simulation, whose noise at Vo2 dvcc-filter-3 in tests/dvcc.test holds to the sizer within 20 %. The densities at 1 kHz and 1 MHz are in the gm/ID tables, held at one point by gmid-point-3 in tests/gmid.test.
    * - 22
      - The started flag asked for the bias current within 5 % of its final value and n1, n2 and n3 near vcm. A reference that never starts has a final value of zero, and with no current every filter node sits at vcm through R1 and R2, so a dead block passes.
      - high

@@ -1,16 +1,29 @@
 package require passives
 package require worst
+package require dvcc
 package provide sizer 1.0
 
 namespace eval sizer {
     variable usage "usage: tclsh sizer/size.tcl -fo HZ -q Q -type a-m -out DIR"
     variable options {-fo -q -type -out}
 
-    # Figures of the locked rows that the passives alone predict, each with
-    # its key in the corner table and its scale.
+    # Figures of the locked rows that the sizer predicts, each with its key
+    # in the corner table and its scale. The DVCC's keys are there only where
+    # it was sized.
     variable predicted {
         ac.fo_khz {fo_flat 1e-3} ac.q {q_flat 1.0}
         rt.fo_khz {fo 1e-3} rt.q {q 1.0}
+        ac.notch_db {notch_flat 1.0} rt.notch_db {notch 1.0}
+        supply.idd_ua {current_flat 1e6} rt.idd_ua {current 1e6}
+        noise.vn_lp_uvrms {noise 1e6}
+    }
+
+    # The sizer's own rules for the DVCC, with the figure that each names
+    variable own {
+        x_port {worst_zx_pct "|Zx(fo)| over R2, %, worst corner"}
+        margin {least_margin "phase margin of the X loop, degrees, least corner"}
+        headroom {least_headroom "saturation headroom, V, least device and corner"}
+        current {hot_current "current at ll_hot, uA"}
     }
 
     # Exit statuses
@@ -77,13 +90,23 @@ proc sizer::judge_rows {rows corners locked} {
             continue
         }
         lassign [dict get $predicted $figure] key scale
-        set values {}
-        dict for {name figures} $corners {
-            dict set values $name [expr {[dict get $figures $key] * $scale}]
-        }
         set judged $locked
         if {[dict exists $row corners]} {
             set judged [dict get $row corners]
+        }
+        # a mismatch row is predicted at tt from the random part at three sigma
+        if {[dict exists $row samples]} {
+            set key notch_mc
+            set judged tt
+        }
+        set values {}
+        dict for {name figures} $corners {
+            if {[dict exists $figures $key]} {
+                dict set values $name [expr {[dict get $figures $key] * $scale}]
+            }
+        }
+        if {[llength [lmap name $judged {expr {[dict exists $values $name] ? $name : [continue]}}]] < [llength $judged]} {
+            continue
         }
         set result [worst::judge $row $values $judged]
         dict set result binding [expr {![dict exists $row stretch] || [dict get $row stretch] ne "true"}]
@@ -131,6 +154,46 @@ proc sizer::design {type fo q candidates limits} {
     lassign $chosen candidate corners results unmet
     lassign $candidate passives foSized qSized
 
+    # The DVCC is sized for the type (e) block. Its cancellation moves R2,
+    # so the passives are predicted again with it.
+    set section {}
+    set chosenFigures [dict create fo $foSized q $qSized rows $results unmet $unmet]
+    if {$type eq "e"} {
+        set table {}
+        foreach corner $allCorners {
+            set name [dict get $corner name]
+            dict set table $name [dict merge $corner [dict create locked [expr {$name in $locked}]]]
+        }
+        set found [dvcc::search $passives $table]
+        set passives [dict get $found passives]
+        set pair [biquad::pair [biquad::design [passives::values $passives tt 27.0]]]
+        set foSized [dict get $pair fo]
+        set qSized [dict get $pair q]
+        set corners [passives::over_corners $passives $allCorners]
+        dict for {name figures} $corners {
+            foreach key {fo q fo_flat q_flat} {
+                dict set corners $name ideal_$key [dict get $figures $key]
+            }
+        }
+        set judged [dict get $found judged]
+        dict for {name figures} [dict get $judged figures] {
+            foreach {key mode figure} {
+                fo rt fo q rt q notch rt notch current rt current zx_pct rt zx_pct margin rt margin
+                fo_flat flat fo q_flat flat q notch_flat flat notch current_flat flat current
+            } {
+                dict set corners $name $key [dict get $figures $mode $figure]
+            }
+            dict set corners $name noise [dict get $judged noise $name rms]
+        }
+        dict set corners tt notch_mc [dict get $judged notch_mc]
+        set section [dvcc_section $found]
+        set results {}
+        if {$applies} {
+            set results [judge_rows $rows $corners $locked]
+        }
+        set unmet [dict merge [unmet_rows $results] [own_unmet $judged]]
+    }
+
     set signals [dict get [biquad::type $type] signals]
     set grounds {}
     foreach input $biquad::inputs {
@@ -165,20 +228,83 @@ proc sizer::design {type fo q candidates limits} {
         predicted $corners \
         applies $applies \
         rows $results \
-        unmet $unmet]
+        unmet $unmet \
+        chosen $chosenFigures \
+        dvcc $section]
+}
+
+# The sizer's own rules that the DVCC misses, each with its figure.
+proc sizer::own_unmet {judged} {
+    variable own
+    set unmet {}
+    foreach name [dict get $judged misses] {
+        if {![dict exists $own $name]} {
+            continue
+        }
+        lassign [dict get $own $name] key
+        switch -- $key {
+            least_headroom {set value [lindex [dict get $judged least_headroom] 2]}
+            hot_current {set value [expr {1e6 * [dict get $judged figures ll_hot rt current]}]}
+            default {set value [dict get $judged $key]}
+        }
+        dict set unmet $name $value
+    }
+    return $unmet
+}
+
+# DVCC SECTION
+proc sizer::dvcc_section {found} {
+    set sizing [dict get $found sizing]
+    set judged [dict get $found judged]
+    set typical [dict get $judged figures tt rt]
+    return [dict create \
+        sizing $sizing \
+        devices [dvcc::devices $sizing] \
+        degeneration [dict create output [dict get $sizing degeneration] sink [dict get $sizing sink_degeneration] \
+            ohm [dvcc::chain [dict get $sizing degeneration] {name tt process tt temp 27}]] \
+        compensation [dict get $sizing compensation] \
+        added [dict create cn3 [dict get $sizing cn3] cn1 [dict get $sizing cn1]] \
+        cancellation [dict get $sizing cancellation] \
+        standin [dict create tail [expr {[dict get $sizing tail_current] / [dict get $sizing tail_units]}] \
+            sink [expr {[dict get $sizing output_current] / [dict get $sizing sink_units]}]] \
+        budget [dvcc::budget $sizing [dict get $found passives]] \
+        random [dict get $judged random] \
+        notch_mc [dict get $judged notch_mc] \
+        typical [dict create zx [dict get $typical zx] zx_pct [dict get $typical zx_pct] \
+            crossover [dict get $typical crossover] margin [dict get $typical margin] \
+            dvcc_current [dict get $typical dvcc_current] bias_current [dict get $typical bias_current] \
+            reference_current [dict get $typical reference_current] current [dict get $typical current] \
+            amplifier [dict get $typical amplifier] headroom [dict get $typical headroom] \
+            noise [dict get $judged noise tt]] \
+        worst [dict create zx_pct [dict get $judged worst_zx_pct] margin [dict get $judged least_margin] \
+            headroom [dict get $judged least_headroom] current [dict get $judged worst_current]] \
+        misses [dict get $judged misses] \
+        screened [llength [dict get $found screened]]]
 }
 
 # design.tcl is written beside and then renamed, so that a failed write
 # leaves no half file.
 proc sizer::write {design folder generator} {
     file mkdir $folder
+    set text [list [list generator $generator]]
+    dict for {key value} $design {
+        lappend text [list $key $value]
+    }
     set path [file join $folder design.tcl]
+    write_file $path [join $text \n]
+    if {[dict size [dict get $design dvcc]]} {
+        set sizing [dict get $design dvcc sizing]
+        write_file [file join $folder dvcc.spice] [join [list \
+            "* generated by $generator" \
+            [dvcc::netlist $sizing] "" [dvcc::standin $sizing]] \n]
+    }
+    return $path
+}
+
+proc sizer::write_file {path text} {
     set channel [open $path.part w]
     try {
-        puts $channel [list generator $generator]
-        dict for {key value} $design {
-            puts $channel [list $key $value]
-        }
+        puts $channel $text
     } on error {message options} {
         close $channel
         file delete $path.part
@@ -186,7 +312,6 @@ proc sizer::write {design folder generator} {
     }
     close $channel
     file rename -force $path.part $path
-    return $path
 }
 
 # REPORT
@@ -227,16 +352,17 @@ proc sizer::report {design rows channel} {
 
     puts $channel [format "%-8s %-4s %5s %9s %9s %7s %7s %9s %8s %7s %11s" \
         corner kit temp "R1 kOhm" "R2 kOhm" "C1 pF" "C2 pF" "fo kHz" "drift %" Q "flat fo kHz"]
+    set prefix [expr {[dict size [dict get $design dvcc]] ? "ideal_" : ""}]
     dict for {name figures} $corners {
-        set fo [dict get $figures fo]
+        set fo [dict get $figures ${prefix}fo]
         puts $channel [format "%-8s %-4s %5s %9.3f %9.3f %7.3f %7.3f %9.2f %+8.2f %7.4f %11.2f" \
             $name [dict get $figures kit] [dict get $figures temp] \
             [expr {[dict get $figures R1] / 1e3}] [expr {[dict get $figures R2] / 1e3}] \
             [expr {[dict get $figures C1] * 1e12}] [expr {[dict get $figures C2] * 1e12}] \
-            [expr {$fo / 1e3}] [expr {100 * ($fo / $foSized - 1)}] [dict get $figures q] \
-            [expr {[dict get $figures fo_flat] / 1e3}]]
+            [expr {$fo / 1e3}] [expr {100 * ($fo / $foSized - 1)}] [dict get $figures ${prefix}q] \
+            [expr {[dict get $figures ${prefix}fo_flat] / 1e3}]]
     }
-    puts $channel "fo takes R(T) of the card's res_xhigh_po body, flat fo the body as ngspice runs it."
+    puts $channel "fo and Q of the passives with the DVCC ideal. fo takes R(T) of the card's res_xhigh_po body, flat fo the body as ngspice runs it."
     puts $channel "ll_hot, ll, hl, lh and hh are outside the locked corners."
     puts $channel ""
 
@@ -269,7 +395,65 @@ proc sizer::report {design rows channel} {
             [expr {[dict get $result binding] ? "binding" : "stretch"}] {*}$band \
             [dict get $result value] [corner_text [dict get $result corners] $locked] $verdict]
     }
-    puts $channel "The other rows need the DVCC, which is not sized yet."
+    if {[dict size [dict get $design dvcc]]} {
+        puts $channel "The hd3 and tracking rows are not predicted."
+    } else {
+        puts $channel "The other rows need the DVCC, which is sized for type (e) alone."
+    }
+}
+
+proc sizer::report_dvcc {design channel} {
+    set section [dict get $design dvcc]
+    if {![dict size $section]} {
+        return
+    }
+    puts $channel ""
+    puts $channel [format "%-11s %-22s %5s %5s %6s %9s %7s" role device w l units "ID uA" gm/ID]
+    foreach device [dict get $section devices] {
+        puts $channel [format "%-11s %-22s %5g %5g %6d %9.3f %7.2f" [dict get $device role] \
+            [dict get $device device] [dict get $device w] [dict get $device l] [dict get $device units] \
+            [expr {1e6 * [dict get $device current]}] [dict get $device gm_id]]
+    }
+    set degeneration [dict get $section degeneration]
+    puts $channel [format "degeneration: %d R units at each output device, %d at each sink" \
+        [dict get $degeneration output] [dict get $degeneration sink]]
+    puts $channel [format "compensation %.0f fF from the amplifier output to vdd, %.0f fF added at X and %.0f fF at Z2" \
+        [expr {1e15 * [dict get $section compensation]}] [expr {1e15 * [dict get $section added cn3]}] \
+        [expr {1e15 * [dict get $section added cn1]}]]
+    set cancellation [dict get $section cancellation]
+    puts $channel [format "cancellation at tt: %.1f dB with %.0f fF at X, %.1f dB with %.0f fF at Z2, %s taken" \
+        [dict get $cancellation cn3 notch] [expr {1e15 * [dict get $cancellation cn3 added]}] \
+        [dict get $cancellation cn1 notch] [expr {1e15 * [dict get $cancellation cn1 added]}] \
+        [dict get {cn3 X cn1 Z2} [dict get $cancellation taken]]]
+    puts $channel [format "stand-in bias legs: %.4g uA and %.4g uA (ideal sources until the reference is built)" \
+        [expr {1e6 * [dict get $section standin tail]}] [expr {1e6 * [dict get $section standin sink]}]]
+    set typical [dict get $section typical]
+    lassign [dict get $typical zx] real imaginary
+    puts $channel [format "at tt and 27 C: Zx(fo) %.0f + j%.0f Ohm (%.2f %% of R2), crossover %.2f MHz, margin %.1f degrees" \
+        $real $imaginary [dict get $typical zx_pct] [expr {[dict get $typical crossover] / 1e6}] [dict get $typical margin]]
+    puts $channel [format "current %.2f uA: DVCC %.2f, bias legs %.3f, reference share %.2f" \
+        [expr {1e6 * [dict get $typical current]}] [expr {1e6 * [dict get $typical dvcc_current]}] \
+        [expr {1e6 * [dict get $typical bias_current]}] [expr {1e6 * [dict get $typical reference_current]}]]
+    set random [dict get $section random]
+    puts $channel [format "random part (sigma): beta1 %.2f %%, tail ratio %.2f %%, R1 to R2 %.2f %%, e %.2f %%, notch at three sigma %.1f dB" \
+        [dict get $random beta1_pct] [dict get $random tail_pct] [dict get $random r1_r2_pct] \
+        [dict get $random e_pct] [dict get $section notch_mc]]
+    dict for {line value} [dict get $section budget e_pct] {
+        puts $channel [format "notch budget %-8s e = %+.3f %+.3fj %%" $line {*}$value]
+    }
+    set worst [dict get $section worst]
+    lassign [dict get $worst headroom] corner part headroom
+    puts $channel [format "worst corners: Zx %.2f %% of R2, margin %.1f degrees, headroom %.3f V (%s at %s), current %.2f uA" \
+        [dict get $worst zx_pct] [dict get $worst margin] $headroom $part $corner [expr {1e6 * [dict get $worst current]}]]
+    puts $channel ""
+    puts $channel [format "%-8s %9s %7s %8s %8s %8s %9s %9s" corner "fo kHz" Q "notch dB" "Zx %" "margin" "I uA" "noise uV"]
+    dict for {name figures} [dict get $design predicted] {
+        puts $channel [format "%-8s %9.2f %7.4f %8.1f %8.2f %8.1f %9.2f %9.1f" $name \
+            [expr {[dict get $figures fo] / 1e3}] [dict get $figures q] [dict get $figures notch] \
+            [dict get $figures zx_pct] [dict get $figures margin] [expr {1e6 * [dict get $figures current]}] \
+            [expr {1e6 * [dict get $figures noise]}]]
+    }
+    puts $channel "Figures with R(T) and the reference's current law; noise at the flat body."
 }
 
 # COMMAND
@@ -293,10 +477,11 @@ proc sizer::main {arguments limits {channel stdout}} {
     set design [design $type $fo $q $candidates $limits]
     set path [write $design [dict get $given -out] "tclsh sizer/size.tcl $arguments"]
     report $design [worst::rows $limits] $channel
+    report_dvcc $design $channel
     puts $channel "design written to $path"
     if {[dict size [dict get $design unmet]]} {
         dict for {name value} [dict get $design unmet] {
-            puts $channel [format "unmet binding row %s: %.5g" $name $value]
+            puts $channel [format "unmet row %s: %.5g" $name $value]
         }
         return $unmet
     }

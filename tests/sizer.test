@@ -529,9 +529,11 @@ foreach {name section temperature key} {
         set figures [dict get $designs $name predicted]
         set corner [dict get {tt-27 tt ll-27 ll tt-125 tt_hot} $section-$temperature]
         set qKey [expr {$key eq "fo" ? "q" : "q_flat"}]
+        # a design with a DVCC keeps the ideal DVCC's figures beside its own
+        set prefix [expr {[dict exists $figures $corner ideal_fo] ? "ideal_" : ""}]
         concat \
-            [miss fo [dict get $fit fo] [dict get $figures $corner $key] 0.01] \
-            [miss Q [dict get $fit q] [dict get $figures $corner $qKey] 0.01]
+            [miss fo [dict get $fit fo] [dict get $figures $corner $prefix$key] 0.01] \
+            [miss Q [dict get $fit q] [dict get $figures $corner $prefix$qKey] 0.01]
     } -result {}
 }
 
@@ -673,11 +675,11 @@ test sizer-command "the product point is written, with its figures at every corn
     list $status [dict get $design type] [dict get $design inputs] \
         [dict get $design passives R1 units] [dict get $design passives C2 units] \
         [dict size [dict get $design predicted]] [dict get $design unmet] [dict exists $design dvcc] \
-        [dict keys [dict get $design rows]] [regexp {worst 405.87 at tt_hot} $output] \
+        [dict keys [dict get $design rows]] [regexp {row fo_all_corners +stretch [^\n]* outside at 10 of 11 corners} $output] \
         [dict get $design generator]
 } -cleanup {
     file delete -force $folder
-} -match glob -result {0 e {signal {vin1 vin3} ground {vin2 vin4}} 10 20 16 {} 0 {fo q q_rt fo_all_corners} 1 {tclsh sizer/size.tcl -fo 318.3e3 -q 1 -type e -out *}}
+} -match glob -result {2 e {signal {vin1 vin3} ground {vin2 vin4}} 10 20 16 {x_port *} 1 {fo q notch_depth notch_depth_mc supply_current noise_lp q_rt notch_depth_rt supply_current_rt fo_all_corners} 1 {tclsh sizer/size.tcl -fo 318.3e3 -q 1 -type e -out *}}
 
 test sizer-command-other "a request away from the type (e) block is not held to its rows" -setup {
     set folder [scratch]
@@ -690,36 +692,39 @@ test sizer-command-other "a request away from the type (e) block is not held to 
 } -result {0 0 {} 1}
 
 # No design within 1 % of Q = 1 reaches Q 1.0101, so the row stays unmet.
+# The DVCC's X-port rule is unmet at every point of these limits as well.
 test sizer-command-unmet "a binding row just missed is named, and the design written with status 2" -setup {
     set folder [scratch]
 } -body {
     set status [size_with [file join $casesFolder limits_q_rt_past.toml] -fo 318.3e3 -q 1 -type e -out $folder]
     set design [read_text [file join $folder design.tcl]]
-    list $status [dict get $design unmet] [dict get $design passives C2 units]
+    list $status [dict keys [dict get $design unmet]] [dict get $design chosen unmet] [dict get $design passives C2 units]
 } -cleanup {
     file delete -force $folder
-} -result {2 {q_rt 1.0} 20}
+} -result {2 {q_rt x_port} {q_rt 1.0} 20}
 
-test sizer-command-met "the same row just met gives status 0 and the first design" -setup {
+test sizer-command-met "the same row just met by the passives is not named for them, and the first design is taken" -setup {
     set folder [scratch]
 } -body {
     set status [size_with [file join $casesFolder limits_q_rt_inside.toml] -fo 318.3e3 -q 1 -type e -out $folder]
     set design [read_text [file join $folder design.tcl]]
-    list $status [dict get $design unmet] [dict get $design passives C2 units]
+    list $status [dict get $design chosen unmet] [dict get $design passives C2 units]
 } -cleanup {
     file delete -force $folder
-} -result {0 {} 20}
+} -result {2 {} 20}
 
+# The passives are chosen on their own figures with the DVCC ideal, which the
+# design keeps under chosen.
 test sizer-command-next "a row that the first design misses is met by the next design that meets it" -setup {
     set folder [scratch]
 } -body {
     set status [size_with [file join $casesFolder limits_q_rt_moved.toml] -fo 318.3e3 -q 1 -type e -out $folder]
     set design [read_text [file join $folder design.tcl]]
-    set q [dict get $design sized q]
-    list $status [dict get $design unmet] [expr {$q >= 1.0001 && $q <= 1.01}]
+    set q [dict get $design chosen q]
+    list $status [dict get $design chosen unmet] [expr {$q >= 1.0001 && $q <= 1.01}]
 } -cleanup {
     file delete -force $folder
-} -result {0 {} 1}
+} -result {2 {} 1}
 
 # REFUSALS
 # Each exits with 1, names the limit and writes nothing: no folder where none
@@ -797,6 +802,10 @@ if {[catch {
         set fit [kit_fit $name $section $temperature]
         set figures [dict get $designs $name predicted $corner]
         set qKey [expr {$key eq "fo" ? "q" : "q_flat"}]
+        if {[dict exists $figures ideal_fo]} {
+            set key ideal_$key
+            set qKey ideal_$qKey
+        }
         puts [format "%s at %s and %s C: fo %.2f kHz with kit passives against %.2f (%+.2f %%), Q %.4f against %.4f" \
             $name $section $temperature [expr {[dict get $fit fo] / 1e3}] [expr {[dict get $figures $key] / 1e3}] \
             [expr {100 * ([dict get $fit fo] / [dict get $figures $key] - 1)}] [dict get $fit q] [dict get $figures $qKey]]
