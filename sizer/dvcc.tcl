@@ -21,8 +21,8 @@ namespace eval dvcc {
     # instances carry no junction areas, so this is mostly overlap.
     variable drainCapacitance {nfet 0.39e-15 pfet 0.225e-15}
 
-    # Substrate capacitance of a res_xhigh_po body, F/um2 over w times l + 2.08,
-    # half at each end in the kit's subcircuit. A chain of units driven at one
+    # Substrate capacitance of a res_xhigh_po body, F/um2 over (w - 0.056)
+    # times (l + 2.08), half at each end in the kit's subcircuit. A chain of units driven at one
     # end and held at the other shows about a third of the total there.
     variable polySubstrate 0.106e-15
 
@@ -286,9 +286,9 @@ proc dvcc::node_terms {operating sizing passives} {
 # Loop gain of X broken at the X pair's gate, above the filter's band where
 # C1 and C2 hold n1 and n2: amplifier pole, mirror doublet, X stage into R2
 # with the capacitance at n3. The output device at L = 2 um has an fT of a
-# few tens of MHz, and the ac run of the loop shows its drain current lag as
-# a right-half-plane zero near three times that fT (15 degrees at 30 MHz at
-# the product point), so it is in the loop. Returns crossover and margin.
+# few tens of MHz, and its drain current lags as a right-half-plane zero near
+# three times that fT. An ac run of the loop of an earlier sizing (fT 34 MHz)
+# read that lag as 15 degrees at 30 MHz. Returns crossover and margin.
 proc dvcc::loop {operating terms r2} {
     variable pi
     set dc [expr {[dict get $operating gain] * [dict get $operating gm_effective]
@@ -385,14 +385,14 @@ proc dvcc::degenerated {parts gm resistance temperature} {
 # signal ground. Currents into n2 and n1 reach Vo2 through (s C2 + G2) / D
 # and -G2 / D; a current at n3, which both Z outputs copy, through -s C2 / D.
 # The DDA's input noise acts at n3 as G2 times its voltage.
-proc dvcc::noise {operating passives corner} {
+proc dvcc::noise {operating passives corner {flat 0}} {
     variable boltzmann
     variable pi
     variable rules
     set table [table_corner $corner]
     set temperature [dict get $corner temp]
     set thermal [expr {4 * $boltzmann * ($temperature + 273.15)}]
-    set values [passives::values $passives [dict get $corner process] $temperature]
+    set values [passives::values $passives [dict get $corner process] $temperature $flat]
     dict with values {}
     set G1 [expr {1.0 / $R1}]
     set G2 [expr {1.0 / $R2}]
@@ -411,7 +411,6 @@ proc dvcc::noise {operating passives corner} {
     set low [dict get $rules noise_low]
     set high [dict get $rules noise_high]
     set points 151
-    set total 0.0
     set parts [dict create z1 0.0 z2 0.0 x 0.0 input 0.0 resistors 0.0]
     set previous {}
     for {set index 0} {$index < $points} {incr index} {
@@ -743,8 +742,9 @@ proc dvcc::screen_misses {screened} {
 }
 
 # Rules that the worst figures miss, in the order of the rules. The limits
-# are inclusive. Figures: x_port (%), margin (degrees), headroom (V),
-# current (uA), notch and notch_mc (dB), noise (V rms).
+# are inclusive. Figures: x_port (%), margin (degrees), headroom (V), class_a
+# (standing current of the output stages at the signal's peak, uA), current
+# (uA), notch and notch_mc (dB), noise (V rms).
 proc dvcc::misses {worst} {
     variable rules
     set misses {}
@@ -752,6 +752,7 @@ proc dvcc::misses {worst} {
             x_port greatest [dict get $rules x_port] \
             margin least [dict get $rules margin] \
             headroom least 0.0 \
+            class_a least 0.0 \
             current greatest [dict get $rules current] \
             notch least [dict get $rules notch] \
             notch_mc least [dict get $rules notch] \
@@ -874,11 +875,12 @@ proc dvcc::judge {sizing passives corners} {
     set mc [biquad::depth [expr {$residual + [dict get $rules model] + [dict get $rules sigma] * [dict get $random e_pct] / 100}]]
     set noise {}
     dict for {name corner} $corners {
-        dict set noise $name [noise [operating $sizing $corner 1] $passives $corner]
+        dict set noise $name [noise [operating $sizing $corner 1] $passives $corner 1]
     }
 
     set worstZx 0.0
     set leastMargin 180.0
+    set leastClassA 1.0
     set leastHeadroom {}
     set worstCurrent 0.0
     dict for {name figure} $figures {
@@ -886,6 +888,7 @@ proc dvcc::judge {sizing passives corners} {
             set worstZx [expr {max($worstZx, [dict get $values zx_pct])}]
             set leastMargin [expr {min($leastMargin, [dict get $values margin])}]
             set worstCurrent [expr {max($worstCurrent, [dict get $values current])}]
+            set leastClassA [expr {min($leastClassA, [dict get $values headroom class_a])}]
             lassign [worst_headroom [dict get $values headroom]] part value
             if {![llength $leastHeadroom] || $value < [lindex $leastHeadroom 2]} {
                 set leastHeadroom [list $name $part $value]
@@ -904,10 +907,11 @@ proc dvcc::judge {sizing passives corners} {
         set worstNoise [expr {max($worstNoise, [dict get $noise $name rms])}]
     }
     set misses [misses [dict create x_port $worstZx margin $leastMargin headroom [lindex $leastHeadroom 2] \
-        current [expr {1e6 * $worstCurrent}] notch $leastNotch notch_mc $mc noise $worstNoise]]
+        class_a [expr {1e6 * $leastClassA}] current [expr {1e6 * $worstCurrent}] \
+        notch $leastNotch notch_mc $mc noise $worstNoise]]
     return [dict create figures $figures random $random notch_mc $mc noise $noise misses $misses \
         worst_zx_pct $worstZx least_margin $leastMargin least_headroom $leastHeadroom \
-        worst_current $worstCurrent least_notch $leastNotch worst_noise $worstNoise]
+        worst_current $worstCurrent least_notch $leastNotch worst_noise $worstNoise least_class_a $leastClassA]
 }
 
 # DEVICE TABLE
@@ -1053,21 +1057,25 @@ proc dvcc::standin {sizing {name dvcc_bias_standin}} {
 }
 
 # BUDGET
-# Each term of the notch at tt alone, the others at zero, as e in % at the
-# fitted fo, and all of them together.
+# e in % at the fitted fo at tt: R2 as shortened with every term at zero,
+# each line of terms alone against that, and all of them together. The lines
+# add up to the whole to first order.
 proc dvcc::budget {sizing passives} {
     lassign [setting $sizing $passives {name tt process tt temp 27}] operating design terms
     set zero {Zx {0 0} Cn1 0 Cn2 0 Cn3 0 Gn1 0 Gn2 0 Gn3 0}
-    set lines {}
+    set base [dict get [biquad::notch $design $zero] e]
+    set lines [dict create r2 [lmap part $base {expr {100 * $part}}]]
     foreach {name keys} {
-        zx_cn3 {Zx Cn3} gn2_gn3 {Gn2 Gn3} cn1 Cn1 cn2_gn1 {Cn2 Gn1} all {Zx Cn1 Cn2 Cn3 Gn1 Gn2 Gn3}
+        zx_cn3 {Zx Cn3} gn2_gn3 {Gn2 Gn3} cn1 Cn1 cn2_gn1 {Cn2 Gn1}
     } {
         set alone $zero
         foreach key $keys {
             dict set alone $key [dict get $terms $key]
         }
-        set e [dict get [biquad::notch $design $alone] e]
-        dict set lines $name [list [expr {100 * [lindex $e 0]}] [expr {100 * [lindex $e 1]}]]
+        set e [::math::complexnumbers::- [dict get [biquad::notch $design $alone] e] $base]
+        dict set lines $name [lmap part $e {expr {100 * $part}}]
     }
+    set e [dict get [biquad::notch $design $terms] e]
+    dict set lines all [lmap part $e {expr {100 * $part}}]
     return [dict create terms $terms e_pct $lines]
 }

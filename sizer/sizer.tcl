@@ -23,6 +23,7 @@ namespace eval sizer {
         x_port {worst_zx_pct "|Zx(fo)| over R2, %, worst corner"}
         margin {least_margin "phase margin of the X loop, degrees, least corner"}
         headroom {least_headroom "saturation headroom, V, least device and corner"}
+        class_a {least_class_a "standing current of the output stages at the signal's peak, uA, least corner"}
         current {hot_current "current at ll_hot, uA"}
     }
 
@@ -245,6 +246,7 @@ proc sizer::own_unmet {judged} {
         switch -- $key {
             least_headroom {set value [lindex [dict get $judged least_headroom] 2]}
             hot_current {set value [expr {1e6 * [dict get $judged figures ll_hot rt current]}]}
+            least_class_a {set value [expr {1e6 * [dict get $judged least_class_a]}]}
             default {set value [dict get $judged $key]}
         }
         dict set unmet $name $value

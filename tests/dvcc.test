@@ -154,13 +154,13 @@ test dvcc-loop-2 {a loop without gain fails} -body {
 
 # RULES
 # Each rule just inside and just past its limit (limits inclusive)
-set inside {x_port 2.0 margin 55.0 headroom 0.0 current 40.0 notch 25.0 notch_mc 25.0 noise 200e-6}
+set inside {x_port 2.0 margin 55.0 headroom 0.0 class_a 0.0 current 40.0 notch 25.0 notch_mc 25.0 noise 200e-6}
 test dvcc-rules-1 {every figure at its limit meets its rule} -body {
     dvcc::misses $inside
 } -result {}
 
 foreach {index name value} {
-    2 x_port 2.001 3 margin 54.99 4 headroom -0.001 5 current 40.01
+    2 x_port 2.001 3 margin 54.99 4 headroom -0.001 11 class_a -0.001 5 current 40.01
     6 notch 24.99 7 notch_mc 24.99 8 noise 200.1e-6
 } {
     test dvcc-rules-$index "$name just past its limit misses" -body {
@@ -288,6 +288,260 @@ test dvcc-cancel-1 {the cancellation at n1 deepens the notch at tt, and more tha
 test dvcc-cancel-2 {capacitance goes to n1 or n3 alone} -body {
     dvcc::cancel $sizing $product [dict create tt [dict merge $typical {locked 1}]] cn2
 } -returnCodes error -result {capacitance is added at n1 or n3, not: cn2}
+
+# SECTIONS, GDS AND OPERATING POINT BY HAND
+test dvcc-corner-5 {sf has its own tables, the passive sections take tt's} -body {
+    lmap corner {{sf -40} {sf 125} {hl 27} {lh 125}} {
+        lassign $corner process temperature
+        dvcc::table_corner [dict create process $process temp $temperature]
+    }
+} -result {sf_cold sf_hot tt tt_hot}
+
+test dvcc-device-4 {gds outside 0.2 V to 0.9 V is held at the nearer table} -body {
+    set low [dict get [dvcc::device nfet 2 32 4e-6 tt 0 0.2] gds]
+    set high [dict get [dvcc::device nfet 2 32 4e-6 tt 0 0.9] gds]
+    concat [miss below [dvcc::gds_at nfet 2 32 4e-6 tt 0.15] $low 1e-9] \
+        [miss above [dvcc::gds_at nfet 2 32 4e-6 tt 1.2] $high 1e-9]
+} -result {}
+
+test dvcc-operating-2 {the compensation adds to the gate load one for one} -body {
+    set small [dict get [dvcc::operating [dict replace $sizing compensation 100e-15] $typical] gate_load]
+    set large [dict get [dvcc::operating [dict replace $sizing compensation 400e-15] $typical] gate_load]
+    miss added [expr {$large - $small}] 300e-15 1e-6
+} -result {}
+
+# One R unit of 5000.49 Ohm under 4 uA drops 20.0 mV below the output
+# device's source.
+test dvcc-operating-3 {the amplifier output sits one vgs and the degeneration's drop below vdd} -body {
+    set operating [dvcc::operating $sizing $typical]
+    miss drop [expr {1.8 - [dict get $operating amplifier] - [dict get $operating output vgs]}] [expr {4e-6 * 5000.49}] 1e-5
+} -result {}
+
+# At tt the peak is 0.1 V over R2 of 10 units, 2.0 uA. The tail, the output
+# device at the peak and the sink each add back to vcm - swing = 0.8 V.
+test dvcc-headroom-3 {tail, output and sink headroom at tt by hand} -body {
+    set operating [dvcc::operating $sizing $typical]
+    set headroom [dict get $operating headroom]
+    set peak [dvcc::device pfet 2 4 [expr {4e-6 + 0.1 / 50004.9}] tt]
+    concat \
+        [miss tail [expr {[dict get $headroom tail] + [dict get $operating pair vgs]
+            + [dvcc::saturation [dict get $operating tail] 27]}] 0.8 1e-4] \
+        [miss output [expr {[dict get $headroom output] + 6e-6 * 5000.49 + [dvcc::saturation $peak 27]}] 0.8 1e-4] \
+        [miss sink [expr {[dict get $headroom sink] + 4e-6 * 4 * 5000.49
+            + [dvcc::saturation [dict get $operating sink] 27]}] 0.8 1e-4]
+} -result {}
+
+# At ll and 125 C the bias factor is 1.95254 (dvcc-bias-1), so the output
+# devices carry 7.810 uA. The peak scales as the resistors fall, 2.000 uA x
+# 5000.49 / 3397.2, and leaves 7.810 - 2.944 = 4.866 uA of class A current.
+test dvcc-headroom-4 {class A current at ll and 125 C by hand} -body {
+    set operating [dvcc::operating $sizing {name ll_hot process ll temp 125}]
+    miss class_a [dict get $operating headroom class_a] 4.8665e-6 0.002
+} -result {}
+
+# NODES AND LOOP BY HAND
+# Every filter node carries 50 fF of load, 9.84 fF of drains (16 um of pfet
+# and 16 um of nfet) and half a pair's cgg. A res_xhigh_po unit has 0.106
+# fF/um2 x 5.674 x 16.175 um2 = 9.728 fF to substrate, a third of it at the
+# node, 32.43 fF for the 10 units of R1 or R2.
+test dvcc-nodes-1 {Cn2 by hand, and Cn3 above it by exactly cn3} -body {
+    set operating [dvcc::operating $sizing $typical]
+    set terms [dvcc::node_terms $operating $sizing $product]
+    set expected [expr {50e-15 + 9.84e-15 + [dict get $operating pair cgg] / 2 + 32.43e-15}]
+    concat [miss Cn2 [dict get $terms Cn2] $expected 0.001] \
+        [miss "Cn3 - Cn2" [expr {[dict get $terms Cn3] - [dict get $terms Cn2]}] 10e-15 1e-6]
+} -result {}
+
+# The operating point of dvcc-loop-1 with the mirror pole at 60 MHz and an
+# fT of 20 MHz, which puts the doublet's zero at 120 MHz and the late zero at
+# 60 MHz. Solved numerically, |T| = 1 at 14.576 MHz, where the dominant pole
+# takes 89.61 degrees, the node pole 24.60, the mirror pole 13.65 and the late
+# zero 13.65, and the doublet's zero gives back 6.93: margin 45.40 degrees.
+test dvcc-loop-4 {crossover and margin with the mirror doublet and the late zero} -body {
+    set operating [dict replace $handOperating mirror_pole [expr {2 * $pi * 60e6}] output {ft 20e6}]
+    set loop [dvcc::loop $operating {Gn3 0.0 Cn3 100e-15} 50e3]
+    set misses [miss crossover [dict get $loop crossover] 14.576e6 0.002]
+    if {abs([dict get $loop margin] - 45.40) > 0.1} {
+        lappend misses [format "margin %.2f degrees" [dict get $loop margin]]
+    }
+    set misses
+} -result {}
+
+# 0.5 x 40 uS x 50 kOhm is exactly 1 in floating point.
+test dvcc-loop-5 {a loop of unity gain at DC fails} -body {
+    dvcc::loop [dict replace $handOperating gain 0.5] {Gn3 0.0 Cn3 100e-15} 50e3
+} -returnCodes error -result {the X loop has no gain: 1 at DC}
+
+# NOISE BY HAND
+# The same device at two source voltages reads two noise tables, so the fit
+# must not be shared. The current is used by no other test.
+test dvcc-noise-1 {noise parts at vsb 0 and 0.2 V each follow their own table} -body {
+    set point [dvcc::device nfet 1 3 1.3e-6 tt 0.2]
+    set misses {}
+    foreach vsb {0 0.2} {
+        lassign [dvcc::noise_parts $point tt $vsb] white flicker
+        lassign [dvcc::fit_noise $point tt $vsb] expectedWhite expectedFlicker
+        lappend misses {*}[miss "white at $vsb" $white $expectedWhite 1e-9] \
+            {*}[miss "flicker at $vsb" $flicker $expectedFlicker 1e-9]
+    }
+    set misses
+} -result {}
+
+# gm R = 20 uS x 50 kOhm = 1: the device's own noise falls by 4, and the
+# resistor's 4kT/R = 3.3152e-25 A2/Hz at 27 C reaches the drain as a quarter.
+test dvcc-noise-2 {a degenerated device's noise by hand} -body {
+    lassign [dvcc::degenerated {4e-25 4e-20} 20e-6 50e3 27] white flicker
+    lassign [dvcc::degenerated {4e-25 4e-20} 20e-6 0 27] plainWhite plainFlicker
+    concat [miss white $white [expr {1e-25 + 8.288e-26}] 1e-4] [miss flicker $flicker 1e-20 1e-9] \
+        [miss "white without R" $plainWhite 4e-25 1e-9] [miss "flicker without R" $plainFlicker 4e-20 1e-9]
+} -result {}
+
+# A degeneration of 1e15 Ohm silences one leg of the output stage. The two
+# legs' parts at Z1 add up to the whole, and the sinks carry 56 % of it.
+test dvcc-noise-3 {the output devices' and the sinks' noise both reach Vo2} -body {
+    set operating [dvcc::operating $sizing $typical]
+    set parts {}
+    foreach silenced {{} sink_resistance resistance} {
+        set run [dvcc::noise [expr {$silenced eq "" ? $operating : [dict replace $operating $silenced 1e15]}] $product $typical]
+        lappend parts [expr {[dict get $run rms] ** 2 * [dict get $run shares z1] / 100}]
+    }
+    lassign $parts whole outputs sinks
+    concat [miss sum [expr {$outputs + $sinks}] $whole 1e-6] [miss "sinks' share" [expr {$sinks / $whole}] 0.56 0.05]
+} -result {}
+
+# RANDOM PART BY HAND
+# Without degeneration beta1 moves as the gm elasticity times gm/ID times the
+# threshold's sigma. The pfet at L = 2 um has an Avt of 9.499 mV um, so four
+# units (16 um x 2 um) show 9.499 / sqrt(32) = 1.679 mV.
+test dvcc-random-1 {sigma of beta1 without degeneration by hand} -body {
+    set plain [dict replace $sizing degeneration 0]
+    set operating [dvcc::operating $plain $typical]
+    set filter [dvcc::filter $product $typical]
+    set terms [dvcc::terms_of $operating [dvcc::node_terms $operating $plain $product] [dict get [biquad::pair $filter] fo]]
+    set random [dvcc::random $operating $plain $product $filter $terms]
+    set output [dict get $operating output]
+    set expected [expr {100 * [dvcc::elasticity $output tt] * [dict get $output gm_id] * 1.679e-3}]
+    miss beta1 [dict get $random beta1_pct] $expected 0.001
+} -result {}
+
+# CANCELLATION LIMITS
+# With 300 fF of compensation the imaginary part of e wants 220 fF at n1,
+# more than n3 may take.
+test dvcc-cancel-3 {capacitance at n1 may pass the 200 fF limit of n3} -body {
+    set compensated [dict replace $sizing compensation 300e-15 cn3 0.0 cn1 0.0]
+    set added [lindex [dvcc::cancel $compensated $product [dict create tt [dict merge $typical {locked 1}]] cn1] 1]
+    format %.0f [expr {1e15 * $added}]
+} -result 220
+
+# With 100 fF of compensation the margin at tt is 55.4 degrees with 15 fF at
+# n3 and 54.7 degrees with 20 fF.
+test dvcc-cancel-4 {the most capacitance at n3 is the last step that keeps the margin} -body {
+    set plain [dict replace $sizing cn3 0.0 cn1 0.0]
+    set most [dvcc::most_cn3 $plain $product [dict create tt [dict merge $typical {locked 1}]]]
+    format %.0f [expr {1e15 * $most}]
+} -result 15
+
+# CURRENTS AND SCREEN
+# At tt: two tails of 2 uA and three output legs of 4 uA, legs of 2 / 32 and
+# 4 / 4 uA, and the 1.5 uA reference.
+test dvcc-current-1 {the DVCC's, the legs' and the total current at tt by hand} -body {
+    set figures [dvcc::at_corner $sizing $product $typical 0]
+    concat [miss dvcc [dict get $figures dvcc_current] 16e-6 1e-9] \
+        [miss legs [dict get $figures bias_current] 1.0625e-6 1e-9] \
+        [miss total [dict get $figures current] 18.5625e-6 1e-9]
+} -result {}
+
+# The hot current is 1.95254 x 18.5625 uA at ll and 125 C. The least
+# headroom is taken over unequal corners, in both orders.
+test dvcc-screen-1 {the screen reads the hot current at ll_hot and the least headroom of the corners} -body {
+    set cold {name ss_cold process ss temp -40}
+    set hot {name ll_hot process ll temp 125}
+    set least [lmap corner [list $typical $cold $hot] {
+        lindex [dvcc::worst_headroom [dict get [dvcc::operating $sizing $corner] headroom]] 1
+    }]
+    set misses [expr {[tcl::mathfunc::min {*}$least] < [tcl::mathfunc::max {*}$least] ? {} : [list "equal headroom $least"]}]
+    foreach corners [list [dict create tt $typical ss_cold $cold ll_hot $hot] [dict create ll_hot $hot tt $typical ss_cold $cold]] {
+        set screened [dvcc::screen [dict replace $sizing compensation 0.0] $product $corners]
+        lappend misses {*}[miss current [dict get $screened current] [expr {1.95254 * 18.5625e-6}] 0.001] \
+            {*}[miss headroom [dict get $screened headroom] [tcl::mathfunc::min {*}$least] 1e-9]
+    }
+    set misses
+} -result {}
+
+test dvcc-screen-2 {the current and class A screens just past their limits} -body {
+    set entry [screened {} 2.0 20]
+    list [dvcc::screen_misses [dict replace $entry current 40.01e-6]] [dvcc::screen_misses [dict replace $entry class_a 0.0]] \
+        [dvcc::screen_misses $entry]
+} -result {current class_a {}}
+
+# SEARCH
+test dvcc-candidates-1 {every combination of the choices, the last choice turning fastest} -body {
+    list [dvcc::candidates {a {1 2} b {3 4 5}}] [llength [dvcc::candidates $dvcc::choices]]
+} -result {{{a 1 b 3} {a 1 b 4} {a 1 b 5} {a 2 b 3} {a 2 b 4} {a 2 b 5}} 810}
+
+test dvcc-better-2 {an equal key is not better} -body {
+    dvcc::better {0 2.5 30} {0 2.5 30}
+} -result 0
+
+# tt is locked and ll_hot is not. ll_hot has the larger Zx, the lower notch
+# and the higher noise, so the worst Zx comes from ll_hot and the least notch
+# and the worst noise from tt alone. Both orders of the corners.
+test dvcc-judge-1 {worst Zx over every corner, notch and noise over the locked corners} -body {
+    set misses {}
+    foreach corners [list \
+            [dict create tt [dict merge $typical {locked 1}] ll_hot {name ll_hot process ll temp 125 locked 0}] \
+            [dict create ll_hot {name ll_hot process ll temp 125 locked 0} tt [dict merge $typical {locked 1}]]] {
+        set judged [dvcc::judge $sizing $product $corners]
+        set figures [dict get $judged figures]
+        set hot [dict get $figures ll_hot rt zx_pct]
+        set notch [expr {min([dict get $figures tt rt notch], [dict get $figures tt flat notch])}]
+        if {$hot <= [dict get $figures tt rt zx_pct] || [dict get $figures ll_hot flat notch] >= $notch
+                || [dict get $judged noise ll_hot rms] <= [dict get $judged noise tt rms]} {
+            lappend misses "ll_hot is not the worse corner"
+        }
+        lappend misses {*}[miss "worst Zx" [dict get $judged worst_zx_pct] $hot 1e-9] \
+            {*}[miss notch [dict get $judged least_notch] $notch 1e-9] \
+            {*}[miss noise [dict get $judged worst_noise] [dict get $judged noise tt rms] 1e-9]
+    }
+    set misses
+} -result {}
+
+# NETLIST BY HAND
+test dvcc-netlist-8 {units per role with six output units} -body {
+    lmap device [dvcc::devices [dict replace $sizing output_units 6]] {
+        list [dict get $device role] [dict get $device units]
+    }
+} -result {{pair_y1 2} {pair_y2 2} {pair_x 2} {pair_vcm 2} {tail_y 32} {tail_x 32} {load_diode 1} {load_out 1} {output_x 6} {output_z1 6} {output_z2 6} {sink_x 4} {sink_z1 4} {sink_z2 4} {bias_tail 1} {bias_sink 1}}
+
+test dvcc-netlist-9 {output devices and sinks: drain at the port, source on its own chain} -body {
+    set text [dvcc::netlist $sizing]
+    lmap output {x z1 z2} {
+        list [regexp -line "^Xoutput_${output}_1 $output amp source_$output vdd " $text] \
+            [regexp -line "^Xsink_${output}_1 $output bias_sink sink_$output vss " $text]
+    }
+} -result {{1 1} {1 1} {1 1}}
+
+test dvcc-netlist-10 {a chain of three R units in series, and none as a short} -body {
+    list [dvcc::chain_lines r a b 3 R] [dvcc::chain_lines r a b 0 R]
+} -result {{{Xr_1 a r_1 vss R} {Xr_2 r_1 r_2 vss R} {Xr_3 r_2 b vss R}} {{Vr a b 0}}}
+
+# BUDGET
+# With R1 and R2 equal the ideal filter has no e, so the four lines of the
+# budget add up to all of it less their small cross terms.
+test dvcc-budget-1 {the lines of the budget add up to all the terms together} -body {
+    set lines [dict get [dvcc::budget $sizing $product] e_pct]
+    set real 0.0
+    set imaginary 0.0
+    foreach name {r2 zx_cn3 gn2_gn3 cn1 cn2_gn1} {
+        lassign [dict get $lines $name] partReal partImaginary
+        set real [expr {$real + $partReal}]
+        set imaginary [expr {$imaginary + $partImaginary}]
+    }
+    lassign [dict get $lines all] allReal allImaginary
+    if {abs($real - $allReal) > 0.05 || abs($imaginary - $allImaginary) > 0.05} {
+        return [format "sum %.3f%+.3fj %% against all %.3f%+.3fj %%" $real $imaginary $allReal $allImaginary]
+    }
+} -result {}
 
 # SECOND SIMULATION
 # The product point is sized once and run as kit devices: type (e) with the

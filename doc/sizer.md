@@ -56,7 +56,7 @@ fo and Q are predicted at the eleven locked corners and at five more outside the
 
 Each R unit is its body and two heads from the card of the kit's continuous model set. The body follows the card's law, tc1 = -1.47e-3 - 5e-7 times the sheet resistance and tc2 = 2.7e-6 about 25 C, taken relative to its value at 27 C, where ngspice reads it. That is the R(T) that bench rt will apply (0.784 of R(27 C) at 125 C, 1.178 at -40 C). The heads keep their own law, which ngspice applies. The flat fo column is the body as ngspice runs it at every temperature, with tc1 and tc2 dropped (pending kit:res_xhigh_po_tc). The capacitor has no temperature law in the card.
 
-The product point from `tclsh sizer/size.tcl -fo 318.3e3 -q 1 -type e -out build/product` on 2026-12-25: R1 = R2 = 10 units (50.005 kOhm), C1 = C2 = 20 units (9.998 pF), fo = 318.33 kHz (+0.011 % of the request), Q = 1.0000, R1 to R2 mismatch 0.231 % sigma.
+The passives that `tclsh sizer/size.tcl -fo 318.3e3 -q 1 -type e -out build/product` chose on 2026-12-25 for the product point, with the DVCC ideal and before the DVCC's cancellation shortens R2 (design.tcl keeps them under chosen): R1 = R2 = 10 units (50.005 kOhm), C1 = C2 = 20 units (9.998 pF), fo = 318.33 kHz (+0.011 % of the request), Q = 1.0000, R1 to R2 mismatch 0.231 % sigma.
 
 | Corner | Kit | Temp (C) | R1 (kOhm) | C1 (pF) | fo (kHz) | Drift | Flat fo (kHz) |
 |---|---|---|---|---|---|---|---|
@@ -96,7 +96,7 @@ The sizer writes the DVCC as the subcircuit `dvcc` of kit devices, one instance 
 
 1. Every combination of the choices below is screened at tt and 27 C. The compensation of each is raised in 50 fF steps until the X loop has 55 degrees of margin. The sizer reads its random part, noise, the current at ll_hot and the headroom at every corner, and ranks it by the rules that it misses, then by |Zx(fo)|, then by the current.
 2. The four best are cancelled. R2 is shortened against the real part of the notch error e, and capacitance is added against its imaginary part, either at n3 (held to the most that keeps 55 degrees at every corner) or at n1. The deeper notch at tt is taken.
-3. Each is judged at all sixteen corners with R(T) and with the flat body: fo, Q and the notch from the equation layer with every term, Zx, the loop, the current, the noise and the headroom. The one with the fewest misses, then the smallest worst |Zx|, then the lowest current, then the deepest three-sigma notch, is the design.
+3. Each is judged at all sixteen corners with R(T) and with the flat body: fo, Q and the notch from the equation layer with every term, Zx, the loop, the current, the noise, the headroom and the class A current at the signal's peak. The one with the fewest misses, then the smallest worst |Zx|, then the lowest current, then the deepest three-sigma notch, is the design.
 
 | Choice | Values weighed |
 |---|---|
@@ -141,35 +141,36 @@ Every device is read from the gm/ID tables at its current density and the corner
 | compensation | 100 fF from amp to vdd |
 | added capacitance | 145 fF from Z2 (n1) to vss, none at X |
 
-The notch budget at tt, each line alone as e in % at the fitted fo (before the allowance):
+The notch budget at tt, as e in % at the fitted fo before the allowance: R2 as shortened with every term at zero, then each line of terms alone against that, which add up to the whole to first order.
 
 | Line | Term | e (%) |
 |---|---|---|
-| Zx with Cn3 | 647 + j1084 Ohm, 108 fF | +0.02 + 1.07j |
-| Gn2 with Gn3 | 0.22 uS each | -0.20 + 1.11j |
-| Cn1 with the added 145 fF | 224 fF | -0.20 - 2.22j |
-| Cn2 with Gn1 | 111 fF, 0.22 uS | -0.20 - 0.00j |
+| R2 shortened to 49.90 kOhm | | -0.20 - 0.00j |
+| Zx with Cn3 | 647 + j1084 Ohm, 108 fF | +0.22 + 1.07j |
+| Gn2 with Gn3 | 0.22 uS each | +0.00 + 1.11j |
+| Cn1 with the added 145 fF | 224 fF | -0.00 - 2.22j |
+| Cn2 with Gn1 | 111 fF, 0.22 uS | +0.00 - 0.00j |
 | all together | | -0.00 - 0.02j |
 | random part, sigma | beta1 1.03 %, tail ratio 0.75 %, R1 to R2 0.23 % | 1.29 |
 
-The current at 27 C is 18.56 uA: 16.00 uA in the DVCC (two tails of 2 uA and three stages of 4 uA), 1.06 uA in the stand-in legs and 1.50 uA held for the reference. Every current goes as UT over R(T), 1.953 times that at ll_hot, 36.24 uA against 40 uA. The noise at Vo2 is 108.2 uVrms at tt: the Z1 stage 31 %, the Z2 stage 19 %, the X stage 12 %, the input pairs and the mirror 28 % and the resistors 9 %.
+The current at 27 C is 18.56 uA: 16.00 uA in the DVCC (two tails of 2 uA and three stages of 4 uA), 1.06 uA in the stand-in legs and 1.50 uA held for the reference. Every current goes as UT over R(T), 1.953 times that at ll_hot, 36.24 uA against 40 uA. The noise at Vo2 is 108.2 uVrms at tt and at most 125.1 uVrms at the locked corners (tt_hot): at tt the Z1 stage takes 31 %, the Z2 stage 19 %, the X stage 12 %, the input pairs and the mirror 28 % and the resistors 9 %.
 
-Predicted at every corner (R(T) of the card and the reference's current law, noise with the flat body):
+Predicted at every corner (R(T) of the card and the reference's current law, noise with the flat body of the DVCC's and the filter's resistors):
 
 | Corner | fo (kHz) | Q | Notch (dB) | Zx (% of R2) | Margin (degrees) | Current (uA) | Noise (uVrms) |
 |---|---|---|---|---|---|---|---|
 | tt | 314.80 | 1.0000 | 45.6 | 2.53 | 58.2 | 18.56 | 108.2 |
-| tt_cold | 267.90 | 1.0017 | 42.7 | 2.57 | 59.5 | 12.27 | 101.5 |
-| tt_hot | 400.90 | 0.9981 | 41.9 | 2.76 | 58.6 | 31.39 | 116.4 |
-| ss_cold | 267.89 | 1.0019 | 42.5 | 2.58 | 59.6 | 12.27 | 101.4 |
-| ss_hot | 400.86 | 0.9984 | 42.1 | 2.77 | 58.7 | 31.39 | 116.4 |
-| ff_cold | 267.91 | 1.0014 | 43.0 | 2.57 | 59.4 | 12.27 | 101.3 |
-| ff_hot | 400.94 | 0.9978 | 41.7 | 2.75 | 58.4 | 31.39 | 116.3 |
-| sf_cold | 267.83 | 1.0014 | 43.3 | 2.60 | 59.6 | 12.27 | 101.3 |
-| sf_hot | 400.66 | 0.9976 | 40.7 | 2.84 | 58.7 | 31.39 | 116.2 |
-| fs_cold | 267.97 | 1.0019 | 42.2 | 2.55 | 59.4 | 12.27 | 101.4 |
-| fs_hot | 401.14 | 0.9987 | 43.2 | 2.68 | 58.5 | 31.39 | 116.4 |
-| ll_hot | 524.76 | 1.0016 | 44.3 | 3.21 | 59.7 | 36.24 | 118.3 |
+| tt_cold | 267.90 | 1.0017 | 42.7 | 2.57 | 59.5 | 12.27 | 96.1 |
+| tt_hot | 400.90 | 0.9981 | 41.9 | 2.76 | 58.6 | 31.39 | 125.1 |
+| ss_cold | 267.89 | 1.0019 | 42.5 | 2.58 | 59.6 | 12.27 | 96.0 |
+| ss_hot | 400.86 | 0.9984 | 42.1 | 2.77 | 58.7 | 31.39 | 125.0 |
+| ff_cold | 267.91 | 1.0014 | 43.0 | 2.57 | 59.4 | 12.27 | 96.0 |
+| ff_hot | 400.94 | 0.9978 | 41.7 | 2.75 | 58.4 | 31.39 | 125.0 |
+| sf_cold | 267.83 | 1.0014 | 43.3 | 2.60 | 59.6 | 12.27 | 95.9 |
+| sf_hot | 400.66 | 0.9976 | 40.7 | 2.84 | 58.7 | 31.39 | 124.9 |
+| fs_cold | 267.97 | 1.0019 | 42.2 | 2.55 | 59.4 | 12.27 | 96.0 |
+| fs_hot | 401.14 | 0.9987 | 43.2 | 2.68 | 58.5 | 31.39 | 125.1 |
+| ll_hot | 524.76 | 1.0016 | 44.3 | 3.21 | 59.7 | 36.24 | 128.5 |
 | ll | 419.83 | 1.0037 | 42.5 | 2.96 | 59.3 | 21.83 | 111.2 |
 | hl | 310.82 | 1.0010 | 42.1 | 2.66 | 57.3 | 16.15 | 114.2 |
 | lh | 328.53 | 0.9993 | 43.0 | 2.46 | 59.3 | 21.83 | 102.6 |
@@ -242,7 +243,7 @@ We take the rule as out of reach for this topology within 40 uA. The imaginary p
 | 1 | refused, or the sizer failed; nothing is written, and a folder that was there is left as it was |
 | 2 | design.tcl written as the best design found, with the unmet rows and their predicted figures under unmet and on the output |
 
-A request is refused with a message that names the limit: fo outside the counts' reach, no counts within 1 % of fo and Q (with the nearest design), a Q that the type cannot give, an unknown type, a missing, repeated or unknown option, a number that is not plain decimal (318.3k, 0x4DB5C, 1,0) and fo or Q not above zero. The unmet rows are the specification's binding rows and the sizer's own rules: x_port (worst |Zx(fo)| in % of R2), margin (least, degrees), headroom (least, V) and current (at ll_hot, uA). Every type (e) request inside the locked rows ends with status 2 today, because of x_port. sizer-command-unmet in tests/sizer.test also reaches a passives row through a limits file of the tests whose q_rt row starts at 1.0101.
+A request is refused with a message that names the limit: fo outside the counts' reach, no counts within 1 % of fo and Q (with the nearest design), a Q that the type cannot give, an unknown type, a missing, repeated or unknown option, a number that is not plain decimal (318.3k, 0x4DB5C, 1,0) and fo or Q not above zero. The unmet rows are the specification's binding rows and the sizer's own rules: x_port (worst |Zx(fo)| in % of R2), margin (least, degrees), headroom (least, V), class_a (least standing current of the output stages at the signal's peak, uA) and current (at ll_hot, uA). Every type (e) request inside the locked rows ends with status 2 today, because of x_port. sizer-command-unmet in tests/sizer.test also reaches a passives row through a limits file of the tests whose q_rt row starts at 1.0101.
 
 design.tcl is a Tcl dict, one key a line:
 
