@@ -27,14 +27,12 @@ namespace eval dvcc {
     variable polySubstrate 0.106e-15
 
     # Share of an output device's cgg that degeneration bootstraps. One
-    # degenerated device alone reads 0.73 (tests/cases/dvcc/gate.sp); 0.6
+    # degenerated device alone reads 0.81 (tests/cases/dvcc/gate.sp); 0.6
     # with the body effect left out puts Zx and the loop of the product
     # point within a few percent of ngspice.
     variable sourceShare 0.6
 
     # MiM capacitor for the compensation and the capacitance added at n1 or n3
-    variable mimArea 2.0e-15         ;# F/um2, cap_mim_m3_1, tt
-    variable mimGrow 0.15            ;# um
     variable mimStep 5e-15           ;# F
 
     # RULES OF THE SIZER
@@ -47,7 +45,7 @@ namespace eval dvcc {
     }
     # model is the allowance added to |e| in every notch figure that the
     # sizer reports. The type (e) kit deck at the product point reads e
-    # 0.39 % away from the prediction, most of it Re(Zx), which the sizer
+    # 0.37 % away from the prediction, most of it Re(Zx), which the sizer
     # puts 30 % high.
 
     # FIXED CHOICES
@@ -163,10 +161,11 @@ proc dvcc::chain {count corner {flat 0}} {
     return [expr {$count * [passives::unit_resistance [dict get $corner process] [dict get $corner temp] $flat]}]
 }
 
+# Side of a square cap_mim_m3_1 of a capacitance at tt, from the card
+# numbers of the passives.
 proc dvcc::mim {farad} {
-    variable mimArea
-    variable mimGrow
-    return [expr {sqrt($farad / $mimArea) - $mimGrow}]
+    set area [dict get $passives::capArea nom]
+    return [expr {sqrt($farad / $area) - [dict get $passives::capGrow nom]}]
 }
 
 # OPERATING POINT
@@ -195,7 +194,7 @@ proc dvcc::operating {sizing corner {flat 0}} {
     set outputPoint [device pfet $output_length [dict get $sizing output_units] $outputCurrent $table]
     set sinkPoint [device nfet $sink_length [dict get $sizing sink_units] $outputCurrent $table]
 
-    # degeneration, the same number of R units at every output device and sink
+    # degeneration, a chain of R units at each output device and at each sink
     set resistance [chain [dict get $sizing degeneration] $corner $flat]
     set sinkResistance [chain [dict get $sizing sink_degeneration] $corner $flat]
     set outputGm [dict get $outputPoint gm]
@@ -270,7 +269,8 @@ proc dvcc::node_terms {operating sizing passives} {
     variable load
     variable polySubstrate
     set unit [dict get $passives::units R]
-    set unitSubstrate [expr {$polySubstrate * ([dict get $unit w] - 0.056) * ([dict get $unit l] + 2.08)}]
+    set unitSubstrate [expr {$polySubstrate * ([dict get $unit w] - [dict get $passives::card widthShrink])
+        * ([dict get $unit l] + 2.08)}]
     set gate [expr {[dict get $operating pair cgg] / 2}]
     set drains [dict get $operating output_drains]
     set conductance [dict get $operating output_gds]
@@ -314,7 +314,7 @@ proc dvcc::loop {operating terms r2} {
     if {$dc <= 1} {
         error "the X loop has no gain: [format %.3g $dc] at DC"
     }
-    set low $dominant
+    set low 1.0
     set high 1e12
     for {set step 0} {$step < 100} {incr step} {
         set middle [expr {sqrt($low * $high)}]
@@ -505,13 +505,7 @@ proc dvcc::random {operating sizing passives design terms} {
     set beta [expr {hypot($transistor, $resistor)}]
     set tailThreshold [expr {$tailAvt * 1e-3 / sqrt([dict get $tail width] * [dict get $tail length])}]
     set tailRatio [expr {[dict get $tail gm_id] * $tailThreshold}]
-    set unit [dict get $passives::units R]
-    set bodies {}
-    foreach part {R1 R2} {
-        lappend bodies [expr {([dict get $passives $part units] * [dict get $unit l]
-            + [dict get $passives $part trim]) * [dict get $unit w]}]
-    }
-    set ratio [passives::ratio_sigma {*}$bodies]
+    set ratio [passives::matching $passives]
 
     set centre [quick_error $design $terms]
     set spread 0.0
@@ -642,24 +636,19 @@ proc dvcc::cancel_error {sizing passives ohms key added} {
 # Every predicted figure of a sized DVCC in its filter at one corner: with
 # the flat body as the sign-off's corner runs see it, or with R(T).
 proc dvcc::at_corner {sizing passives corner flat} {
-    variable reference
     variable rules
     lassign [setting $sizing $passives $corner $flat] operating design terms
     set loop [loop $operating $terms [dict get $design R2]]
     set notch [biquad::notch $design $terms]
     set e [dict get $notch e]
     set zx [dict get $terms Zx]
-    set factor [dict get $operating factor]
-    set dvccCurrent [expr {2 * [dict get $operating tail_current] + 3 * [dict get $operating output_current]}]
-    set legs [expr {$factor * [bias_legs $sizing]}]
+    set currents [currents $sizing [dict get $operating factor]]
     return [dict create \
         fo [dict get $notch fo] q [dict get $notch q] e $e \
         notch [biquad::depth [expr {[::math::complexnumbers::mod $e] + [dict get $rules model]}]] \
         zx $zx zx_pct [expr {100 * [::tcl::mathfunc::hypot {*}$zx] / [dict get $design R2]}] \
         crossover [dict get $loop crossover] margin [dict get $loop margin] \
-        dvcc_current $dvccCurrent bias_current $legs \
-        reference_current [expr {$factor * $reference}] \
-        current [expr {$dvccCurrent + $legs + $factor * $reference}] \
+        {*}$currents \
         headroom [dict get $operating headroom] \
         amplifier [dict get $operating amplifier] \
         terms $terms]
@@ -670,6 +659,16 @@ proc dvcc::at_corner {sizing passives corner flat} {
 proc dvcc::bias_legs {sizing} {
     return [expr {[dict get $sizing tail_current] / [dict get $sizing tail_units]
         + [dict get $sizing output_current] / [dict get $sizing sink_units]}]
+}
+
+# Currents from vdd at a bias factor: two tails and three output stages, the
+# stand-in legs and the share held for the reference.
+proc dvcc::currents {sizing factor} {
+    variable reference
+    set dvcc [expr {$factor * (2 * [dict get $sizing tail_current] + 3 * [dict get $sizing output_current])}]
+    set legs [expr {$factor * [bias_legs $sizing]}]
+    return [dict create dvcc_current $dvcc bias_current $legs reference_current [expr {$factor * $reference}] \
+        current [expr {$dvcc + $legs + $factor * $reference}]]
 }
 
 proc dvcc::worst_headroom {headroom} {
@@ -693,7 +692,6 @@ proc dvcc::screen {sizing passives corners} {
     variable rules
     variable fixed
     variable mimStep
-    variable reference
     set typical {name tt process tt temp 27}
     set design [filter $passives $typical]
     set fo [dict get [biquad::pair $design] fo]
@@ -710,10 +708,7 @@ proc dvcc::screen {sizing passives corners} {
     }
     set random [random $operating $sizing $passives $design $terms]
     set noise [dict get [noise $operating $passives $typical] rms]
-    set hot [dict get $corners ll_hot]
-    set hotFactor [bias_factor $hot]
-    set hotCurrent [expr {$hotFactor * (2 * [dict get $sizing tail_current] + 3 * [dict get $sizing output_current]
-        + [bias_legs $sizing] + $reference)}]
+    set hotCurrent [dict get [currents $sizing [bias_factor [dict get $corners ll_hot]]] current]
     set headroom {}
     dict for {name corner} $corners {
         lappend headroom [lindex [worst_headroom [dict get [operating $sizing $corner] headroom]] 1]
@@ -807,8 +802,9 @@ proc dvcc::ranked {screened} {
     return [lmap entry $keyed {lindex $entry 3}]
 }
 
-# Returns {sizing passives results} for the chosen candidate and the screen
-# of every candidate. results holds each corner's figures, flat and with R(T).
+# Returns a dict of the chosen sizing, its cancelled passives, its judged
+# figures (every corner, flat and with R(T)) and the screen of every
+# candidate, ranked.
 proc dvcc::search {passives corners {choices {}} {finalists 4}} {
     if {![dict size $choices]} {
         set choices $dvcc::choices
@@ -867,11 +863,9 @@ proc dvcc::judge {sizing passives corners} {
         dict set figures $name rt [at_corner $sizing $passives $corner 0]
         dict set figures $name flat [at_corner $sizing $passives $corner 1]
     }
-    set operating [operating $sizing $typical]
-    set design [filter $passives $typical]
-    set terms [dict get $figures tt rt terms]
+    lassign [setting $sizing $passives $typical] operating design terms
     set random [random $operating $sizing $passives $design $terms]
-    set residual [::math::complexnumbers::mod [dict get [biquad::notch $design $terms] e]]
+    set residual [::math::complexnumbers::mod [dict get $figures tt rt e]]
     set mc [biquad::depth [expr {$residual + [dict get $rules model] + [dict get $rules sigma] * [dict get $random e_pct] / 100}]]
     set noise {}
     dict for {name corner} $corners {
@@ -976,18 +970,30 @@ proc dvcc::netlist {sizing {name dvcc}} {
         sink_x {x bias_sink sink_x vss} sink_z1 {z1 bias_sink sink_z1 vss} sink_z2 {z2 bias_sink sink_z2 vss}
         bias_tail {bias_tail bias_tail vss vss} bias_sink {bias_sink bias_sink sink_leg vss}
     }
+    # without degeneration the sources sit on the rails, so that no 0 V
+    # source stays in the block
+    set count [dict get $sizing degeneration]
+    set sinkCount [dict get $sizing sink_degeneration]
+    set rename {}
+    if {$count == 0} {
+        lappend rename source_x vdd source_z1 vdd source_z2 vdd
+    }
+    if {$sinkCount == 0} {
+        lappend rename sink_x vss sink_z1 vss sink_z2 vss sink_leg vss
+    }
     foreach device [devices $sizing] {
         set role [dict get $device role]
         lappend lines "* [string toupper [string map {_ { }} $role]]"
+        set terminals [lmap node [dict get $nodes $role] {
+            expr {[dict exists $rename $node] ? [dict get $rename $node] : $node}
+        }]
         for {set index 1} {$index <= [dict get $device units]} {incr index} {
-            lappend lines [format "X%s_%d %s %s w=%g l=%g" $role $index [dict get $nodes $role] \
+            lappend lines [format "X%s_%d %s %s w=%g l=%g" $role $index $terminals \
                 [dict get $device device] [dict get $device w] [dict get $device l]]
         }
     }
 
     lappend lines "* DEGENERATION"
-    set count [dict get $sizing degeneration]
-    set sinkCount [dict get $sizing sink_degeneration]
     foreach output {x z1 z2} {
         lappend lines {*}[chain_lines rout_$output vdd source_$output $count $resistor]
         lappend lines {*}[chain_lines rsink_$output sink_$output vss $sinkCount $resistor]
@@ -1031,11 +1037,8 @@ proc dvcc::rail {sizing} {
     }
 }
 
-# A chain of count R units from one node to another; none is a short.
+# A chain of count R units from one node to another; none for no units.
 proc dvcc::chain_lines {name from to count resistor} {
-    if {$count == 0} {
-        return [list "V$name $from $to 0"]
-    }
     set lines {}
     for {set index 1} {$index <= $count} {incr index} {
         set next [expr {$index == $count ? $to : "${name}_$index"}]

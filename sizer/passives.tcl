@@ -145,6 +145,18 @@ proc passives::ratio_sigma {first second} {
     return [expr {sqrt($sigma * $sigma / $first + $sigma * $sigma / $second)}]
 }
 
+# R1 to R2 mismatch of a design, as a fraction, from the bodies' areas
+# (units and segment, drawn width times length).
+proc passives::matching {passives} {
+    variable units
+    set bodies {}
+    foreach part {R1 R2} {
+        set length [expr {[dict get $passives $part units] * [dict get $units R l] + [dict get $passives $part trim]}]
+        lappend bodies [expr {$length * [dict get $units R w]}]
+    }
+    return [ratio_sigma {*}$bodies]
+}
+
 # TRIM SEGMENT
 # The segment's body runs from the shortest length up to one unit and 0.2 um
 # longer, on the grid. The 0.2 um stand for the pair of heads that a whole

@@ -18,13 +18,14 @@ namespace eval sizer {
         noise.vn_lp_uvrms {noise 1e6}
     }
 
-    # The sizer's own rules for the DVCC, with the figure that each names
+    # The sizer's own rules for the DVCC: the judged figure that each names,
+    # its scale and what the figure is
     variable own {
-        x_port {worst_zx_pct "|Zx(fo)| over R2, %, worst corner"}
-        margin {least_margin "phase margin of the X loop, degrees, least corner"}
-        headroom {least_headroom "saturation headroom, V, least device and corner"}
-        class_a {least_class_a "standing current of the output stages at the signal's peak, uA, least corner"}
-        current {hot_current "current at ll_hot, uA"}
+        x_port {worst_zx_pct 1 "|Zx(fo)| over R2 in %, worst corner"}
+        margin {least_margin 1 "phase margin of the X loop in degrees, least corner"}
+        headroom {least_headroom 1 "saturation headroom in V, least device and corner"}
+        class_a {least_class_a 1e6 "standing current of the output stages at the signal's peak in uA, least corner"}
+        current {worst_current 1e6 "current from vdd in uA, worst corner"}
     }
 
     # Exit statuses
@@ -205,12 +206,6 @@ proc sizer::design {type fo q candidates limits} {
     dict for {part value} [passives::values $passives tt 27.0] {
         dict set passives $part [expr {[string match R* $part] ? "ohm" : "farad"}] $value
     }
-    set bodies {}
-    foreach part {R1 R2} {
-        set length [expr {[dict get $passives $part units] * [dict get $passives::units R l]
-            + [dict get $passives $part trim]}]
-        lappend bodies [expr {$length * [dict get $passives::units R w]}]
-    }
     lassign [passives::trim_range] shortest longest
 
     return [dict create \
@@ -224,7 +219,7 @@ proc sizer::design {type fo q candidates limits} {
                 shortest $shortest longest $longest]] \
         passives $passives \
         sized [dict create fo $foSized q $qSized] \
-        matching [dict create r1_r2_sigma_pct [expr {100 * [passives::ratio_sigma {*}$bodies]}]] \
+        matching [dict create r1_r2_sigma_pct [expr {100 * [passives::matching $passives]}]] \
         locked $locked \
         predicted $corners \
         applies $applies \
@@ -242,14 +237,13 @@ proc sizer::own_unmet {judged} {
         if {![dict exists $own $name]} {
             continue
         }
-        lassign [dict get $own $name] key
-        switch -- $key {
-            least_headroom {set value [lindex [dict get $judged least_headroom] 2]}
-            hot_current {set value [expr {1e6 * [dict get $judged figures ll_hot rt current]}]}
-            least_class_a {set value [expr {1e6 * [dict get $judged least_class_a]}]}
-            default {set value [dict get $judged $key]}
+        lassign [dict get $own $name] key scale
+        set value [dict get $judged $key]
+        # the least headroom comes with its corner and device
+        if {$key eq "least_headroom"} {
+            set value [lindex $value 2]
         }
-        dict set unmet $name $value
+        dict set unmet $name [expr {$value * $scale}]
     }
     return $unmet
 }
@@ -461,6 +455,7 @@ proc sizer::report_dvcc {design channel} {
 # COMMAND
 # Returns the exit status. A refusal writes nothing.
 proc sizer::main {arguments limits {channel stdout}} {
+    variable own
     variable usage
     variable written
     variable refused
@@ -483,7 +478,11 @@ proc sizer::main {arguments limits {channel stdout}} {
     puts $channel "design written to $path"
     if {[dict size [dict get $design unmet]]} {
         dict for {name value} [dict get $design unmet] {
-            puts $channel [format "unmet row %s: %.5g" $name $value]
+            set text [format "unmet row %s: %.5g" $name $value]
+            if {[dict exists $own $name]} {
+                append text " ([lindex [dict get $own $name] 2])"
+            }
+            puts $channel $text
         }
         return $unmet
     }

@@ -100,9 +100,11 @@ proc benches::head {title spice} {
 }
 
 # READING
-# "name = re,im" or "name = value" lines echoed by a deck
+# "name = re,im" or "name = value" lines that a deck echoes, prints or
+# measures, as {re im}. A measurement may carry more after its value.
 proc benches::echoed {log name} {
-    if {![regexp -line "^$name = (\\S+)\$" $log -> text]} {
+    set pattern [regsub -all {[][().\\]} $name {\\&}]
+    if {![regexp -line "^$pattern\\s+=\\s+(\\S+)" $log -> text]} {
         error "no $name in the ngspice output"
     }
     set parts [split $text ,]
@@ -118,6 +120,15 @@ proc benches::echoed {log name} {
         error "unparsed $name: $text"
     }
     return $parts
+}
+
+# A real figure that a deck prints or measures
+proc benches::value {log name} {
+    lassign [echoed $log $name] real imaginary
+    if {$imaginary != 0} {
+        error "$name is complex: $real,$imaginary"
+    }
+    return $real
 }
 
 # fo and Q from the pole-pair fit of Vo1 and Vo2 over fo / 10 to 10 fo, and

@@ -15,3 +15,19 @@ proc scratch {} {
     file mkdir $folder
     return $folder
 }
+
+# One positive figure "name = value" that a kit deck prints at a section and
+# temperature, run in a folder of its own. Needs sizer/ngspice.tcl.
+proc kit_figure {deck section temperature name} {
+    set folder [scratch]
+    try {
+        set log [ngspice::run $deck $folder $section $temperature]
+    } finally {
+        file delete -force $folder
+    }
+    if {![regexp -line "^$name = (\\S+)\$" $log -> value]
+            || ![string is double -strict $value] || $value <= 0} {
+        error "no $name in the ngspice output of [file tail $deck]"
+    }
+    return $value
+}

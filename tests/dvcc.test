@@ -91,23 +91,10 @@ test dvcc-elasticity-1 {gm against current falls from 1 towards 0.5 with inversi
 } -result {1 1}
 
 # MODEL CONSTANTS AGAINST THE KIT
-proc kit_figure {deck name} {
-    set folder [scratch]
-    try {
-        set log [ngspice::run $deck $folder tt 27]
-    } finally {
-        file delete -force $folder
-    }
-    if {![regexp -line "^$name = (\\S+)\$" $log -> value] || ![gmid::finite $value]} {
-        error "no $name in the ngspice output of [file tail $deck]"
-    }
-    return $value
-}
-
 test dvcc-drain-1 {the drain capacitance per um of the unit devices within 10 %} -body {
     set deck [file join $casesFolder drain.sp]
-    concat [miss nfet [kit_figure $deck nfet] [dict get $dvcc::drainCapacitance nfet] 0.1] \
-        [miss pfet [kit_figure $deck pfet] [dict get $dvcc::drainCapacitance pfet] 0.1]
+    concat [miss nfet [kit_figure $deck tt 27 nfet] [dict get $dvcc::drainCapacitance nfet] 0.1] \
+        [miss pfet [kit_figure $deck tt 27 pfet] [dict get $dvcc::drainCapacitance pfet] 0.1]
 } -result {}
 
 # One degenerated device alone reads a larger share than the sizer's 0.6,
@@ -116,7 +103,7 @@ test dvcc-drain-1 {the drain capacitance per um of the unit devices within 10 %}
 # the device's share between 0.55 and 0.85, so that a share of the wrong
 # order in the kit or in the deck shows.
 test dvcc-gate-1 {the bootstrapped share of an output device's gate capacitance} -body {
-    set share [kit_figure [file join $casesFolder gate.sp] share]
+    set share [kit_figure [file join $casesFolder gate.sp] tt 27 share]
     expr {$share >= 0.55 && $share <= 0.85 ? {} : "share $share"}
 } -result {}
 
@@ -521,9 +508,16 @@ test dvcc-netlist-9 {output devices and sinks: drain at the port, source on its 
     }
 } -result {{1 1} {1 1} {1 1}}
 
-test dvcc-netlist-10 {a chain of three R units in series, and none as a short} -body {
+test dvcc-netlist-10 {a chain of three R units in series, and no line for none} -body {
     list [dvcc::chain_lines r a b 3 R] [dvcc::chain_lines r a b 0 R]
-} -result {{{Xr_1 a r_1 vss R} {Xr_2 r_1 r_2 vss R} {Xr_3 r_2 b vss R}} {{Vr a b 0}}}
+} -result {{{Xr_1 a r_1 vss R} {Xr_2 r_1 r_2 vss R} {Xr_3 r_2 b vss R}} {}}
+
+test dvcc-netlist-11 {without degeneration the sources sit on the rails and no ideal element is written} -body {
+    set text [dvcc::netlist [dict replace $sizing degeneration 0 sink_degeneration 0]]
+    list [regexp -all -line {^[VIEFGHBLR]} $text] [regexp -line {^Xoutput_z1_1 z1 amp vdd vdd } $text] \
+        [regexp -line {^Xsink_x_1 x bias_sink vss vss } $text] [regexp -line {^Xbias_sink_1 bias_sink bias_sink vss vss } $text] \
+        [regexp {source_|sink_leg} $text]
+} -result {0 1 1 1 0}
 
 # BUDGET
 # With R1 and R2 equal the ideal filter has no e, so the four lines of the
@@ -663,14 +657,6 @@ proc setup_ok {} {
     }
 }
 
-proc echoed_value {log name} {
-    set pattern [regsub -all {[][().\\]} $name {\\&}]
-    if {![regexp -line "^$pattern\\s+=\\s+(\\S+)" $log -> value] || ![gmid::finite $value]} {
-        error "no $name in the ngspice output"
-    }
-    return $value
-}
-
 proc sigma {values} {
     set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
     set sum 0.0
@@ -720,7 +706,7 @@ test dvcc-tracking-2 {Zx at fo against the sizer} -body {
 
 test dvcc-tracking-3 {the DVCC's current with its stand-in legs against the sizer} -body {
     setup_ok
-    set current [expr {-[echoed_value [dict get $logs filter] i(vdd)]}]
+    set current [expr {-[benches::value [dict get $logs filter] i(vdd)]}]
     set typicalFigures [dict get $design dvcc typical]
     miss current $current [expr {[dict get $typicalFigures dvcc_current] + [dict get $typicalFigures bias_current]}] 0.05
 } -result {}
@@ -731,7 +717,7 @@ test dvcc-tracking-4 {the amplifier output and the X pair's source against the s
     set operating [dvcc::operating [dict get $design dvcc sizing] $typical]
     set misses {}
     foreach {node key} {v(xdvcc.amp) amplifier v(xdvcc.tail_x) source} {
-        set value [echoed_value $log $node]
+        set value [benches::value $log $node]
         if {abs($value - [dict get $operating $key]) > 0.05} {
             lappend misses [format "%s %.3f V against %.3f V" $node $value [dict get $operating $key]]
         }
@@ -781,14 +767,14 @@ test dvcc-filter-5 {the notch as sized is at least the sizer's figure, which car
 
 test dvcc-filter-3 {noise at Vo2 over 1 kHz to 1 MHz against the sizer} -body {
     setup_ok
-    miss noise [echoed_value [dict get $logs filter] onoise_total] [dict get $design predicted tt noise] 0.2
+    miss noise [benches::value [dict get $logs filter] onoise_total] [dict get $design predicted tt noise] 0.2
 } -result {}
 
 test dvcc-loop-3 {crossover within 15 % and margin within 5 degrees of the sizer} -body {
     setup_ok
     set log [dict get $logs loop]
-    set crossover [echoed_value $log crossover]
-    set margin [echoed_value $log margin]
+    set crossover [benches::value $log crossover]
+    set margin [benches::value $log margin]
     set misses [miss crossover $crossover [dict get $design dvcc typical crossover] 0.15]
     if {abs($margin - [dict get $design dvcc typical margin]) > 5} {
         lappend misses [format "margin %.1f against %.1f degrees" $margin [dict get $design dvcc typical margin]]
@@ -851,7 +837,7 @@ test dvcc-start-1 {an operating point started near the second solution finds the
     setup_ok
     set log [dict get $logs nodeset]
     lmap node {v(n1) v(n2) v(n3)} {
-        set value [echoed_value $log $node]
+        set value [benches::value $log $node]
         expr {abs($value - 0.9) <= 0.05 ? [continue] : "$node $value"}
     }
 } -result {}
@@ -863,11 +849,11 @@ foreach corner {tt ss_cold ff_hot} {
             error "no ramp figures in the ngspice output"
         }
         set log [dict get $logs ramp_$corner]
-        set misses [lmap {node value} [list n1 $n1 n2 $n2 n3 $n3 "n1 highest" [echoed_value $log n1_highest] \
-                "n1 lowest" [echoed_value $log n1_lowest]] {
+        set misses [lmap {node value} [list n1 $n1 n2 $n2 n3 $n3 "n1 highest" [benches::value $log n1_highest] \
+                "n1 lowest" [benches::value $log n1_lowest]] {
             expr {abs($value - 0.9) <= 0.05 ? [continue] : "$node $value"}
         }]
-        set peak [echoed_value $log n1_peak]
+        set peak [benches::value $log n1_peak]
         if {$peak >= 1.3} {
             lappend misses "n1 peak $peak"
         }
@@ -887,12 +873,12 @@ if {$simulated && [catch {
         lassign [benches::echoed $log $name] real imaginary
         puts [format "%s: %.5f %+.5fj" $name $real $imaginary]
     }
-    puts [format "DVCC and legs: %.3f uA against %.3f" [expr {-1e6 * [echoed_value $log i(vdd)]}] \
+    puts [format "DVCC and legs: %.3f uA against %.3f" [expr {-1e6 * [benches::value $log i(vdd)]}] \
         [expr {1e6 * ([dict get $typicalFigures dvcc_current] + [dict get $typicalFigures bias_current])}]]
     set operating [dvcc::operating [dict get $design dvcc sizing] $typical]
     puts [format "amplifier output %.3f V against %.3f, X pair source %.3f V against %.3f" \
-        [echoed_value $log v(xdvcc.amp)] [dict get $operating amplifier] \
-        [echoed_value $log v(xdvcc.tail_x)] [dict get $operating source]]
+        [benches::value $log v(xdvcc.amp)] [dict get $operating amplifier] \
+        [benches::value $log v(xdvcc.tail_x)] [dict get $operating source]]
     foreach {name run sizing} [list "as sized" filter [dict get $design dvcc sizing] \
             "without the added capacitance" plain [dict replace [dict get $design dvcc sizing] cn1 0.0 cn3 0.0]] {
         set figures [benches::filter_figures [file join $folder $run]]
@@ -903,24 +889,24 @@ if {$simulated && [catch {
             {*}[lmap part [dict get $figures e] {expr {100 * $part}}] {*}[lmap part [dict get $predicted e] {expr {100 * $part}}] \
             [dict get $figures notch] [biquad::depth [::math::complexnumbers::mod [dict get $predicted e]]]]
     }
-    puts [format "noise at Vo2: %.1f uV rms against %.1f" [expr {1e6 * [echoed_value $log onoise_total]}] \
+    puts [format "noise at Vo2: %.1f uV rms against %.1f" [expr {1e6 * [benches::value $log onoise_total]}] \
         [expr {1e6 * [dict get $design predicted tt noise]}]]
     set loopLog [dict get $logs loop]
     puts [format "X loop: crossover %.2f MHz against %.2f, margin %.1f degrees against %.1f" \
-        [expr {[echoed_value $loopLog crossover] / 1e6}] [expr {[dict get $typicalFigures crossover] / 1e6}] \
-        [echoed_value $loopLog margin] [dict get $typicalFigures margin]]
+        [expr {[benches::value $loopLog crossover] / 1e6}] [expr {[dict get $typicalFigures crossover] / 1e6}] \
+        [benches::value $loopLog margin] [dict get $typicalFigures margin]]
     set rows [samples]
     set notches [lmap row $rows {lindex $row 0}]
     puts [format "40 tt_mm samples: notch least %.1f dB, mean %.1f dB (three-sigma figure %.1f dB), sigma beta1 %.3f %% against %.3f, sigma alpha1 %.3f %% against %.3f" \
         [tcl::mathfunc::min {*}$notches] [expr {[tcl::mathop::+ {*}$notches] / 40.0}] [dict get $design dvcc notch_mc] \
         [expr {100 * [sigma [lmap row $rows {lindex $row 1}]]}] [dict get $design dvcc random beta1_pct] \
         [expr {100 * [sigma [lmap row $rows {lindex $row 2}]]}] [dict get $design dvcc random tail_pct]]
-    puts "operating point from near the second solution: [join [lmap node {v(xdvcc.amp) v(n1) v(n2) v(n3)} {format "%s %.3f V" $node [echoed_value [dict get $logs nodeset] $node]}] {, }]"
+    puts "operating point from near the second solution: [join [lmap node {v(xdvcc.amp) v(n1) v(n2) v(n3)} {format "%s %.3f V" $node [benches::value [dict get $logs nodeset] $node]}] {, }]"
     foreach corner {tt ss_cold ff_hot} {
         regexp -line {^ramp = (\S+) (\S+) (\S+) (\S+)$} [dict get $logs ramp_$corner] -> amplifier n1 n2 n3
         puts [format "ramp at %s: amplifier %.3f V, n1 %.4f V, n2 %.4f V, n3 %.4f V at 60 us, n1 %.4f to %.4f V from 40 us, n1 at most %.3f V" \
-            $corner $amplifier $n1 $n2 $n3 [echoed_value [dict get $logs ramp_$corner] n1_lowest] \
-            [echoed_value [dict get $logs ramp_$corner] n1_highest] [echoed_value [dict get $logs ramp_$corner] n1_peak]]
+            $corner $amplifier $n1 $n2 $n3 [benches::value [dict get $logs ramp_$corner] n1_lowest] \
+            [benches::value [dict get $logs ramp_$corner] n1_highest] [benches::value [dict get $logs ramp_$corner] n1_peak]]
     }
 } message]} {
     puts "no summary of the second simulation: $message"

@@ -19,21 +19,6 @@ set head [expr {188.2 / ($width - 0.056 + 1.41)}]
 set body [expr {$sheet * ($length - 0.0592) / ($width - 0.056)}]
 
 # RUNS
-proc run_deck {deck corner temperature name} {
-    close [file tempfile folder kit_resistor]
-    file delete $folder
-    try {
-        set log [ngspice::run $deck $folder $corner $temperature]
-    } finally {
-        file delete -force $folder
-    }
-    if {![regexp -line "^$name = (\\S+)\$" $log -> value]
-            || ![string is double -strict $value] || $value <= 0} {
-        error "no $name in the ngspice output of [file tail $deck]"
-    }
-    return $value
-}
-
 proc thermal_density {resistance celsius} {
     global boltzmann
     return [expr {sqrt(4 * $boltzmann * ($celsius + 273.15) * $resistance)}]
@@ -41,13 +26,13 @@ proc thermal_density {resistance celsius} {
 
 # RESISTANCE AT 27 C
 test kit-resistor-1 {the kit resistor reads its hand value at tt and 27 C} -body {
-    miss resistance [run_deck $operatingDeck tt 27 resistance] [expr {$body + 2 * $head}] 0.005
+    miss resistance [kit_figure $operatingDeck tt 27 resistance] [expr {$body + 2 * $head}] 0.005
 } -result {}
 
 # The low corner scales the sheet by 1700/2000 and the heads by 0.875.
 test kit-resistor-2 {the low-resistor corner reads 0.850 of typical} -body {
-    set typical [run_deck $operatingDeck tt 27 resistance]
-    set low [run_deck $operatingDeck ll 27 resistance]
+    set typical [kit_figure $operatingDeck tt 27 resistance]
+    set low [kit_figure $operatingDeck ll 27 resistance]
     set expected [expr {($body * 0.85 + 2 * $head * 0.875) / ($body + 2 * $head)}]
     miss "low over typical" [expr {$low / $typical}] $expected 0.002
 } -result {}
@@ -57,10 +42,10 @@ test kit-resistor-2 {the low-resistor corner reads 0.850 of typical} -body {
 # would give 1.178 and 0.784 of the 27 C value. When this test fails, ngspice
 # applies them, and the row and bench rt need a second look.
 test kit-resistor-3 {the kit resistor reads flat from -40 C to 125 C} -body {
-    set reference [run_deck $operatingDeck tt 27 resistance]
+    set reference [kit_figure $operatingDeck tt 27 resistance]
     concat \
-        [miss "R(-40 C) over R(27 C)" [expr {[run_deck $operatingDeck tt -40 resistance] / $reference}] 1.0 0.005] \
-        [miss "R(125 C) over R(27 C)" [expr {[run_deck $operatingDeck tt 125 resistance] / $reference}] 1.0 0.005]
+        [miss "R(-40 C) over R(27 C)" [expr {[kit_figure $operatingDeck tt -40 resistance] / $reference}] 1.0 0.005] \
+        [miss "R(125 C) over R(27 C)" [expr {[kit_figure $operatingDeck tt 125 resistance] / $reference}] 1.0 0.005]
 } -result {}
 
 # NOISE
@@ -68,7 +53,7 @@ test kit-resistor-3 {the kit resistor reads flat from -40 C to 125 C} -body {
 # v(t1,t2), and ngspice gives such a resistor no noise unless its instance sets
 # noisy=1, so the noise bench has to add the body's 4kT/R itself.
 test kit-resistor-4 {only the heads of the kit resistor are noisy} -body {
-    set density [run_deck $noiseDeck tt 27 density]
+    set density [kit_figure $noiseDeck tt 27 density]
     set misses [miss "density" $density [thermal_density [expr {2 * $head}] 27] 0.02]
     if {$density > 0.1 * [thermal_density [expr {$body + 2 * $head}] 27]} {
         lappend misses "density $density is above a tenth of the whole resistor's"
@@ -78,15 +63,15 @@ test kit-resistor-4 {only the heads of the kit resistor are noisy} -body {
 
 # BAD INPUT
 test kit-resistor-5 {a run that prints no figure fails} -body {
-    run_deck $operatingDeck tt 27 capacitance
+    kit_figure $operatingDeck tt 27 capacitance
 } -returnCodes error -result {no capacitance in the ngspice output of kit_resistor_op.sp}
 
 test kit-resistor-6 {an unknown corner fails} -body {
-    run_deck $operatingDeck nocorner 27 resistance
+    kit_figure $operatingDeck nocorner 27 resistance
 } -returnCodes error -match glob -result {ngspice failed on kit_resistor_op.sp at nocorner, 27 C*}
 
 test kit-resistor-7 {a missing deck fails} -body {
-    run_deck [file join $casesFolder no_such_deck.sp] tt 27 resistance
+    kit_figure [file join $casesFolder no_such_deck.sp] tt 27 resistance
 } -returnCodes error -match glob -result {no deck at *no_such_deck.sp}
 
 # BODY NOISE
@@ -119,7 +104,7 @@ proc noisy_run {deck section temperature name} {
         set channel [open $copy w]
         puts -nonewline $channel [ngspice::body_noise $text $section]
         close $channel
-        return [run_deck $copy $section $temperature $name]
+        return [kit_figure $copy $section $temperature $name]
     } finally {
         file delete -force $folder
     }
@@ -144,7 +129,7 @@ test kit-resistor-9 {with its body source the R unit reads its whole 4kT/R} -bod
 } -result {}
 
 test kit-resistor-10 {the body source leaves the operating point alone} -body {
-    miss resistance [noisy_run $operatingDeck tt 27 resistance] [run_deck $operatingDeck tt 27 resistance] 1e-6
+    miss resistance [noisy_run $operatingDeck tt 27 resistance] [kit_figure $operatingDeck tt 27 resistance] 1e-6
 } -result {}
 
 test kit-resistor-11 {a resistor inside a subcircuit gets its body source there} -body {

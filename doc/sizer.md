@@ -114,12 +114,12 @@ The sizer writes the DVCC as the subcircuit `dvcc` of kit devices, one instance 
 
 Every device is read from the gm/ID tables at its current density and the corner's table. Node voltages come from the tables' Vgs, and the gds of the input pairs is interpolated between the tables at |Vds| = 0.2 V and 0.9 V. The body effect of the degenerated output devices is left out.
 
-- Zx(f) = (1 / Ro + j 2 pi f Ca) / (gmB gm_eff), where Ro is the amplifier's output resistance, Ca the gate load of the three output devices with the compensation, gmB the X pair's transconductance and gm_eff = gm / (1 + gm Rs). Degeneration bootstraps part of each output device's cgg. The sizer takes 0.6 of cgg as that part, which with the body effect left out puts Im(Zx) and the crossover of the product point within 3 % of ngspice. One degenerated device alone reads 0.73 (tests/cases/dvcc/gate.sp, held between 0.55 and 0.85 by dvcc-gate-1).
+- Zx(f) = (1 / Ro + j 2 pi f Ca) / (gmB gm_eff), where Ro is the amplifier's output resistance, Ca the gate load of the three output devices with the compensation, gmB the X pair's transconductance and gm_eff = gm / (1 + gm Rs). Degeneration bootstraps part of each output device's cgg. The sizer takes 0.6 of cgg as that part, which with the body effect left out puts Im(Zx) and the crossover of the product point within 3 % of ngspice. One degenerated device alone reads 0.81 (tests/cases/dvcc/gate.sp, held between 0.55 and 0.85 by dvcc-gate-1).
 - The loop is broken at the X pair's gate. It holds the amplifier's pole, the mirror's pole and its zero at twice that, the node pole of R2 with the capacitance at n3, and a right-half-plane zero at three times the output device's fT. That zero stands for the lag of the output device's drain current at L = 2 um, which an ac run of the loop at the product point showed as 15 degrees at 30 MHz. Without it the model read 8 degrees more margin than ngspice.
 - alpha and beta are 1. alpha follows the ratio of the tail currents and beta the ratio of the X and Z1 output devices' transconductance, both equal by construction. Their output conductances are the terms Gn1, Gn2 and Gn3, the drains and the Y gates (half of cgg, since the pair's source follows) join the 50 fF loads in Cn1, Cn2 and Cn3, and R1 and R2 add a third of their substrate capacitance at n2 and n3.
 - The random part is the spread of beta1, of the tail ratio and of R1 to R2, each mapped into e through the equation layer. A threshold step of an output device moves beta1 through the current, by the elasticity of gm against the current, and degeneration divides it twice (in the current and in gm_eff). The notch at three sigma is the depth of |e| at tt, plus the model's allowance, plus three times that spread.
 - Noise at Vo2 comes from the drain current densities of the tables at 1 kHz and 1 MHz, fitted as a white and a flicker part, and from 4kT/R of R1, R2 and the degeneration. A current into n2 reaches Vo2 through (s C2 + G2) / D, into n1 through G2 / D, and at n3, which both Z outputs copy, through s C2 / D. The DDA's input noise acts at n3 as G2 times its voltage. Noise of the bias lines is common to the three sinks and cancels at Vo2.
-- Every notch figure that the sizer reports carries an allowance of 0.5 % on |e| for the model. The kit deck reads e 0.39 % away from the prediction at the product point, most of it in the real part, because the sizer puts Re(Zx) 30 % high.
+- Every notch figure that the sizer reports carries an allowance of 0.5 % on |e| for the model. The kit deck reads e 0.37 % away from the prediction at the product point, most of it in the real part, because the sizer puts Re(Zx) 30 % high.
 
 ### Product point
 
