@@ -5,18 +5,27 @@ UNIT_CELLS := $(foreach device,nfet pfet,$(foreach length,l0p5 l1p0 l2p0,unit_$(
 LAYOUTS := $(UNIT_CELLS:%=build/layout/%.gds)
 PAINTER := layout/build_unit.tcl layout/paint_unit.tcl layout/unit_cells.tcl
 
-.PHONY: all layout signoff test tables clean
+SIZER := $(wildcard sizer/*.tcl) $(wildcard gmid/tables/*.csv) signoff/dvcc_biquad.limits.toml
+
+.PHONY: all layout netlist signoff test tables clean
 
 all: signoff
 
 layout: $(LAYOUTS)
+
+netlist: build/product/design.tcl
+
+# The product point. Exit status 2 names unmet rows, which stay on the
+# pending list, so only a refusal or a crash stops the build.
+build/product/design.tcl: $(SIZER)
+	tclsh sizer/size.tcl -fo 318.3e3 -q 1 -type e -out build/product; status=$$?; [ $$status -eq 0 ] || [ $$status -eq 2 ]
 
 # unit_nfet_l0p5 is built as nfet at 0.5 um
 build/layout/unit_%.gds: $(PAINTER)
 	tclsh layout/build_unit.tcl $(word 1,$(subst _l, ,$*)) $(subst p,.,$(word 2,$(subst _l, ,$*))) build/layout
 
 # The pending list goes first, so that the verdict stays the last line.
-signoff: layout
+signoff: layout netlist
 	@echo "Open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending; echo
 	signoff run signoff/dvcc_biquad.toml
 

@@ -1,6 +1,7 @@
 package require gmid
 package require biquad
 package require passives
+package require reference
 package provide dvcc 1.0
 
 namespace eval dvcc {
@@ -50,8 +51,8 @@ namespace eval dvcc {
 
     # FIXED CHOICES
     # A 4/1 mirror load (a longer load puts its pole inside the loop), tails
-    # and sinks at L = 2 um. The bias legs are one unit each, fed by ideal
-    # stand-in sources until the reference is built.
+    # and sinks at L = 2 um. The bias legs are one unit each, fed by the
+    # reference's lines.
     variable fixed {
         load {length 1 units 1}
         tail_length 2
@@ -74,36 +75,10 @@ namespace eval dvcc {
         sink_units {4}
         sink_degeneration {2 4 8}
     }
-
-    # Reference share until the reference is sized, two legs at 27 C
-    variable reference 1.5e-6
 }
 
-# CORNERS
-# gm/ID tables exist for the eleven locked corners. The passive sections take
-# the tt tables at their temperature.
-proc dvcc::table_corner {corner} {
-    set process [dict get $corner process]
-    set temperature [dict get $corner temp]
-    passives::corner_of $process
-    if {$process ni {tt ss ff sf fs}} {
-        set process tt
-    }
-    switch -- $temperature {
-        27 {
-            if {$process ne "tt"} {
-                error "no gm/ID tables for $process at 27 C"
-            }
-            return tt
-        }
-        -40 {return ${process}_cold}
-        125 {return ${process}_hot}
-        default {error "no gm/ID tables at $temperature C"}
-    }
-}
-
-# Every bias current goes as UT over a res_xhigh_po, as the reference will
-# make it. Relative to tt at 27 C, with R(T) of the card or with the flat body.
+# Every bias current goes as UT over a res_xhigh_po, as the reference
+# makes it. Relative to tt at 27 C, with R(T) of the card or with the flat body.
 proc dvcc::bias_factor {corner {flat 0}} {
     set section [dict get $corner process]
     set temperature [dict get $corner temp]
@@ -179,7 +154,7 @@ proc dvcc::operating {sizing corner {flat 0}} {
     variable drainCapacitance
     variable sourceShare
     dict with fixed {}
-    set table [table_corner $corner]
+    set table [passives::table_corner $corner]
     set temperature [dict get $corner temp]
     set factor [bias_factor $corner $flat]
     set tailCurrent [expr {[dict get $sizing tail_current] * $factor}]
@@ -389,7 +364,7 @@ proc dvcc::noise {operating passives corner {flat 0}} {
     variable boltzmann
     variable pi
     variable rules
-    set table [table_corner $corner]
+    set table [passives::table_corner $corner]
     set temperature [dict get $corner temp]
     set thermal [expr {4 * $boltzmann * ($temperature + 273.15)}]
     set values [passives::values $passives [dict get $corner process] $temperature $flat]
@@ -492,7 +467,7 @@ proc dvcc::random {operating sizing passives design terms} {
     set tailAvt [dict get [gmid::mismatch nfet [dict get $fixed tail_length]] avt_mv_um]
 
     set factor [dict get $operating output_factor]
-    set elasticity [elasticity $output [table_corner {process tt temp 27}]]
+    set elasticity [elasticity $output [passives::table_corner {process tt temp 27}]]
     set threshold [expr {$outputAvt * 1e-3 / sqrt([dict get $output width] * [dict get $output length])}]
     set transistor [expr {$elasticity * [dict get $output gm_id] / ($factor * $factor) * $threshold}]
     set resistor 0.0
@@ -654,21 +629,50 @@ proc dvcc::at_corner {sizing passives corner flat} {
         terms $terms]
 }
 
-# Current of the two stand-in bias legs at 27 C: one tail unit and one sink
-# unit, each with its share of its devices' current.
+# Current of the two bias legs at 27 C: one tail unit and one sink unit,
+# each with its share of its devices' current.
+proc dvcc::bias_lines {sizing} {
+    return [list [expr {[dict get $sizing tail_current] / [dict get $sizing tail_units]}] \
+        [expr {[dict get $sizing output_current] / [dict get $sizing sink_units]}]]
+}
+
 proc dvcc::bias_legs {sizing} {
-    return [expr {[dict get $sizing tail_current] / [dict get $sizing tail_units]
-        + [dict get $sizing output_current] / [dict get $sizing sink_units]}]
+    return [tcl::mathop::+ {*}[bias_lines $sizing]]
 }
 
 # Currents from vdd at a bias factor: two tails and three output stages, the
-# stand-in legs and the share held for the reference.
+# bias legs and the reference's two core legs.
 proc dvcc::currents {sizing factor} {
-    variable reference
     set dvcc [expr {$factor * (2 * [dict get $sizing tail_current] + 3 * [dict get $sizing output_current])}]
     set legs [expr {$factor * [bias_legs $sizing]}]
-    return [dict create dvcc_current $dvcc bias_current $legs reference_current [expr {$factor * $reference}] \
-        current [expr {$dvcc + $legs + $factor * $reference}]]
+    set reference [expr {$factor * [reference::legs {*}[bias_lines $sizing]]}]
+    return [dict create dvcc_current $dvcc bias_current $legs reference_current $reference \
+        current [expr {$dvcc + $legs + $reference}]]
+}
+
+# Small-signal resistance of each bias leg at tt and 27 C: 1/gm of the tail
+# diode, and 1/gm plus the chain of the sink diode.
+proc dvcc::line_impedances {sizing} {
+    variable fixed
+    set typical {name tt process tt temp 27}
+    lassign [bias_lines $sizing] tail sink
+    set tailDiode [device nfet [dict get $fixed tail_length] 1 $tail tt]
+    set sinkDiode [device nfet [dict get $fixed sink_length] 1 $sink tt]
+    set chain [chain [expr {[dict get $sizing sink_degeneration] * [dict get $sizing sink_units]}] $typical]
+    return [dict create tail [expr {1.0 / [dict get $tailDiode gm]}] \
+        sink [expr {1.0 / [dict get $sinkDiode gm] + $chain}]]
+}
+
+# The reference that feeds the bias legs of a sizing
+proc dvcc::reference {sizing fo} {
+    return [reference::size {*}[bias_lines $sizing] [line_impedances $sizing] $fo]
+}
+
+# Every current follows the reference's leg current, so the current rule
+# holds the worst corner with that current at three sigma of its own rule.
+proc dvcc::spread {} {
+    variable rules
+    return [expr {1 + [dict get $rules sigma] * [dict get $reference::rules sigma]}]
 }
 
 proc dvcc::worst_headroom {headroom} {
@@ -730,7 +734,7 @@ proc dvcc::screen_misses {screened} {
     if {[dict get $screened margin] < [dict get $rules margin]} {lappend misses margin}
     if {1.0 + [dict get $rules sigma] * [dict get $screened e_pct] > $limit} {lappend misses random}
     if {[dict get $screened noise] > [dict get $rules noise]} {lappend misses noise}
-    if {[dict get $screened current] > [dict get $rules current] * 1e-6} {lappend misses current}
+    if {[dict get $screened current] * [spread] > [dict get $rules current] * 1e-6} {lappend misses current}
     if {[dict get $screened headroom] < 0} {lappend misses headroom}
     if {[dict get $screened class_a] <= 0} {lappend misses class_a}
     return $misses
@@ -901,11 +905,11 @@ proc dvcc::judge {sizing passives corners} {
         set worstNoise [expr {max($worstNoise, [dict get $noise $name rms])}]
     }
     set misses [misses [dict create x_port $worstZx margin $leastMargin headroom [lindex $leastHeadroom 2] \
-        class_a [expr {1e6 * $leastClassA}] current [expr {1e6 * $worstCurrent}] \
+        class_a [expr {1e6 * $leastClassA}] current [expr {1e6 * $worstCurrent * [spread]}] \
         notch $leastNotch notch_mc $mc noise $worstNoise]]
     return [dict create figures $figures random $random notch_mc $mc noise $noise misses $misses \
         worst_zx_pct $worstZx least_margin $leastMargin least_headroom $leastHeadroom \
-        worst_current $worstCurrent least_notch $leastNotch worst_noise $worstNoise least_class_a $leastClassA]
+        worst_current $worstCurrent held_current [expr {$worstCurrent * [spread]}] least_notch $leastNotch worst_noise $worstNoise least_class_a $leastClassA]
 }
 
 # DEVICE TABLE
@@ -995,10 +999,10 @@ proc dvcc::netlist {sizing {name dvcc}} {
 
     lappend lines "* DEGENERATION"
     foreach output {x z1 z2} {
-        lappend lines {*}[chain_lines rout_$output vdd source_$output $count $resistor]
-        lappend lines {*}[chain_lines rsink_$output sink_$output vss $sinkCount $resistor]
+        lappend lines {*}[passives::chain_lines rout_$output vdd source_$output $count $resistor]
+        lappend lines {*}[passives::chain_lines rsink_$output sink_$output vss $sinkCount $resistor]
     }
-    lappend lines {*}[chain_lines rleg sink_leg vss [expr {$sinkCount * [dict get $sizing sink_units]}] $resistor]
+    lappend lines {*}[passives::chain_lines rleg sink_leg vss [expr {$sinkCount * [dict get $sizing sink_units]}] $resistor]
 
     if {[dict get $sizing compensation] > 0} {
         set rail [rail $sizing]
@@ -1035,28 +1039,6 @@ proc dvcc::rail {sizing} {
         }
         default {error "the compensation goes to vdd or vss, not: $rail"}
     }
-}
-
-# A chain of count R units from one node to another; none for no units.
-proc dvcc::chain_lines {name from to count resistor} {
-    set lines {}
-    for {set index 1} {$index <= $count} {incr index} {
-        set next [expr {$index == $count ? $to : "${name}_$index"}]
-        lappend lines "X${name}_$index $from $next vss $resistor"
-        set from $next
-    }
-    return $lines
-}
-
-# Ideal current sources into the two bias legs. They stand in for the
-# reference's mirrored lines, which are not built yet.
-proc dvcc::standin {sizing {name dvcc_bias_standin}} {
-    return [join [list \
-        ".subckt $name vdd bias_tail bias_sink" \
-        "* STAND-IN: IDEAL SOURCES UNTIL THE REFERENCE IS BUILT" \
-        [format "Itail vdd bias_tail %.6g" [expr {[dict get $sizing tail_current] / [dict get $sizing tail_units]}]] \
-        [format "Isink vdd bias_sink %.6g" [expr {[dict get $sizing output_current] / [dict get $sizing sink_units]}]] \
-        ".ends $name"] \n]
 }
 
 # BUDGET

@@ -1,3 +1,6 @@
+lappend auto_path [file dirname [file normalize [info script]]]
+package provide ngspice 1.0
+
 namespace eval ngspice {
     variable running 0
     variable peak 0
@@ -5,22 +8,25 @@ namespace eval ngspice {
     variable output
 }
 
-proc ngspice::library {} {
+# The kit's continuous model set, or the model-set file given.
+proc ngspice::library {{library ""}} {
     global env
-    foreach variable {PDK_ROOT PDK} {
-        if {![info exists env($variable)] || $env($variable) eq ""} {
-            error "$variable is not set"
+    if {$library eq ""} {
+        foreach variable {PDK_ROOT PDK} {
+            if {![info exists env($variable)] || $env($variable) eq ""} {
+                error "$variable is not set"
+            }
         }
+        set library [file join $env(PDK_ROOT) $env(PDK) libs.tech combined sky130.lib.spice]
     }
-    set library [file join $env(PDK_ROOT) $env(PDK) libs.tech combined sky130.lib.spice]
     if {![file exists $library]} {
         error "no kit library at $library"
     }
     return $library
 }
 
-proc ngspice::kit_lines {section temperature} {
-    return [list ".lib [library] $section" ".temp $temperature"]
+proc ngspice::kit_lines {section temperature {library ""}} {
+    return [list ".lib [library $library] $section" ".temp $temperature"]
 }
 
 proc ngspice::cores {} {
@@ -166,15 +172,16 @@ proc ngspice::batch {jobs {workers 0}} {
     return $outputs
 }
 
-# Runs one deck against the kit at a corner and temperature, and returns the log.
-proc ngspice::run {deck folder section temperature {lines {}}} {
+# Runs one deck against the kit, or the model-set file given, at a corner and
+# temperature, and returns the log.
+proc ngspice::run {deck folder section temperature {lines {}} {library ""}} {
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not on the PATH"
     }
     if {![file exists $deck]} {
         error "no deck at $deck"
     }
-    set lines [concat [kit_lines $section $temperature] $lines]
+    set lines [concat [kit_lines $section $temperature $library] $lines]
     set folder [file normalize $folder]
     set name [prepare $deck $folder $lines]
     set log [file join $folder [file rootname $name].log]
@@ -191,36 +198,37 @@ proc ngspice::run {deck folder section temperature {lines {}}} {
     return [judge $log $name " at $section, $temperature C" $failed]
 }
 
-# BODY NOISE
-# The res_xhigh_po body is an expression in v(t1,t2), so ngspice gives it no
-# noise. After each instance line a plain resistor of the body's value is
-# placed across a 0 V source, and an F source of gain 1 puts that current
-# between the instance's outer terminals. Note that this current also flows
-# through the heads, so the body's noise voltage comes out (body + heads) /
-# body too high, and the whole density reads 0.6 % high at w 0.69 and 1.1 %
-# high for the R unit.
-lappend auto_path [file dirname [file normalize [info script]]]
-
-proc ngspice::body_noise {text section} {
+# RES_XHIGH_PO INSTANCES
+# The lines of a netlist as pairs {line instance}. The instance is empty for
+# every line but a res_xhigh_po instance, where it is a dict of the name, the
+# outer nodes, w, l, the resistor corner of the section, the body's value at
+# 27 C, the parsed text and where (line number and text, for errors). An
+# instance must be one line with numeric w and l and m or mult of 1.
+proc ngspice::res_xhigh_po_lines {text section} {
     package require passives
     set model sky130_fd_pr__res_xhigh_po
-    set lines {}
+    set pairs {}
     set open ""
     set number 0
+    set found 0
     foreach line [split $text \n] {
         incr number
-        lappend lines $line
         set clean [string trim [regsub {\s[;$].*} $line {}]]
         if {$open ne ""} {
             if {[string match +* $clean]} {
                 error "continuation at line $number of the $model $open"
             }
-            if {$clean eq "" || [string match {\**} $clean]} {
-                continue
+            if {$clean ne "" && ![string match {\**} $clean]} {
+                set open ""
             }
-            set open ""
+        }
+
+        # The kit's fixed-width wrappers would pass unseen and keep a flat body.
+        if {[regexp -nocase "^x\\S*\\s.*\\m(${model}_\\w+)" $clean -> variant]} {
+            error "$variant at line $number: $clean has no body handling, place $model with its w instead"
         }
         if {![regexp -nocase "^x\\S*\\s.*\\m$model\\M" $clean]} {
+            lappend pairs $line {}
             continue
         }
         set where "at line $number: $clean"
@@ -251,18 +259,48 @@ proc ngspice::body_noise {text section} {
         if {[catch {passives::corner_of $section} corner]} {
             error "$corner, $where"
         }
+        set resistorCorner [lindex $corner 0]
         set width [dict get $values w]
-        set length [expr {[dict get $values l] - [dict get $passives::card lengthShrink]}]
+        set length [dict get $values l]
+        set bodyLength [expr {$length - [dict get $passives::card lengthShrink]}]
         # Below w 0.69 the kit narrows the body further for current crowding.
         set effective [expr {$width - [dict get $passives::card widthShrink] - 0.0672 * max(0.69 - $width, 0)}]
-        if {$effective <= 0 || $length <= 0} {
-            error "no body for w=$width and l=[dict get $values l] $where"
+        if {$effective <= 0 || $bodyLength <= 0} {
+            error "no body for w=$width and l=$length $where"
         }
-        set body [expr {[dict get $passives::sheet [lindex $corner 0]] * $length / $effective}]
+        set body [expr {[dict get $passives::sheet $resistorCorner] * $bodyLength / $effective}]
 
-        set node ${name}_body
-        lappend lines "R$node $node 0 [format %.10g $body]" "V$node $node 0 0" "F$node $first $second V$node 1"
+        lappend pairs $line [dict create name $name first $first second $second width $width length $length \
+            corner $resistorCorner body $body text $clean where $where]
+        set found 1
         set open $where
+    }
+
+    # A text without resistors still needs a kit section.
+    if {!$found} {
+        passives::corner_of $section
+    }
+    return $pairs
+}
+
+# BODY NOISE
+# The res_xhigh_po body is an expression in v(t1,t2), so ngspice gives it no
+# noise. After each instance line a plain resistor of the body's value is
+# placed across a 0 V source, and an F source of gain 1 puts that current
+# between the instance's outer terminals. Note that this current also flows
+# through the heads, so the body's noise voltage comes out (body + heads) /
+# body too high, and the whole density reads 0.6 % high at w 0.69 and 1.1 %
+# high for the R unit.
+proc ngspice::body_noise {text section} {
+    set lines {}
+    foreach {line instance} [res_xhigh_po_lines $text $section] {
+        lappend lines $line
+        if {$instance eq ""} {
+            continue
+        }
+        set node [dict get $instance name]_body
+        lappend lines "R$node $node 0 [format %.10g [dict get $instance body]]" "V$node $node 0 0" \
+            "F$node [dict get $instance first] [dict get $instance second] V$node 1"
     }
     return [join $lines \n]
 }

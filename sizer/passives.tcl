@@ -94,6 +94,16 @@ proc passives::resistance {width length section temperature {flat 0}} {
     return $known($key)
 }
 
+# R(T) over R(27 C) of the res_xhigh_po body at the sheet of a resistor corner
+proc passives::body_scale {resistorCorner temperature} {
+    variable sheet
+    variable card
+    set rs [dict get $sheet $resistorCorner]
+    set tc1 [expr {[dict get $card bodyTc1] + [dict get $card bodyTc1PerSheet] * $rs}]
+    set tc2 [dict get $card bodyTc2]
+    return [expr {[law $tc1 $tc2 $temperature] / [law $tc1 $tc2 27.0]}]
+}
+
 proc passives::kit_resistance {width length section temperature flat} {
     variable sheet
     variable headScale
@@ -104,12 +114,10 @@ proc passives::kit_resistance {width length section temperature flat} {
     if {![gmid::finite $width] || ![gmid::finite $length] || $width < 0.35 || $length <= $lengthShrink} {
         error "no res_xhigh_po of w = $width um and l = $length um"
     }
-    set rs [dict get $sheet $resistorCorner]
     set effective [expr {$width - $widthShrink}]
-    set body [expr {$rs * ($length - $lengthShrink) / $effective}]
+    set body [expr {[dict get $sheet $resistorCorner] * ($length - $lengthShrink) / $effective}]
     if {!$flat} {
-        set tc1 [expr {$bodyTc1 + $bodyTc1PerSheet * $rs}]
-        set body [expr {$body * [law $tc1 $bodyTc2 $temperature] / [law $tc1 $bodyTc2 27.0]}]
+        set body [expr {$body * [body_scale $resistorCorner $temperature]}]
     }
     set headOhm [expr {$head / ($effective + $headWidth) * [dict get $headScale $resistorCorner]}]
     return [expr {$body + 2 * $headOhm * [law $headTc1 $headTc2 $temperature]}]
@@ -182,12 +190,16 @@ proc passives::segment_resistance {length {section tt} {temperature 27.0} {flat 
 }
 
 # R2 as whole units and a segment, nearest to ohms at tt and 27 C. Returns
-# {units length}, or an empty list where the counts do not reach it.
-proc passives::split_r2 {ohms} {
+# {units length}, or an empty list where the counts do not reach it. Another
+# resistor may give its own range of unit counts.
+proc passives::split_r2 {ohms {range {}}} {
     variable counts
     variable trim
     set unit [unit_resistance]
-    lassign [dict get $counts R] fewest most
+    if {![llength $range]} {
+        set range [dict get $counts R]
+    }
+    lassign $range fewest most
     lassign [trim_range] shortest longest
     set grid [dict get $trim grid]
     set step [expr {[segment_resistance [expr {$shortest + $grid}]] - [segment_resistance $shortest]}]
@@ -205,6 +217,75 @@ proc passives::split_r2 {ohms} {
     set length [expr {$shortest + ($rest - [segment_resistance $shortest]) / $perLength}]
     set length [format %.3f [expr {round($length / $grid) * $grid}]]
     return [list $count $length]
+}
+
+# GM/ID TABLE OF A CORNER
+# gm/ID tables exist for the eleven locked corners. The passive sections take
+# the tt tables at their temperature.
+proc passives::table_corner {corner} {
+    set process [dict get $corner process]
+    set temperature [dict get $corner temp]
+    corner_of $process
+    if {$process ni {tt ss ff sf fs}} {
+        set process tt
+    }
+    switch -- $temperature {
+        27 {
+            if {$process ne "tt"} {
+                error "no gm/ID tables for $process at 27 C"
+            }
+            return tt
+        }
+        -40 {return ${process}_cold}
+        125 {return ${process}_hot}
+        default {error "no gm/ID tables at $temperature C"}
+    }
+}
+
+# A chain of count R units from one node to another; none for no units.
+proc passives::chain_lines {name from to count resistor} {
+    set lines {}
+    for {set index 1} {$index <= $count} {incr index} {
+        set next [expr {$index == $count ? $to : "${name}_$index"}]
+        lappend lines "X${name}_$index $from $next vss $resistor"
+        set from $next
+    }
+    return $lines
+}
+
+# NETLIST
+# R1 and R2 as chains of R units (R2 with its segment), C1 and C2 as parallel
+# C units with the bottom plates on vin2 and vin3, one instance per unit.
+proc passives::element_lines {passives prefix ground} {
+    variable units
+    set unit [dict get $units R]
+    set resistor "sky130_fd_pr__res_xhigh_po w=[dict get $unit w]"
+    set capacitor [dict get $units C]
+    set lines {}
+    foreach {part from to} {R1 vin1 n2 R2 n3 vin4} {
+        set count [dict get $passives $part units]
+        set trim [dict get $passives $part trim]
+        set node $prefix$from
+        for {set index 1} {$index <= $count} {incr index} {
+            set next [expr {$index == $count && $trim == 0 ? "$prefix$to" : "$prefix${part}_$index"}]
+            lappend lines "X$prefix${part}_$index $node $next $ground $resistor l=[dict get $unit l]"
+            set node $next
+        }
+        if {$trim != 0} {
+            lappend lines "X$prefix${part}_trim $node $prefix$to $ground $resistor l=$trim"
+        }
+    }
+    foreach {part top bottom} {C1 n2 vin2 C2 n1 vin3} {
+        for {set index 1} {$index <= [dict get $passives $part units]} {incr index} {
+            lappend lines "X$prefix${part}_$index $prefix$top $prefix$bottom sky130_fd_pr__cap_mim_m3_1 w=[dict get $capacitor w] l=[dict get $capacitor l]"
+        }
+    }
+    return $lines
+}
+
+proc passives::netlist {passives {name biquad_passives}} {
+    return [join [list ".subckt $name vin1 vin2 vin3 vin4 n1 n2 n3 vss" \
+        {*}[element_lines $passives "" vss] ".ends $name"] \n]
 }
 
 # VALUES OF A DESIGN

@@ -1,6 +1,7 @@
 package require passives
 package require worst
 package require dvcc
+package require reference
 package provide sizer 1.0
 
 namespace eval sizer {
@@ -25,7 +26,15 @@ namespace eval sizer {
         margin {least_margin 1 "phase margin of the X loop in degrees, least corner"}
         headroom {least_headroom 1 "saturation headroom in V, least device and corner"}
         class_a {least_class_a 1e6 "standing current of the output stages at the signal's peak in uA, least corner"}
-        current {worst_current 1e6 "current from vdd in uA, worst corner"}
+        current {held_current 1e6 "current from vdd in uA, worst corner, with the reference's leg current at three sigma"}
+    }
+
+    # The same for the reference
+    variable ownReference {
+        reference_sigma {1e2 "sigma of the reference's leg current in %"}
+        reference_startup {1e9 "bound on the start-up leg's current once running in nA, worst corner"}
+        reference_pull_down {1 "pull-down over the start-up pull-up's bound, least corner"}
+        reference_current {1e6 "current from vdd through the sized reference in uA, worst corner"}
     }
 
     # Exit statuses
@@ -159,6 +168,7 @@ proc sizer::design {type fo q candidates limits} {
     # The DVCC is sized for the type (e) block. Its cancellation moves R2,
     # so the passives are predicted again with it.
     set section {}
+    set referenceSection {}
     set chosenFigures [dict create fo $foSized q $qSized rows $results unmet $unmet]
     if {$type eq "e"} {
         set table {}
@@ -189,11 +199,20 @@ proc sizer::design {type fo q candidates limits} {
         }
         dict set corners tt notch_mc [dict get $judged notch_mc]
         set section [dvcc_section $found]
+
+        # The block's current follows the sized reference's own leg current
+        set referenceSection [reference_section [dict get $found sizing] $fo $table \
+            [dict get $judged figures tt rt current]]
+        dict for {name figures} [dict get $referenceSection figures] {
+            dict set corners $name current [dict get $referenceSection block $name rt]
+            dict set corners $name current_flat [dict get $referenceSection block $name flat]
+        }
         set results {}
         if {$applies} {
             set results [judge_rows $rows $corners $locked]
         }
-        set unmet [dict merge [unmet_rows $results] [own_unmet $judged]]
+        set unmet [dict merge [unmet_rows $results] [own_unmet $judged] \
+            [reference_unmet [dict get $referenceSection misses]]]
     }
 
     set signals [dict get [biquad::type $type] signals]
@@ -226,7 +245,39 @@ proc sizer::design {type fo q candidates limits} {
         rows $results \
         unmet $unmet \
         chosen $chosenFigures \
-        dvcc $section]
+        dvcc $section \
+        reference $referenceSection]
+}
+
+# REFERENCE SECTION
+# The reference sized for the DVCC's bias legs, its leg current at every
+# corner, and the block's current there: the current at tt and 27 C scaled by
+# the reference's own ratio, with R(T) and flat.
+proc sizer::reference_section {sizing fo corners typicalCurrent} {
+    set design [dvcc::reference $sizing $fo]
+    set figures [reference::judge $design $corners]
+    set block {}
+    dict for {name figure} $figures {
+        foreach mode {rt flat} {
+            dict set block $name $mode [expr {[dict get $figure $mode ratio] * $typicalCurrent}]
+        }
+    }
+    set worst {}
+    dict for {name modes} $block {
+        dict set worst $name [dict get $modes rt]
+    }
+    return [dict create design $design figures $figures block $block \
+        misses [reference::misses $design $figures $worst]]
+}
+
+proc sizer::reference_unmet {misses} {
+    variable ownReference
+    set unmet {}
+    dict for {name value} $misses {
+        set key reference_$name
+        dict set unmet $key [expr {$value * [lindex [dict get $ownReference $key] 0]}]
+    }
+    return $unmet
 }
 
 # The sizer's own rules that the DVCC misses, each with its figure.
@@ -261,8 +312,7 @@ proc sizer::dvcc_section {found} {
         compensation [dict get $sizing compensation] \
         added [dict create cn3 [dict get $sizing cn3] cn1 [dict get $sizing cn1]] \
         cancellation [dict get $sizing cancellation] \
-        standin [dict create tail [expr {[dict get $sizing tail_current] / [dict get $sizing tail_units]}] \
-            sink [expr {[dict get $sizing output_current] / [dict get $sizing sink_units]}]] \
+        bias_lines [dvcc::bias_lines $sizing] \
         budget [dvcc::budget $sizing [dict get $found passives]] \
         random [dict get $judged random] \
         notch_mc [dict get $judged notch_mc] \
@@ -289,10 +339,12 @@ proc sizer::write {design folder generator} {
     set path [file join $folder design.tcl]
     write_file $path [join $text \n]
     if {[dict size [dict get $design dvcc]]} {
-        set sizing [dict get $design dvcc sizing]
         write_file [file join $folder dvcc.spice] [join [list \
-            "* generated by $generator" \
-            [dvcc::netlist $sizing] "" [dvcc::standin $sizing]] \n]
+            "* generated by $generator" [dvcc::netlist [dict get $design dvcc sizing]]] \n]
+        write_file [file join $folder bias_reference.spice] [join [list \
+            "* generated by $generator" [reference::netlist [dict get $design reference design]]] \n]
+        write_file [file join $folder biquad_passives.spice] [join [list \
+            "* generated by $generator" [passives::netlist [dict get $design passives]]] \n]
     }
     return $path
 }
@@ -421,13 +473,13 @@ proc sizer::report_dvcc {design channel} {
         [dict get $cancellation cn3 notch] [expr {1e15 * [dict get $cancellation cn3 added]}] \
         [dict get $cancellation cn1 notch] [expr {1e15 * [dict get $cancellation cn1 added]}] \
         [dict get {cn3 X cn1 Z2} [dict get $cancellation taken]]]
-    puts $channel [format "stand-in bias legs: %.4g uA and %.4g uA (ideal sources until the reference is built)" \
-        [expr {1e6 * [dict get $section standin tail]}] [expr {1e6 * [dict get $section standin sink]}]]
+    puts $channel [format "bias legs: %.4g uA into the tail diode and %.4g uA into the sink leg" \
+        {*}[lmap value [dict get $section bias_lines] {expr {1e6 * $value}}]]
     set typical [dict get $section typical]
     lassign [dict get $typical zx] real imaginary
     puts $channel [format "at tt and 27 C: Zx(fo) %.0f + j%.0f Ohm (%.2f %% of R2), crossover %.2f MHz, margin %.1f degrees" \
         $real $imaginary [dict get $typical zx_pct] [expr {[dict get $typical crossover] / 1e6}] [dict get $typical margin]]
-    puts $channel [format "current %.2f uA: DVCC %.2f, bias legs %.3f, reference share %.2f" \
+    puts $channel [format "current %.2f uA: DVCC %.2f, bias legs %.3f, reference core %.2f" \
         [expr {1e6 * [dict get $typical current]}] [expr {1e6 * [dict get $typical dvcc_current]}] \
         [expr {1e6 * [dict get $typical bias_current]}] [expr {1e6 * [dict get $typical reference_current]}]]
     set random [dict get $section random]
@@ -449,13 +501,43 @@ proc sizer::report_dvcc {design channel} {
             [dict get $figures zx_pct] [dict get $figures margin] [expr {1e6 * [dict get $figures current]}] \
             [expr {1e6 * [dict get $figures noise]}]]
     }
-    puts $channel "Figures with R(T) and the reference's current law; noise at the flat body."
+    puts $channel "Figures with R(T); currents through the sized reference; noise at the flat body."
+}
+
+proc sizer::report_reference {design channel} {
+    set section [dict get $design reference]
+    if {![dict size $section]} {
+        return
+    }
+    set reference [dict get $section design]
+    set resistor [dict get $reference resistor]
+    puts $channel ""
+    puts $channel [format "reference: K = %d, M1 %d units, M2 %d units, PMOS legs %d units each, all %gx%g um" \
+        [dict get $reference ratio] [dict get $reference core_units] \
+        [expr {[dict get $reference core_units] * [dict get $reference ratio]}] [dict get $reference leg_units] \
+        $reference::unitWidth $reference::length]
+    puts $channel [format "Rref %.1f kOhm: %d R units and a %.3f um segment; leg %.3f uA, sigma %.2f %%" \
+        [expr {[dict get $resistor ohm] / 1e3}] [dict get $resistor units] [dict get $resistor trim] \
+        [expr {1e6 * [dict get $reference leg]}] [expr {100 * [dict get $reference sigma]}]]
+    puts $channel [format "lines: tail %d units, sink %d units at %.4g uA each; decoupling %d and %d C units" \
+        [dict get $reference tail_units] [dict get $reference sink_units] \
+        [expr {1e6 * [dict get $reference unit_current]}] \
+        [dict get $reference decoupling tail] [dict get $reference decoupling sink]]
+    puts $channel [format "%-8s %9s %9s %9s %9s %9s" corner "leg uA" "flat uA" "block uA" "flat uA" "start nA"]
+    dict for {name figures} [dict get $section figures] {
+        puts $channel [format "%-8s %9.3f %9.3f %9.2f %9.2f %9.3f" $name \
+            [expr {1e6 * [dict get $figures rt leg]}] [expr {1e6 * [dict get $figures flat leg]}] \
+            [expr {1e6 * [dict get $section block $name rt]}] [expr {1e6 * [dict get $section block $name flat]}] \
+            [expr {1e9 * [dict get $figures startup bound]}]]
+    }
+    puts $channel "Leg and block currents with R(T) and flat; the start-up figure is a bound from the pfet table."
 }
 
 # COMMAND
 # Returns the exit status. A refusal writes nothing.
 proc sizer::main {arguments limits {channel stdout}} {
     variable own
+    variable ownReference
     variable usage
     variable written
     variable refused
@@ -475,12 +557,15 @@ proc sizer::main {arguments limits {channel stdout}} {
     set path [write $design [dict get $given -out] "tclsh sizer/size.tcl $arguments"]
     report $design [worst::rows $limits] $channel
     report_dvcc $design $channel
+    report_reference $design $channel
     puts $channel "design written to $path"
     if {[dict size [dict get $design unmet]]} {
         dict for {name value} [dict get $design unmet] {
             set text [format "unmet row %s: %.5g" $name $value]
             if {[dict exists $own $name]} {
                 append text " ([lindex [dict get $own $name] 2])"
+            } elseif {[dict exists $ownReference $name]} {
+                append text " ([lindex [dict get $ownReference $name] 1])"
             }
             puts $channel $text
         }

@@ -7,33 +7,18 @@ namespace eval benches {
 }
 
 # PASSIVES
-# R1 and R2 as chains of R units (R2 with its segment), C1 and C2 as parallel
-# C units, with the bottom plates on vin2 and vin3. Every node and name takes
-# the prefix, so that one deck can hold several copies.
+# The passives' lines with every node and name prefixed, so that one deck can
+# hold several copies, and the bodies on ground.
 proc benches::passive_lines {passives {prefix ""}} {
-    set unit [dict get $passives::units R]
-    set resistor "sky130_fd_pr__res_xhigh_po w=[dict get $unit w]"
-    set capacitor [dict get $passives::units C]
-    set lines {}
-    foreach {part from to} {R1 vin1 n2 R2 n3 vin4} {
-        set count [dict get $passives $part units]
-        set trim [dict get $passives $part trim]
-        set node $prefix$from
-        for {set index 1} {$index <= $count} {incr index} {
-            set next [expr {$index == $count && $trim == 0 ? "$prefix$to" : "$prefix${part}_$index"}]
-            lappend lines "X$prefix${part}_$index $node $next 0 $resistor l=[dict get $unit l]"
-            set node $next
-        }
-        if {$trim != 0} {
-            lappend lines "X$prefix${part}_trim $node $prefix$to 0 $resistor l=$trim"
-        }
-    }
-    foreach {part top bottom} {C1 n2 vin2 C2 n1 vin3} {
-        for {set index 1} {$index <= [dict get $passives $part units]} {incr index} {
-            lappend lines "X$prefix${part}_$index $prefix$top $prefix$bottom sky130_fd_pr__cap_mim_m3_1 w=[dict get $capacitor w] l=[dict get $capacitor l]"
-        }
-    }
-    return $lines
+    return [passives::element_lines $passives $prefix 0]
+}
+
+# Ideal current sources into the two bias legs, for the decks that hold the
+# DVCC's figures against the sizer's model without the reference's own error.
+proc benches::standin {sizing {name dvcc_bias_standin}} {
+    lassign [dvcc::bias_lines $sizing] tail sink
+    return [join [list ".subckt $name vdd bias_tail bias_sink" \
+        [format "Itail vdd bias_tail %.6g" $tail] [format "Isink vdd bias_sink %.6g" $sink] ".ends $name"] \n]
 }
 
 # Type (e) around one DVCC instance, every output loaded with 50 fF.

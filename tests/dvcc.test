@@ -30,20 +30,20 @@ set product {R1 {units 10 trim 0} R2 {units 10 trim 0} C1 {units 20} C2 {units 2
 test dvcc-corner-1 {the locked corners and the passive sections map to gm/ID tables} -body {
     lmap corner {{tt 27} {ss -40} {ff 125} {ll 125} {hh 27} {fs -40}} {
         lassign $corner process temperature
-        dvcc::table_corner [dict create process $process temp $temperature]
+        passives::table_corner [dict create process $process temp $temperature]
     }
 } -result {tt ss_cold ff_hot tt_hot tt fs_cold}
 
 test dvcc-corner-2 {a process corner at 27 C other than tt has no tables} -body {
-    dvcc::table_corner {process ss temp 27}
+    passives::table_corner {process ss temp 27}
 } -returnCodes error -result {no gm/ID tables for ss at 27 C}
 
 test dvcc-corner-4 {an unknown kit section fails} -body {
-    dvcc::table_corner {process nokit temp 27}
+    passives::table_corner {process nokit temp 27}
 } -returnCodes error -match glob -result {unknown kit section nokit*}
 
 test dvcc-corner-3 {a temperature without tables fails} -body {
-    dvcc::table_corner {process tt temp 85}
+    passives::table_corner {process tt temp 85}
 } -returnCodes error -result {no gm/ID tables at 85 C}
 
 # Bias currents go as UT over R(T): at 125 C with low resistors the unit reads
@@ -248,11 +248,10 @@ test dvcc-netlist-6 {a compensation to an unknown node fails} -body {
     dvcc::netlist [dict replace $sizing compensation_to amp]
 } -returnCodes error -result {the compensation goes to vdd or vss, not: amp}
 
-test dvcc-netlist-7 {the stand-in sources carry one tail unit's and one sink unit's current} -body {
-    set text [dvcc::standin $sizing]
-    list [regexp -line {^Itail vdd bias_tail 6.25e-08$} $text] [regexp -line {^Isink vdd bias_sink 1e-06$} $text] \
-        [regexp {STAND-IN} $text]
-} -result {1 1 1}
+test dvcc-netlist-7 {the bench's stand-in sources carry one tail unit's and one sink unit's current} -body {
+    set text [benches::standin $sizing]
+    list [regexp -line {^Itail vdd bias_tail 6.25e-08$} $text] [regexp -line {^Isink vdd bias_sink 1e-06$} $text]
+} -result {1 1}
 
 test dvcc-operating-1 {a sizing without a key fails} -body {
     dvcc::operating [dict remove $sizing tail_units] $typical
@@ -280,7 +279,7 @@ test dvcc-cancel-2 {capacitance goes to n1 or n3 alone} -body {
 test dvcc-corner-5 {sf has its own tables, the passive sections take tt's} -body {
     lmap corner {{sf -40} {sf 125} {hl 27} {lh 125}} {
         lassign $corner process temperature
-        dvcc::table_corner [dict create process $process temp $temperature]
+        passives::table_corner [dict create process $process temp $temperature]
     }
 } -result {sf_cold sf_hot tt tt_hot}
 
@@ -430,15 +429,16 @@ test dvcc-cancel-4 {the most capacitance at n3 is the last step that keeps the m
 
 # CURRENTS AND SCREEN
 # At tt: two tails of 2 uA and three output legs of 4 uA, legs of 2 / 32 and
-# 4 / 4 uA, and the 1.5 uA reference.
+# 4 / 4 uA, and the reference's two legs of 8 PMOS units at 62.5 nA.
 test dvcc-current-1 {the DVCC's, the legs' and the total current at tt by hand} -body {
     set figures [dvcc::at_corner $sizing $product $typical 0]
     concat [miss dvcc [dict get $figures dvcc_current] 16e-6 1e-9] \
         [miss legs [dict get $figures bias_current] 1.0625e-6 1e-9] \
-        [miss total [dict get $figures current] 18.5625e-6 1e-9]
+        [miss reference [dict get $figures reference_current] 1e-6 1e-9] \
+        [miss total [dict get $figures current] 18.0625e-6 1e-9]
 } -result {}
 
-# The hot current is 1.95254 x 18.5625 uA at ll and 125 C. The least
+# The hot current is 1.95254 x 18.0625 uA at ll and 125 C. The least
 # headroom is taken over unequal corners, in both orders.
 test dvcc-screen-1 {the screen reads the hot current at ll_hot and the least headroom of the corners} -body {
     set cold {name ss_cold process ss temp -40}
@@ -449,7 +449,7 @@ test dvcc-screen-1 {the screen reads the hot current at ll_hot and the least hea
     set misses [expr {[tcl::mathfunc::min {*}$least] < [tcl::mathfunc::max {*}$least] ? {} : [list "equal headroom $least"]}]
     foreach corners [list [dict create tt $typical ss_cold $cold ll_hot $hot] [dict create ll_hot $hot tt $typical ss_cold $cold]] {
         set screened [dvcc::screen [dict replace $sizing compensation 0.0] $product $corners]
-        lappend misses {*}[miss current [dict get $screened current] [expr {1.95254 * 18.5625e-6}] 0.001] \
+        lappend misses {*}[miss current [dict get $screened current] [expr {1.95254 * 18.0625e-6}] 0.001] \
             {*}[miss headroom [dict get $screened headroom] [tcl::mathfunc::min {*}$least] 1e-9]
     }
     set misses
@@ -509,7 +509,7 @@ test dvcc-netlist-9 {output devices and sinks: drain at the port, source on its 
 } -result {{1 1} {1 1} {1 1}}
 
 test dvcc-netlist-10 {a chain of three R units in series, and no line for none} -body {
-    list [dvcc::chain_lines r a b 3 R] [dvcc::chain_lines r a b 0 R]
+    list [passives::chain_lines r a b 3 R] [passives::chain_lines r a b 0 R]
 } -result {{{Xr_1 a r_1 vss R} {Xr_2 r_1 r_2 vss R} {Xr_3 r_2 b vss R}} {}}
 
 test dvcc-netlist-11 {without degeneration the sources sit on the rails and no ideal element is written} -body {
@@ -558,7 +558,9 @@ proc second_simulation {} {
         set passives [dict get $design passives]
         set fo [dict get $design predicted tt fo]
         set r2 [dict get $design passives R2 ohm]
-        set spice [file join $folder dvcc.spice]
+        set spice [file join $folder bench.spice]
+        write_text $spice [join [list [read_text [file join $folder dvcc.spice]] \
+            [benches::standin [dict get $design dvcc sizing]]] \n]
         set jobs {}
         set names {}
 
