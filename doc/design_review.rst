@@ -18,12 +18,12 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - ngspice drops tc1 and tc2 of the res_xhigh_po body, whose value is an expression in v(t1,t2). A 50 kOhm kit resistor reads about 51.7 to 51.8 kOhm from -40 C to 125 C, where the model card gives 58.6 and 39.0 kOhm. Every corner run sees a flat resistor, which hides the hot supply current and the fo drift.
      - high
      - Bench rt rewrites each res_xhigh_po to the body length that gives R(T) and runs the ac and supply decks. The rows q_rt, notch_depth_rt and supply_current_rt bind, and fo_all_corners is measured by rt. The simulator fault stays open as the tool row kit:res_xhigh_po_tc. Note that ngspice does apply tc1 and tc2 given on such a resistor's instance line. The kit's older ngspice model set does that with tc1 = -1.47e-3 and reads 34.99, 31.53 and 27.79 kOhm for the same resistor (tests/cases/kit_resistor_op.sp run against libs.tech/ngspice/sky130.lib.spice), while the continuous set's card has tc1 = -1.47e-3 - 5e-7 times the sheet resistance, -2.47e-3 at 2000 Ohm per square. Bench rt takes R(T) from the continuous card.
-     - kit-resistor-3 in tests/kit_resistor.test holds one kit resistor (w = 0.69 um, l = 10 um) flat within 0.5 % from -40 C to 125 C in the kit's continuous model set, which the sign-off runs load. It reads 31.51, 31.52 and 31.49 kOhm at -40, 27 and 125 C. A test that runs the same resistor through the rewrite and holds it to 1.178 and 0.784 of R(27 C) within 1 % is not built: pending bench:rt.
+     - kit-resistor-3 in tests/kit_resistor.test holds one kit resistor (w = 0.69 um, l = 10 um) flat within 0.5 % from -40 C to 125 C in the kit's continuous model set, which the sign-off runs load. It reads 31.51, 31.52 and 31.49 kOhm at -40, 27 and 125 C. The rewrite (``rt::rewrite`` in sizer/rt.tcl) is held by tests/rt.test: the R unit and a resistor of w = 1.0 um, l = 10 um, rewritten, read 1.1756 and 0.7843 (R unit) of their 27 C value at -40 C and 125 C in ngspice, within 1 % of the card's body and heads by hand, beside the same resistors as placed reading 0.9997 and 0.9982 (the tests named ``rt-unit-*`` and ``rt-narrow-*``). The ac and supply decks of bench rt through the rewrite are not built: pending bench:rt.
    * - 2
      - Every current goes as UT/Rref and rises 1.69 times from 27 C to 125 C. A 27 uA budget becomes 45.7 uA at the hot corners, while flat-resistor runs read about 35 uA and pass.
      - high
      - The block is budgeted at about 23.5 uA at 27 C, and the sizer holds 40 uA at 125 C with R(T).
-     - The sizer predicts every current as UT over R(T) (dvcc-bias-1 and dvcc-bias-2 in tests/dvcc.test hold the factor by hand, 1.953 at ll_hot) and holds 40 uA there: 18.56 uA at 27 C and 36.24 uA at ll_hot at the product point. dvcc-tracking-3 holds the DVCC's current in ngspice at tt (17.00 uA) to the sizer within 5 %. supply_current_rt at all eleven corners and the hot current through the real reference are not built: pending dvcc_biquad:spec:supply_current_rt, bench:rt and reference:beta_ref.
+     - The sizer predicts every current as UT over R(T) (dvcc-bias-1 and dvcc-bias-2 in tests/dvcc.test hold the factor by hand, 1.953 at ll_hot), solves the sized reference's leg current from the gm/ID tables at every corner (reference-core-4 holds its rise to T over R(T) by hand), and holds 40 uA with the leg current at three sigma: 18.06 uA at 27 C and 35.27 uA at ll_hot at the product point. tests/reference.test runs the reference through the R(T) rewrite at tt -40, 27 and 125 C and ll 125 C against n UT ln K / R(T) by hand and the sizer (reference-rt-1 to -3, 0.323 to 0.985 uA), and the whole block with its reference at ll and 125 C reads 35.44 uA against the sizer's 35.27 uA (reference-block-1 and -2). A sizer test at tt_hot against the rt bench and supply_current_rt at all eleven corners are not built: pending dvcc_biquad:spec:supply_current_rt and bench:rt.
    * - 3
      - A Miller capacitor from the amplifier output to X carries a current into X that the Z outputs do not copy. With 8.6 pF the macromodel has 33 degrees of margin and misses fo (290 kHz), Q (1.22) and the notch (13.7 dB). The best 60 degree Miller design still leaves Zx(fo) at 12 % of R and a 22.6 dB notch.
      - high
@@ -68,7 +68,7 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - At 125 C the reference starts on leakage alone, so a broken start-up leg shows only at the typical and cold corners.
      - low
      - The startup rows run at tt and ss_cold among their three corners.
-     - Startup bench rows. Not built: pending bench:startup and reference:beta_ref.
+     - The startup bench (benches/startup.tcl) runs at tt, ss_cold and ff_hot as own rows of the sign-off, startup_flag and startup_settle, with that reason in the rows. With the start-up leg it settles in 8.0, 10.0 and 7.5 us. startup-25 in tests/startup.test applies tests/cases/faults/no_startup_leg.patch to a copy, which writes the reference without its start-up leg, and reads started = 0 at tt and at ss_cold, while the same reference still starts on leakage at ff_hot. The rows are stretch rows until the block has a layout, because the locked pending list has no place for an own row whose layout is missing, and a planted fault of the sign-off cannot act on a stretch row. So the fault is held by the test alone for now.
    * - 12
      - The planned connection is not the paper's circuit. Equation (1) cannot tell the two apart, but with tracking errors only the connection with Y2 and Z2+ at n1 and X at n3 gives equation (3). At beta2 = 1.01 the ideal-source decks give 319.90 kHz for that connection and 316.73 kHz for the planned one, each matching its own denominator to within 0.05 %.
      - high
@@ -78,7 +78,7 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - No run covers low resistors at 125 C, where the supply current is highest. The kit's low-resistor corner reads 0.850 of typical at 27 C (kit-resistor-2). Worked by hand from the card's tc1 (-2.32e-3 there, -2.47e-3 at typical) and tc2, that becomes 0.866 at 125 C, so the 35.5 uA that the budget draws at 125 C with typical resistors becomes 41.0 uA. The CI corners all use typical passives, and the flat resistor of finding 1 hides the rise in every corner run.
      - high
      - The crossing study runs the supply deck through bench rt at tt, 125 C and 1.8 V with low passives (the kit sets res and cap low together), and the sizer holds 40 uA there. With the rise of 1.69 from 27 C to 125 C of finding 2, that brings the 27 C budget at typical resistors to about 20.5 uA (40 uA / 1.69 / 1.155, by hand).
-     - kit-resistor-2 in tests/kit_resistor.test holds the low corner at 0.850 of typical. The sizer holds the current at ll_hot, 36.24 uA at the product point (dvcc-bias-1 holds the factor by hand). The rest is not built: pending study:crossings, bench:rt and bench:supply.
+     - kit-resistor-2 in tests/kit_resistor.test holds the low corner at 0.850 of typical, and rt-unit-ll125 in tests/rt.test the rewritten R unit at ll and 125 C at 0.7990 of its 27 C value. The sizer holds the current at ll_hot, 35.27 uA at the product point (dvcc-bias-1 holds the factor by hand), and reference-block-1 and -2 in tests/reference.test run the whole block with its reference through the rewrite at ll 125 C: 35.44 uA, under 40 uA. The crossing study and the supply bench are not built: pending study:crossings, bench:rt and bench:supply.
    * - 14
      - ngspice gives a resistor whose value is an expression in node voltages no noise unless its instance line sets noisy=1, and the kit's res_xhigh_po body is such a resistor. In .noise one kit resistor of 31.5 kOhm gives 1.75 nV/sqrt(Hz) at 27 C, the thermal noise of its two 92 Ohm heads alone, against 22.9 nV/sqrt(Hz) for the whole resistor. The noise bench would leave out the 33 uVrms (about 38 uVrms at 125 C) that R1 and R2 add at Vo2 by the first noise estimate, so a reading of 198 uVrms could stand for about 202 uVrms.
      - high
@@ -103,7 +103,7 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - A reading of 1.110 and 0.882 of R(27 C) at -40 C and 125 C was taken to show that bench rt applies the tempco twice. Those runs loaded the kit's older model set, which puts tc1 = -1.47e-3 on the instance line. The continuous set, which the sign-off runs load, reads 31.51, 31.52 and 31.49 kOhm at -40, 27 and 125 C, so the tool row of case 1 stands.
      - wrong as stated
      - The two model sets disagree on tc1. The plan takes R(T) from the continuous card, the set the sign-off loads and the larger current rise, and the rt rewrite refuses to run unless a lone kit resistor reads flat in the model set it is given.
-     - kit-resistor-3 in tests/kit_resistor.test holds the flat resistor in the continuous set, and row 1 gives the older set's reading. The rewrite's refusal test on the older model set is not built: pending bench:rt.
+     - kit-resistor-3 in tests/kit_resistor.test holds the flat resistor in the continuous set. ``rt::check_flat`` runs a lone R unit at -40, 27 and 125 C in the model set that it is given and refuses unless it reads within 0.5 % of the flat body. rt-flat-1 in tests/rt.test passes the continuous set (0.9997 and 0.9982), rt-flat-2 refuses the older set with the ratios it read (1.1092 and 0.8813), and the rt-flat-judge tests hold the decision just inside and just outside 0.5 %.
 
    * - 19
      - No probe point meets the magnitude of Zx(fo) under 2 % of R2, 55 degrees of margin and the notch over 40 samples together (1.2 to 1.4 kOhm at 55 to 64 degrees). A sizer that refuses and writes nothing would leave the reference and every later step without a design.
@@ -114,7 +114,7 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - The current table put the bias distribution at 0.5 uA, while the probes fed 7 uA of bias legs that the plan mirrors 1:4 (1.75 uA). With the probes' 16.8 uA the block comes to 20.05 uA at 27 C and 39.1 uA at 125 C with low resistors, 2 % under the row. A hot-current check made from UT/R by the sizer's own formula could not fail.
      - high
      - The table follows the probe figures and states how thin the margin is. The hot current is checked by simulating the DVCC with its reference through the rt rewrite at 125 C with low resistors, beside the sizer's prediction.
-     - The sizer's current at ll_hot (36.24 uA at the product point) comes from its own devices and stand-in legs with 1.5 uA held for the reference, and dvcc-tracking-3 holds the DVCC's current at tt to ngspice within 5 %. The hot current through the real reference is not built: pending reference:beta_ref and bench:rt.
+     - The sizer's current comes from its own devices, bias legs and sized reference (doc/reference.md): 18.06 uA at 27 C and 35.27 uA at ll_hot at the product point, 37.2 uA with the leg current at three sigma. reference-block-1 in tests/reference.test simulates the DVCC with its reference and passives through the rt rewrite at ll and 125 C and holds the whole current from vdd (35.44 uA) to the sizer within 10 %, and reference-block-2 holds it under 40 uA.
    * - 21
      - The DVCC sizing's second simulation compares noise with the resistor noise source of case 14, which nothing built yet, and needs flicker densities.
      - high
@@ -124,7 +124,7 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - The started flag asked for the bias current within 5 % of its final value and n1, n2 and n3 near vcm. A reference that never starts has a final value of zero, and with no current every filter node sits at vcm through R1 and R2, so a dead block passes.
      - high
      - The flag needs the reference current within 5 % of the operating point found from the intended solution and above half of the sizer's value at that corner, every DVCC tail above half of its sized current, and the filter nodes near vcm.
-     - Not built: pending bench:startup and reference:beta_ref.
+     - ``startup::started`` in benches/startup.tcl takes the draw of the reference after the ramp against the draw at the operating point found from the intended solution (an operating point with nodesets at the intended nodes), and against half of the sizer's draw at that corner, each DVCC tail against half of its sized current at that corner, and n1, n2 and n3 against vcm. startup-1 to -8 in tests/startup.test hold each of these just inside and just outside its limit, and unequal tails in both orders, and a missing or garbled figure fails. The fault without the start-up leg reads started = 0 at tt and ss_cold (startup-25): with it the reference stays dead and n1 sits near 0 V, while n2 and n3 stay at vcm.
    * - 23
      - R1 and R2 are whole numbers of one R unit, but the Zx cancellation shortens R2 by 1 to 3 %, which a unit of several kOhm cannot reach, and the halved_r2_tiles fault would miss a trim part.
      - medium

@@ -6,14 +6,14 @@ The product point is type (e) of "Voltage-Mode Universal Biquadratic Filter Usin
 
 ## State
 
-The unit transistor cells are drawn and signed off, and the gm/ID tables of their devices are generated. The equation layer gives the transfer functions, the thirteen circuit types, omega_o and Q with tracking errors, the sensitivities of equation (5) and the notch of Vo1 with every term of the notch budget, and is proved on ideal-source decks. The sizer sizes R1, R2, C1 and C2 as whole res_xhigh_po and cap_mim_m3_1 units for any type, fo and Q. For type (e) it also sizes the DVCC's devices and bias currents by gm/ID, writes the DVCC as a subcircuit of kit devices with ideal stand-in bias sources, and predicts every figure of the specification's rows at every corner, which a second simulation of kit devices holds at the product point. The product point misses the sizer's X-port rule (|Zx(fo)| 3.2 % of R2 against 2 %), so the sizer ends it with status 2. Everything else of the block, the bias reference first, is still open and listed in `signoff/pending`.
+The unit transistor cells are drawn and signed off, and the gm/ID tables of their devices are generated. The equation layer gives the transfer functions, the thirteen circuit types, omega_o and Q with tracking errors, the sensitivities of equation (5) and the notch of Vo1 with every term of the notch budget, and is proved on ideal-source decks. The sizer sizes R1, R2, C1 and C2 as whole res_xhigh_po and cap_mim_m3_1 units for any type, fo and Q. For type (e) it also sizes the DVCC's devices and bias currents by gm/ID and the beta-multiplier reference that feeds them, writes the DVCC, the reference and the passives as subcircuits of kit devices, and predicts every figure of the specification's rows at every corner, which second simulations of kit devices hold at the product point. The R(T) rewrite gives every res_xhigh_po the temperature law that ngspice drops. The product point misses the sizer's X-port rule (|Zx(fo)| 3.2 % of R2 against 2 %), so the sizer ends it with status 2. Everything else of the block, the whole block's netlist and its benches first, is still open and listed in `signoff/pending`.
 
 | Cell | Device | W (um) | L (um) |
 |---|---|---|---|
 | unit_nfet_l0p5, unit_nfet_l1p0, unit_nfet_l2p0 | nfet_01v8 | 4 | 0.5, 1, 2 |
 | unit_pfet_l0p5, unit_pfet_l1p0, unit_pfet_l2p0 | pfet_01v8 | 4 | 0.5, 1, 2 |
 
-doc/cells.md gives the drawing rules of the cells, doc/gmid.md the gm/ID, noise and mismatch tables that the sizer reads, doc/equations.md the equation layer and its proof, doc/sizer.md the sizer and its figures at the product point, and doc/design_review.rst the findings of the design review with the test or pending row that covers each.
+doc/cells.md gives the drawing rules of the cells, doc/gmid.md the gm/ID, noise and mismatch tables that the sizer reads, doc/equations.md the equation layer and its proof, doc/sizer.md the sizer and its figures at the product point, doc/reference.md the bias reference, the R(T) rewrite and the start-up bench, and doc/design_review.rst the findings of the design review with the test or pending row that covers each.
 
 ## Use
 
@@ -30,13 +30,13 @@ The sizer runs on its own:
 tclsh sizer/size.tcl -fo 318.3e3 -q 1 -type e -out build/product
 ```
 
-It writes build/product/design.tcl, and for type (e) the DVCC subcircuit build/product/dvcc.spice, and prints the design and its figures at every corner. It exits with 0 when the design is written, 1 when the request is refused (nothing is written) and 2 when the best design it found misses a binding row or a rule of the sizer, which it names. At the product point it takes about 15 s.
+It writes build/product/design.tcl, and for type (e) the subcircuits dvcc, bias_reference and biquad_passives in build/product, and prints the design and its figures at every corner. It exits with 0 when the design is written, 1 when the request is refused (nothing is written) and 2 when the best design it found misses a binding row or a rule of the sizer, which it names. At the product point it takes about 18 s. `make netlist` runs it there, and the sign-off reads those subcircuits.
 
-`make layout` builds the layouts alone into build/layout, `make tables` regenerates the committed gm/ID tables under gmid/tables (80 s on four cores on 2026-12-25), and `make clean` removes build/. `.ci/run` installs the Debian packages it finds missing (tcl, tcllib, make, ngspice, netgen-lvs, klayout), then runs `make test`, `make layout` and the sign-off, and prints the time of each step. A failing test stays in the suite as a `tests:miss:NAME` row of signoff/pending, and `tests/all.tcl` fails when such a row no longer fails.
+`make layout` builds the layouts alone into build/layout, `make tables` regenerates the committed gm/ID tables under gmid/tables (80 s on four cores on 2026-12-25), and `make clean` removes build/. `.ci/run` installs the Debian packages it finds missing (tcl, tcllib, make, ngspice, netgen-lvs, klayout), then runs `make test`, `make layout`, `make netlist` and the sign-off, and prints the time of each step. A failing test stays in the suite as a `tests:miss:NAME` row of signoff/pending, and `tests/all.tcl` fails when such a row no longer fails.
 
 ## Sign-off
 
-The project needs the machine's `signoff` command. Its configuration is `signoff/dvcc_biquad.toml`, which includes the locked limits in `signoff/dvcc_biquad.limits.toml`. Open items stand in `signoff/pending`. The last line of `signoff run signoff/dvcc_biquad.toml` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+The project needs the machine's `signoff` command. Its configuration is `signoff/dvcc_biquad.toml`, which includes the locked limits in `signoff/dvcc_biquad.limits.toml`. Open items stand in `signoff/pending`. The sign-off runs the project's own benches from benches/ (the reference's operating point and the start-up ramp) on the subcircuits that `make netlist` writes. The last line of `signoff run signoff/dvcc_biquad.toml` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
 ## Tools
 
