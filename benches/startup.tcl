@@ -129,6 +129,9 @@ proc startup::rows {path columns} {
     set channel [open $path]
     set lines [split [string trim [read $channel]] \n]
     close $channel
+    if {[lindex [regexp -all -inline {\S+} [lindex $lines 0]] 0] ne "time"} {
+        error "no header line in $path"
+    }
     set rows {}
     foreach line [lrange $lines 1 end] {
         set row [regexp -all -inline {\S+} $line]

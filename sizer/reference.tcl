@@ -61,7 +61,8 @@ proc reference::legs {tail sink} {
 # CORE
 # Vgs of the reference's nfet at a current per um. The tables hold Vsb 0 and
 # 0.2 V at |Vds| 0.9 V, and Vds 0.2 V at Vsb 0, so Vsb is interpolated at
-# 0.9 V and the shift from Vds added. Vds over 0.9 V is read at 0.9 V.
+# 0.9 V and the shift from Vds added. Vds outside 0.2 to 0.9 V is read at
+# the nearer table.
 proc reference::vgs {table perUm vsb vds} {
     variable length
     if {$vsb < -1e-9 || $vsb > 0.2 + 1e-9} {
@@ -102,14 +103,15 @@ proc reference::resistance {design section temperature flat} {
 }
 
 # Leg current at a corner, by bisection in log current within a factor of
-# two of the aimed leg current scaled by T / R, or else between the table's
-# lowest current and Vsb = 0.2 V.
+# two of the aimed leg current scaled by T / R, or else from twice the
+# table's lowest current density in M2 up to Vsb = 0.2 V.
 proc reference::current {design corner {flat 0}} {
     variable unitWidth
+    variable length
     set table [passives::table_corner $corner]
     set ohms [resistance $design [dict get $corner process] [dict get $corner temp] $flat]
     set width [expr {$unitWidth * [dict get $design core_units] * [dict get $design ratio]}]
-    set lowest [expr {2 * [lindex [dict get [gmid::range nfet 2 $table 0.2] id_per_um] 0] * $width}]
+    set lowest [expr {2 * [lindex [dict get [gmid::range nfet $length $table 0.2] id_per_um] 0] * $width}]
     set highest [expr {0.2 / $ohms}]
     set law [expr {[dict get $design leg] * ([dict get $corner temp] + 273.15) / 300.15
         * [resistance $design tt 27.0 0] / $ohms}]

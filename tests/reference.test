@@ -24,8 +24,9 @@ set typical {name tt process tt temp 27}
 set boltzmann 1.380649e-23
 set charge 1.602176634e-19
 
-# The product's reference: lines of 62.5 nA and 1 uA, the tail diode at 1.5 uS
-# and the sink leg at 105 kOhm, fo 318.3 kHz.
+# The product's lines of 62.5 nA and 1 uA at fo 318.3 kHz, with line
+# resistances of the tests' own (667 kOhm and 105 kOhm). The product's sink
+# leg reads about 130 kOhm, so its sink line takes 8 C units, not 10.
 set impedances {tail 667e3 sink 105e3}
 set product [reference::size 62.5e-9 1e-6 $impedances 318.3e3]
 
@@ -54,6 +55,16 @@ test reference-lines-4 {a ratio that no eight tail units reach fails} -body {
 test reference-lines-5 {a line current that is no positive number fails} -body {
     list [catch {reference::lines 0 1e-6}] [catch {reference::lines 1e-7 abc}] [catch {reference::lines 1e-7 -1e-6}]
 } -result {1 1 1}
+
+# Nine eighths misses by 11 % with one tail unit and by 1.6 % with seven.
+test reference-lines-6 {a sink line of nine eighths takes all eight tail units} -body {
+    set lines [reference::lines 1e-6 1.125e-6]
+    list [dict get $lines tail] [dict get $lines sink]
+} -result {8 9}
+
+test reference-lines-7 {a sink line of zero is refused by the current check} -body {
+    reference::lines 1e-7 0
+} -returnCodes error -result {a line current is a positive number of A, not: 0}
 
 test reference-legs-1 {each core leg aims at 0.5 uA in whole PMOS units} -body {
     list [reference::leg_units 62.5e-9] [reference::leg_units 0.3e-6] [reference::leg_units 2e-6] \
@@ -102,6 +113,38 @@ test reference-core-7 {an unknown corner fails} -body {
     reference::current $product {name nokit process nokit temp 27}
 } -returnCodes error -match glob -result {unknown kit section nokit*}
 
+test reference-core-8 {a negative body bias fails too} -body {
+    reference::vgs tt 1e-8 -0.05 0.9
+} -returnCodes error -result {Vsb -0.05 V is outside the tables (0 to 0.2 V)}
+
+# Linear in Vds between the tables at 0.2 and 0.9 V, held at the nearer table
+# outside them
+test reference-core-9 {Vgs between and beyond the drain voltages of the tables} -body {
+    set perUm [expr {0.5e-6 / 32}]
+    set short [dict get [gmid::point nfet 2 tt id_per_um $perUm 0 0.2] vgs]
+    set long [dict get [gmid::point nfet 2 tt id_per_um $perUm] vgs]
+    concat [miss "Vds 0.9 V" [reference::vgs tt $perUm 0 0.9] $long 1e-9] \
+        [miss "Vds 0.55 V" [reference::vgs tt $perUm 0 0.55] [expr {($short + $long) / 2}] 1e-9] \
+        [miss "Vds 0.1 V" [reference::vgs tt $perUm 0 0.1] $short 1e-9] \
+        [miss "Vds 1.2 V" [reference::vgs tt $perUm 0 1.2] $long 1e-9]
+} -result {}
+
+# M1's drain sits at its own Vgs, so the answer must read itself back at
+# that drain voltage, and lies above the Vgs at 0.9 V by the drain's shift.
+test reference-core-11 {the diode's Vgs is read at its own drain voltage} -body {
+    set perUm [expr {0.5e-6 / 32}]
+    set diode [reference::diode_vgs tt $perUm]
+    list [expr {abs([reference::vgs tt $perUm 0 $diode] - $diode) < 0.2e-3}] \
+        [expr {$diode > [reference::vgs tt $perUm 0 0.9] + 1e-3}]
+} -result {1 1}
+
+# An aimed leg four times off puts the operating point outside the first
+# bracket, so the search must fall back to the whole range of the tables.
+test reference-core-10 {the operating point outside the bracket of the aimed current} -body {
+    concat [miss high [reference::current [dict replace $product leg 2e-6] $typical] 0.5e-6 0.01] \
+        [miss low [reference::current [dict replace $product leg 0.1e-6] $typical] 0.5e-6 0.01]
+} -result {}
+
 # Offsets: nfet 5.038 and pfet 9.499 mV um for a pair, M1 64 um2 and M2 256
 # um2, legs 64 um2 each. The drop on Rref is 0.5 uA times Rref.
 test reference-sigma-1 {the leg current's sigma by hand} -body {
@@ -114,7 +157,6 @@ test reference-sigma-1 {the leg current's sigma by hand} -body {
 
 # SIZING
 test reference-size-1 {the product takes K = 4, the smaller area} -body {
-    set wide [dict replace $product ratio 8]
     list [dict get $product ratio] [expr {[dict get $product area] < 2000}] [dict get $product decoupling]
 } -result {4 1 {tail 2 sink 10}}
 
@@ -151,8 +193,15 @@ test reference-size-4 {no ratio within the sigma rule fails} -body {
     }
 } -returnCodes error -match glob -result {no ratio of 4 8 gives a reference within its rules*}
 
-# 1 / (2 pi 318.3 kHz 105 kOhm 0.5 pF) is 9.5 units. A line that needs
-# exactly one unit more than a whole number is rounded up.
+# Rref's units and segment at w 5.73 um, and M1 and M2 at 8 um2 a unit
+test reference-size-5 {the product's area by hand} -body {
+    set resistor [dict get $product resistor]
+    set hand [expr {(14.095 * [dict get $resistor units] + [dict get $resistor trim]) * 5.73 + 8.0 * 8 * (1 + 4)}]
+    miss area [dict get $product area] $hand 1e-9
+} -result {}
+
+# 1 / (2 pi 318.3 kHz 105 kOhm 0.5 pF) is 9.5 units. A line that needs a
+# little over three units takes four, and one a little under takes three.
 test reference-decoupling-1 {C units put each line's pole at fo} -body {
     set unit [passives::unit_capacitance]
     set exact [expr {1.0 / (2 * acos(-1) * 318.3e3 * 3.0 * $unit)}]
@@ -160,6 +209,12 @@ test reference-decoupling-1 {C units put each line's pole at fo} -body {
         [reference::decoupling 1e3 318.3e3] [reference::decoupling [expr {$exact * 0.999}] 318.3e3] \
         [reference::decoupling [expr {$exact * 1.001}] 318.3e3]
 } -result {10 1 12 4 3}
+
+test reference-decoupling-2 {a line that needs three units to within rounding takes three} -body {
+    set unit [passives::unit_capacitance]
+    set exact [expr {1.0 / (2 * acos(-1) * 318.3e3 * 3.0 * $unit)}]
+    reference::decoupling [expr {$exact / (1 + 1e-12)}] 318.3e3
+} -result 3
 
 # START-UP LEG
 test reference-startup-1 {the pull-up's bound at tt lies at the table's lowest current} -body {
@@ -201,12 +256,30 @@ test reference-misses-2 {the worst corner is found in either order} -body {
         [dict keys [reference::misses $design [dict create a [startup_figure 10e-9 100e-9] b [startup_figure 20e-9 60e-9]] $block]]
 } -result {6e-08 6e-08 pull_down}
 
+# At 1 % sigma the 39.9 uA corner reads 41.1 uA and the 10 uA corner 10.3 uA
+test reference-misses-3 {the block's worst corner misses in either order} -body {
+    set design [dict replace $product sigma 0.01]
+    set figures [dict create a [startup_figure 10e-9 100e-9] b [startup_figure 10e-9 100e-9]]
+    list [dict keys [reference::misses $design $figures [dict create a 10e-6 b 39.9e-6]]] \
+        [dict keys [reference::misses $design $figures [dict create b 39.9e-6 a 10e-6]]]
+} -result {current current}
+
 # The draw from vdd is the two legs and the lines, 1 + 16 units of the
 # mirror's 8 per leg: 0.5 uA times 2 + 17 / 8.
 test reference-judge-1 {the reference's draw at tt by hand, and the flat body at tt alike} -body {
     set figures [reference::judge $product [dict create tt $typical]]
     concat [miss draw [dict get $figures tt rt draw] [expr {0.5e-6 * (2 + 17.0 / 8)}] 0.01] \
         [miss flat [dict get $figures tt flat leg] [dict get $figures tt rt leg] 1e-9]
+} -result {}
+
+# At tt and 125 C the leg reads 0.843 uA with R(T) and 0.658 uA flat.
+test reference-judge-2 {the flat leg and both ratios at tt and 125 C} -body {
+    set corner {name tt_hot process tt temp 125}
+    set figures [dict get [reference::judge $product [dict create tt_hot $corner]] tt_hot]
+    set flat [reference::current $product $corner 1]
+    concat [miss flat [dict get $figures flat leg] $flat 1e-9] \
+        [miss "flat ratio" [dict get $figures flat ratio] [expr {$flat / 0.5e-6}] 1e-9] \
+        [miss "R(T) ratio" [dict get $figures rt ratio] [expr {[dict get $figures rt leg] / 0.5e-6}] 1e-9]
 } -result {}
 
 # NETLIST
@@ -231,6 +304,11 @@ test reference-netlist-3 {the start-up leg conducts from pg into the pull-down a
         [regexp -line {^Xstartup_pulldown_1 start ng vss vss sky130_fd_pr__nfet_01v8 } $netlist] \
         [regexp -line {^Xstartup_inject_1 pg start vss vss sky130_fd_pr__nfet_01v8 } $netlist]
 } -result {1 1 1}
+
+test reference-netlist-4 {M2's bodies and every decoupling unit sit on vss} -body {
+    list [regexp -all -line {^Xcore_m2_\d+ pg ng src vss } $netlist] \
+        [regexp -all -line {^Xdecouple_(tail|sink)_\d+ bias_\1 vss sky130_fd_pr__cap_mim_m3_1 } $netlist]
+} -result {32 12}
 
 # SECOND SIMULATION
 # The product is sized once. The reference alone (its lines into one diode

@@ -261,4 +261,27 @@ test rt-twice-2 {a text at 27 C has no marker and can be rewritten} -body {
     list [expr {$once eq "title\n$line"}] [regexp {l=11\.0} [rt::rewrite $once tt 125]]
 } -result {1 1}
 
+test rt-twice-3 {a text rewritten to a cold corner is refused too} -body {
+    rt::rewrite [rt::rewrite "title\n$line" tt -40] tt 125
+} -returnCodes error -result {the text is already rewritten to R(T)}
+
+# LINES OF THE REWRITE
+# Only the body scales, 14.095 less the kit's 0.0592 um of length shrink.
+set hotLength [expr {0.0592 + (14.095 - 0.0592) * [body_ratio 2000.0 125]}]
+
+test rt-line-1 {a rewrite to 27 C leaves a commented line with spaced parameters as written} -body {
+    set text "title\nXR1 r1 0 0 sky130_fd_pr__res_xhigh_po w = 5.73 l = 14.095 ; R unit"
+    expr {[rt::rewrite $text tt 27] eq $text}
+} -result 1
+
+test rt-line-2 {the rewritten length scales the body alone} -body {
+    regexp {\sl=(\S+)} [rt::rewrite "title\n$line" tt 125] -> length
+    miss length $length $hotLength 1e-6
+} -result {}
+
+test rt-line-3 {a length written as L= is rewritten too} -body {
+    regexp -nocase {\sl=(\S+)} [rt::rewrite "title\n[string map {w= W= l= L=} $line]" tt 125] -> length
+    miss length $length $hotLength 1e-6
+} -result {}
+
 cleanupTests

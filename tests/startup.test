@@ -92,6 +92,10 @@ test startup-15 {a sizer's value of zero fails} -body {
     startup::started $running {draw 0 tail 2.0e-6}
 } -returnCodes error -result {the sizer's draw is not positive: 0}
 
+test startup-26 {a figure beyond double range fails} -body {
+    flag n1 1e400
+} -returnCodes error -result {figure n1 is not a number: 1e400}
+
 # SETTLING
 # Rows of time and draw. The draw enters the band between 2 and 3 us, and
 # the crossing is interpolated.
@@ -103,6 +107,10 @@ test startup-16 {the settling time is the last entry into the band} -body {
 test startup-17 {a draw that ends outside the band never settles} -body {
     startup::settle {{0 0} {1e-6 1.0e-6} {2e-6 0.9e-6}} 1.0e-6
 } -result {}
+
+test startup-27 {a draw that never leaves the band settles at the first row} -body {
+    startup::settle {{0 1.0e-6} {1e-6 1.01e-6} {2e-6 0.99e-6}} 1.0e-6
+} -result 0
 
 # RAMP DATA
 proc ramp_rows {text} {
@@ -129,6 +137,27 @@ test startup-19 {a ramp line without its last column fails} -body {
 test startup-20 {a ramp line with a garbled value fails} -body {
     ramp_rows " 0.0e+00  1.2e-30\n 5.0e-08  nan"
 } -returnCodes error -match glob -result {unparsed ramp data in *ramp.txt:  5.0e-08  nan}
+
+test startup-28 {a ramp line with a column too many fails} -body {
+    ramp_rows " 0.0e+00  1.2e-30\n 5.0e-08  4.1e-08  0.9"
+} -returnCodes error -match glob -result {unparsed ramp data in *ramp.txt:  5.0e-08  4.1e-08  0.9}
+
+test startup-30 {ramp data without its header line fails} -body {
+    set folder [scratch]
+    set path [file join $folder ramp.txt]
+    try {
+        set channel [open $path w]
+        puts $channel " 0.0e+00  1.2e-30\n 5.0e-08  4.1e-08\n 1.0e-07  4.2e-08"
+        close $channel
+        startup::rows $path 2
+    } finally {
+        file delete -force $folder
+    }
+} -returnCodes error -match glob -result {no header line in *ramp.txt}
+
+test startup-29 {ramp data of a single row fails} -body {
+    ramp_rows " 0.0e+00  1.2e-30"
+} -returnCodes error -match glob -result {no ramp data in *ramp.txt}
 
 # PLANTED FAULT
 # The bench runs in a copy of the project, outside the sign-off, so the
@@ -237,6 +266,7 @@ test startup-24 {the patched sizer writes the reference without its start-up leg
 
 test startup-25 {without its start-up leg the reference stays dead at tt or ss_cold} -body {
     set flags [started_at $project tt ss_cold]
+    puts "without the start-up leg: $flags"
     if {0 ni [dict values $flags]} {
         return "started at both: $flags"
     }

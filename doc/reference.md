@@ -105,7 +105,7 @@ The tests hold the leg within 15 % of the hand figure and 5 % of the sizer, the 
 Two benches of the sign-off (signoff/dvcc_biquad.toml) run on the three subcircuits that `make netlist` writes, wired as the type (e) block with every input at vcm and 50 fF on every output.
 
 - reference (benches/reference.sp) is an operating point at every locked corner. It prints the reference's draw (iref_ua, through a 0 V source in its vdd pin), the two lines (itail_na, isink_na), the start-up leg once running (istart_na, the drain currents of the pull-down and the injector) and the whole block from vdd (idd_ua). The rows startup_leg (50 nA) and block_current (40 uA, our estimate against the specification's supply-current limit) hold them at every corner.
-- startup (benches/startup.tcl, a command bench) ramps vdd from 0 V to 1.8 V in 10 us without a nodeset and runs 200 us. It first finds the intended operating point, an operating point with nodesets at the reference's nodes from a plain operating point and at vcm for n1, n2 and n3. It prints settle_us, the time after which the reference's draw stays within 5 % of its draw at the intended point, and started. started is 1 only if, at the end of the ramp, the draw is within 5 % of the intended draw and above half of the sizer's draw at that corner (flat body), each DVCC tail is above half of its sized current there, and n1, n2 and n3 are within 50 mV of vcm. A dead reference leaves n2 and n3 at vcm, and the filter has a second DC solution, so no one of these alone is enough. The rows startup_flag and startup_settle (our own 50 us bound) run at tt, ss_cold and ff_hot, with that reason in the rows.
+- startup (benches/startup.tcl, a command bench) ramps vdd from 0 V to 1.8 V in 10 us without a nodeset and runs 200 us. It first finds the intended operating point, an operating point with nodesets at the reference's nodes from a plain operating point and at vcm for n1, n2 and n3. It prints settle_us, the time after which the reference's draw stays within 5 % of its draw at the intended point, and started. started is 1 only if, at the end of the 200 us run, the draw is within 5 % of the intended draw and above half of the sizer's draw at that corner (flat body), each DVCC tail is above half of its sized current there, and n1, n2 and n3 are within 50 mV of vcm. A dead reference leaves n2 and n3 at vcm, and the filter has a second DC solution, so no one of these alone is enough. The rows startup_flag and startup_settle (our own 50 us bound) run at tt, ss_cold and ff_hot, with that reason in the rows.
 
 Every row of these benches is a stretch row while the block has no layout, so the sign-off prints it and it gates nothing. The sign-off judges a row on a cell without a layout twice, as the row (which fails until there is a layout) and as the row on the schematic, and the locked pending list has no place for the first. tests/startup.test holds the flag and the fault in `make test`.
 
@@ -133,7 +133,7 @@ Every row of these benches is a stretch row while the block has no layout, so th
 
 The start-up leg reads 1.8 to 2.1 pA at every cold corner and at tt, close to ngspice's least conductance of 1e-12 S times 1.8 V, so it is most likely the simulator's floor rather than the devices' leakage. The sizer puts the block 5 % high at the cold corners and 1 to 2 % low at the hot ones. Its reference draw from the tables reads 4 % over ngspice at -40 C, and the DVCC's tails read 5 % under their sized current at tt (above).
 
-The fault tests/cases/faults/no_startup_leg.patch (a deliberate test bug) writes the reference without its three start-up devices. startup-25 in tests/startup.test applies it to a copy of the project, runs `make netlist` there and the startup bench at tt and ss_cold: started reads 0 at both. At ff_hot the reference without its start-up leg still starts on leakage (started 1, settled in 53 us, in a run of the startup bench on the patched copy on 2026-12-25). A [[fault]] entry of the sign-off cannot hold it yet, because a planted fault acts only on binding rows.
+The fault tests/cases/faults/no_startup_leg.patch (a deliberate test bug) writes the reference without its three start-up devices. startup-25 in tests/startup.test applies it to a copy of the project, runs `make netlist` there and the startup bench at tt and ss_cold, and holds that started reads 0 at one of them at least. It printed 0 at both in `make test` on 2026-12-25. At ff_hot the reference without its start-up leg still starts on leakage (started 1, settled in 53 us, in a run of the startup bench on the patched copy on 2026-12-25). A [[fault]] entry of the sign-off cannot hold it yet, because a planted fault acts only on binding rows.
 
 ## Not covered yet
 
