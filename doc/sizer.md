@@ -272,4 +272,5 @@ dvcc.spice, bias_reference.spice and biquad_passives.spice each hold the subcirc
 - The DVCC is sized for type (e) alone. Other types get the passives without a DVCC section.
 - The passives' prediction leaves out the voltage coefficients of res_xhigh_po. The DVCC's prediction leaves out the body effect of the degenerated output devices, and the second simulation shows Re(Zx) 30 % under the sizer's figure.
 - One start near the second DC solution was tried, at tt alone.
+- The DVCC's operating points at the corners follow T over R(T), while the block's current follows the reference's own solve from the tables. The two differ by up to 4 % at -40 C (doc/reference.md).
 - The R and C leaf cells are not drawn (pending cell:res_unit and cell:cap_unit), so the sizes above are not yet checked by DRC.
