@@ -12,6 +12,7 @@ namespace eval startup {
     variable nodeBand 0.05          ;# V, n1, n2 and n3 from vcm
 }
 source [file join $startup::root sizer ngspice.tcl]
+package require gmid
 
 # FLAG
 # figures: the reference's draw at the end of the ramp run and at the
@@ -48,14 +49,10 @@ proc startup::number {values name what} {
         error "no $what $name"
     }
     set value [dict get $values $name]
-    if {![finite $value]} {
+    if {![gmid::finite $value]} {
         error "$what $name is not a number: $value"
     }
     return $value
-}
-
-proc startup::finite {text} {
-    return [expr {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text] && abs($text) < 1e300}]
 }
 
 # SIZER VALUES
@@ -99,18 +96,10 @@ proc startup::deck {title supply extra control} {
 
 proc startup::simulate {folder name text} {
     set deck [file join $folder $name.sp]
-    set log [file join $folder $name.log]
     set channel [open $deck w]
     puts $channel $text
     close $channel
-    set here [pwd]
-    cd $folder
-    try {
-        set failed [catch {exec env OMP_NUM_THREADS=1 ngspice -b $name.sp >& $log}]
-    } finally {
-        cd $here
-    }
-    return [ngspice::judge $log $name.sp " at $::env(SIGNOFF_CORNER)" $failed]
+    return [ngspice::execute $deck $folder {} " at $::env(SIGNOFF_CORNER)"]
 }
 
 proc startup::printed {log name} {
@@ -137,7 +126,7 @@ proc startup::rows {path columns} {
         set row [regexp -all -inline {\S+} $line]
         set parsed [expr {[llength $row] == $columns}]
         foreach value $row {
-            set parsed [expr {$parsed && [finite $value]}]
+            set parsed [expr {$parsed && [gmid::finite $value]}]
         }
         if {!$parsed} {
             error "unparsed ramp data in $path: $line"

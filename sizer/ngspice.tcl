@@ -175,13 +175,19 @@ proc ngspice::batch {jobs {workers 0}} {
 # Runs one deck against the kit, or the model-set file given, at a corner and
 # temperature, and returns the log.
 proc ngspice::run {deck folder section temperature {lines {}} {library ""}} {
+    return [execute $deck $folder [concat [kit_lines $section $temperature $library] $lines] \
+        " at $section, $temperature C"]
+}
+
+# Runs one deck with the extra lines below its title in a folder of its own,
+# and returns the log. where ends the message of a failure.
+proc ngspice::execute {deck folder lines where} {
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not on the PATH"
     }
     if {![file exists $deck]} {
         error "no deck at $deck"
     }
-    set lines [concat [kit_lines $section $temperature $library] $lines]
     set folder [file normalize $folder]
     set name [prepare $deck $folder $lines]
     set log [file join $folder [file rootname $name].log]
@@ -195,7 +201,7 @@ proc ngspice::run {deck folder section temperature {lines {}} {library ""}} {
     } finally {
         cd $here
     }
-    return [judge $log $name " at $section, $temperature C" $failed]
+    return [judge $log $name $where $failed]
 }
 
 # RES_XHIGH_PO INSTANCES

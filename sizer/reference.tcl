@@ -171,13 +171,13 @@ proc reference::sigma {design} {
 # The pull-up's gate sits at ng and its source at pg, so it conducts while
 # the core is dead (pg high, ng low) and turns off once the core runs. Its
 # current then is bounded from the pfet table at Vsb = 0, which is above
-# the device's, because its body is held at vdd.
-proc reference::startup_bound {design corner} {
+# the device's, because its body is held at vdd. current is the leg current
+# at the corner.
+proc reference::startup_bound {design corner current} {
     variable unitWidth
     variable length
     variable vdd
     set table [passives::table_corner $corner]
-    set current [current $design $corner]
     set unit [expr {$current / ($unitWidth * [dict get $design leg_units])}]
     set pmos [dict get [gmid::point pfet $length $table id_per_um $unit] vgs]
     set nmos [diode_vgs $table [expr {$current / ($unitWidth * [dict get $design core_units])}]]
@@ -206,7 +206,9 @@ proc reference::decoupling {ohms fo} {
 # SIZING
 # From the two line currents at tt and 27 C, the line resistances and fo.
 # Each ratio K gets the Rref that gives the aimed leg current; the smallest
-# area whose current sigma meets the rule is taken.
+# area whose current sigma meets the rule is taken. Where none meets it, the
+# least sigma is taken and misses names the rule, as for every rule of the
+# sizer.
 proc reference::size {tail sink impedances fo} {
     variable rules
     variable resistorUnits
@@ -235,17 +237,17 @@ proc reference::size {tail sink impedances fo} {
         set area [expr {([dict get $unitR l] * $units + $trim) * [dict get $unitR w]
             + $unitWidth * $length * $legUnits * (1 + $ratio)}]
         dict set design area $area
-        if {[dict get $design sigma] > [dict get $rules sigma]} {
-            continue
-        }
-        if {![llength $best] || $area < [dict get $best area]} {
-            set best $design
+        set key [list [expr {[dict get $design sigma] > [dict get $rules sigma]}] \
+            [expr {[dict get $design sigma] > [dict get $rules sigma] ? [dict get $design sigma] : $area}]]
+        if {![llength $best] || [lindex $key 0] < [lindex $best 0]
+                || ([lindex $key 0] == [lindex $best 0] && [lindex $key 1] < [lindex $best 1])} {
+            set best [list {*}$key $design]
         }
     }
     if {![llength $best]} {
-        error "no ratio of $ratios gives a reference within its rules for [format %.4g [dict get $base leg]] A"
+        error "no ratio of $ratios gives Rref within $resistorUnits R units for [format %.4g [dict get $base leg]] A"
     }
-    return $best
+    return [lindex $best 2]
 }
 
 # CORNERS
@@ -262,7 +264,7 @@ proc reference::judge {design corners} {
                 ratio [expr {$current / [dict get $design leg]}] \
                 draw [expr {$current * (2 + double($copies) / $legs)}]]
         }
-        dict set figures $name startup [startup_bound $design $corner]
+        dict set figures $name startup [startup_bound $design $corner [dict get $figures $name rt leg]]
     }
     return $figures
 }

@@ -171,7 +171,7 @@ test reference-size-2 {the ratios in either order give the same reference} -body
     expr {$turned eq $product}
 } -result 1
 
-# K = 4 reads 1.82 % and K = 8 about 1.4 %, so a rule of 1.6 % takes K = 8.
+# K = 4 reads 1.82 % and K = 8 1.21 %, so a rule of 1.6 % takes K = 8.
 test reference-size-3 {a tighter sigma rule takes the wider M2} -body {
     set saved $reference::rules
     try {
@@ -180,18 +180,30 @@ test reference-size-3 {a tighter sigma rule takes the wider M2} -body {
     } finally {
         set reference::rules $saved
     }
-    list [dict get $tight ratio] [expr {[dict get $tight sigma] <= 0.016}]
-} -result {8 1}
+    concat [dict get $tight ratio] [miss sigma [dict get $tight sigma] 0.0121 0.01]
+} -result 8
 
-test reference-size-4 {no ratio within the sigma rule fails} -body {
+test reference-size-4 {no ratio within the sigma rule takes the least sigma and names the rule} -body {
     set saved $reference::rules
     try {
         dict set reference::rules sigma 0.001
-        reference::size 62.5e-9 1e-6 $impedances 318.3e3
+        set loose [reference::size 62.5e-9 1e-6 $impedances 318.3e3]
+        set misses [reference::misses $loose {} {}]
     } finally {
         set reference::rules $saved
     }
-} -returnCodes error -match glob -result {no ratio of 4 8 gives a reference within its rules*}
+    list [dict get $loose ratio] [dict keys $misses] [expr {[dict get $misses sigma] > 0.001}]
+} -result {8 sigma 1}
+
+test reference-size-6 {no Rref within the counts of R units fails} -body {
+    set saved $reference::resistorUnits
+    try {
+        set reference::resistorUnits {1 5}
+        reference::size 62.5e-9 1e-6 $impedances 318.3e3
+    } finally {
+        set reference::resistorUnits $saved
+    }
+} -returnCodes error -match glob -result {no ratio of 4 8 gives Rref within 1 5 R units*}
 
 # Rref's units and segment at w 5.73 um, and M1 and M2 at 8 um2 a unit
 test reference-size-5 {the product's area by hand} -body {
@@ -218,14 +230,15 @@ test reference-decoupling-2 {a line that needs three units to within rounding ta
 
 # START-UP LEG
 test reference-startup-1 {the pull-up's bound at tt lies at the table's lowest current} -body {
-    set bound [reference::startup_bound $product $typical]
+    set bound [reference::startup_bound $product $typical [reference::current $product $typical]]
     set lowest [lindex [dict get [gmid::range pfet 2 tt] id_per_um] 0]
     list [expr {[dict get $bound vsg] < 0.5}] [format %.4g [expr {[dict get $bound bound] / ($lowest * 4)}]] \
         [expr {abs([dict get $bound pull_down] / 62.5e-9 - 1) < 0.02}]
 } -result {1 1 1}
 
 test reference-startup-2 {at ff and 125 C the bound rises and stays under 50 nA} -body {
-    set bound [reference::startup_bound $product {name ff_hot process ff temp 125}]
+    set hot {name ff_hot process ff temp 125}
+    set bound [reference::startup_bound $product $hot [reference::current $product $hot]]
     list [expr {[dict get $bound bound] > 1e-9}] [expr {[dict get $bound bound] < 50e-9}]
 } -result {1 1}
 

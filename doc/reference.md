@@ -21,7 +21,7 @@ Every current of the DVCC is a copy of the leg current, which goes as T / R(T). 
 
 ## Sizing
 
-The DVCC's sizing gives the two line currents at tt and 27 C: its tail current over the tail units, and its output current over the sink units. The sizer takes the mirror's unit current as the tail line over the fewest tail-line units (at most 8) that make the sink line a whole number of units within 0.5 %. Each core leg has the whole number of PMOS units nearest to 0.5 uA, and M1 the same number of nfet units, so that its units carry the mirror's unit current. For K of 4 and 8 it finds Rref from the gm/ID tables (M1's and M2's Vgs at their current densities, M2 at the body bias of its drop on Rref, M1 at its own drain voltage), as whole R units and a trim segment of the R unit's width, and takes the smaller area whose leg current spreads by at most 2 % sigma. The spread adds the M1 to M2 offset over the drop on Rref and the PMOS leg offset, which moves the drop by n UT times the current ratio, a share 1 / ln K. Each line gets the C units that put its pole, with the line's own resistance, at fo or below (at most 12).
+The DVCC's sizing gives the two line currents at tt and 27 C: its tail current over the tail units, and its output current over the sink units. The sizer takes the mirror's unit current as the tail line over the fewest tail-line units (at most 8) that make the sink line a whole number of units within 0.5 %. Each core leg has the whole number of PMOS units nearest to 0.5 uA, and M1 the same number of nfet units, so that its units carry the mirror's unit current. For K of 4 and 8 it finds Rref from the gm/ID tables (M1's and M2's Vgs at their current densities, M2 at the body bias of its drop on Rref, M1 at its own drain voltage), as whole R units and a trim segment of the R unit's width, and takes the smaller area whose leg current spreads by at most 2 % sigma. Where neither does, it takes the smaller sigma and names the rule unmet (exit status 2), as for the sizer's other rules. The spread adds the M1 to M2 offset over the drop on Rref and the PMOS leg offset, which moves the drop by n UT times the current ratio, a share 1 / ln K. Each line gets the C units that put its pole, with the line's own resistance, at fo or below (at most 12).
 
 At every corner the sizer solves the leg current from the same tables with Rref at R(T) and flat. The block's current there is its current at tt and 27 C times the leg current's ratio. The reference's rules are:
 
@@ -47,7 +47,7 @@ The product point (`tclsh sizer/size.tcl -fo 318.3e3 -q 1 -type e -out build/pro
 | Rref | res_xhigh_po R units | 19 and a 3.915 um segment | 96.4 kOhm |
 | decoupling | cap_mim_m3_1 C units | 2 on the tail line, 8 on the sink line | 1.0 pF and 4.0 pF |
 
-The leg current spreads by 1.82 % sigma. K = 8 would need 140 kOhm and twice M2's units, and it spreads by about 1.4 %. The reference draws 2.06 uA at tt and 27 C (two legs of 0.5 uA and the two lines), and the whole block 18.06 uA.
+The leg current spreads by 1.82 % sigma. K = 8 would need 140 kOhm and twice M2's units, and it spreads by 1.21 %. The reference draws 2.06 uA at tt and 27 C (two legs of 0.5 uA and the two lines), and the whole block 18.06 uA.
 
 | Corner | Leg (uA), R(T) | Leg (uA), flat | Block (uA), R(T) | Block (uA), flat | Start-up bound (nA) |
 |---|---|---|---|---|---|
