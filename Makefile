@@ -7,7 +7,7 @@ PAINTER := layout/build_unit.tcl layout/paint_unit.tcl layout/unit_cells.tcl
 
 SIZER := $(wildcard sizer/*.tcl) $(wildcard gmid/tables/*.csv) signoff/dvcc_biquad.limits.toml
 
-.PHONY: all layout netlist signoff test tables clean
+.PHONY: all layout netlist signoff test sweep tables clean
 
 all: signoff
 
@@ -31,6 +31,11 @@ signoff: layout netlist
 
 test:
 	tclsh tests/all.tcl
+
+# Every request of sizer/sweep.tcl, four at a time, into build/sweep. The
+# report goes to doc/sweep.md only when no request failed.
+sweep:
+	tclsh sizer/sweep.tcl
 
 # Regenerates the committed gm/ID tables under gmid/tables.
 tables:

@@ -53,7 +53,7 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - The ac bench read fo at the -90 degree point of Vo2 and Q as a peak ratio. With R2 halved it reads 367.6 kHz and 1.73 where the poles are at 450.16 kHz and Q = 1.414.
      - medium
      - fo and Q come from a second-order fit of the pole pair, checked once against .pz on the ideal netlist, and the notch is read at the fitted fo.
-     - tests/equations.test holds the pole-pair fit of the equation layer to .pz on ideal-source decks within 0.1 % in every case, among them R2 = 25 kOhm, beta1 = 1.03 and beta2 = 1.01 at the product point (equations-proof-pz-product_r2_half, equations-proof-pz-product_b1_1p03 and equations-proof-pz-product_b2_1p01). equations-shortcut reads 367.6 kHz and 1.73 at the -90 degree point of Vo2 with R2 halved. The ac bench that uses the fit and reads the notch at the fitted fo is not built: pending bench:ac.
+     - tests/equations.test holds the pole-pair fit of the equation layer to .pz on ideal-source decks within 0.1 % in every case, among them R2 = 25 kOhm, beta1 = 1.03 and beta2 = 1.01 at the product point (equations-proof-pz-product_r2_half, equations-proof-pz-product_b1_1p03 and equations-proof-pz-product_b2_1p01). equations-shortcut reads 367.6 kHz and 1.73 at the -90 degree point of Vo2 with R2 halved. The sizer's own notch reading takes the pair from the loaded network's poles, because a DVCC pole within a decade of fo bent the fit at 1 MHz; equations-notch-spice-* hold it to .pz of the 24 notch decks, and equations-notch-fit-* hold the fit of each sweep within 0.1 % of that pair. The ac bench that uses the fit and reads the notch at the fitted fo is not built: pending bench:ac.
    * - 9
      - Capacitance at a node that no filter capacitor holds floors the notch. In the planned connection that was n3 (300 fF gave 30.7 dB). In the paper's connection n3 is the X node, and the current into its capacitance flows through X, so both Z outputs copy it: 100 fF at n3 gives 37.1 dB and 500 fF 23.4 dB. Capacitance at n1 floors the notch at about Cn1/C2 (100 fF gives 40.0 dB), and a conductance at n3, such as a load on vo3, is copied too.
      - medium

@@ -560,25 +560,143 @@ proc biquad::cscale {x factor} {
     return [::math::complexnumbers::* $x [list $factor 0.0]]
 }
 
-# Depth of the notch at Vo1 in type (e): the DC gain over |Vo1| at the fitted
-# pole frequency, in dB. e is Vo1 at fo over the DC gain. Vo1 and Vo2 are
-# fitted over fo / 10 to 10 fo at 50 points per decade, as the ac decks sweep.
-# Vo3 is left out because it carries the drop over Zx, which is not second
-# order. A notch deeper than round-off can show is given as 300 dB.
+# Depth of the notch at Vo1 in type (e): the DC gain over |Vo1| at fo of the
+# loaded network's pole pair, in dB. e is Vo1 at fo over the DC gain. The
+# pair is read from the network's own poles, as .pz would give them, and not
+# by a fit: where Zx is large the DVCC's own poles come within a decade of fo
+# and bend a fit of the pair (doc/sizer.md). A notch deeper than round-off
+# can show is given as 300 dB.
 proc biquad::notch {design terms} {
     checked $design
     set terms [terms $terms]
-    set frequencies [notch_frequencies [dict get [pair $design] fo]]
-    set fit [fit $frequencies [lrange [loaded_sweep $design $terms {vin1 vin3} $frequencies] 0 1]]
+    set poles [loaded_poles $design $terms]
     set passband [lindex [loaded $design $terms {vin1 vin3} 0] 0]
-    set atFo [lindex [loaded $design $terms {vin1 vin3} [dict get $fit fo]] 0]
+    set atFo [lindex [loaded $design $terms {vin1 vin3} [dict get $poles fo]] 0]
     set e [cdiv $atFo $passband]
     return [dict create \
         depth [depth [::math::complexnumbers::mod $e]] \
         e $e \
-        fo [dict get $fit fo] \
-        q [dict get $fit q] \
-        residual [dict get $fit residual]]
+        fo [dict get $poles fo] \
+        q [dict get $poles q] \
+        others [dict get $poles others]]
+}
+
+# LOADED POLES
+# The determinant of the loaded network's nodal equations times P. Its
+# k^2 terms cancel, because b2 a2 times b1 a1 is also b2 a1 times b1 a2, so
+#   P det = P A C + (G2 + Yn3) (b2 a2 C - b1 a1 A)
+# with A = s C2 + Yn1 and C = G1 + s C1 + Yn2. Coefficients from s^0 up,
+# of degree 2 to 4.
+proc biquad::characteristic {design terms} {
+    checked $design
+    set terms [terms $terms]
+    dict with design {}
+    lassign [dict get $terms Zx] rx xx
+    set inductance [expr {$xx / [dict get [pair $design] omega]}]
+    set a [poly [list [dict get $terms Gn1] [expr {$C2 + [dict get $terms Cn1]}]]]
+    set c [poly [list [expr {$G1 + [dict get $terms Gn2]}] [expr {$C1 + [dict get $terms Cn2]}]]]
+    set total [poly [list [expr {$G2 + [dict get $terms Gn3]}] [dict get $terms Cn3]]]
+    set p [::math::polynomials::addPolyn [poly {1.0}] [times [poly [list $rx $inductance]] $total]]
+    set coupling [minus \
+        [times [poly [list [expr {$b2 * $a2}]]] $c] \
+        [times [poly [list [expr {$b1 * $a1}]]] $a]]
+    return [::math::polynomials::allCoeffsPolyn \
+        [::math::polynomials::addPolyn [times $p [times $a $c]] [times $total $coupling]]]
+}
+
+# The pole pair of the loaded network and its other poles, found by
+# Bairstow's iteration from the pair of equation (4) and then judged as
+# leading_pair judges the poles of .pz.
+proc biquad::loaded_poles {design terms {window 2.0}} {
+    set start [pair $design]
+    set omega [dict get $start omega]
+    set scaled {}
+    set power 0
+    foreach coefficient [characteristic $design $terms] {
+        lappend scaled [expr {$coefficient * pow($omega, $power)}]
+        incr power
+    }
+    if {[llength $scaled] < 3} {
+        return -code error -errorcode {BIQUAD NOTCH} "the loaded network has no pole pair: $scaled"
+    }
+    lassign [quadratic_factor $scaled [expr {1.0 / [dict get $start q]}] 1.0] damping product rest
+    set poles [roots [list $product $damping 1.0]]
+    switch -- [llength $rest] {
+        1 {}
+        2 {lappend poles [list [expr {-[lindex $rest 0] / [lindex $rest 1]}] 0.0]}
+        3 {lappend poles {*}[roots $rest]}
+        default {error "a loaded network of degree [expr {[llength $rest] + 1}] is not held here"}
+    }
+    return [leading_pair [lmap pole $poles {cscale $pole $omega}] $window]
+}
+
+# The two poles (rad/s, as {real imaginary}) of least magnitude and the
+# others in hertz. Every other pole must be stable and lie at least a factor
+# of window above the pair, else no pair leads the response and the notch
+# has no fo to be read at.
+proc biquad::leading_pair {poles {window 2.0}} {
+    variable pi
+    if {[llength $poles] < 2} {
+        return -code error -errorcode {BIQUAD NOTCH} "a pole pair needs two poles, not: $poles"
+    }
+    set sorted [lsort -real -index 0 [lmap pole $poles {list [::math::complexnumbers::mod $pole] $pole}]]
+    set pair [lmap entry [lrange $sorted 0 1] {lindex $entry 1}]
+    if {[catch {pair_from_poles $pair} found]} {
+        return -code error -errorcode {BIQUAD NOTCH} "the leading poles are no stable pair: $found"
+    }
+    set largest [lindex $sorted 1 0]
+    set others {}
+    foreach entry [lrange $sorted 2 end] {
+        lassign $entry magnitude pole
+        lassign $pole real imaginary
+        set hertz [list [expr {$real / (2 * $pi)}] [expr {$imaginary / (2 * $pi)}]]
+        if {$real >= 0} {
+            return -code error -errorcode {BIQUAD NOTCH} [format \
+                "the network has an unstable pole at %.4g %+.4g j Hz" {*}$hertz]
+        }
+        if {$magnitude < $window * $largest} {
+            return -code error -errorcode {BIQUAD NOTCH} [format \
+                "no pole pair leads the network: a pole at %.4g %+.4g j Hz lies within a factor %g of the pair at %.4g Hz" \
+                {*}$hertz $window [dict get $found fo]]
+        }
+        lappend others $hertz
+    }
+    return [dict merge $found [dict create others $others]]
+}
+
+# Bairstow's iteration for a factor x^2 + u x + v of a polynomial
+# (coefficients from x^0 up) from a start near it. Returns u, v and the
+# quotient. The polynomial is divided from its highest power down, so a
+# leading coefficient near zero (a pole far out) does no harm.
+proc biquad::quadratic_factor {coefficients u v} {
+    set degree [expr {[llength $coefficients] - 1}]
+    if {$degree == 2} {
+        lassign $coefficients c0 c1 c2
+        return [list [expr {$c1 / $c2}] [expr {$c0 / $c2}] [list 1.0]]
+    }
+    for {set step 0} {$step < 100} {incr step} {
+        set b [lrepeat [expr {$degree + 3}] 0.0]
+        set c [lrepeat [expr {$degree + 3}] 0.0]
+        for {set k $degree} {$k >= 0} {incr k -1} {
+            lset b $k [expr {[lindex $coefficients $k] - $u * [lindex $b [expr {$k + 1}]] - $v * [lindex $b [expr {$k + 2}]]}]
+            lset c $k [expr {[lindex $b $k] - $u * [lindex $c [expr {$k + 1}]] - $v * [lindex $c [expr {$k + 2}]]}]
+        }
+        lassign $b b0 b1
+        lassign $c c0 c1 c2 c3
+        set determinant [expr {$c2 * $c2 - $c1 * $c3}]
+        if {$determinant == 0} {
+            break
+        }
+        set du [expr {($b1 * $c2 - $b0 * $c3) / $determinant}]
+        set dv [expr {($b0 * $c2 - $b1 * $c1) / $determinant}]
+        set u [expr {$u + $du}]
+        set v [expr {$v + $dv}]
+        if {abs($du) + abs($dv) <= 1e-14 * (1.0 + abs($u) + abs($v))} {
+            return [list $u $v [lrange $b 2 $degree]]
+        }
+    }
+    return -code error -errorcode {BIQUAD NOTCH} \
+        "the loaded network's pole pair was not found: Bairstow's iteration did not settle"
 }
 
 # fo / 10 to 10 fo at 50 points per decade, the sweep of the notch decks.
@@ -615,7 +733,9 @@ proc biquad::depth {ratio} {
 }
 
 # NGSPICE OUTPUT
-proc biquad::read_poles {text} {
+# Every pole line of a .pz run, as {real imaginary} in rad/s. With count
+# any, two or more are taken.
+proc biquad::read_poles {text {count 2}} {
     set poles {}
     foreach line [split $text \n] {
         set line [string trim $line]
@@ -628,8 +748,12 @@ proc biquad::read_poles {text} {
         }
         lappend poles [list $real $imaginary]
     }
-    if {[llength $poles] != 2} {
-        error "expected two poles, found [llength $poles]"
+    if {$count eq "any"} {
+        if {[llength $poles] < 2} {
+            error "expected two poles or more, found [llength $poles]"
+        }
+    } elseif {[llength $poles] != $count} {
+        error "expected $count poles, found [llength $poles]"
     }
     return $poles
 }

@@ -569,7 +569,7 @@ proc dvcc::cancel {sizing passives corners key} {
 proc dvcc::with_r2 {passives ohms} {
     set split [passives::split_r2 $ohms]
     if {![llength $split]} {
-        error [format "no R2 of %.1f Ohm for the cancellation" $ohms]
+        return -code error -errorcode {SIZER REFUSED} [format "no R2 of %.1f Ohm for the cancellation" $ohms]
     }
     dict set passives R2 units [lindex $split 0]
     dict set passives R2 trim [lindex $split 1]
@@ -807,8 +807,9 @@ proc dvcc::ranked {screened} {
 }
 
 # Returns a dict of the chosen sizing, its cancelled passives, its judged
-# figures (every corner, flat and with R(T)) and the screen of every
-# candidate, ranked.
+# figures (every corner, flat and with R(T)), the screen of every candidate,
+# ranked, and the candidates dropped because their notch could not be read,
+# each with its reason. A dropped finalist makes room for the next one.
 proc dvcc::search {passives corners {choices {}} {finalists 4}} {
     if {![dict size $choices]} {
         set choices $dvcc::choices
@@ -822,27 +823,45 @@ proc dvcc::search {passives corners {choices {}} {finalists 4}} {
     set ranked [ranked $screened]
 
     set best {}
-    foreach entry [lrange $ranked 0 [expr {$finalists - 1}]] {
-        set sizing [dict get $entry sizing]
-        set options {}
-        foreach key {cn3 cn1} {
-            lassign [cancel $sizing $passives $corners $key] cancelled added notch
-            dict set options $key [dict create passives $cancelled added $added notch $notch]
+    set judgedCount 0
+    set dropped {}
+    foreach entry $ranked {
+        if {$judgedCount == $finalists} {
+            break
         }
-        set taken [expr {[dict get $options cn1 notch] > [dict get $options cn3 notch] ? "cn1" : "cn3"}]
-        set cancelled [dict get $options $taken passives]
-        dict set sizing $taken [dict get $options $taken added]
-        dict set sizing cancellation [dict create taken $taken \
-            cn3 [dict remove [dict get $options cn3] passives] cn1 [dict remove [dict get $options cn1] passives]]
-        set judged [judge $sizing $cancelled $corners]
+        try {
+            set sizing [dict get $entry sizing]
+            set options {}
+            foreach key {cn3 cn1} {
+                lassign [cancel $sizing $passives $corners $key] cancelled added notch
+                dict set options $key [dict create passives $cancelled added $added notch $notch]
+            }
+            set taken [expr {[dict get $options cn1 notch] > [dict get $options cn3 notch] ? "cn1" : "cn3"}]
+            set cancelled [dict get $options $taken passives]
+            dict set sizing $taken [dict get $options $taken added]
+            dict set sizing cancellation [dict create taken $taken \
+                cn3 [dict remove [dict get $options cn3] passives] cn1 [dict remove [dict get $options cn1] passives]]
+            set judged [judge $sizing $cancelled $corners]
+        } trap {BIQUAD NOTCH} message {
+            lappend dropped [list [dict filter [dict get $entry sizing] script {name value} {
+                dict exists $choices $name
+            }] $message]
+            continue
+        }
+        incr judgedCount
         set key [list [llength [dict get $judged misses]] [dict get $judged worst_zx_pct] \
             [dict get $judged worst_current] [expr {-[dict get $judged notch_mc]}]]
         if {![llength $best] || [better $key [lindex $best 0]]} {
             set best [list $key $sizing $cancelled $judged]
         }
     }
+    if {![llength $best]} {
+        return -code error -errorcode {SIZER REFUSED} [format \
+            "none of the %d DVCC candidates gives a notch that can be read, the first because %s" \
+            [llength $ranked] [lindex $dropped 0 1]]
+    }
     lassign $best key sizing cancelled judged
-    return [dict create sizing $sizing passives $cancelled judged $judged screened $ranked]
+    return [dict create sizing $sizing passives $cancelled judged $judged screened $ranked dropped $dropped]
 }
 
 proc dvcc::better {key other} {

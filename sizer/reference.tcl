@@ -42,7 +42,8 @@ proc reference::lines {tail sink} {
             return [dict create unit [expr {$tail / $copies}] tail $copies sink $sinkCopies]
         }
     }
-    error "no mirror of at most $mostCopies tail units gives [format %.4g $tail] A and [format %.4g $sink] A"
+    return -code error -errorcode {SIZER REFUSED} \
+        "no mirror of at most $mostCopies tail units gives [format %.4g $tail] A and [format %.4g $sink] A"
 }
 
 # Units of each core leg for a unit current
@@ -245,7 +246,8 @@ proc reference::size {tail sink impedances fo} {
         }
     }
     if {![llength $best]} {
-        error "no ratio of $ratios gives Rref within $resistorUnits R units for [format %.4g [dict get $base leg]] A"
+        return -code error -errorcode {SIZER REFUSED} \
+            "no ratio of $ratios gives Rref within $resistorUnits R units for [format %.4g [dict get $base leg]] A"
     }
     return [lindex $best 2]
 }

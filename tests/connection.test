@@ -312,7 +312,7 @@ test connection-reader-count "a single pole is an error" -setup {
     read_results $log
 } -cleanup {
     file delete -force $folder
-} -returnCodes error -result {expected two poles, found 1}
+} -returnCodes error -result {expected 2 poles, found 1}
 
 proc edited_copy {deck pattern replacement {name garbled.sp}} {
     set folder [make_run_folder]

@@ -789,6 +789,88 @@ test sizer-refuse-no-out "a missing -out is refused" -body {
     list $status [string match {*option -out is missing*} $output]
 } -result {1 1}
 
+# REQUESTS OF THE SWEEP
+# Each ends with its status and one line naming what was met, refused or
+# missed, and none prints a trace. 1 MHz at Q = 0.707 ended in a trace
+# before the notch was read from the loaded network's poles.
+foreach {index arguments status pattern} {
+    1 {-fo 1e6 -q 0.707 -type e}     2 {unmet: type (e) at 1e6 Hz and Q 0.707, * unmet: *x_port *}
+    2 {-fo 3.183e6 -q 2 -type e}     2 {unmet: type (e) at 3.183e6 Hz and Q 2, * unmet: *x_port *}
+    3 {-fo 31.83e3 -q 0.5 -type e}   1 {refused: no whole counts of the units give fo within 1 % of 31.83e3 Hz *}
+} {
+    test sizer-request-$index "the request $arguments ends with status $status and one line, without a trace" -setup {
+        set parent [scratch]
+        set folder [file join $parent out]
+    } -body {
+        lassign [size {*}$arguments -out $folder] got output
+        regsub {\nchild process exited abnormally$} $output {} output
+        set last [lindex [split [string trimright $output \n] \n] end]
+        list $got [string match $pattern $last] [regexp {while executing|invoked from within} $output] \
+            [file exists [file join $folder design.tcl]]
+    } -cleanup {
+        file delete -force $parent
+    } -result [list $status 1 0 [expr {$status != 1}]]
+}
+
+# The choices hold a DVCC that meets every rule at 100 kHz and Q = 0.707:
+# a search that judges 16 finalists instead of 4 found it. The four
+# finalists, taken by their screen at tt, all miss the margin at a corner.
+test sizer-range-finalists "at 100 kHz and Q = 0.707 the sizer finds the DVCC of its choices that meets every rule" -setup {
+    set folder [scratch]
+} -body {
+    lassign [size -fo 100e3 -q 0.707 -type e -out $folder] status output
+    list $status [dict get [read_text [file join $folder design.tcl]] unmet]
+} -cleanup {
+    file delete -force $folder
+} -result {0 {}}
+
+# A limits file that is not there is no refusal of the request but a
+# failure inside the sizer.
+test sizer-failure-line "a failure inside the sizer prints one line naming it, exits with 1 and writes nothing" -setup {
+    set parent [scratch]
+    set folder [file join $parent out]
+    set script [file join $parent run.tcl]
+    set channel [open $script w]
+    puts $channel [list lappend auto_path [file join $root sizer]]
+    puts $channel "package require sizer"
+    puts $channel "exit \[[list sizer::main [list -fo 318.3e3 -q 1 -type e -out $folder] [file join $parent missing.toml]]\]"
+    close $channel
+} -body {
+    set status 0
+    if {[catch {exec tclsh $script 2>@1} output options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+        regsub {\nchild process exited abnormally$} $output {} output
+    }
+    list $status [llength [split [string trim $output] \n]] [string match {failed: * (in *, line *)} $output] \
+        [file exists $folder]
+} -cleanup {
+    file delete -force $parent
+} -result {1 1 1 0}
+
+test sizer-failure-text "a failure's line takes the first line of the message and the innermost procedure" -body {
+    list [sizer::failure "no file\nsecond line" "no file\n    while executing\n\"open x\"\n    (procedure \"gmid::corners\" line 4)\n    invoked from within\n    (procedure \"sizer::design\" line 2)"] \
+        [sizer::failure "bare" ""]
+} -result {{no file (in gmid::corners, line 4)} bare}
+
+test sizer-failure-garbled "a failure's line without a procedure in a garbled trace keeps the message alone" -body {
+    sizer::failure "x" "(procedure gmid line)"
+} -result x
+
+# VERDICT
+proc verdict_design {type applies dvcc unmet} {
+    return [dict create type $type request {fo 318.3e3 q 1} applies $applies dvcc $dvcc unmet $unmet]
+}
+
+test sizer-verdict-met "a design that meets all names what held it" -body {
+    list [sizer::verdict [verdict_design e 1 {sizing {}} {}]] [sizer::verdict [verdict_design e 0 {sizing {}} {}]] \
+        [sizer::verdict [verdict_design a 0 {} {}]]
+} -result {{met: type (e) at 318.3e3 Hz and Q 1, every locked row and every rule of the sizer met} {met: type (e) at 318.3e3 Hz and Q 1, every rule of the sizer met, and fo and Q within 1 % (no locked row holds this request)} {met: type (a) at 318.3e3 Hz and Q 1, fo and Q within 1 % (no locked row holds this request, and the DVCC is sized for type (e) alone)}}
+
+test sizer-verdict-unmet "a design that misses names each miss with its figure, in the order of the design" -body {
+    list [sizer::verdict [verdict_design e 1 {sizing {}} {x_port 3.2101 margin 54.9}]] \
+        [sizer::verdict [verdict_design e 1 {sizing {}} {margin 54.9 x_port 3.2101}]]
+} -result {{unmet: type (e) at 318.3e3 Hz and Q 1, 2 unmet: x_port 3.2101, margin 54.9} {unmet: type (e) at 318.3e3 Hz and Q 1, 2 unmet: margin 54.9, x_port 3.2101}}
+
 # SUMMARY
 if {[catch {
     foreach section {tt ll hh} {

@@ -57,8 +57,8 @@ dict for {point case} $sensitivity_points {
 # Type (e) at the product point with terms of the notch budget: tracking
 # factors and component values that differ from the product point, and Zx
 # (real and imaginary part at omega_o, ohm), Cn and Gn from a node to ground.
-# Terms that are not given are 0. These decks sweep .ac alone, because Zx
-# with Cn3 gives more than two poles.
+# Terms that are not given are 0. Zx with Cn3 gives more than two poles, so
+# the test takes the leading pair of .pz.
 set notch_cases {}
 foreach {name changes terms} {
     notch_a1_0p97         {a1 0.97}          {}
@@ -87,5 +87,5 @@ foreach {name changes terms} {
     notch_gn3_1u          {}                 {Gn3 1e-6}
 } {
     dict set notch_cases $name [dict create type e \
-        values [dict merge {R1 50e3 R2 50e3 C1 10e-12 C2 10e-12} $changes] terms $terms analysis response]
+        values [dict merge {R1 50e3 R2 50e3 C1 10e-12 C2 10e-12} $changes] terms $terms analysis sweep]
 }

@@ -32,6 +32,8 @@ set wr_vecnames
 option numdgt=12
 ac dec 50 10k 10meg
 wrdata ac.txt v(n1) v(n2) v(n3)
+pz sig 0 n1 0 vol pol
+print all
 .endc
 
 .end

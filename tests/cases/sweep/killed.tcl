@@ -1,0 +1,2 @@
+exec kill -KILL [pid]
+after 5000

@@ -1,0 +1,2 @@
+puts "met: every row and rule"
+exit 3

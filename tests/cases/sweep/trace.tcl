@@ -1,0 +1,2 @@
+puts "sizing"
+error "no candidate"

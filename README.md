@@ -6,7 +6,7 @@ The product point is type (e) of "Voltage-Mode Universal Biquadratic Filter Usin
 
 ## State
 
-The unit transistor cells are drawn and signed off, and the gm/ID tables of their devices are generated. The equation layer gives the transfer functions, the thirteen circuit types, omega_o and Q with tracking errors, the sensitivities of equation (5) and the notch of Vo1 with every term of the notch budget, and is proved on ideal-source decks. The sizer sizes R1, R2, C1 and C2 as whole res_xhigh_po and cap_mim_m3_1 units for any type, fo and Q. For type (e) it also sizes the DVCC's devices and bias currents by gm/ID and the beta-multiplier reference that feeds them, writes the DVCC, the reference and the passives as subcircuits of kit devices, and predicts every figure of the specification's rows at every corner, which second simulations of kit devices hold at the product point. The R(T) rewrite gives every res_xhigh_po the temperature law that ngspice drops. The product point misses the sizer's X-port rule (|Zx(fo)| 3.2 % of R2 against 2 %), so the sizer ends it with status 2. Everything else of the block, the whole block's netlist and its benches first, is still open and listed in `signoff/pending`.
+The unit transistor cells are drawn and signed off, and the gm/ID tables of their devices are generated. The equation layer gives the transfer functions, the thirteen circuit types, omega_o and Q with tracking errors, the sensitivities of equation (5) and the notch of Vo1 with every term of the notch budget, and is proved on ideal-source decks. The sizer sizes R1, R2, C1 and C2 as whole res_xhigh_po and cap_mim_m3_1 units for any type, fo and Q. For type (e) it also sizes the DVCC's devices and bias currents by gm/ID and the beta-multiplier reference that feeds them, writes the DVCC, the reference and the passives as subcircuits of kit devices, and predicts every figure of the specification's rows at every corner, which second simulations of kit devices hold at the product point. The R(T) rewrite gives every res_xhigh_po the temperature law that ngspice drops. The product point misses the sizer's X-port rule (|Zx(fo)| 3.2 % of R2 against 2 %), so the sizer ends it with status 2. A sweep of 46 requests (doc/sweep.md) and a few more requests show that in type (e) at Q = 1 the sized DVCC meets every rule of the sizer from 60 to 130 kHz, with the phase margin ending that range below and the X-port rule above. Everything else of the block, the whole block's netlist and its benches first, is still open and listed in `signoff/pending`.
 
 | Cell | Device | W (um) | L (um) |
 |---|---|---|---|
@@ -30,7 +30,9 @@ The sizer runs on its own:
 tclsh sizer/size.tcl -fo 318.3e3 -q 1 -type e -out build/product
 ```
 
-It writes build/product/design.tcl, and for type (e) the subcircuits dvcc, bias_reference and biquad_passives in build/product, and prints the design and its figures at every corner. It exits with 0 when the design is written, 1 when the request is refused (nothing is written) and 2 when the best design it found misses a binding row or a rule of the sizer, which it names. At the product point it takes about 18 s. `make netlist` runs it there, and the sign-off reads those subcircuits.
+It writes build/product/design.tcl, and for type (e) the subcircuits dvcc, bias_reference and biquad_passives in build/product, and prints the design and its figures at every corner. It exits with 0 when the design is written, 1 when the request is refused or the sizer fails (nothing is written) and 2 when the best design it found misses a binding row or a rule of the sizer, which it names. Its last line starts with `met:`, `unmet:`, `refused:` or `failed:` and says which. At the product point it takes about 8 s. `make netlist` runs it there, and the sign-off reads those subcircuits.
+
+`make sweep` runs a fixed list of 46 requests four at a time (about 50 s on four cores on 2026-12-25) and writes doc/sweep.md, which doc/sizer.md reads for the range of fo and Q over which the sized DVCC meets every rule of the sizer. It is not part of `make test` or CI.
 
 `make layout` builds the layouts alone into build/layout, `make tables` regenerates the committed gm/ID tables under gmid/tables (80 s on four cores on 2026-12-25), and `make clean` removes build/. `.ci/run` installs the Debian packages it finds missing (tcl, tcllib, make, ngspice, netgen-lvs, klayout), then runs `make test`, `make layout`, `make netlist` and the sign-off, and prints the time of each step. A failing test stays in the suite as a `tests:miss:NAME` row of signoff/pending, and `tests/all.tcl` fails when such a row no longer fails.
 

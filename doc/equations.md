@@ -60,7 +60,7 @@ fo and Q of a simulated response come from a fit of the pole pair, never from a 
 
 `biquad::fit` fits N_k(s) / (s^2 + a1 s + a0) to every output k at once, with one denominator. It solves the linearised problem N(s) - H(s) (a1 s + a0) = H(s) s^2 by least squares (Levy's method), then reweights each point by 1/|D| of the last solution (Sanathanan and Koerner), four passes in all. Frequencies are scaled to the centre of the points and each output to its own peak. The fit runs once on every point and once more on the points within a factor of 2 of the first fo. It fails when the model misses any point of that second pass by more than 1 % of the output's peak, when it finds no stable pair, when the points hold no pole pair at all (a flat response), or with fewer than 5 points.
 
-A pole close to the pair biases the fit. A third pole at 1 MHz under the product point's response moves the fitted fo to 312.3 kHz and leaves a residual of 1.2 %, so the default limit refuses it. A third pole at 3 MHz moves fo to 318.0 kHz (0.1 %) and leaves 0.09 % (test equations-fit-third-pole). The real DVCC's own poles must therefore sit well above fo, or the ac bench must narrow its window.
+A pole close to the pair biases the fit. A third pole at 1 MHz under the product point's response moves the fitted fo to 312.3 kHz and leaves a residual of 1.2 %, so the default limit refuses it. A third pole at 3 MHz moves fo to 318.0 kHz (0.1 %) and leaves 0.09 % (test equations-fit-third-pole). The real DVCC's own poles must therefore sit well above fo, or the ac bench must narrow its window. For that reason the layer reads its own networks from their poles and not by the fit (below).
 
 ## Proof against ngspice
 
@@ -112,43 +112,47 @@ where Ynk = Gnk + s Cnk. The current into Cn3 and Gn3 flows through X, so both Z
 
 Zx is held as a resistor and an inductor in series that give the stated value at omega_o of equation (4), so it stays inductive across the sweep as a closed loop's output impedance does. The layer refuses a missing, repeated, unknown, garbled or negative term. The response is computed as complex values, so terms that cancel are seen to cancel. `biquad::loaded_sweep` gives Vo1, Vo2 and Vo3 over a list of frequencies, and `biquad::notch_frequencies` the notch's sweep of fo/10 to 10 fo at 50 points per decade.
 
-The depth is read the way the ac bench will read it. Vo1 and Vo2 are fitted for the pole pair over fo/10 to 10 fo at 50 points per decade, and the depth is the DC gain of Vo1 over |Vo1| at the fitted fo, in dB. The layer also returns e, which is Vo1 at fo over the DC gain as a complex number. The DC gain is a1/a2 with tracking errors, so against the input a1 = 0.97 would read 20 log10(1/0.97) = 0.26 dB deeper. Vo3 is left out of the fit, because with Zx it carries the drop over Zx and is no second-order response. With Zx = 383 + j720 Ohm and 150 fF at n3 a fit that takes Vo3 misses by 1.48 % and fails the 1 % limit (test equations-notch-vo3), so the ac bench must fit Vo1 and Vo2 alone. A notch deeper than round-off can show is given as 300 dB.
+The depth is the DC gain of Vo1 over |Vo1| at fo of the loaded network's pole pair, in dB. The pair comes from the network's own poles, as .pz gives them. Eliminating Ix, the k^2 terms of the determinant cancel (b2 a2 times b1 a1 equals b2 a1 times b1 a2), and with A = s C2 + Yn1 and C = G1 + s C1 + Yn2
 
-The 24 notch decks are type (e) at the product point with the terms below. Each sweeps .ac, and the test fits Vo1 and Vo2 of the sweep and then runs the deck again at the fitted fo and at 1 Hz. The figures are from `make test` on 2026-12-25 (the table that tests/equations.test prints). The budget figure is the plan's or the design review's for the same term.
+    P det = P A C + (G2 + Yn3) (b2 a2 C - b1 a1 A),  P = 1 + Zx (G2 + Yn3)
 
-| Terms (all others 0) | Budget figure | Layer | ngspice | fo (kHz) | Q |
-|---|---|---|---|---|---|
-| alpha1 = 0.97 | 27.4 dB | 27.44 dB | 27.44 dB | 318.31 | 0.971 |
-| alpha1 = 0.99 | 37.0 dB | 36.99 dB | 36.99 dB | 318.31 | 0.990 |
-| alpha2 = 0.99 | 40.0 dB | 39.96 dB | 39.96 dB | 316.71 | 1.005 |
-| beta1 = 0.99 | 40.1 dB | 40.09 dB | 40.09 dB | 318.31 | 0.990 |
-| beta1 = 1.083 | 20.8 dB at Q = 1.09 | 20.87 dB | 20.87 dB | 318.31 | 1.091 |
-| R1 1 % over R2 | 40.0 dB | 40.00 dB | 40.00 dB | 316.73 | 1.005 |
-| alpha1 = 0.97, beta2 = 1.03 | none (see below) | 27.62 dB | 27.62 dB | 323.05 | 0.957 |
-| beta2 = 1.03 | over 60 dB | 299 dB | 233 dB | 323.05 | 0.985 |
-| C1 3 % high | over 60 dB | 291 dB | 254 dB | 313.64 | 0.985 |
-| C2 3 % high | over 60 dB | 300 dB | 253 dB | 313.64 | 1.015 |
-| 100 fF at n1 | 40.0 dB | 40.04 dB | 40.04 dB | 316.73 | 1.005 |
-| 100 fF at n2 | over 60 dB | 291 dB | 232 dB | 316.73 | 0.995 |
-| 50 fF at n3 | none | 43.05 dB | 43.05 dB | 318.31 | 0.995 |
-| 100 fF at n3 | 37.1 dB | 37.08 dB | 37.08 dB | 318.31 | 0.990 |
-| 150 fF at n3 | 33.6 dB | 33.60 dB | 33.60 dB | 318.31 | 0.985 |
-| 500 fF at n3 | none | 23.43 dB | 23.43 dB | 318.31 | 0.952 |
-| 150 fF at n3, Zx = 383 + j720 Ohm | 42.0 dB | 41.97 dB | 41.97 dB | 317.19 | 0.996 |
-| Zx = 500 Ohm | 40.1 dB | 40.09 dB | 40.09 dB | 316.73 | 0.995 |
-| Zx = j500 Ohm | 36.9 dB | 37.01 dB | 37.01 dB | 318.27 | 1.010 |
-| 0.1 uS at n1 | over 60 dB | 290 dB | 238 dB | 318.31 | 0.995 |
-| 0.1 uS at n2 | 43.0 dB | 43.02 dB | 43.02 dB | 319.10 | 0.998 |
-| 0.1 uS at n3 | 46.0 dB | 46.02 dB | 46.02 dB | 319.10 | 1.002 |
-| 0.4 uS at n3 | 34.0 dB | 33.98 dB | 33.98 dB | 321.48 | 1.010 |
-| 1 uS at n3 (1 MOhm load) | 26.0 dB | 26.02 dB | 26.02 dB | 326.17 | 1.025 |
+is a polynomial of degree 2 to 4 in s (`biquad::characteristic`), which is equation (3) when every term is zero (test equations-loaded-denominator). `biquad::loaded_poles` factors it by Bairstow's iteration from the pair of equation (4). `biquad::leading_pair` takes the two poles of least magnitude as the pair, and refuses the reading when another pole is unstable or lies within a factor of 2 of the pair. Zx = j500 Ohm alone puts the third pole at -R2 omega_o / 500 Ohm (test equations-loaded-third-pole), and Zx = 383 + j720 Ohm with 150 fF at n3 gives a complex pair of poles near 68 times fo. The ac bench will fit Vo1 and Vo2 of a simulation, and on the notch decks that fit lies within 175 ppm of the poles (the last column of the table below), which moves the depth by up to 0.06 dB. The layer also returns e, which is Vo1 at fo over the DC gain as a complex number. The DC gain is a1/a2 with tracking errors, so against the input a1 = 0.97 would read 20 log10(1/0.97) = 0.26 dB deeper. Vo3 is left out of the fit, because with Zx it carries the drop over Zx and is no second-order response. With Zx = 383 + j720 Ohm and 150 fF at n3 a fit that takes Vo3 misses by 1.48 % and fails the 1 % limit (test equations-notch-vo3), so the ac bench must fit Vo1 and Vo2 alone. A notch deeper than round-off can show is given as 300 dB.
 
-Every budget figure is met within 0.5 dB by both, and the layer agrees with ngspice within 0.05 dB wherever the notch is under 60 dB (within 0.01 dB in this run). Over 60 dB both are limited by round-off and are held only to lie over 60 dB. Every .ac point of Vo1, Vo2 and Vo3 in the notch decks lies within 0.1 % of the output's peak from the loaded network. Two cases are also worked by hand at C1 = C2 and G1 = G2: alpha1 = 1 - d gives e = d (1 + j) / (1 - d^2), and beta1 = 1 + d gives e = -d / (1 - d) with Q = 1 / (1 - d). The layer meets both within 1e-9.
+The 24 notch decks are type (e) at the product point with the terms below. Each sweeps .ac and runs .pz, and the test takes the leading pair of .pz as the layer does and then runs the deck again at its fo and at 1 Hz. The fit of each sweep (Vo1 and Vo2) is held within 0.1 % of that pair. The figures are from a run of tests/equations.test on 2026-12-25 (the table that it prints). The budget figure is the plan's or the design review's for the same term.
+
+| Terms (all others 0) | Budget figure | Layer | ngspice | fo (kHz) | Q | Fit against .pz (ppm) |
+|---|---|---|---|---|---|---|
+| alpha1 = 0.97 | 27.4 dB | 27.44 dB | 27.44 dB | 318.31 | 0.971 | 0 |
+| alpha1 = 0.99 | 37.0 dB | 36.99 dB | 36.99 dB | 318.31 | 0.990 | 0 |
+| alpha2 = 0.99 | 40.0 dB | 39.96 dB | 39.96 dB | 316.71 | 1.005 | 0 |
+| beta1 = 0.99 | 40.1 dB | 40.09 dB | 40.09 dB | 318.31 | 0.990 | 0 |
+| beta1 = 1.083 | 20.8 dB at Q = 1.09 | 20.87 dB | 20.87 dB | 318.31 | 1.091 | 0 |
+| R1 1 % over R2 | 40.0 dB | 40.00 dB | 40.00 dB | 316.73 | 1.005 | 0 |
+| alpha1 = 0.97, beta2 = 1.03 | none (see below) | 27.62 dB | 27.62 dB | 323.05 | 0.957 | 0 |
+| beta2 = 1.03 | over 60 dB | 300 dB | 233 dB | 323.05 | 0.985 | 0 |
+| C1 3 % high | over 60 dB | 300 dB | 254 dB | 313.64 | 0.985 | 0 |
+| C2 3 % high | over 60 dB | 300 dB | 253 dB | 313.64 | 1.015 | 0 |
+| 100 fF at n1 | 40.0 dB | 40.04 dB | 40.04 dB | 316.73 | 1.005 | 0 |
+| 100 fF at n2 | over 60 dB | 300 dB | 232 dB | 316.73 | 0.995 | 0 |
+| 50 fF at n3 | none | 43.05 dB | 43.05 dB | 318.31 | 0.995 | 0 |
+| 100 fF at n3 | 37.1 dB | 37.08 dB | 37.08 dB | 318.31 | 0.990 | 0 |
+| 150 fF at n3 | 33.6 dB | 33.60 dB | 33.60 dB | 318.31 | 0.985 | 0 |
+| 500 fF at n3 | none | 23.43 dB | 23.43 dB | 318.31 | 0.952 | 0 |
+| 150 fF at n3, Zx = 383 + j720 Ohm | 42.0 dB | 41.95 dB | 41.95 dB | 317.13 | 0.995 | +175 |
+| Zx = 500 Ohm | 40.1 dB | 40.09 dB | 40.09 dB | 316.73 | 0.995 | 0 |
+| Zx = j500 Ohm | 36.9 dB | 36.95 dB | 36.95 dB | 318.29 | 1.010 | -76 |
+| 0.1 uS at n1 | over 60 dB | 300 dB | 238 dB | 318.31 | 0.995 | 0 |
+| 0.1 uS at n2 | 43.0 dB | 43.02 dB | 43.02 dB | 319.10 | 0.998 | 0 |
+| 0.1 uS at n3 | 46.0 dB | 46.02 dB | 46.02 dB | 319.10 | 1.002 | 0 |
+| 0.4 uS at n3 | 34.0 dB | 33.98 dB | 33.98 dB | 321.48 | 1.010 | 0 |
+| 1 uS at n3 (1 MOhm load) | 26.0 dB | 26.02 dB | 26.02 dB | 326.17 | 1.025 | 0 |
+
+Every budget figure is met within 0.5 dB by both, and the layer agrees with ngspice within 0.05 dB wherever the notch is under 60 dB (within 0.01 dB in this run), with fo and Q of the pair within 1e-5. Over 60 dB both are limited by round-off and are held only to lie over 60 dB. Every .ac point of Vo1, Vo2 and Vo3 in the notch decks lies within 0.1 % of the output's peak from the loaded network. Two cases are also worked by hand at C1 = C2 and G1 = G2: alpha1 = 1 - d gives e = d (1 + j) / (1 - d^2), and beta1 = 1 + d gives e = -d / (1 - d) with Q = 1 / (1 - d). The layer meets both within 1e-9.
 
 The design review put alpha1 = 0.97 with beta2 = 1.03 at 23.7 dB. That is the planned connection's figure. tests/connection.test reads 23.7 dB from the planned connection's deck at its own poles and 27.6 dB from the paper's, as the layer gives, because beta2 leaves the notch of the paper's connection whole.
 
-A term that doubles e takes 6.02 dB off the notch. tests/equations.test holds that within 0.25 dB for alpha1, alpha2, beta1, R1, real and imaginary Zx, Cn1, Cn3, Gn2 and Gn3. Zx = 383 + j720 Ohm and 150 fF at n3 cancel in part: together they give 42.0 dB, where 150 fF alone gives 33.6 dB and that Zx alone 36.2 dB (36.1 dB in the plan; test equations-notch-cancel).
+A term that doubles e takes 6.02 dB off the notch. tests/equations.test holds that within 0.25 dB for alpha1, alpha2, beta1, R1, real and imaginary Zx, Cn1, Cn3, Gn2 and Gn3. Zx = 383 + j720 Ohm and 150 fF at n3 cancel in part: together they give 42.0 dB, where 150 fF alone gives 33.6 dB and that Zx alone 36.1 dB, as in the plan (test equations-notch-cancel).
 
 ## What tcllib gives and what was written
 
-Polynomial products, sums and differences come from math::polynomials, complex arithmetic from math::complexnumbers, the fit's linear solve from math::linearalgebra (solveGauss on the normal equations), and the bisection of the shortcut test from math::calculus. tcllib has no polynomial root finder and its math::polynomials evaluates only at real points, so the layer has its own quadratic roots (with the small root taken as c0 over the large one, to keep its digits) and its own evaluation at complex s. The fit itself (Levy's rows and the reweighting) is written here, because tcllib has no rational fit.
+Polynomial products, sums and differences come from math::polynomials, complex arithmetic from math::complexnumbers, the fit's linear solve from math::linearalgebra (solveGauss on the normal equations), and the bisection of the shortcut test from math::calculus. tcllib has no polynomial root finder and its math::polynomials evaluates only at real points, so the layer has its own quadratic roots (with the small root taken as c0 over the large one, to keep its digits), Bairstow's iteration for the pole pair of the loaded network, and its own evaluation at complex s. The fit itself (Levy's rows and the reweighting) is written here, because tcllib has no rational fit.

@@ -95,8 +95,8 @@ The sizer writes the DVCC as the subcircuit `dvcc` of kit devices, one instance 
 ### Order of sizing
 
 1. Every combination of the choices below is screened at tt and 27 C. The compensation of each is raised in 50 fF steps until the X loop has 55 degrees of margin. The sizer reads its random part, noise, the current at ll_hot and the headroom at every corner, and ranks it by the rules that it misses, then by |Zx(fo)|, then by the current. The current rule holds the current at ll_hot 6 % high, three times the 2 % sigma that the reference's rule allows its leg current, because every current is a copy of it.
-2. The four best are cancelled. R2 is shortened against the real part of the notch error e, and capacitance is added against its imaginary part, either at n3 (held to the most that keeps 55 degrees at every corner) or at n1. The deeper notch at tt is taken.
-3. Each is judged at all sixteen corners with R(T) and with the flat body: fo, Q and the notch from the equation layer with every term, Zx, the loop, the current, the noise, the headroom and the class A current at the signal's peak. The one with the fewest misses, then the smallest worst |Zx|, then the lowest current, then the deepest three-sigma notch, is the design.
+2. The four best are cancelled (a candidate whose notch cannot be read is dropped, below, and the next one takes its place). R2 is shortened against the real part of the notch error e, and capacitance is added against its imaginary part, either at n3 (held to the most that keeps 55 degrees at every corner) or at n1. The deeper notch at tt is taken.
+3. Each is judged at all sixteen corners with R(T) and with the flat body: fo, Q and the notch from the loaded network's pole pair with every term, Zx, the loop, the current, the noise, the headroom and the class A current at the signal's peak. The one with the fewest misses, then the smallest worst |Zx|, then the lowest current, then the deepest three-sigma notch, is the design.
 
 | Choice | Values weighed |
 |---|---|
@@ -123,7 +123,7 @@ Every device is read from the gm/ID tables at its current density and the corner
 
 ### Product point
 
-`tclsh sizer/size.tcl -fo 318.3e3 -q 1 -type e -out build/product`, run on 2026-12-25, screened 810 candidates and sized the reference in about 18 s and wrote this design. R2 became 9 units and a 13.68 um segment (49.90 kOhm), and 145 fF was added at n1.
+`tclsh sizer/size.tcl -fo 318.3e3 -q 1 -type e -out build/product`, run on 2026-12-25 after the notch reading of the next section, screened 810 candidates and sized the reference in about 8 s and wrote this design. R2 became 9 units and a 13.81 um segment (49.90 kOhm), and 145 fF was added at n1. The netlists are the same as with the earlier reading by a fit, and the figures below moved by at most 0.05 dB and 7 ppm of fo.
 
 | Role | Device | W (um) | L (um) | Units | ID (uA) | gm/ID (1/V) |
 |---|---|---|---|---|---|---|
@@ -141,7 +141,7 @@ Every device is read from the gm/ID tables at its current density and the corner
 | compensation | 100 fF from amp to vdd |
 | added capacitance | 145 fF from Z2 (n1) to vss, none at X |
 
-The notch budget at tt, as e in % at the fitted fo before the allowance: R2 as shortened with every term at zero, then each line of terms alone against that, which add up to the whole to first order.
+The notch budget at tt, as e in % at fo of the pole pair before the allowance: R2 as shortened with every term at zero, then each line of terms alone against that, which add up to the whole to first order.
 
 | Line | Term | e (%) |
 |---|---|---|
@@ -159,22 +159,22 @@ Predicted at every corner (R(T) of the card, currents through the sized referenc
 
 | Corner | fo (kHz) | Q | Notch (dB) | Zx (% of R2) | Margin (degrees) | Current (uA) | Noise (uVrms) |
 |---|---|---|---|---|---|---|---|
-| tt | 314.80 | 1.0000 | 45.6 | 2.53 | 58.2 | 18.56 | 108.2 |
-| tt_cold | 267.90 | 1.0017 | 42.7 | 2.57 | 59.5 | 12.27 | 96.1 |
-| tt_hot | 400.90 | 0.9981 | 41.9 | 2.76 | 58.6 | 31.39 | 125.1 |
-| ss_cold | 267.89 | 1.0019 | 42.5 | 2.58 | 59.6 | 12.27 | 96.0 |
-| ss_hot | 400.86 | 0.9984 | 42.1 | 2.77 | 58.7 | 31.39 | 125.0 |
-| ff_cold | 267.91 | 1.0014 | 43.0 | 2.57 | 59.4 | 12.27 | 96.0 |
-| ff_hot | 400.94 | 0.9978 | 41.7 | 2.75 | 58.4 | 31.39 | 125.0 |
-| sf_cold | 267.83 | 1.0014 | 43.3 | 2.60 | 59.6 | 12.27 | 95.9 |
-| sf_hot | 400.66 | 0.9976 | 40.7 | 2.84 | 58.7 | 31.39 | 124.9 |
-| fs_cold | 267.97 | 1.0019 | 42.2 | 2.55 | 59.4 | 12.27 | 96.0 |
-| fs_hot | 401.14 | 0.9987 | 43.2 | 2.68 | 58.5 | 31.39 | 125.1 |
-| ll_hot | 524.76 | 1.0016 | 44.3 | 3.21 | 59.7 | 36.24 | 128.5 |
-| ll | 419.83 | 1.0037 | 42.5 | 2.96 | 59.3 | 21.83 | 111.2 |
-| hl | 310.82 | 1.0010 | 42.1 | 2.66 | 57.3 | 16.15 | 114.2 |
-| lh | 328.53 | 0.9993 | 43.0 | 2.46 | 59.3 | 21.83 | 102.6 |
-| hh | 243.21 | 0.9972 | 43.4 | 2.21 | 57.3 | 16.15 | 104.4 |
+| tt | 314.80 | 1.0000 | 45.6 | 2.53 | 58.2 | 18.06 | 108.2 |
+| tt_cold | 267.91 | 1.0017 | 42.7 | 2.57 | 59.5 | 12.11 | 96.1 |
+| tt_hot | 400.91 | 0.9981 | 41.9 | 2.76 | 58.6 | 30.44 | 125.1 |
+| ss_cold | 267.89 | 1.0019 | 42.5 | 2.58 | 59.6 | 12.09 | 96.0 |
+| ss_hot | 400.87 | 0.9984 | 42.0 | 2.77 | 58.7 | 30.39 | 125.0 |
+| ff_cold | 267.92 | 1.0014 | 43.0 | 2.57 | 59.4 | 12.14 | 96.0 |
+| ff_hot | 400.94 | 0.9978 | 41.7 | 2.75 | 58.4 | 30.49 | 125.0 |
+| sf_cold | 267.84 | 1.0014 | 43.3 | 2.60 | 59.6 | 12.17 | 95.9 |
+| sf_hot | 400.67 | 0.9976 | 40.7 | 2.84 | 58.7 | 30.54 | 124.9 |
+| fs_cold | 267.98 | 1.0019 | 42.1 | 2.55 | 59.4 | 12.05 | 96.0 |
+| fs_hot | 401.15 | 0.9987 | 43.2 | 2.68 | 58.5 | 30.34 | 125.1 |
+| ll_hot | 524.78 | 1.0016 | 44.2 | 3.21 | 59.7 | 35.27 | 128.5 |
+| ll | 419.85 | 1.0037 | 42.5 | 2.96 | 59.3 | 21.34 | 111.2 |
+| hl | 310.82 | 1.0010 | 42.1 | 2.66 | 57.3 | 15.65 | 114.2 |
+| lh | 328.53 | 0.9993 | 42.9 | 2.46 | 59.3 | 21.34 | 102.6 |
+| hh | 243.21 | 0.9972 | 43.4 | 2.21 | 57.3 | 15.65 | 104.4 |
 
 The notch at three sigma is 27.1 dB. The least margin over the corners and the two body modes is 56.7 degrees, and the least headroom is 31 mV, of the pair at sf_cold. Every predicted binding row of the specification is met. The X-port rule is not (below).
 
@@ -184,7 +184,7 @@ The notch at three sigma is 27.1 dB. The least margin over the corners and the t
 - The sinks take four R units. They do not sit in the loop, so their degeneration costs only headroom. It lowers their noise and their output conductance, which enters the notch at n2 and n3.
 - Input pairs near weak inversion (gm/ID 22.6) give the most gmB per uA. Longer pairs and four units per pair were weighed in a third attempt (below) and gave no better design.
 - Tail current of 2 uA and output current of 4 uA: more tail current raises gmB, and more output current raises gm_eff and the class A headroom at 200 mVpp (2 uA peak in X at the product point), both against the 40 uA at ll_hot.
-- Capacitance at n3 against the imaginary part of e lowers the node pole of the X loop. The margin allowed 10 fF there, which leaves the notch at tt at 34.7 dB. Capacitance at n1 is outside the loop and gives 45.6 dB, so n1 is taken. Both are in design.tcl under cancellation.
+- Capacitance at n3 against the imaginary part of e lowers the node pole of the X loop. The margin allowed 10 fF there, which leaves the notch at tt at 34.8 dB. Capacitance at n1 is outside the loop and gives 45.6 dB, so n1 is taken. Both are in design.tcl under cancellation.
 - No cascodes, and the sizer does not weigh them yet. The output conductance at n2 and n3 (0.22 uS, 1.1 % of G1) is a line of the budget that the cancellation covers at tt, and every corner keeps at least 40.7 dB. Cascodes would lower that line further where a later design needs it; Zx would not move.
 
 ### Second simulation
@@ -224,6 +224,14 @@ Three attempts, each a search of the sizer over a grid of choices at the product
 
 We take the rule as out of reach for this topology within 40 uA. The imaginary part of Zx is about R2 fo / fc. At 55 degrees the crossover fc must stay well below the node pole of n3 (29 MHz for the 108 fF that the 50 fF load, a third of R2's substrate capacitance and the drains put there) and the output device's late zero near 100 MHz, which holds fc near 13 MHz, so Im(Zx) alone is about 2.2 % of R2 at the product point. The real part, 1 / (gm_eff A0) with a one-stage gain A0 of 31 dB, adds 1.3 %. More gmB or gm_eff costs current that the 40 uA row at ll_hot does not leave (35.3 uA now, 37.2 uA at three sigma of the reference), a higher A0 needs cascoded input pairs, whose drains keep only 31 mV of headroom at sf_cold, and smaller output devices spread beta1 beyond the three-sigma notch. Meeting the rule would take a second gain stage in the DVCC or a lighter load on vo3 than the benches' 50 fF. No limit moves, and the notch rows that the rule protects are met with the cancellation.
 
+### Reading the notch
+
+The sizer reads fo, Q and the notch of every candidate from the loaded network of the equation layer, with Zx held as a resistor and an inductor that give its value at fo. `biquad::notch` takes the pole pair from that network's own poles: the characteristic polynomial of the nodal equations (degree 2 to 4, doc/equations.md) is factored by Bairstow's iteration from the pair of equation (4), and the two poles of least magnitude are the pair. Every other pole must be stable and lie at least a factor of 2 above the pair, else the notch cannot be read. The depth is the DC gain of Vo1 over |Vo1| at fo of that pair.
+
+Earlier the layer fitted a pole pair to Vo1 and Vo2 over fo/10 to 10 fo, as the ac bench will. At 1 MHz and Q = 0.707 that ended the request with a trace. The first finalist, with R1 = 45 kOhm, C1 = 5 pF and C2 = 2.5 pF and R2 at 28.5 kOhm during the cancellation's Newton steps, has Zx = 762 + j3223 Ohm at fo, 11.6 % of R2. Its inductance with G2 and Cn3 puts two real poles at 11.1 and 34.9 times fo, and the pair fit over fo/2 to 2 fo takes their phase into the pair. It read 1.254 MHz and Q = 0.712 where the poles are at 1.268 MHz and Q = 0.707, and it missed a point by 1.06 % of the output's peak, over the fit's limit of 1 %. At the product point the DVCC's poles lie near 68 times fo, and the fit and the poles agree within 7 ppm of fo (a run outside the tests on 2026-12-25). Narrowing the window only shrinks the error (0.48 % over fo/1.5 to 1.5 fo, 0.18 % over fo/1.25 to 1.25 fo) and leaves fo 0.8 % off, so the reading, and not the limit, was changed. The fit stays for simulated responses, with its 1 % limit.
+
+A candidate whose notch cannot be read is dropped from the search, and the next in the ranking takes its place. design.tcl keeps each dropped candidate's choices with the reason under dvcc dropped, and the output gives their count and the first reason. A request where no candidate can be read is refused. None of the requests of the sweep below dropped a candidate. tests/equations.test holds the reading against .pz of the 24 notch decks (within 1e-5 in fo and Q, and 0.05 dB), and tests/dvcc.test holds the drop and the refusal with a stand-in judgement.
+
 ## Worst-corner reporter
 
 `worst::pick VALUES CORNERS KIND` takes a dict of corner to figure and the corners to judge, and returns the worst value with every corner that has it, in the order of the corners. KIND is least (a lower limit, such as the notch), greatest (an upper limit, such as the current or the noise) or farthest and a target (a band, such as Q, worst on either side). `worst::kind` reads the kind from a row of the limits (the middle of a band is its target), and `worst::judge` adds the corners outside the row's limits, which are inclusive. A corner without a value, a value that is not a plain number, an odd list or an unknown kind fails. Values of corners that are not judged are left out, so a row judged at tt alone ignores the other corners.
@@ -243,7 +251,9 @@ We take the rule as out of reach for this topology within 40 uA. The imaginary p
 | 1 | refused, or the sizer failed; nothing is written, and a folder that was there is left as it was |
 | 2 | design.tcl written as the best design found, with the unmet rows and their predicted figures under unmet and on the output |
 
-A request is refused with a message that names the limit: fo outside the counts' reach, no counts within 1 % of fo and Q (with the nearest design), a Q that the type cannot give, an unknown type, a missing, repeated or unknown option, a number that is not plain decimal (318.3k, 0x4DB5C, 1,0) and fo or Q not above zero. The unmet rows are the specification's binding rows and the sizer's own rules: x_port (worst |Zx(fo)| in % of R2), margin (least, degrees), headroom (least, V), class_a (least standing current of the output stages at the signal's peak, uA) and current (worst corner at three sigma of the reference, uA), and the reference's reference_sigma, reference_startup, reference_pull_down and reference_current (doc/reference.md). Every type (e) request inside the locked rows ends with status 2 today, because of x_port. sizer-command-unmet in tests/sizer.test also reaches a passives row through a limits file of the tests whose q_rt row starts at 1.0101.
+Every request ends with one line that starts with `met:`, `unmet:`, `refused:` or `failed:`. The first two name the request and, for unmet, each unmet row or rule with its figure (after the lines `unmet row NAME: FIGURE` with what each figure is). A refusal is a request that no design serves. A failure is an error inside the sizer that is not a refusal, such as a missing limits file. Its line gives the error's first line and the procedure it came from, never a trace. Neither writes anything, because every text is made before the first file is written.
+
+A request is refused with a message that names the limit: fo outside the counts' reach, no counts within 1 % of fo and Q (with the nearest design), a Q that the type cannot give, an unknown type, a missing, repeated or unknown option, a number that is not plain decimal (318.3k, 0x4DB5C, 1,0) and fo or Q not above zero. The unmet rows are the specification's binding rows and the sizer's own rules: x_port (worst |Zx(fo)| in % of R2), margin (least, degrees), headroom (least, V), class_a (least standing current of the output stages at the signal's peak, uA) and current (worst corner at three sigma of the reference, uA), and the reference's reference_sigma, reference_startup, reference_pull_down and reference_current (doc/reference.md). A request is also refused when the reference finds no mirror or Rref for the DVCC's bias legs, when the cancellation asks for an R2 beyond the units, or when no candidate's notch can be read. Every type (e) request inside the locked rows ends with status 2 today, because of x_port. sizer-command-unmet in tests/sizer.test also reaches a passives row through a limits file of the tests whose q_rt row starts at 1.0101.
 
 design.tcl is a Tcl dict, one key a line:
 
@@ -258,10 +268,19 @@ design.tcl is a Tcl dict, one key a line:
 | locked, predicted | the locked corners, and at every corner R1, R2, C1, C2, fo, Q, flat fo and flat Q; for type (e) these are with the DVCC, beside the same with the DVCC ideal (ideal_fo and so on), the notch, current, Zx, margin and noise |
 | applies, rows, unmet | whether the locked rows hold the request, each predicted row with its worst value, corners and the corners outside, and the unmet rows |
 | chosen | fo, Q, rows and unmet rows of the passives as chosen, with the DVCC ideal and before the cancellation |
-| dvcc | for type (e): the sizing, the device table, degeneration, compensation, added capacitance, the cancellation's two options, the bias leg currents, the notch budget, the random part, the three-sigma notch, the figures at tt, the worst corners and the rules missed |
+| dvcc | for type (e): the sizing, the device table, degeneration, compensation, added capacitance, the cancellation's two options, the bias leg currents, the notch budget, the random part, the three-sigma notch, the figures at tt, the worst corners, the rules missed and the candidates dropped with their reasons |
 | reference | for type (e): the reference's sizing (design), its leg current, draw and start-up bound at every corner with R(T) and flat (figures), the block's current at every corner (block) and the rules missed |
 
 dvcc.spice, bias_reference.spice and biquad_passives.spice each hold the subcircuit of that name, with the generator on the first line.
+
+## Range
+
+`make sweep` runs the 46 requests of sizer/sweep.tcl, four at a time, and writes doc/sweep.md: type (e) at 31.83 kHz, 100 kHz, 318.3 kHz, 1 MHz and 3.183 MHz, each at Q = 0.5, 0.707, 1 and 2, and every type at 318.3 kHz and Q = 1 and at 100 kHz and Q = 0.707. A trace, an exit status other than 0, 1 and 2, a last line that does not match the status, or a design.tcl that is missing or garbled where one is due, fails the sweep, and then doc/sweep.md is not replaced. The sweep is not part of `make test`. Its own tests are tests/sweep.test, run against stand-in commands.
+
+The run of doc/sweep.md (2026-12-25) ended every request with status 0, 1 or 2 and a message. Every type other than (e) was met at both points, apart from (l) and (m) at Q = 1, which give Q = 0.7071 alone. Over the type (e) grid the sized DVCC meets every rule of the sizer at 100 kHz and Q = 1 alone. Requests at Q = 1 outside the sweep (2026-12-25) met every rule at 60, 75 and 130 kHz and missed at 45 and 160 kHz, so at Q = 1 the range is 60 to 130 kHz as the sizer stands.
+
+- Upwards, the X-port rule ends the range. At Q = 1 it is met at 130 kHz and missed at 160 kHz by 2.06 % (runs outside the sweep on 2026-12-25). At 318.3 kHz it reads 2.9 to 4.7 %, at 1 MHz 6.6 to 7.2 %, and at 3.183 MHz 21 to 43 %, where the DVCC also pulls fo at tt 10 to 27 % under the request. Im(Zx) grows with fo at the crossover that the margin allows, as the section on the rule says. The margin misses as well at 318.3 kHz and Q = 0.5 and from 1 MHz up (49.4 to 54.6 degrees), and the class A current at four points.
+- Downwards, the margin ends the range. At 31.83 kHz only Q = 1 has whole counts within 1 % (the other three are refused, the nearest at 32.4 kHz), and its DVCC reaches 54.3 degrees at a corner against 55 with 950 fF of compensation. At 45 kHz it reaches 54.4 degrees. A search of 16 finalists also misses the margin at 31.83 kHz. At 100 kHz and Q = 0.5, 0.707 and 2 the margin misses by 0.4 to 1.1 degrees, but that is the search and not the DVCC: the four finalists are taken by their screen at tt, and a search that judges 16 finalists met every rule at Q = 0.707 and Q = 2 (runs outside the sweep on 2026-12-25). tests/sizer.test holds the request at Q = 0.707 as a listed miss (sizer-range-finalists).
 
 ## Not covered yet
 
@@ -272,5 +291,7 @@ dvcc.spice, bias_reference.spice and biquad_passives.spice each hold the subcirc
 - The DVCC is sized for type (e) alone. Other types get the passives without a DVCC section.
 - The passives' prediction leaves out the voltage coefficients of res_xhigh_po. The DVCC's prediction leaves out the body effect of the degenerated output devices, and the second simulation shows Re(Zx) 30 % under the sizer's figure.
 - One start near the second DC solution was tried, at tt alone.
+- The DVCC search judges four finalists taken by their screen at tt, which checks the margin at tt alone. At 100 kHz and Q = 0.707 all four miss the margin at a corner while a wider search meets every rule (Range, and the listed miss sizer-range-finalists).
+- The ac bench will read fo by the fit, which the layer no longer does. On the 24 notch decks the fit lies within 175 ppm of .pz, and where Zx comes within a decade of fo it reads the pair off by about 1 % or fails its limit.
 - The DVCC's operating points at the corners follow T over R(T), while the block's current follows the reference's own solve from the tables. The two differ by up to 4 % at -40 C (doc/reference.md).
 - The R and C leaf cells are not drawn (pending cell:res_unit and cell:cap_unit), so the sizes above are not yet checked by DRC.
