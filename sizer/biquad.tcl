@@ -604,9 +604,10 @@ proc biquad::characteristic {design terms} {
         [::math::polynomials::addPolyn [times $p [times $a $c]] [times $total $coupling]]]
 }
 
-# The pole pair of the loaded network and its other poles, found by
-# Bairstow's iteration from the pair of equation (4) and then judged as
-# leading_pair judges the poles of .pz.
+# The pole pair of the loaded network and its other poles. Bairstow's
+# iteration starts from the pair of equation (4) but may settle on another
+# quadratic factor, so every root is handed to leading_pair, which takes the
+# two least as it does for the poles of .pz.
 proc biquad::loaded_poles {design terms {window 2.0}} {
     set start [pair $design]
     set omega [dict get $start omega]

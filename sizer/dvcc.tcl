@@ -808,9 +808,13 @@ proc dvcc::ranked {screened} {
 
 # Returns a dict of the chosen sizing, its cancelled passives, its judged
 # figures (every corner, flat and with R(T)), the screen of every candidate,
-# ranked, and the candidates dropped because their notch could not be read,
-# each with its reason. A dropped finalist makes room for the next one.
+# ranked, and the candidates dropped, each with its reason: a notch that
+# cannot be read, or a cancellation that asks for an R2 beyond the units. A
+# dropped finalist makes room for the next one.
 proc dvcc::search {passives corners {choices {}} {finalists 4}} {
+    if {![string is integer -strict $finalists] || $finalists < 1} {
+        error "the search judges 1 finalist or more, not: $finalists"
+    }
     if {![dict size $choices]} {
         set choices $dvcc::choices
     }
@@ -843,9 +847,10 @@ proc dvcc::search {passives corners {choices {}} {finalists 4}} {
                 cn3 [dict remove [dict get $options cn3] passives] cn1 [dict remove [dict get $options cn1] passives]]
             set judged [judge $sizing $cancelled $corners]
         } trap {BIQUAD NOTCH} message {
-            lappend dropped [list [dict filter [dict get $entry sizing] script {name value} {
-                dict exists $choices $name
-            }] $message]
+            lappend dropped [list [chosen_values $entry $choices] $message]
+            continue
+        } trap {SIZER REFUSED} message {
+            lappend dropped [list [chosen_values $entry $choices] $message]
             continue
         }
         incr judgedCount
@@ -857,11 +862,15 @@ proc dvcc::search {passives corners {choices {}} {finalists 4}} {
     }
     if {![llength $best]} {
         return -code error -errorcode {SIZER REFUSED} [format \
-            "none of the %d DVCC candidates gives a notch that can be read, the first because %s" \
+            "none of the %d DVCC candidates could be judged, the first because %s" \
             [llength $ranked] [lindex $dropped 0 1]]
     }
     lassign $best key sizing cancelled judged
     return [dict create sizing $sizing passives $cancelled judged $judged screened $ranked dropped $dropped]
+}
+
+proc dvcc::chosen_values {entry choices} {
+    return [dict filter [dict get $entry sizing] script {name value} {dict exists $choices $name}]
 }
 
 proc dvcc::better {key other} {

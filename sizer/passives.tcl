@@ -312,12 +312,14 @@ proc passives::check_request {type fo q} {
     variable counts
     variable pi
     variable within
-    biquad::type $type
+    if {[catch {biquad::type $type} message]} {
+        return -code error -errorcode {SIZER REFUSED} $message
+    }
     if {![gmid::finite $fo] || $fo <= 0} {
-        error "fo must be a positive number of Hz, not: $fo"
+        return -code error -errorcode {SIZER REFUSED} "fo must be a positive number of Hz, not: $fo"
     }
     if {![gmid::finite $q] || $q <= 0} {
-        error "Q must be a positive number, not: $q"
+        return -code error -errorcode {SIZER REFUSED} "Q must be a positive number, not: $q"
     }
     lassign [dict get $counts R] rFewest rMost
     lassign [dict get $counts C] cFewest cMost
@@ -325,10 +327,11 @@ proc passives::check_request {type fo q} {
     set highest [expr {1.0 / (2 * $pi * $rFewest * [unit_resistance] * $cFewest * [unit_capacitance])}]
     set fixed [fixed_q $type]
     if {$fixed ne "" && abs($q / $fixed - 1) > $within} {
-        error [format "type (%s) gives Q = %.4f alone, not %s" $type $fixed $q]
+        return -code error -errorcode {SIZER REFUSED} [format "type (%s) gives Q = %.4f alone, not %s" $type $fixed $q]
     }
     if {$fo < $lowest || $fo > $highest} {
-        error [format "fo %s Hz is outside the %.4g to %.4g Hz that %d to %d R units and %d to %d C units reach" \
+        return -code error -errorcode {SIZER REFUSED} [format \
+            "fo %s Hz is outside the %.4g to %.4g Hz that %d to %d R units and %d to %d C units reach" \
             $fo $lowest $highest $rFewest $rMost $cFewest $cMost]
     }
 }
@@ -496,7 +499,7 @@ proc passives::candidates {type fo q} {
         if {[llength $nearest]} {
             append text [format ", the nearest give %.5g Hz at Q %.4g" [lindex $nearest 1] [lindex $nearest 2]]
         }
-        error $text
+        return -code error -errorcode {SIZER REFUSED} $text
     }
     # The two rules of a type without conditions can find the same design.
     set seen {}

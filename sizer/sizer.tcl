@@ -49,32 +49,32 @@ namespace eval sizer {
 proc sizer::options {arguments} {
     variable options
     if {[llength $arguments] % 2} {
-        error "options come in pairs of name and value: $arguments"
+        return -code error -errorcode {SIZER REFUSED} "options come in pairs of name and value: $arguments"
     }
     set given {}
     foreach {name value} $arguments {
         if {$name ni $options} {
-            error "unknown option $name"
+            return -code error -errorcode {SIZER REFUSED} "unknown option $name"
         }
         if {[dict exists $given $name]} {
-            error "option $name is given twice"
+            return -code error -errorcode {SIZER REFUSED} "option $name is given twice"
         }
         dict set given $name $value
     }
     foreach name $options {
         if {![dict exists $given $name]} {
-            error "option $name is missing"
+            return -code error -errorcode {SIZER REFUSED} "option $name is missing"
         }
     }
     if {![gmid::finite [dict get $given -fo]]} {
-        error "fo is not a number: '[dict get $given -fo]'"
+        return -code error -errorcode {SIZER REFUSED} "fo is not a number: '[dict get $given -fo]'"
     }
     if {![gmid::finite [dict get $given -q]]} {
-        error "Q is not a number: '[dict get $given -q]'"
+        return -code error -errorcode {SIZER REFUSED} "Q is not a number: '[dict get $given -q]'"
     }
     set out [dict get $given -out]
     if {$out eq "" || ([file exists $out] && ![file isdirectory $out])} {
-        error "-out must name a folder: '$out'"
+        return -code error -errorcode {SIZER REFUSED} "-out must name a folder: '$out'"
     }
     return $given
 }
@@ -368,6 +368,13 @@ proc sizer::write {design folder generator} {
     foreach {name content} $files {
         file rename -force [file join $folder $name.part] [file join $folder $name]
     }
+
+    # netlists of an earlier type (e) design would stand beside this one
+    if {![dict size [dict get $design dvcc]]} {
+        foreach name {dvcc.spice bias_reference.spice biquad_passives.spice} {
+            file delete [file join $folder $name]
+        }
+    }
     return [file join $folder design.tcl]
 }
 
@@ -380,7 +387,10 @@ proc sizer::write_file {path text} {
         file delete $path
         return -options $options $message
     }
-    close $channel
+    if {[catch {close $channel} message options]} {
+        file delete $path
+        return -options $options $message
+    }
 }
 
 # REPORT
@@ -512,7 +522,7 @@ proc sizer::report_dvcc {design channel} {
     }
     set dropped [dict get $section dropped]
     if {[llength $dropped]} {
-        puts $channel [format "%d of %d candidates dropped because their notch could not be read, the first because %s" \
+        puts $channel [format "%d of %d candidates dropped, the first because %s" \
             [llength $dropped] [dict get $section screened] [lindex $dropped 0 1]]
     }
     set worst [dict get $section worst]
@@ -570,15 +580,18 @@ proc sizer::main {arguments limits {channel stdout}} {
     variable written
     variable refused
     variable unmet
-    if {[catch {
+    try {
         set given [options $arguments]
         set type [dict get $given -type]
         set fo [dict get $given -fo]
         set q [dict get $given -q]
         set candidates [passives::candidates $type $fo $q]
-    } message]} {
+    } trap {SIZER REFUSED} message {
         puts stderr $usage
         puts stderr "refused: $message"
+        return $refused
+    } on error {message options} {
+        puts stderr "failed: [failure $message [dict get $options -errorinfo]]"
         return $refused
     }
     try {

@@ -1,5 +1,7 @@
 namespace eval sweep {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    lappend ::auto_path [file join $root sizer]
+    package require gmid
     variable workers 4
     variable usage "usage: tclsh sizer/sweep.tcl ?-command COMMAND? ?-build DIR? ?-doc PATH? ?NAME ...?"
     variable running 0
@@ -129,7 +131,7 @@ proc sweep::read_design {path} {
             error "design.tcl has no predicted tt $key"
         }
         set value [dict get $text predicted tt $key]
-        if {![string is double -strict $value]} {
+        if {![gmid::finite $value]} {
             error "predicted tt $key in design.tcl is not a number: $value"
         }
         dict set design ${key}_tt $value
@@ -142,7 +144,7 @@ proc sweep::read_design {path} {
         error "unmet in design.tcl is not a dict"
     }
     dict for {name figure} $unmet {
-        if {![string is double -strict $figure]} {
+        if {![gmid::finite $figure]} {
             error "unmet $name in design.tcl is not a number: $figure"
         }
     }

@@ -652,7 +652,7 @@ test sizer-judge-keys "ac rows take the flat figures, rt rows those with R(T), a
         [dict get $results q value] [dict get $results q_rt value] [dict get $results q_rt outside]
 } -result {1 318.0 {} 1.01 1.2 tt_hot}
 
-# An odd design list makes the write fail after design.tcl.part is opened.
+# An odd design list makes the write fail before any file is opened.
 test sizer-write-kept "a failed write leaves design.tcl as it was, and no part file" -setup {
     set folder [scratch]
     set channel [open [file join $folder design.tcl] w]
@@ -665,6 +665,89 @@ test sizer-write-kept "a failed write leaves design.tcl as it was, and no part f
     file delete -force $folder
 } -result {1 {earlier design
 } design.tcl}
+
+# sizer::write with the netlists stood in for and a write that fails at
+# dvcc.spice, after design.tcl.part is written.
+proc failing_write {folder} {
+    set replaced {dvcc::netlist reference::netlist passives::netlist sizer::write_file}
+    foreach name $replaced {
+        rename $name ${name}_kept
+    }
+    foreach name {dvcc::netlist reference::netlist passives::netlist} {
+        proc $name {args} {
+            return "* stood in"
+        }
+    }
+    proc sizer::write_file {path text} {
+        if {[string match dvcc.spice* [file tail $path]]} {
+            error "no space left: stood in"
+        }
+        sizer::write_file_kept $path $text
+    }
+    try {
+        return [sizer::write {type e dvcc {sizing {}} reference {design {}} passives {}} $folder test]
+    } finally {
+        foreach name $replaced {
+            rename $name {}
+            rename ${name}_kept $name
+        }
+    }
+}
+
+test sizer-write-parts "a write that fails after a file is written leaves the folder as it was" -setup {
+    set folder [scratch]
+    set channel [open [file join $folder design.tcl] w]
+    puts $channel "earlier design"
+    close $channel
+} -body {
+    list [catch {failing_write $folder} message] $message \
+        [read_text [file join $folder design.tcl]] [lsort [glob -tails -directory $folder *]]
+} -cleanup {
+    file delete -force $folder
+} -result {1 {no space left: stood in} {earlier design
+} design.tcl}
+
+test sizer-write-new "a write that fails into a folder it made leaves no folder" -setup {
+    set parent [scratch]
+} -body {
+    list [catch {failing_write [file join $parent out]}] [file exists [file join $parent out]]
+} -cleanup {
+    file delete -force $parent
+} -result {1 0}
+
+# A write to /dev/full fails at close, where the buffered text goes out.
+test sizer-write-full "a file whose close fails is deleted" -setup {
+    set folder [scratch]
+    file link -symbolic [file join $folder design.tcl.part] /dev/full
+} -body {
+    list [catch {sizer::write_file [file join $folder design.tcl.part] text}] [glob -nocomplain -directory $folder *]
+} -cleanup {
+    file delete -force $folder
+} -result {1 {}}
+
+test sizer-write-stale "a design without a DVCC removes the netlists of an earlier one from its folder" -setup {
+    set folder [scratch]
+    foreach name {dvcc.spice bias_reference.spice biquad_passives.spice notes.txt} {
+        close [open [file join $folder $name] w]
+    }
+} -body {
+    sizer::write {type a dvcc {}} $folder test
+    lsort [glob -tails -directory $folder *]
+} -cleanup {
+    file delete -force $folder
+} -result {design.tcl notes.txt}
+
+test sizer-write-path "a write returns the path of design.tcl, whose text ends in a newline" -setup {
+    set folder [scratch]
+} -body {
+    set path [sizer::write {type a dvcc {}} $folder test]
+    list [expr {$path eq [file join $folder design.tcl]}] [read_text $path]
+} -cleanup {
+    file delete -force $folder
+} -result {1 {generator test
+type a
+dvcc {}
+}}
 
 # COMMAND
 test sizer-command "the product point is written, with its figures at every corner" -setup {
@@ -754,11 +837,26 @@ foreach {index arguments pattern} {
         set folder [file join $parent out]
     } -body {
         lassign [size {*}$arguments -out $folder] status output
-        list $status [file exists $folder] [string match $pattern $output]
+        list $status [file exists $folder] [string match $pattern $output] [regexp -line {^refused: \S} $output]
     } -cleanup {
         file delete -force $parent
-    } -result {1 0 1}
+    } -result {1 0 1 1}
 }
+
+test sizer-refuse-search "a refusal from inside the DVCC search exits with 1, names it and writes nothing" -setup {
+    set parent [scratch]
+    set folder [file join $parent out]
+    rename dvcc::search dvcc::search_kept
+    proc dvcc::search {args} {
+        return -code error -errorcode {SIZER REFUSED} "no DVCC candidate: stood in"
+    }
+} -body {
+    list [size_with $limits -fo 318.3e3 -q 1 -type e -out $folder] [file exists $folder]
+} -cleanup {
+    rename dvcc::search {}
+    rename dvcc::search_kept dvcc::search
+    file delete -force $parent
+} -errorOutput "refused: no DVCC candidate: stood in\n" -result {1 0}
 
 test sizer-refuse-kept "a refusal leaves a folder that was there as it was" -setup {
     set folder [scratch]

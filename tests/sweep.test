@@ -209,6 +209,11 @@ test sweep-34 {an unmet figure that is not a number fails} -body {
     failure 2 "unmet: x_port\n" "" [design_text $goodPredicted {x_port high}]
 } -result {unmet x_port in design.tcl is not a number: high}
 
+test sweep-34-nan {an fo at tt or an unmet figure of NaN or Inf fails} -body {
+    list [failure 2 "unmet: x_port\n" "" [design_text {tt {fo NaN q 1.0}} {x_port 3.2}]] \
+        [failure 2 "unmet: x_port\n" "" [design_text $goodPredicted {x_port Inf}]]
+} -result {{predicted tt fo in design.tcl is not a number: NaN} {unmet x_port in design.tcl is not a number: Inf}}
+
 test sweep-35 {an unreadable design.tcl fails} -constraints unix -body {
     file mkdir [file join $scratch judged_folder design.tcl]
     dict get [sweep::judge 0 "met: every row and rule\n" "" [file join $scratch judged_folder]] failure
@@ -229,6 +234,22 @@ test sweep-37 {a passing request gives its figures at tt and its verdict line} -
 } -cleanup {
     file delete -force [file join $scratch judged]
 } -result {318200.0 1.001 {x_port 0.03212} {unmet: x_port}}
+
+test sweep-38 {an unmet in design.tcl with a name alone or an empty figure fails} -body {
+    list [failure 2 "unmet: x_port\n" "" [design_text $goodPredicted {x_port}]] \
+        [failure 2 "unmet: x_port\n" "" [design_text $goodPredicted {x_port {}}]]
+} -result {{unmet in design.tcl is not a dict} {unmet x_port in design.tcl is not a number: }}
+
+# The last case leaves an out folder without design.tcl, as a refusal into
+# a folder that was there does.
+test sweep-39 {a last line that is no verdict, or a verdict that status 1 does not allow, fails with one reason} -body {
+    file mkdir [file join $scratch judged_empty]
+    list [failure 0 "report\nrow q unmet: 1.0101\n" "" [design_text $goodPredicted {}]] \
+        [failure 1 "" "refused:fo must be positive\n"] \
+        [dict get [sweep::judge 1 "" "unmet: x_port\n" [file join $scratch judged_empty]] failure]
+} -cleanup {
+    file delete -force [file join $scratch judged_empty]
+} -result {{the output does not end in a met, unmet, refused or failed line} {the verdict line has no text: refused:fo must be positive} {status 1 but a verdict of unmet}}
 
 # RUNS
 test sweep-40 {the runner records the status and judgement of each stub} -body {

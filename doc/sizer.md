@@ -95,7 +95,7 @@ The sizer writes the DVCC as the subcircuit `dvcc` of kit devices, one instance 
 ### Order of sizing
 
 1. Every combination of the choices below is screened at tt and 27 C. The compensation of each is raised in 50 fF steps until the X loop has 55 degrees of margin. The sizer reads its random part, noise, the current at ll_hot and the headroom at every corner, and ranks it by the rules that it misses, then by |Zx(fo)|, then by the current. The current rule holds the current at ll_hot 6 % high, three times the 2 % sigma that the reference's rule allows its leg current, because every current is a copy of it.
-2. The four best are cancelled (a candidate whose notch cannot be read is dropped, below, and the next one takes its place). R2 is shortened against the real part of the notch error e, and capacitance is added against its imaginary part, either at n3 (held to the most that keeps 55 degrees at every corner) or at n1. The deeper notch at tt is taken.
+2. The four best are cancelled (a candidate whose notch cannot be read, or whose cancellation asks for an R2 beyond the units, is dropped, and the next one takes its place). R2 is shortened against the real part of the notch error e, and capacitance is added against its imaginary part, either at n3 (held to the most that keeps 55 degrees at every corner) or at n1. The deeper notch at tt is taken.
 3. Each is judged at all sixteen corners with R(T) and with the flat body: fo, Q and the notch from the loaded network's pole pair with every term, Zx, the loop, the current, the noise, the headroom and the class A current at the signal's peak. The one with the fewest misses, then the smallest worst |Zx|, then the lowest current, then the deepest three-sigma notch, is the design.
 
 | Choice | Values weighed |
@@ -230,7 +230,7 @@ The sizer reads fo, Q and the notch of every candidate from the loaded network o
 
 Earlier the layer fitted a pole pair to Vo1 and Vo2 over fo/10 to 10 fo, as the ac bench will. At 1 MHz and Q = 0.707 that ended the request with a trace. The first finalist, with R1 = 45 kOhm, C1 = 5 pF and C2 = 2.5 pF and R2 at 28.5 kOhm during the cancellation's Newton steps, has Zx = 762 + j3223 Ohm at fo, 11.6 % of R2. Its inductance with G2 and Cn3 puts two real poles at 11.1 and 34.9 times fo, and the pair fit over fo/2 to 2 fo takes their phase into the pair. It read 1.254 MHz and Q = 0.712 where the poles are at 1.268 MHz and Q = 0.707, and it missed a point by 1.06 % of the output's peak, over the fit's limit of 1 %. At the product point the DVCC's poles lie near 68 times fo, and the fit and the poles agree within 7 ppm of fo (a run outside the tests on 2026-12-25). Narrowing the window only shrinks the error (0.48 % over fo/1.5 to 1.5 fo, 0.18 % over fo/1.25 to 1.25 fo) and leaves fo 0.8 % off, so the reading, and not the limit, was changed. The fit stays for simulated responses, with its 1 % limit.
 
-A candidate whose notch cannot be read is dropped from the search, and the next in the ranking takes its place. design.tcl keeps each dropped candidate's choices with the reason under dvcc dropped, and the output gives their count and the first reason. A request where no candidate can be read is refused. None of the requests of the sweep below dropped a candidate. tests/equations.test holds the reading against .pz of the 24 notch decks (within 1e-5 in fo and Q, and 0.05 dB), and tests/dvcc.test holds the drop and the refusal with a stand-in judgement.
+A candidate whose notch cannot be read is dropped from the search, and so is one whose cancellation asks for an R2 beyond the units. The next in the ranking takes its place. design.tcl keeps each dropped candidate's choices with the reason under dvcc dropped, and the output gives their count and the first reason. A request where no candidate can be judged is refused. None of the requests of the sweep below dropped a candidate. tests/equations.test holds the reading against .pz of the 24 notch decks (within 1e-5 in fo and Q, and 0.05 dB), and tests/dvcc.test holds the drop and the refusal with a stand-in judgement.
 
 ## Worst-corner reporter
 
@@ -253,7 +253,7 @@ A candidate whose notch cannot be read is dropped from the search, and the next 
 
 Every request ends with one line that starts with `met:`, `unmet:`, `refused:` or `failed:`. The first two name the request and, for unmet, each unmet row or rule with its figure (after the lines `unmet row NAME: FIGURE` with what each figure is). A refusal is a request that no design serves. A failure is an error inside the sizer that is not a refusal, such as a missing limits file. Its line gives the error's first line and the procedure it came from, never a trace. Neither writes anything, because every text is made before the first file is written.
 
-A request is refused with a message that names the limit: fo outside the counts' reach, no counts within 1 % of fo and Q (with the nearest design), a Q that the type cannot give, an unknown type, a missing, repeated or unknown option, a number that is not plain decimal (318.3k, 0x4DB5C, 1,0) and fo or Q not above zero. The unmet rows are the specification's binding rows and the sizer's own rules: x_port (worst |Zx(fo)| in % of R2), margin (least, degrees), headroom (least, V), class_a (least standing current of the output stages at the signal's peak, uA) and current (worst corner at three sigma of the reference, uA), and the reference's reference_sigma, reference_startup, reference_pull_down and reference_current (doc/reference.md). A request is also refused when the reference finds no mirror or Rref for the DVCC's bias legs, when the cancellation asks for an R2 beyond the units, or when no candidate's notch can be read. Every type (e) request inside the locked rows ends with status 2 today, because of x_port. sizer-command-unmet in tests/sizer.test also reaches a passives row through a limits file of the tests whose q_rt row starts at 1.0101.
+A request is refused with a message that names the limit: fo outside the counts' reach, no counts within 1 % of fo and Q (with the nearest design), a Q that the type cannot give, an unknown type, a missing, repeated or unknown option, a number that is not plain decimal (318.3k, 0x4DB5C, 1,0) and fo or Q not above zero. The unmet rows are the specification's binding rows and the sizer's own rules: x_port (worst |Zx(fo)| in % of R2), margin (least, degrees), headroom (least, V), class_a (least standing current of the output stages at the signal's peak, uA) and current (worst corner at three sigma of the reference, uA), and the reference's reference_sigma, reference_startup, reference_pull_down and reference_current (doc/reference.md). A request is also refused when the reference finds no mirror or Rref for the DVCC's bias legs, or when no DVCC candidate can be judged. A design without a DVCC removes the netlists that an earlier type (e) design left in its folder. Every type (e) request inside the locked rows ends with status 2 today, because of x_port. sizer-command-unmet in tests/sizer.test also reaches a passives row through a limits file of the tests whose q_rt row starts at 1.0101.
 
 design.tcl is a Tcl dict, one key a line:
 
