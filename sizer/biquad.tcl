@@ -617,16 +617,12 @@ proc biquad::loaded_poles {design terms {window 2.0}} {
         lappend scaled [expr {$coefficient * pow($omega, $power)}]
         incr power
     }
-    if {[llength $scaled] < 3} {
-        return -code error -errorcode {BIQUAD NOTCH} "the loaded network has no pole pair: $scaled"
-    }
     lassign [quadratic_factor $scaled [expr {1.0 / [dict get $start q]}] 1.0] damping product rest
     set poles [roots [list $product $damping 1.0]]
-    switch -- [llength $rest] {
-        1 {}
-        2 {lappend poles [list [expr {-[lindex $rest 0] / [lindex $rest 1]}] 0.0]}
-        3 {lappend poles {*}[roots $rest]}
-        default {error "a loaded network of degree [expr {[llength $rest] + 1}] is not held here"}
+    if {[llength $rest] == 2} {
+        lappend poles [list [expr {-[lindex $rest 0] / [lindex $rest 1]}] 0.0]
+    } elseif {[llength $rest] == 3} {
+        lappend poles {*}[roots $rest]
     }
     return [leading_pair [lmap pole $poles {cscale $pole $omega}] $window]
 }

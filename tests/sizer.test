@@ -31,6 +31,7 @@ proc size {args} {
             error "size.tcl did not run: $output"
         }
         set status [lindex $code 2]
+        regsub {\nchild process exited abnormally$} $output {} output
     }
     return [list $status $output]
 }
@@ -901,7 +902,6 @@ foreach {index arguments status pattern} {
         set folder [file join $parent out]
     } -body {
         lassign [size {*}$arguments -out $folder] got output
-        regsub {\nchild process exited abnormally$} $output {} output
         set last [lindex [split [string trimright $output \n] \n] end]
         list $got [string match $pattern $last] [regexp {while executing|invoked from within} $output] \
             [file exists [file join $folder design.tcl]]

@@ -123,7 +123,7 @@ Every device is read from the gm/ID tables at its current density and the corner
 
 ### Product point
 
-`tclsh sizer/size.tcl -fo 318.3e3 -q 1 -type e -out build/product`, run on 2026-12-25 after the notch reading of the next section, screened 810 candidates and sized the reference in about 8 s and wrote this design. R2 became 9 units and a 13.81 um segment (49.90 kOhm), and 145 fF was added at n1. The netlists are the same as with the earlier reading by a fit, and the figures below moved by at most 0.05 dB and 7 ppm of fo.
+`tclsh sizer/size.tcl -fo 318.3e3 -q 1 -type e -out build/product`, run on 2026-12-25 after the notch reading of the next section, screened 810 candidates and sized the reference in about 8 s and wrote this design. R2 became 9 units and a 13.81 um segment (49.90 kOhm), and 145 fF was added at n1. The netlists are the same as with the earlier reading by a fit, and the predicted figures at the corners moved by at most 0.09 dB of notch and 52 ppm of fo (both at ll_hot).
 
 | Role | Device | W (um) | L (um) | Units | ID (uA) | gm/ID (1/V) |
 |---|---|---|---|---|---|---|
@@ -228,7 +228,7 @@ We take the rule as out of reach for this topology within 40 uA. The imaginary p
 
 The sizer reads fo, Q and the notch of every candidate from the loaded network of the equation layer, with Zx held as a resistor and an inductor that give its value at fo. `biquad::notch` takes the pole pair from that network's own poles: the characteristic polynomial of the nodal equations (degree 2 to 4, doc/equations.md) is factored by Bairstow's iteration from the pair of equation (4), and the two poles of least magnitude are the pair. Every other pole must be stable and lie at least a factor of 2 above the pair, else the notch cannot be read. The depth is the DC gain of Vo1 over |Vo1| at fo of that pair.
 
-Earlier the layer fitted a pole pair to Vo1 and Vo2 over fo/10 to 10 fo, as the ac bench will. At 1 MHz and Q = 0.707 that ended the request with a trace. The first finalist, with R1 = 45 kOhm, C1 = 5 pF and C2 = 2.5 pF and R2 at 28.5 kOhm during the cancellation's Newton steps, has Zx = 762 + j3223 Ohm at fo, 11.6 % of R2. Its inductance with G2 and Cn3 puts two real poles at 11.1 and 34.9 times fo, and the pair fit over fo/2 to 2 fo takes their phase into the pair. It read 1.254 MHz and Q = 0.712 where the poles are at 1.268 MHz and Q = 0.707, and it missed a point by 1.06 % of the output's peak, over the fit's limit of 1 %. At the product point the DVCC's poles lie near 68 times fo, and the fit and the poles agree within 7 ppm of fo (a run outside the tests on 2026-12-25). Narrowing the window only shrinks the error (0.48 % over fo/1.5 to 1.5 fo, 0.18 % over fo/1.25 to 1.25 fo) and leaves fo 0.8 % off, so the reading, and not the limit, was changed. The fit stays for simulated responses, with its 1 % limit.
+Earlier the layer fitted a pole pair to Vo1 and Vo2 over fo/10 to 10 fo, as the ac bench will. At 1 MHz and Q = 0.707 that ended the request with a trace. The first finalist, with R1 = 45 kOhm, C1 = 5 pF and C2 = 2.5 pF and R2 at 28.5 kOhm during the cancellation's Newton steps, has Zx = 762 + j3223 Ohm at fo, 11.6 % of R2. Its inductance with G2 and Cn3 puts two real poles at 11.1 and 34.9 times fo of equation (4), and the pair fit over fo/2 to 2 fo takes their phase into the pair. It read 1.254 MHz and Q = 0.712 where the poles are at 1.268 MHz and Q = 0.707, and it missed a point by 1.06 % of the output's peak, over the fit's limit of 1 %. At the product point the other poles of the candidates that were printed lay 59 to 80 times above fo, and the fit and the poles agree within 7 ppm of fo at tt and 52 ppm at ll_hot (runs outside the tests on 2026-12-25). Narrowing the window only shrinks the error (0.48 % over fo/1.5 to 1.5 fo, 0.18 % over fo/1.25 to 1.25 fo) and leaves fo 0.8 % off, so the reading, and not the limit, was changed. The fit stays for simulated responses, with its 1 % limit.
 
 A candidate whose notch cannot be read is dropped from the search, and so is one whose cancellation asks for an R2 beyond the units. The next in the ranking takes its place. design.tcl keeps each dropped candidate's choices with the reason under dvcc dropped, and the output gives their count and the first reason. A request where no candidate can be judged is refused. None of the requests of the sweep below dropped a candidate. tests/equations.test holds the reading against .pz of the 24 notch decks (within 1e-5 in fo and Q, and 0.05 dB), and tests/dvcc.test holds the drop and the refusal with a stand-in judgement.
 
