@@ -950,4 +950,109 @@ proc biquad::fit {frequencies responses {limit 0.01} {window 2.0}} {
     return $result
 }
 
+# THIRD-POLE FIT
+# The pole pair with one more real pole: N(s) / ((s^2 + a1 s + a0)(s + p)),
+# fitted as fit_once fits the pair, with numerators of third order. It holds
+# the pair fit where a pole of the DVCC bends the phase near fo. Returns the
+# pair's fo and Q, the third pole in Hz and the residual as fit does.
+proc biquad::fit_third {frequencies responses {limit 0.01}} {
+    variable pi
+    set pair [fit $frequencies $responses 1.0 [expr {[lindex $frequencies end] / [lindex $frequencies 0]}]]
+    set reference [expr {2 * $pi * sqrt([lindex $frequencies 0] * [lindex $frequencies end])}]
+    set order 3
+    set outputs [llength $responses]
+    set unknowns [expr {$order + ($order + 1) * $outputs}]
+    set scales [lmap values $responses {
+        tcl::mathfunc::max {*}[lmap value $values {::math::complexnumbers::mod $value}]
+    }]
+
+    set weights [lrepeat [llength $frequencies] 1.0]
+    for {set pass 0} {$pass < 6} {incr pass} {
+        set normal [lrepeat $unknowns [lrepeat $unknowns 0.0]]
+        set right [lrepeat $unknowns 0.0]
+        set output 0
+        foreach values $responses scale $scales {
+            set column [expr {$order + ($order + 1) * $output}]
+            foreach frequency $frequencies value $values weight $weights {
+                set powers [powers [list 0.0 [expr {2 * $pi * $frequency / $reference}]] $order]
+                set h [list [expr {[lindex $value 0] / $scale}] [expr {[lindex $value 1] / $scale}]]
+                set terms {}
+                for {set k 0} {$k < $order} {incr k} {
+                    lappend terms $k [::math::complexnumbers::* [list -1.0 0.0] \
+                        [::math::complexnumbers::* $h [lindex $powers $k]]]
+                }
+                for {set k 0} {$k <= $order} {incr k} {
+                    lappend terms [expr {$column + $k}] [lindex $powers $k]
+                }
+                set target [::math::complexnumbers::* $h [lindex $powers $order]]
+                foreach part {0 1} {
+                    set row [lmap {index coefficient} $terms {list $index [expr {$weight * [lindex $coefficient $part]}]}]
+                    set goal [expr {$weight * [lindex $target $part]}]
+                    foreach entry $row {
+                        lassign $entry i vi
+                        lset right $i [expr {[lindex $right $i] + $vi * $goal}]
+                        foreach other $row {
+                            lassign $other j vj
+                            lset normal $i $j [expr {[lindex $normal $i $j] + $vi * $vj}]
+                        }
+                    }
+                }
+            }
+            incr output
+        }
+        if {[catch {::math::linearalgebra::solveGauss $normal $right} solution]} {
+            error "the third-pole fit is singular"
+        }
+        set weights [lmap frequency $frequencies {
+            set x [list 0.0 [expr {2 * $pi * $frequency / $reference}]]
+            expr {1.0 / [::math::complexnumbers::mod [evaluate [concat [lrange $solution 0 [expr {$order - 1}]] 1.0] $x]]}
+        }]
+    }
+    foreach value $solution {
+        if {![gmid::finite $value]} {
+            error "the third-pole fit did not converge: $solution"
+        }
+    }
+
+    # the cubic factored from the pair fit's quadratic, in scaled s
+    set denominator [concat [lrange $solution 0 [expr {$order - 1}]] 1.0]
+    set omega [expr {[dict get $pair omega] / $reference}]
+    lassign [quadratic_factor $denominator [expr {$omega / [dict get $pair q]}] [expr {$omega * $omega}]] \
+        damping product rest
+    set found [pair_from_poles [lmap pole [roots [list $product $damping 1.0]] {cscale $pole $reference}]]
+    set third [expr {-[lindex $rest 0] / [lindex $rest 1] * $reference / (2 * $pi)}]
+    if {$third >= 0} {
+        error [format "the third pole lies at %.4g Hz, not in the left half-plane" $third]
+    }
+
+    set residual 0.0
+    set output 0
+    foreach values $responses scale $scales {
+        set numerator [lrange $solution [expr {$order + ($order + 1) * $output}] [expr {$order + ($order + 1) * $output + $order}]]
+        foreach frequency $frequencies value $values {
+            set x [list 0.0 [expr {2 * $pi * $frequency / $reference}]]
+            set model [::math::complexnumbers::/ [evaluate $numerator $x] [evaluate $denominator $x]]
+            set error [::math::complexnumbers::mod [::math::complexnumbers::- $model \
+                [list [expr {[lindex $value 0] / $scale}] [expr {[lindex $value 1] / $scale}]]]]
+            set residual [expr {max($residual, $error)}]
+        }
+        incr output
+    }
+    if {$residual > $limit} {
+        error [format "the third-pole fit misses by %.3g %% of an output's peak, over the limit of %.3g %%" \
+            [expr {100 * $residual}] [expr {100 * $limit}]]
+    }
+    return [dict create fo [dict get $found fo] q [dict get $found q] \
+        third $third residual $residual]
+}
+
+# 1, s, s^2 and up to s^order of a complex s
+proc biquad::powers {s order} {
+    set powers [list [list 1.0 0.0]]
+    for {set k 1} {$k <= $order} {incr k} {
+        lappend powers [::math::complexnumbers::* [lindex $powers end] $s]
+    }
+    return $powers
+}
+
 package provide biquad 1.0

@@ -670,7 +670,7 @@ test sizer-write-kept "a failed write leaves design.tcl as it was, and no part f
 # sizer::write with the netlists stood in for and a write that fails at
 # dvcc.spice, after design.tcl.part is written.
 proc failing_write {folder} {
-    set replaced {dvcc::netlist reference::netlist passives::netlist sizer::write_file}
+    set replaced {dvcc::netlist reference::netlist passives::netlist emitter::write_file}
     foreach name $replaced {
         rename $name ${name}_kept
     }
@@ -679,11 +679,11 @@ proc failing_write {folder} {
             return "* stood in"
         }
     }
-    proc sizer::write_file {path text} {
+    proc emitter::write_file {path text} {
         if {[string match dvcc.spice* [file tail $path]]} {
             error "no space left: stood in"
         }
-        sizer::write_file_kept $path $text
+        emitter::write_file_kept $path $text
     }
     try {
         return [sizer::write {type e dvcc {sizing {}} reference {design {}} passives {}} $folder test]
@@ -721,14 +721,14 @@ test sizer-write-full "a file whose close fails is deleted" -setup {
     set folder [scratch]
     file link -symbolic [file join $folder design.tcl.part] /dev/full
 } -body {
-    list [catch {sizer::write_file [file join $folder design.tcl.part] text}] [glob -nocomplain -directory $folder *]
+    list [catch {emitter::write_file [file join $folder design.tcl.part] text}] [glob -nocomplain -directory $folder *]
 } -cleanup {
     file delete -force $folder
 } -result {1 {}}
 
 test sizer-write-stale "a design without a DVCC removes the netlists of an earlier one from its folder" -setup {
     set folder [scratch]
-    foreach name {dvcc.spice bias_reference.spice biquad_passives.spice notes.txt} {
+    foreach name {dvcc.spice bias_reference.spice biquad_passives.spice dvcc_biquad.spice tiles.tcl notes.txt} {
         close [open [file join $folder $name] w]
     }
 } -body {
@@ -760,10 +760,10 @@ test sizer-command "the product point is written, with its figures at every corn
         [dict get $design passives R1 units] [dict get $design passives C2 units] \
         [dict size [dict get $design predicted]] [dict get $design unmet] [dict exists $design dvcc] \
         [dict keys [dict get $design rows]] [regexp {row fo_all_corners +stretch [^\n]* outside at 10 of 11 corners} $output] \
-        [dict get $design generator]
+        [dict get $design generator] [lsort [glob -tails -directory $folder *]]
 } -cleanup {
     file delete -force $folder
-} -match glob -result {2 e {signal {vin1 vin3} ground {vin2 vin4}} 10 20 16 {x_port *} 1 {fo q notch_depth notch_depth_mc supply_current noise_lp q_rt notch_depth_rt supply_current_rt fo_all_corners} 1 {tclsh sizer/size.tcl -fo 318.3e3 -q 1 -type e -out *}}
+} -match glob -result {2 e {signal {vin1 vin3} ground {vin2 vin4}} 10 20 16 {x_port *} 1 {fo q notch_depth notch_depth_mc supply_current noise_lp q_rt notch_depth_rt supply_current_rt fo_all_corners} 1 {tclsh sizer/size.tcl -fo 318.3e3 -q 1 -type e -out *} {bias_reference.spice biquad_passives.spice design.tcl dvcc.spice dvcc_biquad.spice tiles.tcl}}
 
 test sizer-command-other "a request away from the type (e) block is not held to its rows" -setup {
     set folder [scratch]

@@ -1,0 +1,223 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root sizer]
+package require emitter
+source [file join $root tests compare.tcl]
+
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+}
+
+# The emit command with its status, output and error output
+proc emit {args} {
+    global root
+    set status [catch {exec tclsh [file join $root sizer emit.tcl] {*}$args 2>@1} output options]
+    if {$status} {
+        set status [lindex [dict get $options -errorcode] 2]
+        regsub {\nchild process exited abnormally$} $output {} output
+    }
+    return [list $status $output]
+}
+
+# PRODUCT POINT
+# Sized once into a folder of its own, as make netlist does. Status 2 names
+# the unmet x_port rule.
+set product [scratch]
+set sized [catch {exec tclsh [file join $root sizer size.tcl] -fo 318.3e3 -q 1 -type e -out $product 2>@1} sizeOutput sizeOptions]
+if {$sized && [lindex [dict get $sizeOptions -errorcode] 2] != 2} {
+    puts "the sizer failed: $sizeOutput"
+}
+set design [read_text [file join $product design.tcl]]
+
+proc spice_lines {name} {
+    global product
+    return [lmap line [split [read_text [file join $product $name]] \n] {
+        expr {[string match {[*.]*} $line] || [string trim $line] eq "" ? [continue] : $line}
+    }]
+}
+
+# BLOCK
+test emitter-block-ports {the block's ports follow the block table} -body {
+    lindex [split [read_text [file join $product dvcc_biquad.spice]] \n] 1
+} -result {.subckt dvcc_biquad vin1 vin2 vin3 vin4 vo1 vo2 vo3 vcm vdd vss}
+
+test emitter-block-wiring {type (e): Y1 and Z1 at vo2, Y2 and Z2 at vo1, X at vo3, the passives on the same nodes} -body {
+    spice_lines dvcc_biquad.spice
+} -result {{Xdvcc vo2 vo1 vo3 vo2 vo1 vcm vdd vss bias_tail bias_sink dvcc} {Xreference vdd vss bias_tail bias_sink bias_reference} {Xpassives vin1 vin2 vin3 vin4 vo1 vo2 vo3 vss biquad_passives}}
+
+# Every element of the four netlists is a kit device or one of the three
+# subcircuits, with no multiplier.
+test emitter-kit-only {every instance is a kit device or an own subcircuit, one per unit} -body {
+    set others {}
+    foreach name {dvcc.spice bias_reference.spice biquad_passives.spice dvcc_biquad.spice} {
+        foreach line [spice_lines $name] {
+            set fields [regexp -all -inline {\S+} $line]
+            set model [lindex [lmap field $fields {expr {[string match *=* $field] ? [continue] : $field}}] end]
+            if {![string match -nocase X* $line] || [regexp {\m(m|mult)=} $line]
+                    || $model ni {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 sky130_fd_pr__res_xhigh_po
+                        sky130_fd_pr__cap_mim_m3_1 dvcc bias_reference biquad_passives}} {
+                lappend others $line
+            }
+        }
+    }
+    set others
+} -result {}
+
+# TILE COUNTS
+proc tile_groups {folder} {
+    set tiles [read_text [file join $folder tiles.tcl]]
+    return [dict get $tiles groups]
+}
+
+test emitter-tiles-passives {R1, R2 with its trim segment, C1 and C2 as the design gives them} -body {
+    set groups [tile_groups $product]
+    lmap name {R1 R2 C1 C2} {
+        dict filter [dict get $groups $name] key units trim matched dummies
+    }
+} -result {{units 10 dummies 1 matched R2 trim 0} {units 9 dummies 1 matched R1 trim 13.810} {units 20 dummies ring matched C2} {units 20 dummies ring matched C1}}
+
+test emitter-tiles-matched {the input pairs, X with Z1, the mirror, the tails and the reference's mirrors are matched both ways} -body {
+    set groups [tile_groups $product]
+    set pairs {}
+    dict for {name entry} $groups {
+        set partner [dict get $entry matched]
+        if {$partner ne "" && [dict get $groups $partner matched] eq $name && $name < $partner} {
+            lappend pairs [list $name $partner]
+        }
+    }
+    lsort $pairs
+} -result {{C1 C2} {R1 R2} {core_m1 core_m2} {core_m3 core_m4} {load_diode load_out} {output_x output_z1} {pair_vcm pair_x} {pair_y1 pair_y2} {rout_x rout_z1} {tail_x tail_y}}
+
+# Each instance of the three subcircuits is counted once: as a unit, as a
+# trim segment or as a capacitor of its own size.
+test emitter-tiles-every-instance {the tile counts hold every instance of the netlists} -body {
+    set instances 0
+    foreach name {dvcc.spice bias_reference.spice biquad_passives.spice} {
+        incr instances [llength [spice_lines $name]]
+    }
+    set counted 0
+    dict for {name entry} [tile_groups $product] {
+        incr counted [dict get $entry units]
+        if {[dict exists $entry trim] && [dict get $entry trim] != 0} {
+            incr counted
+        }
+    }
+    expr {$counted == $instances ? "" : "$counted counted, $instances instances"}
+} -result {}
+
+test emitter-tiles-own-size {the capacitors that are no whole C unit carry their own size} -body {
+    set groups [tile_groups $product]
+    lmap name {compensation cn1 decouple_tail} {
+        dict filter [dict get $groups $name] key w l units dummies
+    }
+} -result {{w 6.92 l 6.92 units 1 dummies 0} {w 8.36 l 8.36 units 1 dummies 0} {w 15.66 l 15.66 units 2 dummies 0}}
+
+test emitter-tiles-sizes {units of one group that differ in size are refused} -body {
+    emitter::tiles [list ".subckt dvcc a b\nXoutput_z1_1 z1 amp s vdd sky130_fd_pr__pfet_01v8 w=4 l=2\nXoutput_z1_2 z1 amp s vdd sky130_fd_pr__pfet_01v8 w=7 l=2\n.ends dvcc"]
+} -returnCodes error -result {the units of output_z1 differ in size: Xoutput_z1_2 z1 amp s vdd sky130_fd_pr__pfet_01v8 w=7 l=2}
+
+test emitter-tiles-unread {an instance line without a kit device and size is refused} -body {
+    emitter::tiles [list ".subckt dvcc a b\nXpair_y1_1 amp y1 tail vss nfet_stand_in\n.ends dvcc"]
+} -returnCodes error -result {an instance line that the tile counts cannot read: Xpair_y1_1 amp y1 tail vss nfet_stand_in}
+
+# COMMAND
+test emitter-emit-same {emit.tcl writes the sizer's files again from design.tcl alone} -setup {
+    set folder [scratch]
+    file copy [file join $product design.tcl] [file join $folder design.tcl]
+} -body {
+    lassign [emit $folder] status output
+    set differ {}
+    foreach name {dvcc.spice bias_reference.spice biquad_passives.spice dvcc_biquad.spice tiles.tcl} {
+        set first [lrange [split [read_text [file join $product $name]] \n] 1 end]
+        set second [lrange [split [read_text [file join $folder $name]] \n] 1 end]
+        if {$first ne $second} {
+            lappend differ $name
+        }
+    }
+    list $status [lindex [split [string trim $output] \n] end] $differ
+} -cleanup {
+    file delete -force $folder
+} -match glob -result {0 {written: dvcc.spice, bias_reference.spice, biquad_passives.spice, dvcc_biquad.spice, tiles.tcl in *} {}}
+
+# A refusal writes nothing, so the folder holds what it held before.
+proc refused {text} {
+    set folder [scratch]
+    try {
+        if {$text ne ""} {
+            write_text [file join $folder design.tcl] $text
+        }
+        lassign [emit $folder] status output
+        return [list $status [lindex [split [string trim $output] \n] end] [lsort [glob -nocomplain -tails -directory $folder *]]]
+    } finally {
+        file delete -force $folder
+    }
+}
+
+test emitter-refuse-missing {a folder without design.tcl is refused and nothing is written} -body {
+    refused ""
+} -match glob -result {1 {refused: no design at */design.tcl} {}}
+
+test emitter-refuse-garbled {a design.tcl that is no dict is refused} -body {
+    refused "type e\npassives \{R1"
+} -match glob -result {1 {refused: */design.tcl is not a Tcl dict of key and value lines} design.tcl}
+
+test emitter-refuse-key {a design.tcl without R2's trim segment is refused, naming it} -body {
+    refused [dict replace $design passives [dict remove [dict get $design passives] R2]]
+} -match glob -result {1 {refused: */design.tcl has no passives R2 units} design.tcl}
+
+test emitter-refuse-type {a design of another type is refused} -body {
+    refused [dict replace $design type a]
+} -match glob -result {1 {refused: */design.tcl is a type (a) design, and the block is emitted for type (e) alone} design.tcl}
+
+test emitter-refuse-units {a unit count that is no whole number of 1 or more is refused, just past each limit} -body {
+    lmap units {4.5 0 1} {
+        lindex [refused [dict replace $design passives [dict replace [dict get $design passives] R2 \
+            [dict replace [dict get $design passives R2] units $units]]]] 1
+    }
+} -match glob -result {{refused: R2 of */design.tcl has 4.5 units, not a whole number of 1 or more} {refused: R2 of */design.tcl has 0 units, not a whole number of 1 or more} {written: *}}
+
+test emitter-refuse-trim {a trim segment that is no length is refused} -body {
+    lmap trim {-0.005 abc 0} {
+        lindex [refused [dict replace $design passives [dict replace [dict get $design passives] R2 \
+            [dict replace [dict get $design passives R2] trim $trim]]]] 1
+    }
+} -match glob -result {{refused: the trim segment of R2 in */design.tcl is not a length: -0.005} {refused: the trim segment of R2 in */design.tcl is not a length: abc} {written: *}}
+
+test emitter-usage {emit.tcl takes one folder} -body {
+    lindex [emit] 0
+} -result 1
+
+# PLANTED FAULT
+# The halved_r2_tiles patch, applied to a copy of the sizer, halves R2 in the
+# passives' netlist and in the tile counts alike.
+test emitter-halved-r2 {the halved_r2_tiles patch writes R2 as four units and half the segment} -setup {
+    set copy [scratch]
+    foreach part {sizer gmid layout signoff} {
+        file copy [file join $root $part] [file join $copy $part]
+    }
+    exec patch -s -d $copy -p1 -i [file join $root tests cases faults halved_r2_tiles.patch]
+    set folder [file join $copy out]
+    file mkdir $folder
+    file copy [file join $product design.tcl] [file join $folder design.tcl]
+} -body {
+    exec tclsh [file join $copy sizer emit.tcl] $folder
+    set passives [read_text [file join $folder biquad_passives.spice]]
+    list [regexp -all -line {^XR2_\d+ } $passives] [regexp -line -inline {^XR2_trim .*$} $passives] \
+        [dict filter [dict get [tile_groups $folder] R2] key units trim]
+} -cleanup {
+    file delete -force $copy
+} -result {4 {{XR2_trim R2_4 vin4 vss sky130_fd_pr__res_xhigh_po w=5.73 l=6.905}} {units 4 trim 6.905}}
+
+file delete -force $product
+cleanupTests
