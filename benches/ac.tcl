@@ -47,7 +47,7 @@ proc ac::sweep {path} {
 # A complex response at one frequency, interpolated in log frequency
 # between the two points of the sweep around it
 proc ac::at {frequencies values frequency} {
-    if {![gmid::finite $frequency] || $frequency <= [lindex $frequencies 0] || $frequency >= [lindex $frequencies end]} {
+    if {![gmid::finite $frequency] || $frequency < [lindex $frequencies 0] || $frequency > [lindex $frequencies end]} {
         error [format "%s Hz lies outside the sweep from %.6g to %.6g Hz" $frequency \
             [lindex $frequencies 0] [lindex $frequencies end]]
     }

@@ -957,6 +957,9 @@ proc biquad::fit {frequencies responses {limit 0.01} {window 2.0}} {
 # pair's fo and Q, the third pole in Hz and the residual as fit does.
 proc biquad::fit_third {frequencies responses {limit 0.01}} {
     variable pi
+    if {![gmid::finite $limit] || $limit <= 0} {
+        error "a fit limit is a positive number, not: $limit"
+    }
     set pair [fit $frequencies $responses 1.0 [expr {[lindex $frequencies end] / [lindex $frequencies 0]}]]
     set reference [expr {2 * $pi * sqrt([lindex $frequencies 0] * [lindex $frequencies end])}]
     set order 3
