@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the block was given, with the specification and the locked limits, to reviewers who had no part in it. They worked concrete cases through it by hand calculation, small ngspice runs of kit devices and linear macromodels, since no transistor-level DVCC existed then. A second set of cases was found later by reading the plan and the specification. Cases 12 to 14 are that set, each checked by the shortest ngspice run that shows it. The plan then moved to the paper's connection (case 12), and cases 15 to 18 come from one more review of the revised plan by a reviewer who had no part in it. Cases 19 to 23 come from a reading, by one more reviewer who had no part in them, of the work that carries the plan from the equation layer to the reference. Nothing was simulated for them; each rests on the probe figures of the plan and on arithmetic. Each failing case is listed below with the fix now in the plan and the test or run that covers it. Where that test is not built yet, the pending row that holds it is named.
+The plan of the block was given, with the specification and the locked limits, to reviewers who had no part in it. They worked concrete cases through it by hand calculation, small ngspice runs of kit devices and linear macromodels, since no transistor-level DVCC existed then. A second set of cases was found later by reading the plan and the specification. Cases 12 to 14 are that set, each checked by the shortest ngspice run that shows it. The plan then moved to the paper's connection (case 12), and cases 15 to 18 come from one more review of the revised plan by a reviewer who had no part in it. Cases 19 to 23 come from a reading, by one more reviewer who had no part in them, of the work that carries the plan from the equation layer to the reference. Nothing was simulated for them; each rests on the probe figures of the plan and on arithmetic. Cases 24 to 28 come from a reading of the work from the sized schematic to the passive leaf cells, again by a reviewer who had no part in it, resting on the sized product point's figures and on arithmetic. Each failing case is listed below with the fix now in the plan and the test or run that covers it. Where that test is not built yet, the pending row that holds it is named.
 
 The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the voltage and current tracking factors alpha and beta of the DVCC.
 
@@ -38,7 +38,7 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - The first CI plan took 78 to 108 minutes on two cores, against 60, because every ngspice start loads the kit in about 5 s.
      - high
      - Runs are counted (about 150). allpass, startup and stability run at tt, ss_cold and ff_hot only, and the hd3 record is the shortest coherent one.
-     - .ci/run prints the time of every step, and the closing note of the unit-cell work gives one run pinned to two cores.
+     - .ci/run prints the time of every step, and the closing note of the unit-cell work gives one run pinned to two cores. With the block's ac and supply benches and two planted faults the sign-off runs 104 ngspice runs, and its step took 148 s pinned to two cores (doc/benches.md, CI time). The noise, hd3, rt, tracking, allpass and stability benches and the layout's runs are still to come.
    * - 6
      - The Z1 copy and the X stage inject their current noise into R1 at n2. Small devices give about 290 uVrms at Vo2 from 1 kHz to 1 MHz, against 200 uVrms.
      - medium
@@ -53,17 +53,17 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - The ac bench read fo at the -90 degree point of Vo2 and Q as a peak ratio. With R2 halved it reads 367.6 kHz and 1.73 where the poles are at 450.16 kHz and Q = 1.414.
      - medium
      - fo and Q come from a second-order fit of the pole pair, checked once against .pz on the ideal netlist, and the notch is read at the fitted fo.
-     - tests/equations.test holds the pole-pair fit of the equation layer to .pz on ideal-source decks within 0.1 % in every case, among them R2 = 25 kOhm, beta1 = 1.03 and beta2 = 1.01 at the product point (equations-proof-pz-product_r2_half, equations-proof-pz-product_b1_1p03 and equations-proof-pz-product_b2_1p01). equations-shortcut reads 367.6 kHz and 1.73 at the -90 degree point of Vo2 with R2 halved. The sizer's own notch reading takes the pair from the loaded network's poles, because a DVCC pole within a decade of fo bent the fit at 1 MHz; equations-notch-spice-* hold it to .pz of the 24 notch decks, and equations-notch-fit-* hold the fit of each sweep within 0.1 % of that pair. The ac bench that uses the fit and reads the notch at the fitted fo is not built: pending bench:ac.
+     - tests/equations.test holds the pole-pair fit of the equation layer to .pz on ideal-source decks within 0.1 % in every case, among them R2 = 25 kOhm, beta1 = 1.03 and beta2 = 1.01 at the product point (equations-proof-pz-product_r2_half, equations-proof-pz-product_b1_1p03 and equations-proof-pz-product_b2_1p01). equations-shortcut reads 367.6 kHz and 1.73 at the -90 degree point of Vo2 with R2 halved. The sizer's own notch reading takes the pair from the loaded network's poles, because a DVCC pole within a decade of fo bent the fit at 1 MHz; equations-notch-spice-* hold it to .pz of the 24 notch decks, and equations-notch-fit-* hold the fit of each sweep within 0.1 % of that pair. The block's ac bench (benches/ac.sp, read by benches/ac.tcl) takes fo and Q from the same fit of Vo1 and Vo2 and reads the notch at the fitted fo. It prints the -90 degree point of Vo2 and the notch there beside them as figures of no row, 316.17 kHz and 42.3 dB at tt against the fit's 314.85 kHz and 48.0 dB. Case 27 holds the fit on the transistor-level block.
    * - 9
      - Capacitance at a node that no filter capacitor holds floors the notch. In the planned connection that was n3 (300 fF gave 30.7 dB). In the paper's connection n3 is the X node, and the current into its capacitance flows through X, so both Z outputs copy it: 100 fF at n3 gives 37.1 dB and 500 fF 23.4 dB. Capacitance at n1 floors the notch at about Cn1/C2 (100 fF gives 40.0 dB), and a conductance at n3, such as a load on vo3, is copied too.
      - medium
      - Cn3 and Zx form one vector line of the notch budget (1 %), and Cn1/C2 with its 50 fF load has its own line (0.5 %). Every output drives only a buffer input, vo3 takes no resistive load, and the datasheet states the allowed load of each output.
-     - In tests/equations.test, equations-notch-figure-notch_cn1_100f, -notch_cn3_100f and -notch_cn3_150f, and equations-notch-spice-notch_cn3_50f and -notch_cn3_500f hold the layer to ideal-source decks with 50, 100, 150 and 500 fF at n3 and 100 fF at n1. The ac bench with 0, 50 and 500 fF on vo3 at tt against the equation layer is not built: pending bench:ac.
+     - In tests/equations.test, equations-notch-figure-notch_cn1_100f, -notch_cn3_100f and -notch_cn3_150f, and equations-notch-spice-notch_cn3_50f and -notch_cn3_500f hold the layer to ideal-source decks with 50, 100, 150 and 500 fF at n3 and 100 fF at n1. In tests/block.test the block's ac bench runs at tt with 0, 50, 150 and 500 fF on vo3. The notch reads 41.1, 48.0, 38.6 and 25.4 dB, and block-ac_0f, block-ac_150f and block-ac_500f hold the change of e from 50 fF to each load to the equation layer's change for the same capacitance within 25 % of its size, as a vector (from 50 fF to 500 fF, 3.99-3.79j % against 3.98-4.07j %).
    * - 10
      - A Z sink widened by 20 % moves only the DC level at Vo2 and fails no row, while doubling the Z copy fails everything. Neither makes a useful planted fault.
      - medium
      - The planted fault gives the Z1 PMOS copy one unit more per twelve units of X (about 8 %, so beta1 = 1.083 at n2), which fails notch_depth while q passes. The sink case is written as a test and listed as a miss.
-     - beta1 = 1.083 gives 20.87 dB at Q = 1.091 in the layer and on the ideal-source deck (equations-notch-figure-notch_b1_1p083, equations-notch-q-b1 and equations-notch-hand-b1 in tests/equations.test), as the review states. The fault itself and the tests:miss row for the sink case are not built: pending fault:missized_z_mirror.
+     - beta1 = 1.083 gives 20.87 dB at Q = 1.091 in the layer and on the ideal-source deck (equations-notch-figure-notch_b1_1p083, equations-notch-q-b1 and equations-notch-hand-b1 in tests/equations.test), as the review states. The sized output stages are degenerated, so the fault is sized as case 24 gives it. The sink case is block-missized-sink in tests/block.test: a Z1 sink 20 % wide moves vo2 by 14.5 mV at tt and leaves fo at 314.4 kHz, Q at 1.001 and the notch at 58.2 dB, so it fails no row. The test fails and is listed as tests:miss:block-missized-sink.
    * - 11
      - At 125 C the reference starts on leakage alone, so a broken start-up leg shows only at the typical and cold corners.
      - low
@@ -88,7 +88,7 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - A 1 % Zx rule needs a loop gain of 100 at fo and a crossover near 32 MHz, above the n3 pole at fo C2/Cn3 (21 MHz for 150 fF). A two-pole model gives 44 degrees of margin, and 32 degrees with 300 fF.
      - high
      - Zx and Cn3 are one vector line of the notch budget, since an inductive Zx cancels Cn3. The crossover is placed near the n3 pole, Cn3 is held under 200 fF, and the magnitude of Zx at fo meets the 2 % rule.
-     - equations-notch-cancel and equations-notch-figure-notch_cn3_150f_zx in tests/equations.test: with Zx = 383 + j720 Ohm, 150 fF at n3 gives 41.97 dB in the layer and on the ideal-source deck, where 150 fF alone gives 33.60 dB and that Zx alone 36.2 dB, against 36.1 dB in the plan. The sizer holds Zx and Cn3 as one line and 55 degrees at every corner. Capacitance at n3 costs margin, so the sizer cancels the imaginary part of e at n1 instead (dvcc-cancel-1), and the product point misses the 2 % rule: the magnitude of Zx(fo) is 2.53 % of R2 at tt by the sizer and 2.46 % in ngspice (dvcc-tracking-2), 3.21 % at ll_hot, pending sizer:sizing with three recorded attempts. The stability bench and the ac bench with 0, 50 and 150 fF on vo3 are not built: pending bench:stability and bench:ac.
+     - equations-notch-cancel and equations-notch-figure-notch_cn3_150f_zx in tests/equations.test: with Zx = 383 + j720 Ohm, 150 fF at n3 gives 41.97 dB in the layer and on the ideal-source deck, where 150 fF alone gives 33.60 dB and that Zx alone 36.2 dB, against 36.1 dB in the plan. The sizer holds Zx and Cn3 as one line and 55 degrees at every corner. Capacitance at n3 costs margin, so the sizer cancels the imaginary part of e at n1 instead (dvcc-cancel-1), and the product point misses the 2 % rule: the magnitude of Zx(fo) is 2.53 % of R2 at tt by the sizer and 2.46 % in ngspice (dvcc-tracking-2), 3.21 % at ll_hot, pending sizer:sizing with three recorded attempts. The ac bench with 0, 50 and 150 fF on vo3 is held to the equation layer as in case 9. The stability bench is not built: pending bench:stability.
    * - 16
      - alpha1 and alpha2 both follow the ratio of the two tail currents, which the plan gave no area. A 10 um2 tail at gm/ID 10 spreads by 1.8 %, and all 40 samples then hold 25 dB with a probability of 0.33 to 0.75.
      - medium
@@ -129,6 +129,32 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - R1 and R2 are whole numbers of one R unit, but the Zx cancellation shortens R2 by 1 to 3 %, which a unit of several kOhm cannot reach, and the halved_r2_tiles fault would miss a trim part.
      - medium
      - R2 is whole units and one trim segment of the unit's width, set by the sizer at 0.5 % or better, and the fault halves both.
-     - In tests/sizer.test, sizer-trim-resolution reaches every R2 from 48.5 to 50 kOhm within 0.25 % (one 5 nm step of the segment is 1.76 Ohm), sizer-trim-gapless every R2 from one unit and a shortest segment up to 20 kOhm within 1 Ohm, and sizer-spice-trimmed-tt-27 runs a design with a segment as kit devices. The fault is not written: pending fault:halved_r2_tiles.
+     - In tests/sizer.test, sizer-trim-resolution reaches every R2 from 48.5 to 50 kOhm within 0.25 % (one 5 nm step of the segment is 1.76 Ohm), sizer-trim-gapless every R2 from one unit and a shortest segment up to 20 kOhm within 1 Ohm, and sizer-spice-trimmed-tt-27 runs a design with a segment as kit devices. The fault halved_r2_tiles (tests/cases/faults/halved_r2_tiles.patch) halves R2's units and its segment in the emitter, which writes the passives' netlist and the tile counts alike, and emitter-halved-r2 in tests/emitter.test reads four units and a 6.905 um segment in both. The sign-off catches it on spec:q of the schematic: Q from 1.616 to 1.686 at the eleven corners.
+
+   * - 24
+     - missized_z_mirror as "8 % more Z1" assumed an undegenerated copy. The sized output stages carry one R unit each (gm Rs about 0.23), so 8 % more width gives about 6.5 % more current and beta1 of about 1.055, a notch of 24.2 to 25.0 dB at the pole, on the limit.
+     - high
+     - The patch is sized for beta1 of about 1.09 on the degenerated stage, about 20 dB at Q of about 1.08.
+     - tests/cases/faults/missized_z_mirror.patch writes the first of Z1's four units 7 um wide instead of 4 um, about 19 % more width. block-missized-z in tests/block.test reads beta1 = 1.083 - 0.002j on the tracking copies at tt, and on the block Q = 1.097 and a notch of 20.1 dB, with q inside its row. 6.5 um gave beta1 = 1.070 and 21.7 dB at tt in the same test before the patch was settled. The sign-off catches the fault on spec:notch_depth of the schematic: 19.19 to 20.84 dB at the eleven corners, where the same runs print Q from 1.091 to 1.107.
+   * - 25
+     - The allpass bench was to take its block from a type (f) request of the sizer, which writes no DVCC for any type but (e) and keeps the design whose impedance level is nearest 50 kOhm, so it would not return the product's R1, C1 and C2 with R2 halved.
+     - high
+     - The emitter writes the allpass variant from the product's design, with the same dvcc and bias_reference and R2 at half, listed as its own cell.
+     - Not built: pending bench:allpass.
+   * - 26
+     - Benches that drive the DVCC's own pins break the X loop inside it, give the locked rows on dvcc_biquad no value, and cannot run on the extracted block, which is one flat netlist.
+     - high
+     - Every bench reads the block through its ports alone.
+     - The emitter writes the block as the subcircuit dvcc_biquad with the ports of the block table (build/product/dvcc_biquad.spice, emitter-block-ports and emitter-block-wiring in tests/emitter.test), and the ac and supply benches instantiate it alone with 50 fF on each output and read vo1, vo2, vo3 and the vdd source. The tracking and stability benches are not built: pending bench:tracking and bench:stability.
+   * - 27
+     - The pole-pair fit was held only against .pz of ideal netlists, which have no third pole, while the DVCC's own poles are what bias it. Near the zero the notch error is about 2Q times the distance from fo, so a bias of 0.3 % in fo moves the notch by several dB.
+     - high
+     - The fit is held once on the sized transistor-level block: its fo against .pz at tt within 0.05 %, or against a fit with a third real pole over a wider band where .pz cannot run.
+     - .pz does not run on the transistor-level block. At tt it returned 1117 poles, 575 of them in the right half-plane, and its nearest pair lay at 331.7 kHz and Q = 0.90 (a run of 2026-12-25, 66 s). block-third-pole in tests/block.test therefore fits the bench's wide sweep (10 kHz to 10 MHz) with the pair and one more real pole (``biquad::fit_third``) and holds the bench's fo to it within 0.05 %: 314.852 kHz against 314.777 kHz at tt (0.024 %), with the third pole at 4.69 MHz and Q 1.0028 against 1.0029. The equations-fit-third-* tests hold that fit to synthetic responses with known poles.
+   * - 28
+     - The hd3 floor was a clean sine through a linear element, which carries no solver error and reads far below any circuit, so the check could not fail.
+     - high
+     - The floor comes from the circuit: the run at half amplitude and at a tenfold tighter reltol.
+     - Not built: pending bench:hd3.
 
 The reviewers also worked these cases and found no fault: the connection reproduces equation (1) for all four inputs and three outputs, the allpass point of 450.16 kHz at Q = 1.414 is right, the input-pair tail keeps at least 0.10 V at fs and -40 C with a 0.8 V input, HD3 at 10 kHz has a large margin, and a shorted reference resistor alone draws 35 to 41 uA.

@@ -114,13 +114,15 @@ proc emitter::tiles {texts} {
             if {[regexp {^\.subckt (\S+)} $line -> cell]} {
                 continue
             }
-            if {![regexp -nocase {^X(\S+?)_(\d+|trim)\s.*\s(sky130_fd_pr__\S+)\s+w=(\S+)\s+l=(\S+)\s*$} $line \
+            if {[string trim $line] eq "" || [string match {[*.]*} $line]} {
+                continue
+            }
+            if {![regexp {^X(\S+?)_(\d+|trim)\s.*\s(sky130_fd_pr__\S+)\s+w=(\S+)\s+l=(\S+)\s*$} $line \
                     -> group index device w l]} {
-                if {[regexp {^X(\S+)\s.*\s(sky130_fd_pr__cap_mim_m3_1)\s+w=(\S+)\s+l=(\S+)\s*$} $line -> group device w l]} {
-                    dict set groups $group [dict create cell $cell device $device w $w l $l units 1 dummies 0 matched {}]
-                } elseif {[string match X* $line]} {
+                if {![regexp {^X(\S+)\s.*\s(sky130_fd_pr__cap_mim_m3_1)\s+w=(\S+)\s+l=(\S+)\s*$} $line -> group device w l]} {
                     error "an instance line that the tile counts cannot read: $line"
                 }
+                dict set groups $group [dict create cell $cell device $device w $w l $l units 1 dummies 0 matched {}]
                 continue
             }
             if {$index eq "trim"} {

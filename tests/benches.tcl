@@ -1,6 +1,7 @@
 package require biquad
 package require passives
 package require dvcc
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches ac.tcl]
 
 namespace eval benches {
     variable load 50f
@@ -118,29 +119,15 @@ proc benches::value {log name} {
 
 # fo and Q from the pole-pair fit of Vo1 and Vo2 over fo / 10 to 10 fo, and
 # the notch at the fitted fo: Vo1 at 100 Hz over Vo1 there, interpolated
-# in the dense sweep around fo.
+# in the dense sweep around fo as the ac bench reads it.
 proc benches::filter_figures {folder} {
     set wide [biquad::read_ac [file join $folder wide.txt]]
     set fit [biquad::fit [dict get $wide frequencies] [lrange [dict get $wide responses] 0 1]]
     set fo [dict get $fit fo]
     set dense [biquad::read_ac [file join $folder dense.txt]]
-    set frequencies [dict get $dense frequencies]
-    set vo1 [lindex [dict get $dense responses] 0]
-    if {$fo <= [lindex $frequencies 0] || $fo >= [lindex $frequencies end]} {
-        error [format "the fitted fo %.6g Hz lies outside the dense sweep" $fo]
-    }
-    set index 0
-    while {[lindex $frequencies $index+1] < $fo} {
-        incr index
-    }
-    set low [lindex $frequencies $index]
-    set high [lindex $frequencies $index+1]
-    set share [expr {log($fo / $low) / log($high / $low)}]
-    lassign [lindex $vo1 $index] r0 i0
-    lassign [lindex $vo1 $index+1] r1 i1
-    set atFo [list [expr {$r0 + $share * ($r1 - $r0)}] [expr {$i0 + $share * ($i1 - $i0)}]]
+    set atFo [ac::at [dict get $dense frequencies] [lindex [dict get $dense responses] 0] $fo]
     set passband [lindex [dict get [biquad::read_ac [file join $folder passband.txt]] responses] 0 0]
-    set e [::math::complexnumbers::/ $atFo $passband]
+    set e [ac::ratio $atFo $passband]
     return [dict create fo $fo q [dict get $fit q] e $e notch [biquad::depth [::math::complexnumbers::mod $e]]]
 }
 

@@ -7,7 +7,6 @@ package require dvcc
 source [file join $root sizer ngspice.tcl]
 source [file join $root tests compare.tcl]
 source [file join $root tests benches.tcl]
-source [file join $root benches ac.tcl]
 
 proc read_text {path} {
     set channel [open $path]

@@ -127,6 +127,10 @@ test emitter-tiles-sizes {units of one group that differ in size are refused} -b
     emitter::tiles [list ".subckt dvcc a b\nXoutput_z1_1 z1 amp s vdd sky130_fd_pr__pfet_01v8 w=4 l=2\nXoutput_z1_2 z1 amp s vdd sky130_fd_pr__pfet_01v8 w=7 l=2\n.ends dvcc"]
 } -returnCodes error -result {the units of output_z1 differ in size: Xoutput_z1_2 z1 amp s vdd sky130_fd_pr__pfet_01v8 w=7 l=2}
 
+test emitter-tiles-element {an element that is no subcircuit instance is refused} -body {
+    emitter::tiles [list ".subckt dvcc a b\nR1 a b 10k\n.ends dvcc"]
+} -returnCodes error -result {an instance line that the tile counts cannot read: R1 a b 10k}
+
 test emitter-tiles-unread {an instance line without a kit device and size is refused} -body {
     emitter::tiles [list ".subckt dvcc a b\nXpair_y1_1 amp y1 tail vss nfet_stand_in\n.ends dvcc"]
 } -returnCodes error -result {an instance line that the tile counts cannot read: Xpair_y1_1 amp y1 tail vss nfet_stand_in}

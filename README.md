@@ -6,14 +6,14 @@ The product point is type (e) of "Voltage-Mode Universal Biquadratic Filter Usin
 
 ## State
 
-The unit transistor cells are drawn and signed off, and the gm/ID tables of their devices are generated. The equation layer gives the transfer functions, the thirteen circuit types, omega_o and Q with tracking errors, the sensitivities of equation (5) and the notch of Vo1 with every term of the notch budget, and is proved on ideal-source decks. The sizer sizes R1, R2, C1 and C2 as whole res_xhigh_po and cap_mim_m3_1 units for any type, fo and Q. For type (e) it also sizes the DVCC's devices and bias currents by gm/ID and the beta-multiplier reference that feeds them, writes the DVCC, the reference and the passives as subcircuits of kit devices, and predicts every figure of the specification's rows at every corner, which second simulations of kit devices hold at the product point. The R(T) rewrite gives every res_xhigh_po the temperature law that ngspice drops. The product point misses the sizer's X-port rule (|Zx(fo)| 3.2 % of R2 against 2 %), so the sizer ends it with status 2. A sweep of 46 requests (doc/sweep.md) and a few more requests show that in type (e) at Q = 1 the sized DVCC meets every rule of the sizer from 60 to 130 kHz, with the phase margin ending that range below and the X-port rule above. Everything else of the block, the whole block's netlist and its benches first, is still open and listed in `signoff/pending`.
+The unit transistor cells are drawn and signed off, and the gm/ID tables of their devices are generated. The equation layer gives the transfer functions, the thirteen circuit types, omega_o and Q with tracking errors, the sensitivities of equation (5) and the notch of Vo1 with every term of the notch budget, and is proved on ideal-source decks. The sizer sizes R1, R2, C1 and C2 as whole res_xhigh_po and cap_mim_m3_1 units for any type, fo and Q. For type (e) it also sizes the DVCC's devices and bias currents by gm/ID and the beta-multiplier reference that feeds them, writes the DVCC, the reference and the passives as subcircuits of kit devices with the whole block `dvcc_biquad` around them and the tile counts for the tiler, and predicts every figure of the specification's rows at every corner, which second simulations of kit devices hold at the product point. The R(T) rewrite gives every res_xhigh_po the temperature law that ngspice drops. The product point misses the sizer's X-port rule (|Zx(fo)| 3.2 % of R2 against 2 %), so the sizer ends it with status 2. A sweep of 46 requests (doc/sweep.md) and a few more requests show that in type (e) at Q = 1 the sized DVCC meets every rule of the sizer from 60 to 130 kHz, with the phase margin ending that range below and the X-port rule above. The sign-off runs the block's ac and supply benches on its schematic at every corner and over 40 mismatch samples, where the block meets fo, Q, the notch, the notch over the samples and the supply current, and two planted faults of the emitter must fail its rows. Everything else of the block, the noise, hd3 and rt benches and the layout first, is still open and listed in `signoff/pending`.
 
 | Cell | Device | W (um) | L (um) |
 |---|---|---|---|
 | unit_nfet_l0p5, unit_nfet_l1p0, unit_nfet_l2p0 | nfet_01v8 | 4 | 0.5, 1, 2 |
 | unit_pfet_l0p5, unit_pfet_l1p0, unit_pfet_l2p0 | pfet_01v8 | 4 | 0.5, 1, 2 |
 
-doc/cells.md gives the drawing rules of the cells, doc/gmid.md the gm/ID, noise and mismatch tables that the sizer reads, doc/equations.md the equation layer and its proof, doc/sizer.md the sizer and its figures at the product point, doc/reference.md the bias reference, the R(T) rewrite and the start-up bench, and doc/design_review.rst the findings of the design review with the test or pending row that covers each.
+doc/cells.md gives the drawing rules of the cells, doc/gmid.md the gm/ID, noise and mismatch tables that the sizer reads, doc/equations.md the equation layer and its proof, doc/sizer.md the sizer and its figures at the product point, doc/reference.md the bias reference, the R(T) rewrite and the start-up bench, doc/benches.md the block, its benches and its figures on the schematic, and doc/design_review.rst the findings of the design review with the test or pending row that covers each.
 
 ## Use
 
@@ -30,7 +30,7 @@ The sizer runs on its own:
 tclsh sizer/size.tcl -fo 318.3e3 -q 1 -type e -out build/product
 ```
 
-It writes build/product/design.tcl, and for type (e) the subcircuits dvcc, bias_reference and biquad_passives in build/product, and prints the design and its figures at every corner. It exits with 0 when the design is written, 1 when the request is refused or the sizer fails (nothing is written) and 2 when the best design it found misses a binding row or a rule of the sizer, which it names. Its last line starts with `met:`, `unmet:`, `refused:` or `failed:` and says which. At the product point it takes about 8 s. `make netlist` runs it there, and the sign-off reads those subcircuits.
+It writes build/product/design.tcl, and for type (e) the block dvcc_biquad, its subcircuits dvcc, bias_reference and biquad_passives and the tile counts (tiles.tcl) in build/product, and prints the design and its figures at every corner. It exits with 0 when the design is written, 1 when the request is refused or the sizer fails (nothing is written) and 2 when the best design it found misses a binding row or a rule of the sizer, which it names. Its last line starts with `met:`, `unmet:`, `refused:` or `failed:` and says which. At the product point it takes about 13 s. `make netlist` runs it there, and the sign-off reads those subcircuits.
 
 `make sweep` runs a fixed list of 46 requests four at a time (about 50 s on four cores on 2026-12-25) and writes doc/sweep.md, which doc/sizer.md reads for the range of fo and Q over which the sized DVCC meets every rule of the sizer. It is not part of `make test` or CI.
 
@@ -38,7 +38,7 @@ It writes build/product/design.tcl, and for type (e) the subcircuits dvcc, bias_
 
 ## Sign-off
 
-The project needs the machine's `signoff` command. Its configuration is `signoff/dvcc_biquad.toml`, which includes the locked limits in `signoff/dvcc_biquad.limits.toml`. Open items stand in `signoff/pending`. The sign-off runs the project's own benches from benches/ (the reference's operating point and the start-up ramp) on the subcircuits that `make netlist` writes. The last line of `signoff run signoff/dvcc_biquad.toml` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+The project needs the machine's `signoff` command. Its configuration is `signoff/dvcc_biquad.toml`, which includes the locked limits in `signoff/dvcc_biquad.limits.toml`. Open items stand in `signoff/pending`. The sign-off runs the project's own benches from benches/ (the block's ac and supply benches, the reference's operating point and the start-up ramp) on the netlists that `make netlist` writes, and plants the faults of tests/cases/faults/ that it lists in copies of the project. The last line of `signoff run signoff/dvcc_biquad.toml` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
 ## Tools
 

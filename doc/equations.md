@@ -62,6 +62,8 @@ fo and Q of a simulated response come from a fit of the pole pair, never from a 
 
 A pole close to the pair biases the fit. A third pole at 1 MHz under the product point's response moves the fitted fo to 312.3 kHz and leaves a residual of 1.2 %, so the default limit refuses it. A third pole at 3 MHz moves fo to 318.0 kHz (0.1 %) and leaves 0.09 % (test equations-fit-third-pole). The real DVCC's own poles must therefore sit well above fo, or the ac bench must narrow its window. For that reason the layer reads its own networks from their poles and not by the fit (below).
 
+`biquad::fit_third` fits the pair with one more real pole, N_k(s) / ((s^2 + a1 s + a0)(s + p)), by the same method with third-order numerators over every point given, and factors the cubic by Bairstow's iteration from the pair fit. It recovers the product point's pair with a real pole at 1 MHz or at 300 kHz within 1e-6 (equations-fit-third-near). .pz does not run on the transistor-level block, so block-third-pole in tests/block.test holds the ac bench's fit to it on the sized block at tt, over 10 kHz to 10 MHz: 314.852 kHz against 314.777 kHz, with the third pole at 4.69 MHz (doc/benches.md).
+
 ## Proof against ngspice
 
 tests/cases/ideal holds the ideal-source decks, written by tests/cases/ideal/generate.tcl from the case table tests/cases/ideal/cases.tcl. The DVCC is controlled sources: two voltage-controlled voltage sources make X from a1 V(n2) - a2 V(n1), a zero-volt source senses the X current, and two current-controlled current sources copy it into n2 and n1 with gains b1 and b2. The 26 proof decks run .ac from 10 kHz to 10 MHz at 50 points per decade and .pz. The sensitivity decks run .pz alone and the notch decks .ac alone (below). tests/equations.test runs all 101 decks at once over the cores (one ngspice thread each) and checks:
@@ -116,7 +118,7 @@ The depth is the DC gain of Vo1 over |Vo1| at fo of the loaded network's pole pa
 
     P det = P A C + (G2 + Yn3) (b2 a2 C - b1 a1 A),  P = 1 + Zx (G2 + Yn3)
 
-is a polynomial of degree 2 to 4 in s (`biquad::characteristic`), which is equation (3) when every term is zero (test equations-loaded-denominator). `biquad::loaded_poles` factors it by Bairstow's iteration from the pair of equation (4). `biquad::leading_pair` takes the two poles of least magnitude as the pair, and refuses the reading when another pole is unstable or lies within a factor of 2 of the pair. Zx = j500 Ohm alone puts the third pole at -R2 omega_o / 500 Ohm (test equations-loaded-third-pole), and Zx = 383 + j720 Ohm with 150 fF at n3 gives a complex pair of poles near 68 times fo. The ac bench will fit Vo1 and Vo2 of a simulation, and on the notch decks that fit lies within 175 ppm of the poles (the last column of the table below), which moves the depth by up to 0.06 dB. The layer also returns e, which is Vo1 at fo over the DC gain as a complex number. The DC gain is a1/a2 with tracking errors, so against the input a1 = 0.97 would read 20 log10(1/0.97) = 0.26 dB deeper. Vo3 is left out of the fit, because with Zx it carries the drop over Zx and is no second-order response. With Zx = 383 + j720 Ohm and 150 fF at n3 a fit that takes Vo3 misses by 1.48 % and fails the 1 % limit (test equations-notch-vo3), so the ac bench must fit Vo1 and Vo2 alone. A notch deeper than round-off can show is given as 300 dB.
+is a polynomial of degree 2 to 4 in s (`biquad::characteristic`), which is equation (3) when every term is zero (test equations-loaded-denominator). `biquad::loaded_poles` factors it by Bairstow's iteration from the pair of equation (4). `biquad::leading_pair` takes the two poles of least magnitude as the pair, and refuses the reading when another pole is unstable or lies within a factor of 2 of the pair. Zx = j500 Ohm alone puts the third pole at -R2 omega_o / 500 Ohm (test equations-loaded-third-pole), and Zx = 383 + j720 Ohm with 150 fF at n3 gives a complex pair of poles near 68 times fo. The ac bench fits Vo1 and Vo2 of a simulation, and on the notch decks that fit lies within 175 ppm of the poles (the last column of the table below), which moves the depth by up to 0.06 dB. The layer also returns e, which is Vo1 at fo over the DC gain as a complex number. The DC gain is a1/a2 with tracking errors, so against the input a1 = 0.97 would read 20 log10(1/0.97) = 0.26 dB deeper. Vo3 is left out of the fit, because with Zx it carries the drop over Zx and is no second-order response. With Zx = 383 + j720 Ohm and 150 fF at n3 a fit that takes Vo3 misses by 1.48 % and fails the 1 % limit (test equations-notch-vo3), so the ac bench must fit Vo1 and Vo2 alone. A notch deeper than round-off can show is given as 300 dB.
 
 The 24 notch decks are type (e) at the product point with the terms below. Each sweeps .ac and runs .pz, and the test takes the leading pair of .pz as the layer does and then runs the deck again at its fo and at 1 Hz. The fit of each sweep (Vo1 and Vo2) is held within 0.1 % of that pair. The figures are from a run of tests/equations.test on 2026-12-25 (the table that it prints). The budget figure is the plan's or the design review's for the same term.
 

@@ -104,7 +104,7 @@ The tests hold the leg within 15 % of the hand figure and 5 % of the sizer, the 
 
 Two benches of the sign-off (signoff/dvcc_biquad.toml) run on the three subcircuits that `make netlist` writes, wired as the type (e) block with every input at vcm and 50 fF on every output.
 
-- reference (benches/reference.sp) is an operating point at every locked corner. It prints the reference's draw (iref_ua, through a 0 V source in its vdd pin), the two lines (itail_na, isink_na), the start-up leg once running (istart_na, the drain currents of the pull-down and the injector) and the whole block from vdd (idd_ua). The rows startup_leg (50 nA) and block_current (40 uA, our estimate against the specification's supply-current limit) hold them at every corner.
+- reference (benches/reference.sp) is an operating point at every locked corner. It prints the reference's draw (iref_ua, through a 0 V source in its vdd pin), the two lines (itail_na, isink_na), the start-up leg once running (istart_na, the drain currents of the pull-down and the injector) and the whole block from vdd (idd_ua). The row startup_leg (50 nA) holds the start-up leg at every corner. The whole block's current is held by the specification's supply_current row on the block's supply bench (doc/benches.md), which reads the same figure.
 - startup (benches/startup.tcl, a command bench) ramps vdd from 0 V to 1.8 V in 10 us without a nodeset and runs 200 us. It first finds the intended operating point, an operating point with nodesets at the reference's nodes from a plain operating point and at vcm for n1, n2 and n3. It prints settle_us, the time after which the reference's draw stays within 5 % of its draw at the intended point, and started. started is 1 only if, at the end of the 200 us run, the draw is within 5 % of the intended draw and above half of the sizer's draw at that corner (flat body), each DVCC tail is above half of its sized current there, and n1, n2 and n3 are within 50 mV of vcm. A dead reference leaves n2 and n3 at vcm, and the filter has a second DC solution, so no one of these alone is enough. The rows startup_flag and startup_settle (our own 50 us bound) run at tt, ss_cold and ff_hot, with that reason in the rows.
 
 Every row of these benches is a stretch row while the block has no layout, so the sign-off prints it and it gates nothing. The sign-off judges a row on a cell without a layout twice, as the row (which fails until there is a layout) and as the row on the schematic, and the locked pending list has no place for the first. tests/startup.test holds the flag and the fault in `make test`.

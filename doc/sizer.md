@@ -243,7 +243,7 @@ A candidate whose notch cannot be read is dropped from the search, and so is one
 | -fo | pole frequency in Hz, a plain decimal number |
 | -q | pole Q |
 | -type | a to m |
-| -out | folder for design.tcl and, for type (e), dvcc.spice, bias_reference.spice and biquad_passives.spice, made if it does not exist |
+| -out | folder for design.tcl and, for type (e), the emitter's files (doc/benches.md), made if it does not exist |
 
 | Exit status | Meaning |
 |---|---|
@@ -253,7 +253,7 @@ A candidate whose notch cannot be read is dropped from the search, and so is one
 
 Every request ends with one line that starts with `met:`, `unmet:`, `refused:` or `failed:`. The first two name the request and, for unmet, each unmet row or rule with its figure (after the lines `unmet row NAME: FIGURE` with what each figure is). A refusal is a request that no design serves. A failure is an error inside the sizer that is not a refusal, such as a missing limits file. Its line gives the error's first line and the procedure it came from, never a trace. Neither writes anything, because every text is made before the first file is written.
 
-A request is refused with a message that names the limit: fo outside the counts' reach, no counts within 1 % of fo and Q (with the nearest design), a Q that the type cannot give, an unknown type, a missing, repeated or unknown option, a number that is not plain decimal (318.3k, 0x4DB5C, 1,0) and fo or Q not above zero. The unmet rows are the specification's binding rows and the sizer's own rules: x_port (worst |Zx(fo)| in % of R2), margin (least, degrees), headroom (least, V), class_a (least standing current of the output stages at the signal's peak, uA) and current (worst corner at three sigma of the reference, uA), and the reference's reference_sigma, reference_startup, reference_pull_down and reference_current (doc/reference.md). A request is also refused when the reference finds no mirror or Rref for the DVCC's bias legs, or when no DVCC candidate can be judged. A design without a DVCC removes the netlists that an earlier type (e) design left in its folder. Every type (e) request inside the locked rows ends with status 2 today, because of x_port. sizer-command-unmet in tests/sizer.test also reaches a passives row through a limits file of the tests whose q_rt row starts at 1.0101.
+A request is refused with a message that names the limit: fo outside the counts' reach, no counts within 1 % of fo and Q (with the nearest design), a Q that the type cannot give, an unknown type, a missing, repeated or unknown option, a number that is not plain decimal (318.3k, 0x4DB5C, 1,0) and fo or Q not above zero. The unmet rows are the specification's binding rows and the sizer's own rules: x_port (worst |Zx(fo)| in % of R2), margin (least, degrees), headroom (least, V), class_a (least standing current of the output stages at the signal's peak, uA) and current (worst corner at three sigma of the reference, uA), and the reference's reference_sigma, reference_startup, reference_pull_down and reference_current (doc/reference.md). A request is also refused when the reference finds no mirror or Rref for the DVCC's bias legs, or when no DVCC candidate can be judged. A design without a DVCC removes the emitter's files that an earlier type (e) design left in its folder. Every type (e) request inside the locked rows ends with status 2 today, because of x_port. sizer-command-unmet in tests/sizer.test also reaches a passives row through a limits file of the tests whose q_rt row starts at 1.0101.
 
 design.tcl is a Tcl dict, one key a line:
 
@@ -271,7 +271,7 @@ design.tcl is a Tcl dict, one key a line:
 | dvcc | for type (e): the sizing, the device table, degeneration, compensation, added capacitance, the cancellation's two options, the bias leg currents, the notch budget, the random part, the three-sigma notch, the figures at tt, the worst corners, the rules missed and the candidates dropped with their reasons |
 | reference | for type (e): the reference's sizing (design), its leg current, draw and start-up bound at every corner with R(T) and flat (figures), the block's current at every corner (block) and the rules missed |
 
-dvcc.spice, bias_reference.spice and biquad_passives.spice each hold the subcircuit of that name, with the generator on the first line.
+For type (e) the sizer hands the design to the emitter (package `emitter`, sizer/emitter.tcl), which writes the block and its three subcircuits and the tile counts beside design.tcl (doc/benches.md). `tclsh sizer/emit.tcl DIR` writes the same files again from DIR/design.tcl alone.
 
 ## Range
 
@@ -286,7 +286,7 @@ The run of doc/sweep.md (2026-12-25) ended every request with status 0, 1 or 2 a
 
 - The X-port rule is unmet at the product point (3.21 % of R2 at the worst corner): pending sizer:sizing.
 - The second simulation of the DVCC feeds its bias legs from ideal sources of the testbench. The block with its reference is simulated in tests/reference.test at tt 27 C and ll 125 C only.
-- The HD3 and the tracking rows are not predicted, and the ac, noise, tracking and stability benches of the sign-off are not built; the decks of tests/dvcc.test stand beside them.
+- The HD3 and the tracking rows are not predicted, and the noise, tracking and stability benches of the sign-off are not built; the decks of tests/dvcc.test stand beside them.
 - The sizer takes the passives with the DVCC ideal and then sizes the DVCC, so fo at tt lands 1.1 % under the request (314.8 kHz), inside the fo row but not within the 1 % that the passives alone hold.
 - The DVCC is sized for type (e) alone. Other types get the passives without a DVCC section.
 - The passives' prediction leaves out the voltage coefficients of res_xhigh_po. The DVCC's prediction leaves out the body effect of the degenerated output devices, and the second simulation shows Re(Zx) 30 % under the sizer's figure.
