@@ -8,8 +8,9 @@ namespace eval ac {
 # FIGURES
 # The sweeps that benches/ac.sp writes into folder. fo and Q come from the
 # pole-pair fit of Vo1 and Vo2 over the wide sweep, and the notch is Vo1 at
-# the fitted fo over Vo1 at 100 Hz, also given as the complex e. The -90 degree point of Vo2 and the
-# notch there are printed beside them for comparison only.
+# the fitted fo over Vo1 at 100 Hz, also given as the complex e. The -90
+# degree point of Vo2 and the notch there are printed beside them for
+# comparison only.
 proc ac::figures {folder} {
     variable passband
     set wide [sweep [file join $folder wide.txt]]

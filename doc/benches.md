@@ -38,11 +38,11 @@ The matched groups are the two input pairs (pair_y1 with pair_y2, pair_x with pa
 
 ## Benches
 
-Every bench instantiates the block alone with 50 fF on each output and reads it through its ports, so that it runs unchanged on the extracted netlist once there is a layout. Until then the sign-off judges the rows on the schematic.
+Every bench of the block instantiates it alone with 50 fF on each output and reads it through its ports, so that it runs unchanged on the extracted netlist once there is a layout. Until then the sign-off judges the rows on the schematic.
 
 | Bench | Drive | Figures | Corners |
 |---|---|---|---|
-| ac (benches/ac.sp, read by benches/ac.tcl) | vin1 = vin3 = 1 V AC around vcm, vin2 = vin4 = vcm | fo_khz and q of the pole pair fitted to Vo1 and Vo2 over 10 kHz to 10 MHz at 50 points per decade; notch_db, Vo1 at 100 Hz over Vo1 at the fitted fo, interpolated in a sweep of 1000 points per decade from 100 kHz to 1 MHz; fo90_khz and notch90_db, the -90 degree point of Vo2 against its 100 Hz phase and the notch there, for comparison alone | all eleven, and 40 tt mismatch samples for notch_depth_mc |
+| ac (benches/ac.sp, read by benches/ac.tcl) | vin1 = vin3 = 1 V AC around vcm, vin2 = vin4 = vcm | fo_khz and q of the pole pair fitted to Vo1 and Vo2 in a sweep of 10 kHz to 10 MHz at 50 points per decade, over the points within a factor of 2 of fo; notch_db, Vo1 at 100 Hz over Vo1 at the fitted fo, interpolated in a sweep of 1000 points per decade from 100 kHz to 1 MHz; fo90_khz and notch90_db, the -90 degree point of Vo2 against its 100 Hz phase and the notch there, for comparison alone | all eleven, and 40 tt mismatch samples for notch_depth_mc |
 | supply (benches/supply.sp) | every input at vcm, operating point | idd_ua, all current from vdd | all eleven |
 
 The fit and its notch come from the equation layer (`biquad::fit`, doc/equations.md). A missing or garbled sweep, a passband point that is not at 100 Hz, a fitted fo outside the dense sweep or a Vo2 that does not pass -90 degrees fails the bench. tests/ac.test holds the reading to synthetic responses with known poles and notch.
