@@ -33,7 +33,7 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - The notch is far more sensitive than the 3 % tracking rows. alpha1 = 0.97 alone gives 27.4 dB. Z copies of pfet 40/1 mismatch by 2.2 % sigma, and 95 of 100 sets of 40 samples then miss 25 dB. The review also gave 23.7 dB for alpha1 = 0.97 with beta2 = 1.03, which is the planned connection's figure. In the paper's connection beta2 leaves the notch whole, and the pair gives 27.6 dB.
      - high
      - One notch budget in the sizer, summed as complex terms at fo with the random part at three sigma. R1 and R2 bodies of about 270 um2, and output PMOS gm/ID chosen from matching with the gate load fed back into the loop design.
-     - tests/equations.test holds the notch function of the equation layer (``biquad::notch``) to ideal-source decks of the paper's connection: equations-notch-figure-notch_a1_0p97 reads 27.44 dB in the layer and in ngspice, and equations-notch-spice-notch_a1_0p97_b2_1p03 reads 27.62 dB in both. connection-case-4 in tests/connection.test reads 23.7 dB from the planned connection's deck and 27.6 dB from the paper's. The sizer gives R1 and R2 a body of 808 um2 each at the product point (w = 5.73 um), so that they differ by 0.23 % sigma, and sizer-width in tests/sizer.test shows that the next narrower kit width (2.85 um, 197 um2) would exceed the 0.40 % that the random part allows this line. The sizer holds the notch with every term as a vector at fo and the random part at three sigma (27.1 dB at the product point), and forty tt_mm samples of the sized schematic read at least 29.6 dB (dvcc-mismatch-2 and dvcc-mismatch-3 in tests/dvcc.test). notch_depth_mc after extraction is not built: pending dvcc_biquad:spec:notch_depth_mc. The AVT that the random part is sized from is in the gm/ID tables (gmid/tables/mismatch.csv), held to the kit's card and to a device of four times the area by gmid-avt-1 and gmid-avt-2 in tests/gmid.test. With AVT = 8.3 mV um a pfet 40/1 pair differs by 1.3 mV in threshold, and at 5 uA the tt table gives gm/ID = 16.6, so the currents differ by 2.2 %, as the case states.
+     - tests/equations.test holds the notch function of the equation layer (``biquad::notch``) to ideal-source decks of the paper's connection: equations-notch-figure-notch_a1_0p97 reads 27.44 dB in the layer and in ngspice, and equations-notch-spice-notch_a1_0p97_b2_1p03 reads 27.62 dB in both. connection-case-4 in tests/connection.test reads 23.7 dB from the planned connection's deck and 27.6 dB from the paper's. The sizer gives R1 and R2 a body of 808 um2 each at the product point (w = 5.73 um), so that they differ by 0.23 % sigma, and sizer-width in tests/sizer.test shows that the next narrower kit width (2.85 um, 197 um2) would exceed the 0.40 % that the random part allows this line. The sizer holds the notch with every term as a vector at fo and the random part at three sigma (27.1 dB at the product point), and forty tt_mm samples of the sized schematic read at least 29.6 dB (dvcc-mismatch-2 and dvcc-mismatch-3 in tests/dvcc.test). On the schematic the sign-off reads 31.88 dB at least over its 40 tt samples (doc/benches.md). notch_depth_mc after extraction waits for the layout: pending dvcc_biquad:spec:notch_depth_mc. The AVT that the random part is sized from is in the gm/ID tables (gmid/tables/mismatch.csv), held to the kit's card and to a device of four times the area by gmid-avt-1 and gmid-avt-2 in tests/gmid.test. With AVT = 8.3 mV um a pfet 40/1 pair differs by 1.3 mV in threshold, and at 5 uA the tt table gives gm/ID = 16.6, so the currents differ by 2.2 %, as the case states.
    * - 5
      - The first CI plan took 78 to 108 minutes on two cores, against 60, because every ngspice start loads the kit in about 5 s.
      - high
@@ -78,7 +78,7 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - No run covers low resistors at 125 C, where the supply current is highest. The kit's low-resistor corner reads 0.850 of typical at 27 C (kit-resistor-2). Worked by hand from the card's tc1 (-2.32e-3 there, -2.47e-3 at typical) and tc2, that becomes 0.866 at 125 C, so the 35.5 uA that the budget draws at 125 C with typical resistors becomes 41.0 uA. The CI corners all use typical passives, and the flat resistor of finding 1 hides the rise in every corner run.
      - high
      - The crossing study runs the supply deck through bench rt at tt, 125 C and 1.8 V with low passives (the kit sets res and cap low together), and the sizer holds 40 uA there. With the rise of 1.69 from 27 C to 125 C of finding 2, that brings the 27 C budget at typical resistors to about 20.5 uA (40 uA / 1.69 / 1.155, by hand).
-     - kit-resistor-2 in tests/kit_resistor.test holds the low corner at 0.850 of typical, and rt-unit-ll125 in tests/rt.test the rewritten R unit at ll and 125 C at 0.7990 of its 27 C value. The sizer holds the current at ll_hot, 35.27 uA at the product point (dvcc-bias-1 holds the factor by hand), and reference-block-1 and -2 in tests/reference.test run the whole block with its reference through the rewrite at ll 125 C: 35.44 uA, under 40 uA. The crossing study and the supply bench are not built: pending study:crossings, bench:rt and bench:supply.
+     - kit-resistor-2 in tests/kit_resistor.test holds the low corner at 0.850 of typical, and rt-unit-ll125 in tests/rt.test the rewritten R unit at ll and 125 C at 0.7990 of its 27 C value. The sizer holds the current at ll_hot, 35.27 uA at the product point (dvcc-bias-1 holds the factor by hand), and reference-block-1 and -2 in tests/reference.test run the whole block with its reference through the rewrite at ll 125 C: 35.44 uA, under 40 uA. The block's supply bench reads at most 24.21 uA over the eleven corners on the schematic, with the resistor flat (doc/benches.md). The crossing study and the supply deck through the rewrite are not built: pending study:crossings and bench:rt.
    * - 14
      - ngspice gives a resistor whose value is an expression in node voltages no noise unless its instance line sets noisy=1, and the kit's res_xhigh_po body is such a resistor. In .noise one kit resistor of 31.5 kOhm gives 1.75 nV/sqrt(Hz) at 27 C, the thermal noise of its two 92 Ohm heads alone, against 22.9 nV/sqrt(Hz) for the whole resistor. The noise bench would leave out the 33 uVrms (about 38 uVrms at 125 C) that R1 and R2 add at Vo2 by the first noise estimate, so a reading of 198 uVrms could stand for about 202 uVrms.
      - high
@@ -93,7 +93,7 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - alpha1 and alpha2 both follow the ratio of the two tail currents, which the plan gave no area. A 10 um2 tail at gm/ID 10 spreads by 1.8 %, and all 40 samples then hold 25 dB with a probability of 0.33 to 0.75.
      - medium
      - The tail ratio is a line of the random budget, sized for about 0.35 % (a few hundred um2 per tail).
-     - The tail ratio is a line of the sizer's random part. The product point's tails are 32 units of 4/2 each and spread by 0.75 % by the sizer, and forty tt_mm samples read alpha1 spreading by 0.77 % (dvcc-mismatch-1 in tests/dvcc.test). notch_depth_mc after extraction is not built: pending dvcc_biquad:spec:notch_depth_mc.
+     - The tail ratio is a line of the sizer's random part. The product point's tails are 32 units of 4/2 each and spread by 0.75 % by the sizer, and forty tt_mm samples read alpha1 spreading by 0.77 % (dvcc-mismatch-1 in tests/dvcc.test). On the schematic the sign-off reads 31.88 dB at least over its 40 tt samples (doc/benches.md). notch_depth_mc after extraction waits for the layout: pending dvcc_biquad:spec:notch_depth_mc.
    * - 17
      - Budget entries: 0.1 uS at n2 gives 43.0 dB, not 46.0 (that is the figure at n3), and conductance at n3 had no line, although both Z outputs copy it. 0.4 uS of X output conductance gives 34 dB, and a 1 MOhm load on vo3 26 dB.
      - low

@@ -285,7 +285,7 @@ The run of doc/sweep.md (2026-12-25) ended every request with status 0, 1 or 2 a
 ## Not covered yet
 
 - The X-port rule is unmet at the product point (3.21 % of R2 at the worst corner): pending sizer:sizing.
-- The second simulation of the DVCC feeds its bias legs from ideal sources of the testbench. The block with its reference is simulated in tests/reference.test at tt 27 C and ll 125 C only.
+- The second simulation of the DVCC feeds its bias legs from ideal sources of the testbench. The block with its reference is held to the sizer in tests/reference.test at tt 27 C and ll 125 C, and in tests/block.test at tt. The sign-off runs it at every locked corner with the resistor flat (doc/benches.md).
 - The HD3 and the tracking rows are not predicted, and the noise, tracking and stability benches of the sign-off are not built; the decks of tests/dvcc.test stand beside them.
 - The sizer takes the passives with the DVCC ideal and then sizes the DVCC, so fo at tt lands 1.1 % under the request (314.8 kHz), inside the fo row but not within the 1 % that the passives alone hold.
 - The DVCC is sized for type (e) alone. Other types get the passives without a DVCC section.
