@@ -28,8 +28,9 @@ set typical {name tt process tt temp 27}
 # benches run on it at tt as the sign-off runs them, with the kit and the
 # netlists placed below the title line. Beside them run the DVCC with
 # stand-in bias sources (the second simulation of the DVCC's sizing), the ac
-# bench with 0 and 150 fF on vo3, and the ac bench and the tracking deck on
-# the block that the missized_z_mirror fault writes.
+# bench with 0, 150 and 500 fF on vo3, the ac bench and the tracking deck on
+# the block that the missized_z_mirror fault writes, and the ac bench with a
+# Z1 sink 20 % wide.
 set work [scratch]
 set folder [file join $work product]
 set faulty [file join $work missized_z_mirror]
@@ -46,11 +47,9 @@ proc netlist_lines {source} {
 proc bench_copy {bench name from to} {
     global root work
     set text [read_text [file join $root benches $bench.sp]]
-    if {$from ne ""} {
-        set count [regsub -line "^[regsub -all {[][().\\*+?]} $from {\\&}]\$" $text $to text]
-        if {$count != 1} {
-            error "no line '$from' in benches/$bench.sp"
-        }
+    set count [regsub -line "^[regsub -all {[][().\\*+?]} $from {\\&}]\$" $text $to text]
+    if {$count != 1} {
+        error "no line '$from' in benches/$bench.sp"
     }
     set path [file join $work $name.sp]
     write_text $path $text
@@ -120,7 +119,9 @@ proc block_runs {} {
 
     # a Z1 sink 20 % wide, with the operating point of vo2 printed
     set text [read_text [file join $folder dvcc.spice]]
-    regsub -all -line {^(Xsink_z1_\d+ .*) w=4 } $text {\1 w=4.8 } text
+    if {[regsub -all -line {^(Xsink_z1_\d+ .*) w=4 } $text {\1 w=4.8 } text] == 0} {
+        error "no Z1 sink of 4 um in dvcc.spice"
+    }
     set sink [file join $work sink]
     file mkdir $sink
     foreach name {bias_reference biquad_passives dvcc_biquad} {
