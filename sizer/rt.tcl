@@ -115,6 +115,24 @@ proc rt::judge {library ratios predicted} {
     }
 }
 
+# A lone R unit read in the run's own model set at one temperature, refused
+# more than 0.5 % off the flat body there. The check that the bench rt makes
+# in each corner run, where a model set that applies a body law of its own
+# reads 0.78 to 1.18 of the flat value away from 27 C.
+proc rt::judge_reading {ohms section temperature} {
+    variable tolerance
+    set unit [dict get $passives::units R]
+    if {![gmid::finite $ohms] || $ohms <= 0} {
+        error "the lone R unit reads no resistance: $ohms"
+    }
+    set flat [passives::kit_resistance [dict get $unit w] [dict get $unit l] $section $temperature 1]
+    if {abs($ohms / $flat - 1) > $tolerance} {
+        error [format "the lone R unit reads %.1f ohm at %s and %s C where the flat body gives %.1f (%.1f %% allowed), so the R(T) rewrite would apply a second body law" \
+            $ohms $section $temperature $flat [expr {100 * $tolerance}]]
+    }
+    return $flat
+}
+
 # REWRITE AGAINST A MODEL SET
 # The text is rewritten first, so that a bad line fails before any run. Each
 # model set is checked once per process.

@@ -1,0 +1,5 @@
+* R unit of the block, with the chain read from another file
+.include "biquad_passives.spice"
+.subckt runit a b
+XR1 a b 0 sky130_fd_pr__res_xhigh_po w=5.73 l=14.095
+.ends runit
