@@ -18,12 +18,12 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - ngspice drops tc1 and tc2 of the res_xhigh_po body, whose value is an expression in v(t1,t2). A 50 kOhm kit resistor reads about 51.7 to 51.8 kOhm from -40 C to 125 C, where the model card gives 58.6 and 39.0 kOhm. Every corner run sees a flat resistor, which hides the hot supply current and the fo drift.
      - high
      - Bench rt rewrites each res_xhigh_po to the body length that gives R(T) and runs the ac and supply decks. The rows q_rt, notch_depth_rt and supply_current_rt bind, and fo_all_corners is measured by rt. The simulator fault stays open as the tool row kit:res_xhigh_po_tc. Note that ngspice does apply tc1 and tc2 given on such a resistor's instance line. The kit's older ngspice model set does that with tc1 = -1.47e-3 and reads 34.99, 31.53 and 27.79 kOhm for the same resistor (tests/cases/kit_resistor_op.sp run against libs.tech/ngspice/sky130.lib.spice), while the continuous set's card has tc1 = -1.47e-3 - 5e-7 times the sheet resistance, -2.47e-3 at 2000 Ohm per square. Bench rt takes R(T) from the continuous card.
-     - kit-resistor-3 in tests/kit_resistor.test holds one kit resistor (w = 0.69 um, l = 10 um) flat within 0.5 % from -40 C to 125 C in the kit's continuous model set, which the sign-off runs load. It reads 31.51, 31.52 and 31.49 kOhm at -40, 27 and 125 C. The rewrite (``rt::rewrite`` in sizer/rt.tcl) is held by tests/rt.test: the R unit and a resistor of w = 1.0 um, l = 10 um, rewritten, read 1.1756 and 0.7843 (R unit) of their 27 C value at -40 C and 125 C in ngspice, within 1 % of the card's body and heads by hand, beside the same resistors as placed reading 0.9997 and 0.9982 (the tests named ``rt-unit-*`` and ``rt-narrow-*``). The ac and supply decks of bench rt through the rewrite are not built: pending bench:rt.
+     - kit-resistor-3 in tests/kit_resistor.test holds one kit resistor (w = 0.69 um, l = 10 um) flat within 0.5 % from -40 C to 125 C in the kit's continuous model set, which the sign-off runs load. It reads 31.51, 31.52 and 31.49 kOhm at -40, 27 and 125 C. The rewrite (``rt::rewrite`` in sizer/rt.tcl) is held by tests/rt.test: the R unit and a resistor of w = 1.0 um, l = 10 um, rewritten, read 1.1756 and 0.7843 (R unit) of their 27 C value at -40 C and 125 C in ngspice, within 1 % of the card's body and heads by hand, beside the same resistors as placed reading 0.9997 and 0.9982 (the tests named ``rt-unit-*`` and ``rt-narrow-*``). Bench rt (benches/rt.tcl) runs the ac and supply decks through the rewrite at every locked corner of the sign-off. With R(T) fo reads 267.6 kHz at -40 C and 401.8 kHz at 125 C against 314.85 kHz at tt, Q 1.0012 to 1.0050, the notch 43.82 dB at least and the current 30.84 uA at most (doc/benches.md). Before each corner's block runs, the bench reads a lone R unit in that corner's own header and refuses the run unless it lies within 0.5 % of the flat body there (``rt::judge_reading``), and rt-bench-older-set in tests/rt_bench.test shows the refusal on the kit's older model set.
    * - 2
      - Every current goes as UT/Rref and rises 1.69 times from 27 C to 125 C. A 27 uA budget becomes 45.7 uA at the hot corners, while flat-resistor runs read about 35 uA and pass.
      - high
      - The block is budgeted at about 23.5 uA at 27 C, and the sizer holds 40 uA at 125 C with R(T).
-     - The sizer predicts every current as UT over R(T) (dvcc-bias-1 and dvcc-bias-2 in tests/dvcc.test hold the factor by hand, 1.953 at ll_hot), solves the sized reference's leg current from the gm/ID tables at every corner (reference-core-4 holds its rise to T over R(T) by hand), and holds 40 uA with the leg current at three sigma: 18.06 uA at 27 C and 35.27 uA at ll_hot at the product point. tests/reference.test runs the reference through the R(T) rewrite at tt -40, 27 and 125 C and ll 125 C against n UT ln K / R(T) by hand and the sizer (reference-rt-1 to -3, 0.323 to 0.985 uA), and the whole block with its reference at ll and 125 C reads 35.44 uA against the sizer's 35.27 uA (reference-block-1 and -2). A sizer test at tt_hot against the rt bench and supply_current_rt at all eleven corners are not built: pending dvcc_biquad:spec:supply_current_rt and bench:rt.
+     - The sizer predicts every current as UT over R(T) (dvcc-bias-1 and dvcc-bias-2 in tests/dvcc.test hold the factor by hand, 1.953 at ll_hot), solves the sized reference's leg current from the gm/ID tables at every corner (reference-core-4 holds its rise to T over R(T) by hand), and holds 40 uA with the leg current at three sigma: 18.06 uA at 27 C and 35.27 uA at ll_hot at the product point. tests/reference.test runs the reference through the R(T) rewrite at tt -40, 27 and 125 C and ll 125 C against n UT ln K / R(T) by hand and the sizer (reference-rt-1 to -3, 0.323 to 0.985 uA), and the whole block with its reference at ll and 125 C reads 35.44 uA against the sizer's 35.27 uA (reference-block-1 and -2). On the schematic the sign-off's supply_current_rt reads 11.47 to 30.84 uA over the eleven corners (ff_hot greatest). rt-bench-tt-hot in tests/rt_bench.test runs the rt bench at tt and 125 C and holds its current within 3 % and fo within 2 % of the sizer's (30.67 uA against 30.44 uA, 401.73 kHz against 400.91 kHz). After extraction the row waits for the layout: pending dvcc_biquad:spec:supply_current_rt.
    * - 3
      - A Miller capacitor from the amplifier output to X carries a current into X that the Z outputs do not copy. With 8.6 pF the macromodel has 33 degrees of margin and misses fo (290 kHz), Q (1.22) and the notch (13.7 dB). The best 60 degree Miller design still leaves Zx(fo) at 12 % of R and a 22.6 dB notch.
      - high
@@ -38,12 +38,12 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - The first CI plan took 78 to 108 minutes on two cores, against 60, because every ngspice start loads the kit in about 5 s.
      - high
      - Runs are counted (about 150). allpass, startup and stability run at tt, ss_cold and ff_hot only, and the hd3 record is the shortest coherent one.
-     - .ci/run prints the time of every step, and the closing note of the unit-cell work gives one run pinned to two cores. With the block's ac and supply benches and two planted faults the sign-off runs 104 ngspice runs, and its step took 148 s pinned to two cores (doc/benches.md, CI time). The noise, hd3, rt, tracking, allpass and stability benches and the layout's runs are still to come.
+     - .ci/run prints the time of every step, and the closing note of the unit-cell work gives one run pinned to two cores. With the block's ac and supply benches and two planted faults the sign-off runs 104 ngspice runs, and its step took 148 s pinned to two cores (doc/benches.md, CI time). With the noise, hd3 and rt benches the sign-off step ran 159 ngspice starts and took 214 s pinned to two cores in .ci/run on 86b72d6, whose whole run took 1011 s. The tracking, allpass and stability benches and the layout's runs are still to come.
    * - 6
      - The Z1 copy and the X stage inject their current noise into R1 at n2. Small devices give about 290 uVrms at Vo2 from 1 kHz to 1 MHz, against 200 uVrms.
      - medium
      - Noise is budgeted by device group, with area and low gm/ID on the X and Z devices and their sinks rather than on the input pairs.
-     - The sizer predicts the noise at Vo2 by device group from the tables' densities: 108.2 uVrms at tt, the Z1 and Z2 stages half of it, and dvcc-filter-3 in tests/dvcc.test holds it to a .noise run of the sized schematic (110.2 uVrms) within 20 %. The densities are held at one point to .noise across a noiseless load by gmid-point-3 in tests/gmid.test. The noise bench of the sign-off with its breakdown at tt and tt_hot is not built: pending bench:noise.
+     - The sizer predicts the noise at Vo2 by device group from the tables' densities: 108.2 uVrms at tt, the Z1 and Z2 stages half of it, and dvcc-filter-3 in tests/dvcc.test holds it to a .noise run of the sized schematic (110.2 uVrms) within 20 %. The densities are held at one point to .noise across a noiseless load by gmid-point-3 in tests/gmid.test. The sign-off's noise bench reads 98.49 to 126.32 uVrms over the eleven corners on the schematic (doc/benches.md). noise-tt-total, noise-tt_hot-total, noise-tt-shares and noise-tt_hot-shares in tests/noise.test run the bench at tt and tt_hot and hold it to the sizer: 110.08 against 108.18 uVrms at tt and 126.08 against 125.14 at tt_hot, within 5 %, and the share of each device group within 5 points. At tt the Z1 stage takes 29.9 % (sizer 31.2), Z2 18.0 % (19.0), X 11.6 % (12.2), the input pairs with the mirror 31.6 % (28.5) and R1 and R2 8.8 % (9.1), while the tails and the bias lines with the reference take under 0.1 %, as the sizer's model assumes.
    * - 7
      - With tracking errors the planned connection gives a denominator that differs from equation (3) of the reference paper in the sign of the first-order alpha2 and beta2 terms of omega_o and Q. In type (f) its Q sensitivity to a2 b2 is -0.5, where equation (5) gives -1.5.
      - medium
@@ -78,12 +78,12 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - No run covers low resistors at 125 C, where the supply current is highest. The kit's low-resistor corner reads 0.850 of typical at 27 C (kit-resistor-2). Worked by hand from the card's tc1 (-2.32e-3 there, -2.47e-3 at typical) and tc2, that becomes 0.866 at 125 C, so the 35.5 uA that the budget draws at 125 C with typical resistors becomes 41.0 uA. The CI corners all use typical passives, and the flat resistor of finding 1 hides the rise in every corner run.
      - high
      - The crossing study runs the supply deck through bench rt at tt, 125 C and 1.8 V with low passives (the kit sets res and cap low together), and the sizer holds 40 uA there. With the rise of 1.69 from 27 C to 125 C of finding 2, that brings the 27 C budget at typical resistors to about 20.5 uA (40 uA / 1.69 / 1.155, by hand).
-     - kit-resistor-2 in tests/kit_resistor.test holds the low corner at 0.850 of typical, and rt-unit-ll125 in tests/rt.test the rewritten R unit at ll and 125 C at 0.7990 of its 27 C value. The sizer holds the current at ll_hot, 35.27 uA at the product point (dvcc-bias-1 holds the factor by hand), and reference-block-1 and -2 in tests/reference.test run the whole block with its reference through the rewrite at ll 125 C: 35.44 uA, under 40 uA. The block's supply bench reads at most 24.21 uA over the eleven corners on the schematic, with the resistor flat (doc/benches.md). The crossing study and the supply deck through the rewrite are not built: pending study:crossings and bench:rt.
+     - kit-resistor-2 in tests/kit_resistor.test holds the low corner at 0.850 of typical, and rt-unit-ll125 in tests/rt.test the rewritten R unit at ll and 125 C at 0.7990 of its 27 C value. The sizer holds the current at ll_hot, 35.27 uA at the product point (dvcc-bias-1 holds the factor by hand), and reference-block-1 and -2 in tests/reference.test run the whole block with its reference through the rewrite at ll 125 C: 35.44 uA, under 40 uA. The block's supply bench reads at most 24.21 uA over the eleven corners on the schematic, with the resistor flat (doc/benches.md). Through bench rt the supply deck reads 30.84 uA at most at the locked corners (ff_hot), and rt-bench-ll-hot in tests/rt_bench.test runs the rt bench at ll and 125 C: 35.44 uA against the sizer's 35.27 uA, and fo 526.71 kHz against 524.78 kHz. rt-bench-ll-hot-limit holds that current under 40 uA. The crossing study is not run: pending study:crossings.
    * - 14
      - ngspice gives a resistor whose value is an expression in node voltages no noise unless its instance line sets noisy=1, and the kit's res_xhigh_po body is such a resistor. In .noise one kit resistor of 31.5 kOhm gives 1.75 nV/sqrt(Hz) at 27 C, the thermal noise of its two 92 Ohm heads alone, against 22.9 nV/sqrt(Hz) for the whole resistor. The noise bench would leave out the 33 uVrms (about 38 uVrms at 125 C) that R1 and R2 add at Vo2 by the first noise estimate, so a reading of 198 uVrms could stand for about 202 uVrms.
      - high
      - The kit's instance line can't be changed, so the noise bench adds the body's 4kT/R to every res_xhigh_po of the netlist under test, as a noise current between its terminals copied from an unloaded plain resistor of the body value. One resistor alone is held to 4kT/R.
-     - kit-resistor-4 in tests/kit_resistor.test holds the kit resistor's density to that of its heads within 2 %. ``ngspice::body_noise`` adds the source, and kit-resistor-8 and -9 hold one resistor alone (w = 0.69 um and the R unit) to 4kT/R of the whole resistor within 5 % at tt and 27 C, tt and 125 C and ll; it reads 0.6 to 1.1 % high, because the copied current also flows through the heads. The noise bench of the sign-off is not built: pending bench:noise and dvcc_biquad:spec:noise_lp.
+     - kit-resistor-4 in tests/kit_resistor.test holds the kit resistor's density to that of its heads within 2 %. ``ngspice::body_noise`` adds the source, and kit-resistor-8 and -9 hold one resistor alone (w = 0.69 um and the R unit) to 4kT/R of the whole resistor within 5 % at tt and 27 C, tt and 125 C and ll; it reads 0.6 to 1.1 % high, because the copied current also flows through the heads. The noise bench of the sign-off (benches/noise.tcl) adds the same source to every res_xhigh_po of the netlist under test, at the resistor corner that the run's header loads, before it runs .noise, and R1 and R2 take 8.8 % of the output noise power at tt. noise_lp after extraction waits for the layout: pending dvcc_biquad:spec:noise_lp.
    * - 15
      - A 1 % Zx rule needs a loop gain of 100 at fo and a crossover near 32 MHz, above the n3 pole at fo C2/Cn3 (21 MHz for 150 fF). A two-pole model gives 44 degrees of margin, and 32 degrees with 300 fF.
      - high
@@ -114,7 +114,7 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - The current table put the bias distribution at 0.5 uA, while the probes fed 7 uA of bias legs that the plan mirrors 1:4 (1.75 uA). With the probes' 16.8 uA the block comes to 20.05 uA at 27 C and 39.1 uA at 125 C with low resistors, 2 % under the row. A hot-current check made from UT/R by the sizer's own formula could not fail.
      - high
      - The table follows the probe figures and states how thin the margin is. The hot current is checked by simulating the DVCC with its reference through the rt rewrite at 125 C with low resistors, beside the sizer's prediction.
-     - The sizer's current comes from its own devices, bias legs and sized reference (doc/reference.md): 18.06 uA at 27 C and 35.27 uA at ll_hot at the product point, 37.2 uA with the leg current at three sigma. reference-block-1 in tests/reference.test simulates the DVCC with its reference and passives through the rt rewrite at ll and 125 C and holds the whole current from vdd (35.44 uA) to the sizer within 10 %, and reference-block-2 holds it under 40 uA.
+     - The sizer's current comes from its own devices, bias legs and sized reference (doc/reference.md): 18.06 uA at 27 C and 35.27 uA at ll_hot at the product point, 37.2 uA with the leg current at three sigma. reference-block-1 in tests/reference.test simulates the DVCC with its reference and passives through the rt rewrite at ll and 125 C and holds the whole current from vdd (35.44 uA) to the sizer within 10 %, and reference-block-2 holds it under 40 uA. rt-bench-ll-hot in tests/rt_bench.test reads the same point through the sign-off's rt bench, 35.44 uA against the sizer's 35.27 uA within 3 %.
    * - 21
      - The DVCC sizing's second simulation compares noise with the resistor noise source of case 14, which nothing built yet, and needs flicker densities.
      - high
@@ -155,6 +155,6 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - The hd3 floor was a clean sine through a linear element, which carries no solver error and reads far below any circuit, so the check could not fail.
      - high
      - The floor comes from the circuit: the run at half amplitude and at a tenfold tighter reltol.
-     - Not built: pending bench:hd3.
+     - Bench hd3 (benches/hd3.sp with benches/hd3.tcl) runs at full amplitude, at half amplitude and at reltol 1e-4 in one ngspice start, and reports the reading as the floor when it does not fall by 12 +/- 2 dB at half amplitude or moves by more than 1 dB with reltol. The plan gives the fall as 6 dB, but a cubic term's HD3 = a3 A^2 / (4 a1) falls by 12 dB in dBc (the harmonic's own level by 18 dB), and a floor of fixed level rises by 6 dB in dBc. hd3-cubic60 and hd3-cubic80 in tests/hd3.test run the bench's deck on a stand-in block whose Vo2 has a known cubic term and read -60.02 and -80.00 dBc against -60.03 and -80.00 by hand, falling by 12.02 and 12.04 dB, and hd3-linear shows a linear stand-in reported as the floor. On the block the sign-off reads -108.98 dBc at most (sf_cold), a fall of 12.3 to 13.3 dB at every corner and a floor 34 to 47 dB under the reading (doc/benches.md).
 
 The reviewers also worked these cases and found no fault: the connection reproduces equation (1) for all four inputs and three outputs, the allpass point of 450.16 kHz at Q = 1.414 is right, the input-pair tail keeps at least 0.10 V at fs and -40 C with a 0.8 V input, HD3 at 10 kHz has a large margin, and a shorted reference resistor alone draws 35 to 41 uA.

@@ -44,14 +44,31 @@ Every bench of the block instantiates it alone with 50 fF on each output and rea
 |---|---|---|---|
 | ac (benches/ac.sp, read by benches/ac.tcl) | vin1 = vin3 = 1 V AC around vcm, vin2 = vin4 = vcm | fo_khz and q of the pole pair fitted to Vo1 and Vo2 in a sweep of 10 kHz to 10 MHz at 50 points per decade, over the points within a factor of 2 of fo; notch_db, Vo1 at 100 Hz over Vo1 at the fitted fo, interpolated in a sweep of 1000 points per decade from 100 kHz to 1 MHz; fo90_khz and notch90_db, the -90 degree point of Vo2 against its 100 Hz phase and the notch there, for comparison alone | all eleven, and 40 tt mismatch samples for notch_depth_mc |
 | supply (benches/supply.sp) | every input at vcm, operating point | idd_ua, all current from vdd | all eleven |
+| noise (benches/noise.tcl with benches/noise.sp) | as ac, .noise at Vo2 from 1 kHz to 1 MHz at 50 points per decade, each res_xhigh_po body given its 4kT/R | vn_lp_uvrms | all eleven |
+| hd3 (benches/hd3.sp, read by benches/hd3.tcl) | as ac, a 10 kHz sine at vin1 and vin3 sized for 200 mVpp at Vo2 | hd3_lp_dbc, and hd3_floor_dbc, hd3_half_drop_db, hd3_reltol_move_db, hd3_at_floor and vo2_mvpp beside it | all eleven |
+| rt (benches/rt.tcl) | the ac and supply decks on the netlist with every res_xhigh_po body at R(T) | fo_khz, q, notch_db and idd_ua | all eleven |
 
 The fit and its notch come from the equation layer (`biquad::fit`, doc/equations.md). A missing or garbled sweep, a passband point that is not at 100 Hz, a fitted fo outside the dense sweep or a Vo2 that does not pass -90 degrees fails the bench. tests/ac.test holds the reading to synthetic responses with known poles and notch.
 
 The reference's operating point and the start-up ramp run on the three subcircuits wired as the block (doc/reference.md).
 
+### Noise
+
+The kit's res_xhigh_po body has no noise in ngspice, because its value is an expression in node voltages. benches/noise.tcl therefore copies the netlist under test with `ngspice::body_noise`, which puts each body's 4kT/R as a noise current between the resistor's terminals, and runs benches/noise.sp on the copy. The body value is taken at the resistor corner that the run's header loads (`bench::section` in benches/command.tcl reads it from the header's `.lib` line or its res parameter file, and refuses a header that names none or two). The deck prints the integrated output noise and the summary of every noise generator into totals.txt. The device totals there must add up to the whole within 1 % in power, so that a generator counted as a device fails the bench. `noise_bench::shares` sorts the device totals into the groups that the sizer budgets (the Z1, Z2 and X output stages with their sinks and degeneration, the input pairs with the mirror load, the tails, R1 and R2, and the bias lines with the reference).
+
+### HD3
+
+The deck sets the input amplitude from the gain at 10 kHz so that Vo2 swings 200 mVpp, lets one period settle and writes the next two on a step of 0.2 us, then runs again at half the amplitude and again at full amplitude with reltol tightened from the default 1e-3 to 1e-4. One ngspice start holds the three runs, and each keeps the sample's mismatch. benches/hd3.tcl reads each record by a DFT over exactly its whole periods. A record that does not start after whole periods, does not span whole periods at one step, is missing or garbled, or whose largest line up to the fifth harmonic is not the 10 kHz tone fails the bench, as does a swing more than 5 % off 200 mVpp (100 mVpp at half amplitude).
+
+The third harmonic of the block lies over 60 dB under the row, near where a transient run stops resolving it, so the bench tells the circuit's harmonic from the run's floor. A true cubic term gives HD3 = a3 A^2 / (4 a1), which falls by 12 dB in dBc at half the amplitude, and it stays when reltol is tightened. The floor figure is the larger of two estimates of what is no cubic term: the third harmonic at full amplitude less eight times that at half, over seven (which returns exactly a floor of fixed level), and its change with reltol. Where the reading falls by 12 +/- 2 dB at half amplitude and moves by 1 dB or less with reltol, it is the figure. Otherwise the bench prints hd3_at_floor = 1 and a line that says so, and the figure is the highest of the two full-amplitude readings and the floor.
+
+### R(T)
+
+ngspice reads the res_xhigh_po body flat over temperature, so every corner run of the sign-off sees the resistor at its 27 C value (the tool row kit:res_xhigh_po_tc). benches/rt.tcl rewrites every res_xhigh_po of the netlist under test to the body length that gives the card's R(T) at the run's temperature and resistor corner (`rt::rewrite`, doc/reference.md), and runs benches/ac.sp and benches/supply.sp unchanged on the copy, with the ac reading of benches/ac.tcl. Before the block runs, a lone R unit is read in the same header and must lie within 0.5 % of the flat body at that temperature (`rt::judge_reading`), because a model set that applies the body law itself would see it twice. A netlist that is already rewritten is refused.
+
 ## Figures on the schematic
 
-The sign-off step of .ci/run on a clean clone of 6af6913 (2026-12-25, pinned to two cores, SIGNOFF OPEN) read on the schematic, with the resistor body flat as in every corner run:
+The sign-off step of .ci/run on a clean clone of 86b72d6 (2026-12-25, pinned to two cores, SIGNOFF OPEN) read on the schematic, with the resistor body flat as in every corner run (the earlier run on 6af6913 read the same figures to the last digit):
 
 | Corner | fo (kHz) | Q | Notch (dB) | -90 degree point (kHz) | Notch there (dB) | Supply (uA) |
 |---|---|---|---|---|---|---|
@@ -71,9 +88,27 @@ fo is bound at tt alone. Every corner meets q, notch_depth and supply_current. T
 
 Over the 40 tt mismatch samples of notch_depth_mc the notch reads 31.88 dB at least (sample 16), 43.71 dB on average, 58.90 dB at most and 6.46 dB sigma. fo spreads from 309.93 to 317.80 kHz (sigma 1.82 kHz) and Q from 0.9849 to 1.0203 (sigma 0.0074). The sizer's three-sigma figure for the notch is 27.14 dB.
 
+The same sign-off run read the noise, hd3 and rt benches:
+
+| Corner | Noise (uVrms) | HD3 (dBc) | HD3 floor (dBc) | HD3 fall at half amplitude (dB) | fo with R(T) (kHz) | Q with R(T) | Notch with R(T) (dB) | Supply with R(T) (uA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 110.08 | -116.59 | -158.73 | 12.53 | 314.85 | 1.0028 | 48.00 | 17.74 |
+| tt_cold | 98.75 | -115.92 | -155.17 | 12.73 | 267.69 | 1.0044 | 45.16 | 11.55 |
+| tt_hot | 126.08 | -115.78 | -161.69 | 12.35 | 401.73 | 1.0019 | 51.54 | 30.67 |
+| ss_cold | 98.82 | -116.09 | -155.02 | 12.76 | 267.66 | 1.0050 | 44.29 | 11.47 |
+| ss_hot | 126.16 | -115.86 | -161.62 | 12.36 | 401.68 | 1.0025 | 50.34 | 30.51 |
+| ff_cold | 98.69 | -115.71 | -155.09 | 12.72 | 267.71 | 1.0037 | 46.10 | 11.63 |
+| ff_hot | 126.00 | -115.68 | -161.67 | 12.35 | 401.78 | 1.0014 | 52.77 | 30.84 |
+| sf_cold | 98.49 | -108.98 | -143.43 | 13.28 | 267.57 | 1.0035 | 47.63 | 11.57 |
+| sf_hot | 125.80 | -112.75 | -154.88 | 12.53 | 401.55 | 1.0012 | 56.83 | 30.70 |
+| fs_cold | 98.96 | -119.03 | -158.87 | 12.68 | 267.76 | 1.0050 | 43.82 | 11.53 |
+| fs_hot | 126.32 | -117.15 | -164.16 | 12.32 | 401.84 | 1.0025 | 49.24 | 30.65 |
+
+Every corner meets noise_lp, hd3_lp, q_rt, notch_depth_rt and supply_current_rt on the schematic. The noise is greatest at the hot corners (126.32 uVrms at fs_hot against 200). At every corner the third harmonic fell by 12.3 to 13.3 dB at half amplitude and moved by less than 0.001 dB with reltol, and the floor lies 34 to 47 dB under the reading, so each figure is the circuit's own (hd3_at_floor = 0). With R(T) fo moves from 314.85 kHz at tt to 267.6 kHz at -40 C (-15.0 %) and 401.8 kHz at 125 C (+27.6 %), so the stretch row fo_all_corners misses at every corner but tt. The current rises to 30.84 uA at ff_hot, where the flat resistor read 24.21 uA. At tt the rewrite leaves the netlist as it is, and rt reads what ac and supply read.
+
 ## Checks outside the sign-off
 
-tests/block.test runs the benches at tt as the sign-off does and holds them to second simulations and to the equation layer. Its figures below are from `make test` in the same .ci/run.
+tests/block.test runs the ac and supply benches at tt as the sign-off does and holds them to second simulations and to the equation layer, and tests/noise.test, tests/rt_bench.test and tests/hd3.test do the same for the noise, rt and hd3 benches. The figures below are from `make test` in the .ci/run on 86b72d6.
 
 | Check | Bench | Against | Test |
 |---|---|---|---|
@@ -81,6 +116,11 @@ tests/block.test runs the benches at tt as the sign-off does and holds them to s
 | fo, Q and notch with the real reference | 314.852 kHz, 1.0028, 48.00 dB | 314.923 kHz, 1.0025, 48.24 dB with ideal bias sources of the sized currents | block-standin, 0.5 %, 1 % and 3 dB |
 | change of e from 50 fF on vo3 to 0, 150 and 500 fF | notch 41.14, 38.63 and 25.41 dB (48.00 dB at 50 fF) | the equation layer with the same capacitance at n3 | block-ac_0f, -ac_150f, -ac_500f, within 25 % of the layer's change |
 | supply current at tt | 17.739 uA | the sizer's 18.063 uA | block-supply, 5 % |
+| noise at Vo2 at tt and tt_hot | 110.08 and 126.08 uVrms | the sizer's 108.18 and 125.14 uVrms | noise-tt-total and noise-tt_hot-total in tests/noise.test, 5 % |
+| share of each device group in the noise at tt (tt_hot) | Z1 stage 29.9 (30.8) %, Z2 18.0 (18.4) %, X 11.6 (12.0) %, input pairs and mirror 31.6 (30.0) %, R1 and R2 8.8 (8.9) %, tails, bias lines and reference under 0.1 % | the sizer's 31.2 (31.6), 19.0 (19.1), 12.2 (12.6), 28.5 (27.7) and 9.1 (9.0) %, which counts no tails or bias lines | noise-tt-shares and noise-tt_hot-shares, 5 points |
+| rt at tt and 125 C | 30.67 uA, 401.73 kHz | the sizer's 30.44 uA and 400.91 kHz | rt-bench-tt-hot in tests/rt_bench.test, 3 % and 2 % |
+| rt at ll and 125 C, low resistors | 35.44 uA, 526.71 kHz | the sizer's 35.27 uA and 524.78 kHz, and the 40 uA row | rt-bench-ll-hot and rt-bench-ll-hot-limit |
+| hd3 on a stand-in block whose Vo2 has a known cubic term | -60.02 and -80.00 dBc, falling by 12.02 and 12.04 dB at half amplitude | -60.03 and -80.00 dBc by hand | hd3-cubic60 and hd3-cubic80 in tests/hd3.test, 1 dB |
 
 .pz cannot stand in for the third-pole fit, because on the transistor-level block at tt it returned 1117 poles, 575 of them in the right half-plane, and a nearest pair at 331.7 kHz and Q = 0.90 (a run of 2026-12-25). The reference's lines read 0.0618 uA in the tail line and 0.9842 uA in the sink lines, 1.1 % and 1.6 % under the stand-in sources, which moves fo by 0.02 % and the notch by 0.24 dB. From 50 fF to 500 fF on vo3 e moves by 3.99 - 3.79j %, where the layer gives 3.98 - 4.07j %.
 
@@ -97,15 +137,16 @@ block-missized-z in tests/block.test shows the second fault at tt: beta1 = 1.083
 
 ## CI time
 
-The sign-off step of the run above took 148 s pinned to two cores, with 104 ngspice runs:
+The sign-off step of the run on 86b72d6 took 214 s pinned to two cores, with 159 ngspice starts:
 
-| Part | Runs | Plan |
+| Part | Starts | Plan |
 |---|---|---|
-| ac and supply at 11 corners | 22 | 66 for ac, rt, noise, hd3, supply and tracking |
+| ac, supply, noise and hd3 at 11 corners | 44 | 66 for ac, rt, noise, hd3, supply and tracking |
+| rt at 11 corners, the lone R unit, ac and supply each | 33 | |
 | ac mismatch samples | 40 | 40 |
 | startup at 3 corners, three runs each | 9 | 9 for allpass, startup and stability |
 | reference at 11 corners | 11 | none |
 | faults: q and notch_depth at 11 corners | 22 | 33 |
 | layout rebuilds, DRC, LVS and extraction of the block | 0 | 4 |
 
-The whole .ci/run took 1127 s, of which `make test` took 963 s.
+Each hd3 start holds its three transient runs, about 13 s at tt on one core, and each rt start about 1 s. The noise, hd3 and rt benches added about 60 s to the step against the run on 76c4e94 (142 s). The whole .ci/run took 1011 s, of which `make test` took 784 s.

@@ -54,7 +54,7 @@ When the request is type (e) with fo and Q inside the fo and q rows of the locke
 
 fo and Q are predicted at the eleven locked corners and at five more outside them: ll_hot (the kit's ll section, low resistors and low capacitors, at 125 C, where the supply current is highest) and the passive corners ll, hl, lh and hh at 27 C. The transistor corner does not move the passives, so ss, ff, sf and fs read as tt at the same temperature.
 
-Each R unit is its body and two heads from the card of the kit's continuous model set. The body follows the card's law, tc1 = -1.47e-3 - 5e-7 times the sheet resistance and tc2 = 2.7e-6 about 25 C, taken relative to its value at 27 C, where ngspice reads it. That is the R(T) that bench rt will apply (0.784 of R(27 C) at 125 C, 1.178 at -40 C). The heads keep their own law, which ngspice applies. The flat fo column is the body as ngspice runs it at every temperature, with tc1 and tc2 dropped (pending kit:res_xhigh_po_tc). The capacitor has no temperature law in the card.
+Each R unit is its body and two heads from the card of the kit's continuous model set. The body follows the card's law, tc1 = -1.47e-3 - 5e-7 times the sheet resistance and tc2 = 2.7e-6 about 25 C, taken relative to its value at 27 C, where ngspice reads it. That is the R(T) that bench rt applies (0.784 of R(27 C) at 125 C, 1.178 at -40 C). The heads keep their own law, which ngspice applies. The flat fo column is the body as ngspice runs it at every temperature, with tc1 and tc2 dropped (pending kit:res_xhigh_po_tc). The capacitor has no temperature law in the card.
 
 The passives that `tclsh sizer/size.tcl -fo 318.3e3 -q 1 -type e -out build/product` chose on 2026-12-25 for the product point, with the DVCC ideal and before the DVCC's cancellation shortens R2 (design.tcl keeps them under chosen): R1 = R2 = 10 units (50.005 kOhm), C1 = C2 = 20 units (9.998 pF), fo = 318.33 kHz (+0.011 % of the request), Q = 1.0000, R1 to R2 mismatch 0.231 % sigma.
 
@@ -286,7 +286,7 @@ The run of doc/sweep.md (2026-12-25) ended every request with status 0, 1 or 2 a
 
 - The X-port rule is unmet at the product point (3.21 % of R2 at the worst corner): pending sizer:sizing.
 - The second simulation of the DVCC feeds its bias legs from ideal sources of the testbench. The block with its reference is held to the sizer in tests/reference.test at tt 27 C and ll 125 C, and in tests/block.test at tt. The sign-off runs it at every locked corner with the resistor flat (doc/benches.md).
-- The HD3 and the tracking rows are not predicted, and the noise, tracking and stability benches of the sign-off are not built; the decks of tests/dvcc.test stand beside them.
+- The HD3 and the tracking rows are not predicted. The sign-off's noise bench reads 110.08 uVrms at tt and 126.08 uVrms at tt_hot against the sizer's 108.2 and 125.1, and its rt bench 30.67 uA and 401.73 kHz at tt_hot against the sizer's 30.44 uA and 400.91 kHz (doc/benches.md). The tracking and stability benches of the sign-off are not built, and the decks of tests/dvcc.test stand beside them.
 - The sizer takes the passives with the DVCC ideal and then sizes the DVCC, so fo at tt lands 1.1 % under the request (314.8 kHz), inside the fo row but not within the 1 % that the passives alone hold.
 - The DVCC is sized for type (e) alone. Other types get the passives without a DVCC section.
 - The passives' prediction leaves out the voltage coefficients of res_xhigh_po. The DVCC's prediction leaves out the body effect of the degenerated output devices, and the second simulation shows Re(Zx) 30 % under the sizer's figure.
