@@ -67,6 +67,25 @@ proc bench::section {header} {
     return $section
 }
 
+# NETLIST UNDER TEST
+# The text of a netlist whose res_xhigh_po a bench rewrites or gives noise.
+# Resistors in a file that it includes would pass unseen, and a netlist
+# without any would run with none of the filter's resistors handled.
+proc bench::resistor_netlist {path section} {
+    set text [read_text $path netlist]
+    if {[regexp -line -nocase {^\s*\.(include|inc|lib)\M.*$} $text line]} {
+        error "the netlist reads another file, whose resistors would pass unseen: $line"
+    }
+    set found 0
+    foreach {line instance} [ngspice::res_xhigh_po_lines $text $section] {
+        set found [expr {$found || $instance ne ""}]
+    }
+    if {!$found} {
+        error "the netlist holds no res_xhigh_po"
+    }
+    return $text
+}
+
 # The temperature of the header's one .temp line
 proc bench::temperature {header} {
     set found [regexp -all -inline -line -nocase {^\s*\.temp\s+(\S+)\s*$} $header]

@@ -23,7 +23,7 @@ proc noise_bench::run {folder header netlist} {
     file mkdir $folder
     set section [bench::section [bench::read_text $header header]]
     set noisy [bench::write_text [file join $folder noisy.spice] \
-        [ngspice::body_noise [bench::read_text $netlist netlist] $section]]
+        [ngspice::body_noise [bench::resistor_netlist $netlist $section] $section]]
     return [bench::simulate [file join $bench::root benches noise.sp] $folder [list $header $noisy] " at $section"]
 }
 

@@ -33,19 +33,7 @@ proc rt_bench::run {folder header netlist temperature} {
     }
     set where " at $section, $temperature C"
 
-    # Resistors in a file that the netlist includes would stay flat unseen
-    set text [bench::read_text $netlist netlist]
-    if {[regexp -line -nocase {^\s*\.(include|inc|lib)\M.*$} $text line]} {
-        error "the netlist reads another file, whose resistors the rewrite would miss: $line"
-    }
-    set found 0
-    foreach {line instance} [ngspice::res_xhigh_po_lines $text $section] {
-        set found [expr {$found || $instance ne ""}]
-    }
-    if {!$found} {
-        error "the netlist holds no res_xhigh_po to rewrite"
-    }
-    set rewritten [rt::rewrite $text $section $temperature]
+    set rewritten [rt::rewrite [bench::resistor_netlist $netlist $section] $section $temperature]
 
     set log [bench::simulate [lone_deck [file join $folder lone.sp]] [file join $folder lone] [list $header] $where]
     rt::judge_reading [bench::printed $log lone_ohm] $section $temperature

@@ -116,9 +116,9 @@ proc rt::judge {library ratios predicted} {
 }
 
 # A lone R unit read in the run's own model set at one temperature, refused
-# more than 0.5 % off the flat body there. The check that the bench rt makes
-# in each corner run, where a model set that applies a body law of its own
-# reads 0.78 to 1.18 of the flat value away from 27 C.
+# more than 0.5 % off the flat body there. Bench rt makes this check in each
+# corner run. The kit's older set, which applies a body law of its own, reads
+# 0.88 of the flat value at 125 C.
 proc rt::judge_reading {ohms section temperature} {
     variable tolerance
     set unit [dict get $passives::units R]

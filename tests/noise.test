@@ -296,6 +296,19 @@ test noise-command-missing-netlist {the bench command exits with 1 and a message
         [expr {$output eq "noise: no netlist at $netlist" ? "message" : $output}]
 } -result {1 CHILDSTATUS 1 message}
 
+# A netlist that reads another file, or holds no res_xhigh_po, would run with
+# resistors that have no body noise.
+foreach {name netlistName message} {
+    included included.spice {the netlist reads another file, whose resistors would pass unseen: .include "biquad_passives.spice"}
+    no-resistor no_resistor.spice {the netlist holds no res_xhigh_po}
+} {
+    test noise-refused-$name "the bench refuses: $message" -body {
+        set folder [file join $work refused_$name]
+        list [catch {noise_bench::run $folder [case header_res_nom.spice] \
+            [file join $root tests cases rt_bench $netlistName]} message] $message [file exists [file join $folder noise.log]]
+    } -result [list 1 $message 0]
+}
+
 # SUMMARY
 if {$simulated && [catch {
     setup_ok

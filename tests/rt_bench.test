@@ -153,8 +153,8 @@ test rt-bench-rewritten {a netlist that is already rewritten is refused before a
 
 # Each is refused before any deck runs
 foreach {name netlistName temperature message} {
-    included included.spice 125 {the netlist reads another file, whose resistors the rewrite would miss: .include "biquad_passives.spice"}
-    no-resistor no_resistor.spice 125 {the netlist holds no res_xhigh_po to rewrite}
+    included included.spice 125 {the netlist reads another file, whose resistors would pass unseen: .include "biquad_passives.spice"}
+    no-resistor no_resistor.spice 125 {the netlist holds no res_xhigh_po}
     temperature unit.spice 27 {the header runs at 125 C, not 27 C}
 } {
     test rt-bench-refused-$name "the bench refuses: $message" -body {

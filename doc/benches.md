@@ -54,7 +54,7 @@ The reference's operating point and the start-up ramp run on the three subcircui
 
 ### Noise
 
-The kit's res_xhigh_po body has no noise in ngspice, because its value is an expression in node voltages. benches/noise.tcl therefore copies the netlist under test with `ngspice::body_noise`, which puts each body's 4kT/R as a noise current between the resistor's terminals, and runs benches/noise.sp on the copy. The body value is taken at the resistor corner that the run's header loads (`bench::section` in benches/command.tcl reads it from the header's `.lib` line or its res parameter file, and refuses a header that names none or two). The deck prints the integrated output noise and the summary of every noise generator into totals.txt. The device totals there must add up to the whole within 1 % in power, so that a generator counted as a device fails the bench. `noise_bench::shares` sorts the device totals into the groups that the sizer budgets (the Z1, Z2 and X output stages with their sinks and degeneration, the input pairs with the mirror load, the tails, R1 and R2, and the bias lines with the reference).
+The kit's res_xhigh_po body has no noise in ngspice, because its value is an expression in node voltages. benches/noise.tcl therefore copies the netlist under test with `ngspice::body_noise`, which puts each body's 4kT/R as a noise current between the resistor's terminals, and runs benches/noise.sp on the copy. The body value is taken at the resistor corner that the run's header loads (`bench::section` in benches/command.tcl reads it from the header's `.lib` line or its res parameter file, and refuses a header that names none or two). A netlist that includes another file, whose resistors the copy would not see, or that holds no res_xhigh_po is refused. The deck prints the integrated output noise and the summary of every noise generator into totals.txt. The device totals there must add up to the whole within 1 % in power, so that a generator counted as a device fails the bench. `noise_bench::shares` sorts the device totals into the groups that the sizer budgets (the Z1, Z2 and X output stages with their sinks and degeneration, the input pairs with the mirror load, the tails, R1 and R2, and the bias lines with the reference).
 
 ### HD3
 
@@ -64,7 +64,7 @@ The third harmonic of the block lies over 60 dB under the row, near where a tran
 
 ### R(T)
 
-ngspice reads the res_xhigh_po body flat over temperature, so every corner run of the sign-off sees the resistor at its 27 C value (the tool row kit:res_xhigh_po_tc). benches/rt.tcl rewrites every res_xhigh_po of the netlist under test to the body length that gives the card's R(T) at the run's temperature and resistor corner (`rt::rewrite`, doc/reference.md), and runs benches/ac.sp and benches/supply.sp unchanged on the copy, with the ac reading of benches/ac.tcl. Before the block runs, a lone R unit is read in the same header and must lie within 0.5 % of the flat body at that temperature (`rt::judge_reading`), because a model set that applies the body law itself would see it twice. A netlist that is already rewritten is refused.
+ngspice reads the res_xhigh_po body flat over temperature, so every corner run of the sign-off sees the resistor at its 27 C value (the tool row kit:res_xhigh_po_tc). benches/rt.tcl rewrites every res_xhigh_po of the netlist under test to the body length that gives the card's R(T) at the run's temperature and resistor corner (`rt::rewrite`, doc/reference.md), and runs benches/ac.sp and benches/supply.sp unchanged on the copy, with the ac reading of benches/ac.tcl. Before the block runs, a lone R unit is read in the same header and must lie within 0.5 % of the flat body at that temperature (`rt::judge_reading`), because a model set that applies the body law itself would see it twice. A netlist that is already rewritten, one that includes another file (whose resistors the rewrite would not see), one without res_xhigh_po, and a header whose .temp is not the run's temperature are refused before any run.
 
 ## Figures on the schematic
 
