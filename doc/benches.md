@@ -149,4 +149,4 @@ The sign-off step of the run on 86b72d6 took 214 s pinned to two cores, with 159
 | faults: q and notch_depth at 11 corners | 22 | 33 |
 | layout rebuilds, DRC, LVS and extraction of the block | 0 | 4 |
 
-Each hd3 start holds its three transient runs, about 13 s at tt on one core, and each rt start about 1 s. The noise, hd3 and rt benches added about 60 s to the step against the run on 76c4e94 (142 s). The whole .ci/run took 1011 s, of which `make test` took 784 s.
+Each hd3 start holds its three transient runs, about 13 s at tt on one core, and each rt start about 1 s. The noise, hd3 and rt benches added about 70 s to the step against the run on 76c4e94 (142 s). The whole .ci/run took 1011 s, of which `make test` took 784 s.
