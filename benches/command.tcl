@@ -22,13 +22,7 @@ proc bench::environment {names} {
 }
 
 proc bench::read_text {path what} {
-    if {![file readable $path]} {
-        error "no $what at $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [join [gmid::read_lines $path $what] \n]
 }
 
 proc bench::write_text {path text} {

@@ -18,26 +18,14 @@ proc hd3::record {path} {
     if {![file readable $path]} {
         error "no record at $path"
     }
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    if {[regexp -all -inline {\S+} [lindex $lines 0]] ne {time v(vo2)}} {
+    lassign [gmid::read_wrdata $path] header rows
+    if {$header ne {time v(vo2)}} {
         error "$path holds no time and v(vo2) columns"
     }
-    set times {}
-    set values {}
-    foreach line [lrange $lines 1 end] {
-        set row [regexp -all -inline {\S+} $line]
-        if {[llength $row] != 2 || ![gmid::finite [lindex $row 0]] || ![gmid::finite [lindex $row 1]]} {
-            error "unparsed line in $path: $line"
-        }
-        lappend times [lindex $row 0]
-        lappend values [lindex $row 1]
+    if {[llength $rows] < 3} {
+        error "$path holds [llength $rows] points"
     }
-    if {[llength $times] < 3} {
-        error "$path holds [llength $times] points"
-    }
-    return [list $times $values]
+    return [list [lmap row $rows {lindex $row 0}] [lmap row $rows {lindex $row 1}]]
 }
 
 # A count of periods of the tone, refused unless whole and at least one

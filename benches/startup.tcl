@@ -11,8 +11,7 @@ namespace eval startup {
     variable band 0.05              ;# of the draw at the intended point
     variable nodeBand 0.05          ;# V, n1, n2 and n3 from vcm
 }
-source [file join $startup::root sizer ngspice.tcl]
-package require gmid
+source [file join $startup::root benches command.tcl]
 
 # FLAG
 # figures: the reference's draw at the end of the ramp run and at the
@@ -102,13 +101,6 @@ proc startup::simulate {folder name text} {
     return [ngspice::execute $deck $folder {} " at $::env(SIGNOFF_CORNER)"]
 }
 
-proc startup::printed {log name} {
-    if {![regexp -line "^$name = (\\S+)\\s*\$" $log -> value]} {
-        error "no $name in the ngspice output"
-    }
-    return [number [dict create $name $value] $name "printed"]
-}
-
 # RAMP DATA
 # Columns of wrdata with one time scale, as a list of rows of numbers.
 proc startup::rows {path columns} {
@@ -173,11 +165,7 @@ proc startup::main {} {
     variable ramp
     variable stop
     variable step
-    foreach name {CORNER DIR HEADER NETLIST} {
-        if {![info exists env(SIGNOFF_$name)] || $env(SIGNOFF_$name) eq ""} {
-            error "SIGNOFF_$name is not set"
-        }
-    }
+    bench::environment {CORNER DIR HEADER NETLIST}
     foreach name {HEADER NETLIST} {
         set env(SIGNOFF_$name) [file normalize $env(SIGNOFF_$name)]
     }
@@ -195,7 +183,7 @@ proc startup::main {} {
         {op "let ng = v(xref.ng)" "let pg = v(xref.pg)" "let src = v(xref.src)" "print ng pg src"}]]
     set nodesets {}
     foreach node {ng pg src} {
-        lappend nodesets "v(xref.$node)=[printed $log $node]"
+        lappend nodesets "v(xref.$node)=[bench::printed $log $node]"
     }
     foreach node {n1 n2 n3} {
         lappend nodesets "v($node)=$vcm"
@@ -204,7 +192,7 @@ proc startup::main {} {
     # INTENDED OPERATING POINT
     set log [simulate $folder intended [deck "intended operating point" "Vdd vdd 0 {vdd}" \
         [list ".nodeset [join $nodesets]"] {op "let draw = i(vref)" "print draw"}]]
-    set intended [printed $log draw]
+    set intended [bench::printed $log draw]
 
     # RAMP
     # The run starts from the operating point at 0 V, with no nodeset.

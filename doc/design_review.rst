@@ -155,6 +155,6 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - The hd3 floor was a clean sine through a linear element, which carries no solver error and reads far below any circuit, so the check could not fail.
      - high
      - The floor comes from the circuit: the run at half amplitude and at a tenfold tighter reltol.
-     - Bench hd3 (benches/hd3.sp with benches/hd3.tcl) runs at full amplitude, at half amplitude and at reltol 1e-4 in one ngspice start, and reports the reading as the floor when it does not fall by 12 +/- 2 dB at half amplitude or moves by more than 1 dB with reltol. The plan gives the fall as 6 dB, but a cubic term's HD3 = a3 A^2 / (4 a1) falls by 12 dB in dBc (the harmonic's own level by 18 dB), and a floor of fixed level rises by 6 dB in dBc. hd3-cubic60 and hd3-cubic80 in tests/hd3.test run the bench's deck on a stand-in block whose Vo2 has a known cubic term and read -60.02 and -80.00 dBc against -60.03 and -80.00 by hand, falling by 12.02 and 12.04 dB, and hd3-linear shows a linear stand-in reported as the floor. On the block the sign-off reads -108.98 dBc at most (sf_cold), a fall of 12.3 to 13.3 dB at every corner and a floor 34 to 47 dB under the reading (doc/benches.md).
+     - Bench hd3 (benches/hd3.sp with benches/hd3.tcl) runs at full amplitude, at half amplitude and at reltol 1e-4 in one ngspice start, and reports the reading as the floor when it does not fall by 12 +/- 2 dB at half amplitude or moves by more than 1 dB with reltol. The plan gives the fall as 6 dB, but a cubic term's HD3 = a3 A^2 / (4 a1) falls by 12 dB in dBc (the harmonic's own level by 18 dB), and a floor of fixed level rises by 6 dB in dBc. hd3-cubic60 and hd3-cubic80 in tests/hd3.test run the bench's deck on a stand-in block whose Vo2 has a known cubic term and read -60.02 and -80.00 dBc against -60.00 and -80.00 from a3 A^2 / (4 a1), falling by 12.02 and 12.04 dB (a run of tests/hd3.test alone on 2026-12-25, which prints them), and hd3-linear shows a linear stand-in reported as the floor. On the block the sign-off reads -108.98 dBc at most (sf_cold), a fall of 12.3 to 13.3 dB at every corner and a floor 34 to 47 dB under the reading (doc/benches.md).
 
 The reviewers also worked these cases and found no fault: the connection reproduces equation (1) for all four inputs and three outputs, the allpass point of 450.16 kHz at Q = 1.414 is right, the input-pair tail keeps at least 0.10 V at fs and -40 C with a 0.8 V input, HD3 at 10 kHz has a large margin, and a shorted reference resistor alone draws 35 to 41 uA.

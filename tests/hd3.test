@@ -295,22 +295,27 @@ test hd3-record-missing "a missing record fails" -setup {
     file delete -force $folder
 } -returnCodes error -match glob -result {no record at *full.txt}
 
-foreach {label header} {vo1 " time v(vo1)" frequency " frequency v(vo2)" extra " time v(vo2) v(vo1)" none ""} {
+foreach {label header message} {
+    vo1 " time v(vo1)" {*full.txt holds no time and v(vo2) columns}
+    frequency " frequency v(vo2)" {*full.txt holds no time and v(vo2) columns}
+    extra " time v(vo2) v(vo1)" {line 2 of *full.txt has 2 fields, not 3}
+    none "" {line 2 of *full.txt has 2 fields, not 0}
+} {
     test hd3-record-header-$label "a record with a header of $label fails" -body {
         record_text "$header\n$goodRows\n"
-    } -returnCodes error -match glob -result {*full.txt holds no time and v(vo2) columns}
+    } -returnCodes error -match glob -result $message
 }
 
-foreach {label row} {
-    unit " 1.750000000000e-04  9.0e-01V"
-    nan " 1.750000000000e-04  nan"
-    short " 1.750000000000e-04"
-    long " 1.750000000000e-04  9.0e-01  9.0e-01"
-    blank ""
+foreach {label row message} {
+    unit " 1.750000000000e-04  9.0e-01V" {line 3 of *full.txt: '9.0e-01V' is not a number}
+    nan " 1.750000000000e-04  nan" {line 3 of *full.txt: 'nan' is not a number}
+    short " 1.750000000000e-04" {line 3 of *full.txt has 1 fields, not 2}
+    long " 1.750000000000e-04  9.0e-01  9.0e-01" {line 3 of *full.txt has 3 fields, not 2}
+    blank "" {line 3 of *full.txt has 0 fields, not 2}
 } {
     test hd3-record-row-$label "a record with a row of $label fails" -body {
         record_text " time v(vo2)\n[lindex [split $goodRows \n] 0]\n$row\n[lindex [split $goodRows \n] 1]\n"
-    } -returnCodes error -match glob -result "unparsed line in *full.txt: $row"
+    } -returnCodes error -match glob -result $message
 }
 
 test hd3-record-short "a record of two points fails" -body {
@@ -420,6 +425,20 @@ foreach {label full half tight message} {
     test hd3-judge-swing-$label "judge refuses the $label record's swing" -body {
         hd3::judge [tone_spectrum $full -80] [tone_spectrum $half -92] [tone_spectrum $tight -80]
     } -returnCodes error -result $message
+}
+
+# SUMMARY
+if {![info exists simulationError]} {
+    foreach name {cubic60 cubic80 linear} {
+        if {[catch {run_judged $name} judged]} {
+            puts "no summary of the $name run: $judged"
+            continue
+        }
+        set expected [expr {[dict get $cubics $name] == 0 ? "no cubic term" : [format "%.2f dBc from a3 A^2 / (4 a1)" [expected_dbc [dict get $cubics $name]]]}]
+        puts [format "hd3 stand-in %s: %.2f dBc against %s, fell %.2f dB at half amplitude, moved %.3f dB with reltol, floor %.2f dBc, at floor %d" \
+            $name [dict get $judged figure] $expected \
+            [dict get $judged fell] [dict get $judged moved] [dict get $judged floor] [dict get $judged at_floor]]
+    }
 }
 
 file delete -force $simulationFolder

@@ -108,7 +108,7 @@ Every corner meets noise_lp, hd3_lp, q_rt, notch_depth_rt and supply_current_rt 
 
 ## Checks outside the sign-off
 
-tests/block.test runs the ac and supply benches at tt as the sign-off does and holds them to second simulations and to the equation layer, and tests/noise.test, tests/rt_bench.test and tests/hd3.test do the same for the noise, rt and hd3 benches. The figures below are from `make test` in the .ci/run on 86b72d6.
+tests/block.test runs the ac and supply benches at tt as the sign-off does and holds them to second simulations and to the equation layer, and tests/noise.test, tests/rt_bench.test and tests/hd3.test do the same for the noise, rt and hd3 benches. The figures below are from `make test` in the .ci/run on 86b72d6, apart from the hd3 row, which that run did not print.
 
 | Check | Bench | Against | Test |
 |---|---|---|---|
@@ -120,7 +120,7 @@ tests/block.test runs the ac and supply benches at tt as the sign-off does and h
 | share of each device group in the noise at tt (tt_hot) | Z1 stage 29.9 (30.8) %, Z2 18.0 (18.4) %, X 11.6 (12.0) %, input pairs and mirror 31.6 (30.0) %, R1 and R2 8.8 (8.9) %, tails, bias lines and reference under 0.1 % | the sizer's 31.2 (31.6), 19.0 (19.1), 12.2 (12.6), 28.5 (27.7) and 9.1 (9.0) %, which counts no tails or bias lines | noise-tt-shares and noise-tt_hot-shares, 5 points |
 | rt at tt and 125 C | 30.67 uA, 401.73 kHz | the sizer's 30.44 uA and 400.91 kHz | rt-bench-tt-hot in tests/rt_bench.test, 3 % and 2 % |
 | rt at ll and 125 C, low resistors | 35.44 uA, 526.71 kHz | the sizer's 35.27 uA and 524.78 kHz, and the 40 uA row | rt-bench-ll-hot and rt-bench-ll-hot-limit |
-| hd3 on a stand-in block whose Vo2 has a known cubic term | -60.02 and -80.00 dBc, falling by 12.02 and 12.04 dB at half amplitude | -60.03 and -80.00 dBc by hand | hd3-cubic60 and hd3-cubic80 in tests/hd3.test, 1 dB |
+| hd3 on a stand-in block whose Vo2 has a known cubic term | -60.02 and -80.00 dBc, falling by 12.02 and 12.04 dB at half amplitude (printed by tests/hd3.test, a run of 2026-12-25 alone) | -60.00 and -80.00 dBc from a3 A^2 / (4 a1) | hd3-cubic60 and hd3-cubic80 in tests/hd3.test, 1 dB |
 
 .pz cannot stand in for the third-pole fit, because on the transistor-level block at tt it returned 1117 poles, 575 of them in the right half-plane, and a nearest pair at 331.7 kHz and Q = 0.90 (a run of 2026-12-25). The reference's lines read 0.0618 uA in the tail line and 0.9842 uA in the sink lines, 1.1 % and 1.6 % under the stand-in sources, which moves fo by 0.02 % and the notch by 0.24 dB. From 50 fF to 500 fF on vo3 e moves by 3.99 - 3.79j %, where the layer gives 3.98 - 4.07j %.
 
