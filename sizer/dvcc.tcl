@@ -237,6 +237,16 @@ proc dvcc::zx {operating frequency} {
         [expr {$omega * [dict get $operating gate_load] / $product}]]
 }
 
+# The requirements' X-port error 1/(gm R2), gm being the X port's
+# low-frequency transconductance, read as Re(Zx) at 1 kHz over R2 in %.
+# It is reported beside |Zx(fo)| and judges nothing.
+proc dvcc::x_error {operating r2} {
+    if {![gmid::finite $r2] || $r2 <= 0} {
+        error "R2 must be a positive number of ohms, not: $r2"
+    }
+    return [expr {100 * [lindex [zx $operating 1e3] 0] / $r2}]
+}
+
 # Node capacitances and conductances of the notch budget. R1 and R2 put a
 # third of their substrate capacitance at n2 and n3, a Y gate half of its own,
 # because the pair's source follows it.
@@ -268,12 +278,11 @@ proc dvcc::loop {operating terms r2} {
     variable pi
     set dc [expr {[dict get $operating gain] * [dict get $operating gm_effective]
         / (1.0 / $r2 + [dict get $terms Gn3])}]
-    set dominant [expr {1.0 / (2 * $pi * [dict get $operating output_resistance] * [dict get $operating gate_load])}]
+    set parts [x_parts $operating]
+    dict with parts {}
     set node [expr {(1.0 / $r2 + [dict get $terms Gn3]) / (2 * $pi * [dict get $terms Cn3])}]
-    set mirror [expr {[dict get $operating mirror_pole] / (2 * $pi)}]
     set poles [list $dominant $node $mirror]
-    set zeros [list [expr {2 * $mirror}]]
-    set late [expr {3 * [dict get $operating output ft]}]
+    set zeros [list $zero]
 
     set magnitude {apply {{dc poles zeros frequency} {
         set value $dc
@@ -310,6 +319,71 @@ proc dvcc::loop {operating terms r2} {
     set phase [expr {$phase - atan($crossover / $late)}]
     return [dict create crossover $crossover margin [expr {180 + $phase * 180 / $pi}] \
         dominant $dominant node $node mirror $mirror dc $dc]
+}
+
+# The X port's own poles and zeros in Hz: the amplifier's dominant pole, the
+# mirror's pole and its zero at twice it, and the output device's late zero,
+# in the right half plane.
+proc dvcc::x_parts {operating} {
+    variable pi
+    set mirror [expr {[dict get $operating mirror_pole] / (2 * $pi)}]
+    return [dict create \
+        dominant [expr {1.0 / (2 * $pi * [dict get $operating output_resistance] * [dict get $operating gate_load])}] \
+        mirror $mirror zero [expr {2 * $mirror}] late [expr {3 * [dict get $operating output ft]}]]
+}
+
+# IMPEDANCE AT VO3
+# The closed-loop X port with the parts of the loop: 1/Zx is gmB Ro gm_eff
+# over the dominant pole and the mirror's doublet, times the late zero, so
+# that below a tenth of the mirror it is dvcc::zx. Returns Zx as
+# {real imaginary}.
+proc dvcc::x_impedance {operating frequency} {
+    set parts [x_parts $operating]
+    dict with parts {}
+    set ratio [list 1.0 0.0]
+    foreach {value kind} [list $dominant pole $mirror pole $zero zero $late late] {
+        set factor [list 1.0 [expr {$frequency / $value}]]
+        switch $kind {
+            pole {set ratio [::math::complexnumbers::* $ratio $factor]}
+            zero {set ratio [::math::complexnumbers::/ $ratio $factor]}
+            late {set ratio [::math::complexnumbers::/ $ratio [list 1.0 [expr {-$frequency / $value}]]]}
+        }
+    }
+    set product [expr {[dict get $operating gm_b] * [dict get $operating output_resistance]
+        * [dict get $operating gm_effective]}]
+    return [::math::complexnumbers::/ $ratio [list $product 0.0]]
+}
+
+# The impedance at vo3 of the block in type (e) with every input at AC
+# ground, in ohms as {real imaginary}: a current into vo3 leaves through R2
+# and the node, or through the X port, whose current Ix the Z outputs put
+# into n2 and n1, V1 = b2 Ix / Y1 and V2 = b1 Ix / Y2. With
+# W = a1 b1 / Y2 - a2 b2 / Y1 - Zx the X port holds V3 = W Ix, and
+# Z = W / (W Y3 - 1), with Y3 = G2 + Gn3 + j omega Cn3. The node terms are
+# those of the notch budget; their Zx is not used.
+proc dvcc::vo3_impedance {operating terms design frequency} {
+    variable pi
+    biquad::checked $design
+    set terms [biquad::terms [dict merge {Zx {0.0 0.0}} $terms]]
+    if {![gmid::finite $frequency] || $frequency <= 0} {
+        error "the impedance at vo3 needs a frequency above 0, not: $frequency"
+    }
+    set omega [expr {2 * $pi * $frequency}]
+    set y1 [list [dict get $terms Gn1] [expr {$omega * ([dict get $design C2] + [dict get $terms Cn1])}]]
+    set y2 [list [expr {[dict get $design G1] + [dict get $terms Gn2]}] \
+        [expr {$omega * ([dict get $design C1] + [dict get $terms Cn2])}]]
+    set y3 [list [expr {[dict get $design G2] + [dict get $terms Gn3]}] [expr {$omega * [dict get $terms Cn3]}]]
+    set one {1.0 0.0}
+    set w [::math::complexnumbers::- \
+        [::math::complexnumbers::- \
+            [::math::complexnumbers::/ [list [expr {[dict get $design a1] * [dict get $design b1]}] 0.0] $y2] \
+            [::math::complexnumbers::/ [list [expr {[dict get $design a2] * [dict get $design b2]}] 0.0] $y1]] \
+        [x_impedance $operating $frequency]]
+    set denominator [::math::complexnumbers::- [::math::complexnumbers::* $w $y3] $one]
+    if {[::math::complexnumbers::mod $denominator] == 0} {
+        error "the impedance at vo3 is unbounded at $frequency Hz"
+    }
+    return [::math::complexnumbers::/ $w $denominator]
 }
 
 # NOISE
@@ -622,6 +696,7 @@ proc dvcc::at_corner {sizing passives corner flat} {
         fo [dict get $notch fo] q [dict get $notch q] e $e \
         notch [biquad::depth [expr {[::math::complexnumbers::mod $e] + [dict get $rules model]}]] \
         zx $zx zx_pct [expr {100 * [::tcl::mathfunc::hypot {*}$zx] / [dict get $design R2]}] \
+        x_error_pct [x_error $operating [dict get $design R2]] \
         crossover [dict get $loop crossover] margin [dict get $loop margin] \
         {*}$currents \
         headroom [dict get $operating headroom] \
@@ -905,6 +980,7 @@ proc dvcc::judge {sizing passives corners} {
     }
 
     set worstZx 0.0
+    set worstXError 0.0
     set leastMargin 180.0
     set leastClassA 1.0
     set leastHeadroom {}
@@ -912,6 +988,7 @@ proc dvcc::judge {sizing passives corners} {
     dict for {name figure} $figures {
         dict for {mode values} $figure {
             set worstZx [expr {max($worstZx, [dict get $values zx_pct])}]
+            set worstXError [expr {max($worstXError, [dict get $values x_error_pct])}]
             set leastMargin [expr {min($leastMargin, [dict get $values margin])}]
             set worstCurrent [expr {max($worstCurrent, [dict get $values current])}]
             set leastClassA [expr {min($leastClassA, [dict get $values headroom class_a])}]
@@ -936,7 +1013,7 @@ proc dvcc::judge {sizing passives corners} {
         class_a [expr {1e6 * $leastClassA}] current [expr {1e6 * $worstCurrent * [spread]}] \
         notch $leastNotch notch_mc $mc noise $worstNoise]]
     return [dict create figures $figures random $random notch_mc $mc noise $noise misses $misses \
-        worst_zx_pct $worstZx least_margin $leastMargin least_headroom $leastHeadroom \
+        worst_zx_pct $worstZx worst_x_error_pct $worstXError least_margin $leastMargin least_headroom $leastHeadroom \
         worst_current $worstCurrent held_current [expr {$worstCurrent * [spread]}] least_notch $leastNotch worst_noise $worstNoise least_class_a $leastClassA]
 }
 

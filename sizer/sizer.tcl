@@ -192,7 +192,8 @@ proc sizer::design {type fo q candidates limits} {
         set judged [dict get $found judged]
         dict for {name figures} [dict get $judged figures] {
             foreach {key mode figure} {
-                fo rt fo q rt q notch rt notch current rt current zx_pct rt zx_pct margin rt margin
+                fo rt fo q rt q notch rt notch current rt current zx_pct rt zx_pct
+                x_error_pct rt x_error_pct margin rt margin
                 fo_flat flat fo q_flat flat q notch_flat flat notch current_flat flat current
             } {
                 dict set corners $name $key [dict get $figures $mode $figure]
@@ -319,12 +320,14 @@ proc sizer::dvcc_section {found} {
         random [dict get $judged random] \
         notch_mc [dict get $judged notch_mc] \
         typical [dict create zx [dict get $typical zx] zx_pct [dict get $typical zx_pct] \
+            x_error_pct [dict get $typical x_error_pct] \
             crossover [dict get $typical crossover] margin [dict get $typical margin] \
             dvcc_current [dict get $typical dvcc_current] bias_current [dict get $typical bias_current] \
             reference_current [dict get $typical reference_current] current [dict get $typical current] \
             amplifier [dict get $typical amplifier] headroom [dict get $typical headroom] \
             noise [dict get $judged noise tt]] \
-        worst [dict create zx_pct [dict get $judged worst_zx_pct] margin [dict get $judged least_margin] \
+        worst [dict create zx_pct [dict get $judged worst_zx_pct] x_error_pct [dict get $judged worst_x_error_pct] \
+            margin [dict get $judged least_margin] \
             headroom [dict get $judged least_headroom] current [dict get $judged worst_current]] \
         misses [dict get $judged misses] \
         screened [llength [dict get $found screened]] \
@@ -346,7 +349,7 @@ proc sizer::write {design folder generator} {
 
     # files of an earlier type (e) design would stand beside this one
     if {![dict size [dict get $design dvcc]]} {
-        foreach name {dvcc.spice bias_reference.spice biquad_passives.spice dvcc_biquad.spice tiles.tcl} {
+        foreach name {dvcc.spice bias_reference.spice biquad_passives.spice dvcc_biquad.spice dvcc_biquad_allpass.spice tiles.tcl} {
             file delete [file join $folder $name]
         }
     }
@@ -468,8 +471,9 @@ proc sizer::report_dvcc {design channel} {
         {*}[lmap value [dict get $section bias_lines] {expr {1e6 * $value}}]]
     set typical [dict get $section typical]
     lassign [dict get $typical zx] real imaginary
-    puts $channel [format "at tt and 27 C: Zx(fo) %.0f + j%.0f Ohm (%.2f %% of R2), crossover %.2f MHz, margin %.1f degrees" \
-        $real $imaginary [dict get $typical zx_pct] [expr {[dict get $typical crossover] / 1e6}] [dict get $typical margin]]
+    puts $channel [format "at tt and 27 C: Zx(fo) %.0f + j%.0f Ohm (%.2f %% of R2), X-port error 1/(gm R2) %.2f %%, crossover %.2f MHz, margin %.1f degrees" \
+        $real $imaginary [dict get $typical zx_pct] [dict get $typical x_error_pct] \
+        [expr {[dict get $typical crossover] / 1e6}] [dict get $typical margin]]
     puts $channel [format "current %.2f uA: DVCC %.2f, bias legs %.3f, reference core %.2f" \
         [expr {1e6 * [dict get $typical current]}] [expr {1e6 * [dict get $typical dvcc_current]}] \
         [expr {1e6 * [dict get $typical bias_current]}] [expr {1e6 * [dict get $typical reference_current]}]]
@@ -487,17 +491,19 @@ proc sizer::report_dvcc {design channel} {
     }
     set worst [dict get $section worst]
     lassign [dict get $worst headroom] corner part headroom
-    puts $channel [format "worst corners: Zx %.2f %% of R2, margin %.1f degrees, headroom %.3f V (%s at %s), current %.2f uA" \
-        [dict get $worst zx_pct] [dict get $worst margin] $headroom $part $corner [expr {1e6 * [dict get $worst current]}]]
+    puts $channel [format "worst corners: Zx %.2f %% of R2, X-port error %.2f %%, margin %.1f degrees, headroom %.3f V (%s at %s), current %.2f uA" \
+        [dict get $worst zx_pct] [dict get $worst x_error_pct] [dict get $worst margin] $headroom $part $corner \
+        [expr {1e6 * [dict get $worst current]}]]
     puts $channel ""
-    puts $channel [format "%-8s %9s %7s %8s %8s %8s %9s %9s" corner "fo kHz" Q "notch dB" "Zx %" "margin" "I uA" "noise uV"]
+    puts $channel [format "%-8s %9s %7s %8s %8s %8s %8s %9s %9s" corner "fo kHz" Q "notch dB" "Zx %" "1/gmR %" \
+        "margin" "I uA" "noise uV"]
     dict for {name figures} [dict get $design predicted] {
-        puts $channel [format "%-8s %9.2f %7.4f %8.1f %8.2f %8.1f %9.2f %9.1f" $name \
+        puts $channel [format "%-8s %9.2f %7.4f %8.1f %8.2f %8.2f %8.1f %9.2f %9.1f" $name \
             [expr {[dict get $figures fo] / 1e3}] [dict get $figures q] [dict get $figures notch] \
-            [dict get $figures zx_pct] [dict get $figures margin] [expr {1e6 * [dict get $figures current]}] \
-            [expr {1e6 * [dict get $figures noise]}]]
+            [dict get $figures zx_pct] [dict get $figures x_error_pct] [dict get $figures margin] \
+            [expr {1e6 * [dict get $figures current]}] [expr {1e6 * [dict get $figures noise]}]]
     }
-    puts $channel "Figures with R(T); currents through the sized reference; noise at the flat body."
+    puts $channel "Figures with R(T); Zx at fo and the X-port error 1/(gm R2) as Re(Zx) at 1 kHz, both over R2; currents through the sized reference; noise at the flat body."
 }
 
 proc sizer::report_reference {design channel} {

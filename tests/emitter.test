@@ -60,19 +60,80 @@ test emitter-block-wiring {type (e): Y1 and Z1 at vo2, Y2 and Z2 at vo1, X at vo
 # subcircuits, with no multiplier.
 test emitter-kit-only {every instance is a kit device or an own subcircuit, one per unit} -body {
     set others {}
-    foreach name {dvcc.spice bias_reference.spice biquad_passives.spice dvcc_biquad.spice} {
+    foreach name {dvcc.spice bias_reference.spice biquad_passives.spice dvcc_biquad.spice dvcc_biquad_allpass.spice} {
         foreach line [spice_lines $name] {
             set fields [regexp -all -inline {\S+} $line]
             set model [lindex [lmap field $fields {expr {[string match *=* $field] ? [continue] : $field}}] end]
             if {![string match -nocase X* $line] || [regexp {\m(m|mult)=} $line]
                     || $model ni {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 sky130_fd_pr__res_xhigh_po
-                        sky130_fd_pr__cap_mim_m3_1 dvcc bias_reference biquad_passives}} {
+                        sky130_fd_pr__cap_mim_m3_1 dvcc bias_reference biquad_passives biquad_passives_allpass}} {
                 lappend others $line
             }
         }
     }
     set others
 } -result {}
+
+# ALLPASS VARIANT
+# R2 at half the product's value at tt and 27 C, 49.904 / 2 kOhm, as four
+# units and a segment; the rest of the block as the product has it.
+proc subcircuit {text name} {
+    set lines [split $text \n]
+    set first [lsearch -regexp $lines "^\\.subckt $name "]
+    set last [lsearch -exact $lines ".ends $name"]
+    if {$first < 0 || $last < $first} {
+        error "no subcircuit $name"
+    }
+    return [lrange $lines $first+1 $last-1]
+}
+
+test emitter-allpass-r2 {the variant's R2 is four units and a segment at half the product's R2} -body {
+    set text [read_text [file join $product dvcc_biquad_allpass.spice]]
+    set lines [subcircuit $text biquad_passives_allpass]
+    set units [llength [lsearch -all -regexp $lines {^XR2_\d+ }]]
+    regexp -line {^XR2_trim \S+ \S+ \S+ \S+ w=(\S+) l=(\S+)$} $text -> width length
+    set passives [dict get $design passives]
+    set half [expr {[dict get $passives R2 ohm] / 2}]
+    set variant [expr {$units * [passives::unit_resistance] + [passives::segment_resistance $length]}]
+    list $units $width $length [expr {abs($variant - $half) <= 1.0}]
+} -result {4 5.73 13.955 1}
+
+test emitter-allpass-rest {R1, C1 and C2 of the variant are the product's, and the block is wired alike} -body {
+    set variant [read_text [file join $product dvcc_biquad_allpass.spice]]
+    set passives [read_text [file join $product biquad_passives.spice]]
+    set differ {}
+    foreach pattern {{^XR1_} {^XC[12]_}} {
+        if {[lsearch -all -inline -regexp [subcircuit $variant biquad_passives_allpass] $pattern]
+                ne [lsearch -all -inline -regexp [subcircuit $passives biquad_passives] $pattern]} {
+            lappend differ $pattern
+        }
+    }
+    set block [subcircuit [read_text [file join $product dvcc_biquad.spice]] dvcc_biquad]
+    if {[string map {biquad_passives_allpass biquad_passives} [subcircuit $variant dvcc_biquad_allpass]] ne $block} {
+        lappend differ block
+    }
+    set differ
+} -result {}
+
+test emitter-allpass-ports {the variant has the block's ports} -body {
+    lindex [regexp -line -inline {^\.subckt dvcc_biquad_allpass .*$} [read_text [file join $product dvcc_biquad_allpass.spice]]] 0
+} -result {.subckt dvcc_biquad_allpass vin1 vin2 vin3 vin4 vo1 vo2 vo3 vcm vdd vss}
+
+test emitter-allpass-single {half of a single R unit is a segment alone} -body {
+    set passives [dict get $design passives]
+    dict set passives R2 units 1
+    dict set passives R2 trim 0
+    set variant [emitter::allpass $passives]
+    list [dict get $variant R2 units] [expr {abs([passives::segment_resistance [dict get $variant R2 trim]]
+        - [passives::unit_resistance] / 2) <= 1.0}]
+} -result {0 1}
+
+test emitter-allpass-unreached {an R2 whose half no segment reaches fails} -body {
+    set passives [dict get $design passives]
+    dict set passives R2 units 0
+    dict set passives R2 trim 1.0
+    emitter::allpass $passives
+} -returnCodes error -match glob -result {no R2 of * Ohm for the allpass variant}
 
 # TILE COUNTS
 proc tile_groups {folder} {
@@ -142,7 +203,7 @@ test emitter-emit-same {emit.tcl writes the sizer's files again from design.tcl 
 } -body {
     lassign [emit $folder] status output
     set differ {}
-    foreach name {dvcc.spice bias_reference.spice biquad_passives.spice dvcc_biquad.spice tiles.tcl} {
+    foreach name {dvcc.spice bias_reference.spice biquad_passives.spice dvcc_biquad.spice dvcc_biquad_allpass.spice tiles.tcl} {
         set first [lrange [split [read_text [file join $product $name]] \n] 1 end]
         set second [lrange [split [read_text [file join $folder $name]] \n] 1 end]
         if {$first ne $second} {
@@ -152,7 +213,7 @@ test emitter-emit-same {emit.tcl writes the sizer's files again from design.tcl 
     list $status [lindex [split [string trim $output] \n] end] $differ
 } -cleanup {
     file delete -force $folder
-} -match glob -result {0 {written: dvcc.spice, bias_reference.spice, biquad_passives.spice, dvcc_biquad.spice, tiles.tcl in *} {}}
+} -match glob -result {0 {written: dvcc.spice, bias_reference.spice, biquad_passives.spice, dvcc_biquad.spice, dvcc_biquad_allpass.spice, tiles.tcl in *} {}}
 
 # A refusal writes nothing, so the folder holds what it held before.
 proc refused {text} {

@@ -116,6 +116,7 @@ Every device is read from the gm/ID tables at its current density and the corner
 
 - Zx(f) = (1 / Ro + j 2 pi f Ca) / (gmB gm_eff), where Ro is the amplifier's output resistance, Ca the gate load of the three output devices with the compensation, gmB the X pair's transconductance and gm_eff = gm / (1 + gm Rs). Degeneration bootstraps part of each output device's cgg. The sizer takes 0.6 of cgg as that part, which with the body effect left out puts Im(Zx) and the crossover of the product point within 3 % of ngspice. One degenerated device alone reads 0.81 (tests/cases/dvcc/gate.sp, held between 0.55 and 0.85 by dvcc-gate-1).
 - The loop is broken at the X pair's gate. It holds the amplifier's pole, the mirror's pole and its zero at twice that, the node pole of R2 with the capacitance at n3, and a right-half-plane zero at three times the output device's fT. That zero stands for the lag of the output device's drain current at L = 2 um, which an ac run of the loop at the product point showed as 15 degrees at 30 MHz. Without it the model read 8 degrees more margin than ngspice.
+- The same parts give Zx above the band, 1/Zx being gmB Ro gm_eff over the amplifier's pole and the mirror's doublet times the late zero. `dvcc::vo3_impedance` puts that Zx into the filter's nodal equations with every input at AC ground and the node terms of the notch budget, and gives the impedance at vo3 that the stability bench reads (doc/benches.md).
 - alpha and beta are 1. alpha follows the ratio of the tail currents and beta the ratio of the X and Z1 output devices' transconductance, both equal by construction. Their output conductances are the terms Gn1, Gn2 and Gn3, the drains and the Y gates (half of cgg, since the pair's source follows) join the 50 fF loads in Cn1, Cn2 and Cn3, and R1 and R2 add a third of their substrate capacitance at n2 and n3.
 - The random part is the spread of beta1, of the tail ratio and of R1 to R2, each mapped into e through the equation layer. A threshold step of an output device moves beta1 through the current, by the elasticity of gm against the current, and degeneration divides it twice (in the current and in gm_eff). The notch at three sigma is the depth of |e| at tt, plus the model's allowance, plus three times that spread.
 - Noise at Vo2 comes from the drain current densities of the tables at 1 kHz and 1 MHz, fitted as a white and a flicker part, and from 4kT/R of R1, R2 and the degeneration. A current into n2 reaches Vo2 through (s C2 + G2) / D, into n1 through G2 / D, and at n3, which both Z outputs copy, through s C2 / D. The DDA's input noise acts at n3 as G2 times its voltage. Noise of the bias lines is common to the three sinks and cancels at Vo2.
@@ -155,26 +156,26 @@ The notch budget at tt, as e in % at fo of the pole pair before the allowance: R
 
 The current at 27 C is 18.06 uA: 16.00 uA in the DVCC (two tails of 2 uA and three stages of 4 uA), 1.06 uA in the bias legs and 1.00 uA in the reference's two core legs. Every current follows the reference's leg current, which the sizer solves at every corner from the gm/ID tables, 1.953 times that at ll_hot, 35.27 uA against 40 uA (37.2 uA with the leg current at three sigma). The noise at Vo2 is 108.2 uVrms at tt and at most 125.1 uVrms at the locked corners (tt_hot): at tt the Z1 stage takes 31 %, the Z2 stage 19 %, the X stage 12 %, the input pairs and the mirror 28 % and the resistors 9 %.
 
-Predicted at every corner (R(T) of the card, currents through the sized reference, noise with the flat body of the DVCC's and the filter's resistors):
+Zx is |Zx(fo)| and the X-port error is the requirements' 1/(gm R2), read as Re(Zx) at 1 kHz (X-port rule, below), both in % of R2. The X-port error column is the sizer's prediction from a later run of `tclsh sizer/size.tcl -fo 318.3e3 -q 1 -type e` on 2026-12-25, which reproduced every other column of the table. Predicted at every corner (R(T) of the card, currents through the sized reference, noise with the flat body of the DVCC's and the filter's resistors):
 
-| Corner | fo (kHz) | Q | Notch (dB) | Zx (% of R2) | Margin (degrees) | Current (uA) | Noise (uVrms) |
-|---|---|---|---|---|---|---|---|
-| tt | 314.80 | 1.0000 | 45.6 | 2.53 | 58.2 | 18.06 | 108.2 |
-| tt_cold | 267.91 | 1.0017 | 42.7 | 2.57 | 59.5 | 12.11 | 96.1 |
-| tt_hot | 400.91 | 0.9981 | 41.9 | 2.76 | 58.6 | 30.44 | 125.1 |
-| ss_cold | 267.89 | 1.0019 | 42.5 | 2.58 | 59.6 | 12.09 | 96.0 |
-| ss_hot | 400.87 | 0.9984 | 42.0 | 2.77 | 58.7 | 30.39 | 125.0 |
-| ff_cold | 267.92 | 1.0014 | 43.0 | 2.57 | 59.4 | 12.14 | 96.0 |
-| ff_hot | 400.94 | 0.9978 | 41.7 | 2.75 | 58.4 | 30.49 | 125.0 |
-| sf_cold | 267.84 | 1.0014 | 43.3 | 2.60 | 59.6 | 12.17 | 95.9 |
-| sf_hot | 400.67 | 0.9976 | 40.7 | 2.84 | 58.7 | 30.54 | 124.9 |
-| fs_cold | 267.98 | 1.0019 | 42.1 | 2.55 | 59.4 | 12.05 | 96.0 |
-| fs_hot | 401.15 | 0.9987 | 43.2 | 2.68 | 58.5 | 30.34 | 125.1 |
-| ll_hot | 524.78 | 1.0016 | 44.2 | 3.21 | 59.7 | 35.27 | 128.5 |
-| ll | 419.85 | 1.0037 | 42.5 | 2.96 | 59.3 | 21.34 | 111.2 |
-| hl | 310.82 | 1.0010 | 42.1 | 2.66 | 57.3 | 15.65 | 114.2 |
-| lh | 328.53 | 0.9993 | 42.9 | 2.46 | 59.3 | 21.34 | 102.6 |
-| hh | 243.21 | 0.9972 | 43.4 | 2.21 | 57.3 | 15.65 | 104.4 |
+| Corner | fo (kHz) | Q | Notch (dB) | Zx (% of R2) | X-port error (% of R2) | Margin (degrees) | Current (uA) | Noise (uVrms) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 314.80 | 1.0000 | 45.6 | 2.53 | 1.30 | 58.2 | 18.06 | 108.2 |
+| tt_cold | 267.91 | 1.0017 | 42.7 | 2.57 | 1.19 | 59.5 | 12.11 | 96.1 |
+| tt_hot | 400.91 | 0.9981 | 41.9 | 2.76 | 1.64 | 58.6 | 30.44 | 125.1 |
+| ss_cold | 267.89 | 1.0019 | 42.5 | 2.58 | 1.18 | 59.6 | 12.09 | 96.0 |
+| ss_hot | 400.87 | 0.9984 | 42.0 | 2.77 | 1.64 | 58.7 | 30.39 | 125.0 |
+| ff_cold | 267.92 | 1.0014 | 43.0 | 2.57 | 1.20 | 59.4 | 12.14 | 96.0 |
+| ff_hot | 400.94 | 0.9978 | 41.7 | 2.75 | 1.64 | 58.4 | 30.49 | 125.0 |
+| sf_cold | 267.84 | 1.0014 | 43.3 | 2.60 | 1.24 | 59.6 | 12.17 | 95.9 |
+| sf_hot | 400.67 | 0.9976 | 40.7 | 2.84 | 1.76 | 58.7 | 30.54 | 124.9 |
+| fs_cold | 267.98 | 1.0019 | 42.1 | 2.55 | 1.13 | 59.4 | 12.05 | 96.0 |
+| fs_hot | 401.15 | 0.9987 | 43.2 | 2.68 | 1.52 | 58.5 | 30.34 | 125.1 |
+| ll_hot | 524.78 | 1.0016 | 44.2 | 3.21 | 1.75 | 59.7 | 35.27 | 128.5 |
+| ll | 419.85 | 1.0037 | 42.5 | 2.96 | 1.36 | 59.3 | 21.34 | 111.2 |
+| hl | 310.82 | 1.0010 | 42.1 | 2.66 | 1.25 | 57.3 | 15.65 | 114.2 |
+| lh | 328.53 | 0.9993 | 42.9 | 2.46 | 1.36 | 59.3 | 21.34 | 102.6 |
+| hh | 243.21 | 0.9972 | 43.4 | 2.21 | 1.25 | 57.3 | 15.65 | 104.4 |
 
 The notch at three sigma is 27.1 dB. The least margin over the corners and the two body modes is 56.7 degrees, and the least headroom is 31 mV, of the pair at sf_cold. Every predicted binding row of the specification is met. The X-port rule is not (below).
 
@@ -213,6 +214,8 @@ The probes of the plan found a second DC solution of the filter, the amplifier o
 ### X-port rule
 
 The rule asks for |Zx(fo)| under 2 % of R2 at every corner with at least 55 degrees of margin. The product point misses it: 2.53 % at tt and 3.21 % at ll_hot by the sizer, 2.46 % at tt in ngspice. design.tcl names x_port under unmet with 3.21, the command prints it and exits with status 2, and the pending row sizer:sizing holds it.
+
+The requirements write the X-port error as 1/(gm R), with gm the X port's low-frequency transconductance. In the model that gm is Ro gmB gm_eff, so the figure is Re(Zx) over R2, which the sizer reads at 1 kHz. It is reported beside |Zx(fo)| at every corner (x_error_pct in design.tcl) and on the output, and it judges nothing. At the product point the sizer predicts 1.30 % at tt and 1.76 % at its worst corner (sf_hot, the greatest over the corners and both body modes), under 2 %, where |Zx(fo)| reads 2.53 % and 3.21 %. The difference is the imaginary part, which grows with fo and which the rule holds as well. Note that the second simulation reads Re(Zx) about 30 % under the sizer (Model), and the sign-off's tracking bench reads 1.011 % at tt through the block's ports (doc/benches.md).
 
 Three attempts, each a search of the sizer over a grid of choices at the product point on 2026-12-25 with the model above:
 
@@ -265,10 +268,10 @@ design.tcl is a Tcl dict, one key a line:
 | passives | R1 and R2 (units, trim length in um, ohm) and C1 and C2 (units, farad) at tt and 27 C, after the cancellation |
 | sized | fo and Q of the passives at tt and 27 C |
 | matching | R1 to R2 mismatch, sigma in % |
-| locked, predicted | the locked corners, and at every corner R1, R2, C1, C2, fo, Q, flat fo and flat Q; for type (e) these are with the DVCC, beside the same with the DVCC ideal (ideal_fo and so on), the notch, current, Zx, margin and noise |
+| locked, predicted | the locked corners, and at every corner R1, R2, C1, C2, fo, Q, flat fo and flat Q; for type (e) these are with the DVCC, beside the same with the DVCC ideal (ideal_fo and so on), the notch, current, Zx (zx_pct), the X-port error 1/(gm R2) (x_error_pct), margin and noise |
 | applies, rows, unmet | whether the locked rows hold the request, each predicted row with its worst value, corners and the corners outside, and the unmet rows |
 | chosen | fo, Q, rows and unmet rows of the passives as chosen, with the DVCC ideal and before the cancellation |
-| dvcc | for type (e): the sizing, the device table, degeneration, compensation, added capacitance, the cancellation's two options, the bias leg currents, the notch budget, the random part, the three-sigma notch, the figures at tt, the worst corners, the rules missed and the candidates dropped with their reasons |
+| dvcc | for type (e): the sizing, the device table, degeneration, compensation, added capacitance, the cancellation's two options, the bias leg currents, the notch budget, the random part, the three-sigma notch, the figures at tt (typical) and the worst corners (worst), each with Zx and the X-port error, the rules missed and the candidates dropped with their reasons |
 | reference | for type (e): the reference's sizing (design), its leg current, draw and start-up bound at every corner with R(T) and flat (figures), the block's current at every corner (block) and the rules missed |
 
 For type (e) the sizer hands the design to the emitter (package `emitter`, sizer/emitter.tcl), which writes the block and its three subcircuits and the tile counts beside design.tcl (doc/benches.md). `tclsh sizer/emit.tcl DIR` writes the same files again from DIR/design.tcl alone.
