@@ -12,25 +12,35 @@ namespace eval ac {
 # degree point of Vo2 and the notch there are printed beside them for
 # comparison only.
 proc ac::figures {folder} {
-    variable passband
-    set wide [sweep [file join $folder wide.txt]]
-    set fit [biquad::fit [dict get $wide frequencies] [lrange [dict get $wide responses] 0 1]]
+    set fit [pole_pair $folder]
     set fo [dict get $fit fo]
 
     set dense [sweep [file join $folder dense.txt]]
+    lassign [passband $folder] vo1Low vo2Low
+    lassign [dict get $dense responses] vo1 vo2
+    set frequencies [dict get $dense frequencies]
+
+    set e [ratio [at $frequencies $vo1 $fo] $vo1Low]
+    set quadrature [quadrature $frequencies $vo2 $vo2Low]
+    set atQuadrature [ratio [at $frequencies $vo1 $quadrature] $vo1Low]
+    return [dict create fo $fo q [dict get $fit q] e $e notch [biquad::depth [::math::complexnumbers::mod $e]] \
+        fo90 $quadrature notch90 [biquad::depth [::math::complexnumbers::mod $atQuadrature]]]
+}
+
+# The pole pair fitted to Vo1 and Vo2 of the wide sweep
+proc ac::pole_pair {folder} {
+    set wide [sweep [file join $folder wide.txt]]
+    return [biquad::fit [dict get $wide frequencies] [lrange [dict get $wide responses] 0 1]]
+}
+
+# Vo1, Vo2 and Vo3 at 100 Hz
+proc ac::passband {folder} {
+    variable passband
     set low [sweep [file join $folder passband.txt]]
     if {[llength [dict get $low frequencies]] != 1 || abs([lindex [dict get $low frequencies] 0] - $passband) > 1e-6} {
         error "passband.txt holds no single point at $passband Hz"
     }
-    lassign [dict get $low responses] vo1Low vo2Low
-    lassign [dict get $dense responses] vo1 vo2
-    set frequencies [dict get $dense frequencies]
-
-    set e [ratio [at $frequencies $vo1 $fo] [lindex $vo1Low 0]]
-    set quadrature [quadrature $frequencies $vo2 [lindex $vo2Low 0]]
-    set atQuadrature [ratio [at $frequencies $vo1 $quadrature] [lindex $vo1Low 0]]
-    return [dict create fo $fo q [dict get $fit q] e $e notch [biquad::depth [::math::complexnumbers::mod $e]] \
-        fo90 $quadrature notch90 [biquad::depth [::math::complexnumbers::mod $atQuadrature]]]
+    return [lmap values [dict get $low responses] {lindex $values 0}]
 }
 
 # A wrdata file of v(vo1), v(vo2) and v(vo3)

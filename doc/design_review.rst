@@ -28,7 +28,7 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - A Miller capacitor from the amplifier output to X carries a current into X that the Z outputs do not copy. With 8.6 pF the macromodel has 33 degrees of margin and misses fo (290 kHz), Q (1.22) and the notch (13.7 dB). The best 60 degree Miller design still leaves Zx(fo) at 12 % of R and a 22.6 dB notch.
      - high
      - The loop is compensated at the amplifier output node to a rail with a series resistor, and X carries nothing but its filter element and parasitics. Stability is judged inside the filter.
-     - dvcc-netlist-5 in tests/dvcc.test refuses a Miller capacitor from the amplifier output to X, and the sized DVCC is compensated from the amplifier output to vdd. tests/dvcc.test runs the sized DVCC as kit devices: the tracking copies read beta as the complex ratio i_z/i_x at fo (dvcc-tracking-1), and the loop broken at the X pair reads 58.5 degrees against the sizer's 58.2 (dvcc-loop-3). The stability bench of the sign-off (margin, peaking, Zx at fo) is not built: pending bench:stability and bench:tracking.
+     - dvcc-netlist-5 in tests/dvcc.test refuses a Miller capacitor from the amplifier output to X, and the sized DVCC is compensated from the amplifier output to vdd. tests/dvcc.test runs the sized DVCC as kit devices: the tracking copies read beta as the complex ratio i_z/i_x at fo (dvcc-tracking-1), and the loop broken at the X pair reads 58.5 degrees against the sizer's 58.2 (dvcc-loop-3). The sign-off's tracking bench reads beta1 and beta2 as complex ratios at fo through the block's ports at every corner, 0.49 to 0.50 % and 1.36 to 1.45 % off 1, and Zx(fo) 2.21 to 2.88 % of R2. Its stability bench reads the impedance at vo3 at tt, ss_cold and ff_hot, with its peak at 17.4 to 20.4 MHz and a margin equivalent of 50.9 to 58.1 degrees (doc/benches.md). block-stability in tests/block.test holds that impedance at tt to the sizer's closed-loop Zx and loop model. The margin misses our own 55 degrees at tt and ff_hot: pending bench:stability.
    * - 4
      - The notch is far more sensitive than the 3 % tracking rows. alpha1 = 0.97 alone gives 27.4 dB. Z copies of pfet 40/1 mismatch by 2.2 % sigma, and 95 of 100 sets of 40 samples then miss 25 dB. The review also gave 23.7 dB for alpha1 = 0.97 with beta2 = 1.03, which is the planned connection's figure. In the paper's connection beta2 leaves the notch whole, and the pair gives 27.6 dB.
      - high
@@ -38,7 +38,7 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - The first CI plan took 78 to 108 minutes on two cores, against 60, because every ngspice start loads the kit in about 5 s.
      - high
      - Runs are counted (about 150). allpass, startup and stability run at tt, ss_cold and ff_hot only, and the hd3 record is the shortest coherent one.
-     - .ci/run prints the time of every step, and the closing note of the unit-cell work gives one run pinned to two cores. With the block's ac and supply benches and two planted faults the sign-off runs 104 ngspice runs, and its step took 148 s pinned to two cores (doc/benches.md, CI time). With the noise, hd3 and rt benches the sign-off step ran 159 ngspice starts and took 214 s pinned to two cores in .ci/run on 86b72d6, whose whole run took 1011 s. The tracking, allpass and stability benches and the layout's runs are still to come.
+     - .ci/run prints the time of every step, and the closing note of the unit-cell work gives one run pinned to two cores. With the block's ac and supply benches and two planted faults the sign-off runs 104 ngspice runs, and its step took 148 s pinned to two cores (doc/benches.md, CI time). With the noise, hd3 and rt benches the sign-off step ran 159 ngspice starts and took 214 s pinned to two cores in .ci/run on 86b72d6, whose whole run took 1011 s. With the tracking bench at eleven corners and the allpass and stability benches at three, the sign-off step took STEPTIME s pinned to two cores in .ci/run on COMMIT. The layout's runs are still to come.
    * - 6
      - The Z1 copy and the X stage inject their current noise into R1 at n2. Small devices give about 290 uVrms at Vo2 from 1 kHz to 1 MHz, against 200 uVrms.
      - medium
@@ -88,7 +88,7 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - A 1 % Zx rule needs a loop gain of 100 at fo and a crossover near 32 MHz, above the n3 pole at fo C2/Cn3 (21 MHz for 150 fF). A two-pole model gives 44 degrees of margin, and 32 degrees with 300 fF.
      - high
      - Zx and Cn3 are one vector line of the notch budget, since an inductive Zx cancels Cn3. The crossover is placed near the n3 pole, Cn3 is held under 200 fF, and the magnitude of Zx at fo meets the 2 % rule.
-     - equations-notch-cancel and equations-notch-figure-notch_cn3_150f_zx in tests/equations.test: with Zx = 383 + j720 Ohm, 150 fF at n3 gives 41.97 dB in the layer and on the ideal-source deck, where 150 fF alone gives 33.60 dB and that Zx alone 36.2 dB, against 36.1 dB in the plan. The sizer holds Zx and Cn3 as one line and 55 degrees at every corner. Capacitance at n3 costs margin, so the sizer cancels the imaginary part of e at n1 instead (dvcc-cancel-1), and the product point misses the 2 % rule: the magnitude of Zx(fo) is 2.53 % of R2 at tt by the sizer and 2.46 % in ngspice (dvcc-tracking-2), 3.21 % at ll_hot, pending sizer:sizing with three recorded attempts. The ac bench with 0, 50 and 150 fF on vo3 is held to the equation layer as in case 9. The stability bench is not built: pending bench:stability.
+     - equations-notch-cancel and equations-notch-figure-notch_cn3_150f_zx in tests/equations.test: with Zx = 383 + j720 Ohm, 150 fF at n3 gives 41.97 dB in the layer and on the ideal-source deck, where 150 fF alone gives 33.60 dB and that Zx alone 36.2 dB, against 36.1 dB in the plan. The sizer holds Zx and Cn3 as one line and 55 degrees at every corner. Capacitance at n3 costs margin, so the sizer cancels the imaginary part of e at n1 instead (dvcc-cancel-1), and the product point misses the 2 % rule: the magnitude of Zx(fo) is 2.53 % of R2 at tt by the sizer and 2.46 % in ngspice (dvcc-tracking-2), 3.21 % at ll_hot, pending sizer:sizing with three recorded attempts. The ac bench with 0, 50 and 150 fF on vo3 is held to the equation layer as in case 9. The sign-off's tracking bench reads Zx(fo) at 2.21 to 2.88 % of R2 over the eleven corners, and the stability bench a margin equivalent of 54.19 degrees at tt, 58.07 at ss_cold and 50.91 at ff_hot from the impedance at vo3 (doc/benches.md), against our own 55 degrees: pending bench:stability. block-stability in tests/block.test holds that impedance at tt to the sizer's closed-loop Zx and loop model (``dvcc::vo3_impedance``): peak 62.99 kOhm at 19.05 MHz against 58.50 kOhm at 20.42 MHz, margin 54.19 against 58.46 degrees.
    * - 16
      - alpha1 and alpha2 both follow the ratio of the two tail currents, which the plan gave no area. A 10 um2 tail at gm/ID 10 spreads by 1.8 %, and all 40 samples then hold 25 dB with a probability of 0.33 to 0.75.
      - medium
@@ -109,7 +109,7 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - No probe point meets the magnitude of Zx(fo) under 2 % of R2, 55 degrees of margin and the notch over 40 samples together (1.2 to 1.4 kOhm at 55 to 64 degrees). A sizer that refuses and writes nothing would leave the reference and every later step without a design.
      - high
      - The sizer refuses only requests that no design can serve. Otherwise it writes its best design with the unmet binding rows and their predicted figures named, exits with status 2, and each such row stays in the pending list with its best figure until three recorded attempts show it met or out of reach. No limit moves.
-     - sizer-command-unmet in tests/sizer.test reads the unmet row q_rt and its figure from design.tcl, with status 2, through a limits file of the tests whose q_rt row starts at 1.0101, and sizer-command-next shows the sizer taking a later design that meets such a row where one exists. At the product point the sizer writes its best DVCC and names x_port (3.21 %) as unmet with status 2 (dvcc-product-1 in tests/dvcc.test), and the pending row sizer:sizing holds it.
+     - sizer-command-unmet in tests/sizer.test reads the unmet row q_rt and its figure from design.tcl, with status 2, through a limits file of the tests whose q_rt row starts at 1.0101, and sizer-command-next shows the sizer taking a later design that meets such a row where one exists. At the product point the sizer writes its best DVCC and names x_port (3.21 %) as unmet with status 2 (dvcc-product-1 in tests/dvcc.test), and the pending row sizer:sizing holds it. Beside it the sizer writes the X-port error as the requirements give it, 1/(gm R2), read as Re(Zx) at 1 kHz over R2, at every corner in design.tcl and on its output (sizer-command-x-error and sizer-command-x-error-output), 1.30 % at tt, and the tracking bench reads 1.011 % (block-tracking-x-error). The own rows that the new benches miss, stability_margin, allpass_flatness and allpass_phase, stay on the pending list with their figures (bench:stability and bench:allpass).
    * - 20
      - The current table put the bias distribution at 0.5 uA, while the probes fed 7 uA of bias legs that the plan mirrors 1:4 (1.75 uA). With the probes' 16.8 uA the block comes to 20.05 uA at 27 C and 39.1 uA at 125 C with low resistors, 2 % under the row. A hot-current check made from UT/R by the sizer's own formula could not fail.
      - high
@@ -140,12 +140,12 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - The allpass bench was to take its block from a type (f) request of the sizer, which writes no DVCC for any type but (e) and keeps the design whose impedance level is nearest 50 kOhm, so it would not return the product's R1, C1 and C2 with R2 halved.
      - high
      - The emitter writes the allpass variant from the product's design, with the same dvcc and bias_reference and R2 at half, listed as its own cell.
-     - Not built: pending bench:allpass.
+     - emitter-allpass-r2, -rest, -ports, -single and -unreached in tests/emitter.test: the emitter writes dvcc_biquad_allpass from the product's design, with the same dvcc and bias_reference and R2 at half (4 units and a 13.955 um segment), and refuses a half R2 that the segment cannot reach. The variant is its own cell in signoff/dvcc_biquad.toml, and the allpass bench runs on it at tt, ss_cold and ff_hot: fo 438.90 to 440.91 kHz, Q 1.503 to 1.555, flatness 0.82 to 1.35 dB and phase at fo -183.51 to -185.18 degrees (doc/benches.md). Flatness and phase miss our own bounds: pending bench:allpass. block-allpass in tests/block.test holds it at tt to the equation layer, and its vector check of H(fo) + 1 misses at 27.5 % against 25 % (tests:miss:block-allpass).
    * - 26
      - Benches that drive the DVCC's own pins break the X loop inside it, give the locked rows on dvcc_biquad no value, and cannot run on the extracted block, which is one flat netlist.
      - high
      - Every bench reads the block through its ports alone.
-     - The emitter writes the block as the subcircuit dvcc_biquad with the ports of the block table (build/product/dvcc_biquad.spice, emitter-block-ports and emitter-block-wiring in tests/emitter.test), and the ac and supply benches instantiate it alone with 50 fF on each output and read vo1, vo2, vo3 and the vdd source. The tracking and stability benches are not built: pending bench:tracking and bench:stability.
+     - The emitter writes the block as the subcircuit dvcc_biquad with the ports of the block table (build/product/dvcc_biquad.spice, emitter-block-ports and emitter-block-wiring in tests/emitter.test), and every bench instantiates it alone with 50 fF on each output and reads its ports. The tracking bench reads beta1 and beta2 from the vin1 to vin4 sources and the loads' 0 V sources, and alpha1, alpha2 and Zx from Vo1 to Vo3 under three patterns, because two would fold Zx into alpha. It gives the four tracking rows of dvcc_biquad their values at every corner. block-tracking-alpha, -zx and -beta in tests/block.test hold it at tt to the tracking deck of tests/dvcc.test (alpha within 0.001, Zx within 5 %) and to the DVCC's pin currents (beta within 0.0001). The stability bench drives vo3 alone, and block-stability holds it to the sizer's Zx.
    * - 27
      - The pole-pair fit was held only against .pz of ideal netlists, which have no third pole, while the DVCC's own poles are what bias it. Near the zero the notch error is about 2Q times the distance from fo, so a bias of 0.3 % in fo moves the notch by several dB.
      - high

@@ -4,9 +4,13 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root sizer]
 package require dvcc
+package require emitter
 source [file join $root sizer ngspice.tcl]
 source [file join $root tests compare.tcl]
 source [file join $root tests benches.tcl]
+foreach bench {tracking stability allpass} {
+    source [file join $root benches $bench.tcl]
+}
 
 proc read_text {path} {
     set channel [open $path]
@@ -29,18 +33,37 @@ set typical {name tt process tt temp 27}
 # netlists placed below the title line. Beside them run the DVCC with
 # stand-in bias sources (the second simulation of the DVCC's sizing), the ac
 # bench with 0, 150 and 500 fF on vo3, the ac bench and the tracking deck on
-# the block that the missized_z_mirror fault writes, and the ac bench with a
-# Z1 sink 20 % wide.
+# the block that the missized_z_mirror fault writes, the ac bench with a
+# Z1 sink 20 % wide, the tracking deck of the DVCC's sizing at fo and at
+# 1 kHz, and the block with the DVCC's pins and the resistors' bodies read
+# through 0 V sources.
 set work [scratch]
 set folder [file join $work product]
 set faulty [file join $work missized_z_mirror]
 set setupError {}
 set simulated 0
 
-proc netlist_lines {source} {
-    return [concat [list ".param vdd=1.8"] [lmap name {dvcc bias_reference biquad_passives dvcc_biquad} {
+proc netlist_lines {source {names {dvcc bias_reference biquad_passives dvcc_biquad}}} {
+    return [concat [list ".param vdd=1.8"] [lmap name $names {
         format {.include "%s"} [file join $source $name.spice]
     }]]
+}
+
+# The passives with the bodies of R1 and R2 on ports of their own, body1
+# and body2, ahead of vss
+proc split_bodies {text} {
+    if {![regsub -line {^\.subckt biquad_passives (.*) vss$} $text {.subckt biquad_passives_split \1 body1 body2 vss} text]} {
+        error "no biquad_passives subcircuit to split"
+    }
+    regsub -line {^\.ends biquad_passives$} $text {.ends biquad_passives_split} text
+    set count 0
+    foreach {part body} {R1 body1 R2 body2} {
+        incr count [regsub -all -line "^(X${part}_\\S+ \\S+ \\S+) vss " $text "\\1 $body " text]
+    }
+    if {[regexp -line {^XR\S+ \S+ \S+ vss } $text line]} {
+        error "a resistor body is left on vss: $line"
+    }
+    return [list $text $count]
 }
 
 # The bench deck with one line replaced, written into the work folder
@@ -134,6 +157,48 @@ proc block_runs {} {
     set path [bench_copy ac plain_ac "op" "op\nprint v(vo2)"]
     lappend jobs [list $path [file join $work plain_ac] [concat $kit [netlist_lines $folder]]]
     lappend names plain_ac
+
+    # the tracking, stability and allpass benches as the sign-off runs them
+    set all {dvcc bias_reference biquad_passives dvcc_biquad dvcc_biquad_allpass}
+    foreach bench {tracking stability allpass} {
+        lappend jobs [list [file join $root benches $bench.sp] [file join $work $bench] [concat $kit [netlist_lines $folder $all]]]
+        lappend names $bench
+    }
+
+    # the tracking deck of the DVCC's sizing, at fo and at 1 kHz
+    set r2 [dict get $passives R2 ohm]
+    foreach {name frequency} [list deck_fo $fo deck_1k 1e3] {
+        set lines [concat [benches::head "tracking copies of the DVCC at $frequency Hz" [file join $work standin.spice]] \
+            [benches::tracking_lines $passives] [benches::control [benches::tracking_control $frequency $r2]]]
+        write_text [file join $work $name.sp] [join $lines \n]
+        lappend jobs [list [file join $work $name.sp] [file join $work $name] $kit]
+        lappend names $name
+    }
+
+    # the block's three cells wired as the block, type (e), with every
+    # current that crosses the DVCC's pins or leaves a resistor's body read
+    lassign [split_bodies [read_text [file join $folder biquad_passives.spice]]] text count
+    set expected [expr {[dict get $passives R1 units] + [dict get $passives R2 units]
+        + ([dict get $passives R1 trim] > 0) + ([dict get $passives R2 trim] > 0)}]
+    if {$count != $expected} {
+        error "$count resistor bodies split, not $expected"
+    }
+    write_text [file join $work split.spice] $text
+    set lines [list "pin and body currents of the block in type (e)" \
+        [format {.include "%s"} [file join $work split.spice]] ".param vdd=1.8" \
+        "Vdd vdd 0 1.8" "Vcm vcm 0 0.9" \
+        "Vin1 vin1 vcm dc 0 ac 1" "Vin2 vin2 vcm dc 0 ac 0" "Vin3 vin3 vcm dc 0 ac 1" "Vin4 vin4 vcm dc 0 ac 0" \
+        "Xdvcc y1 y2 x z1 z2 vcm vdd 0 bias_tail bias_sink dvcc" \
+        "Vy1 n2 y1 0" "Vy2 n1 y2 0" "Vx x n3 0" "Vz1 z1 n2 0" "Vz2 z2 n1 0" \
+        "Xreference vdd 0 bias_tail bias_sink bias_reference" \
+        "Xpassives vin1 vin2 vin3 vin4 n1 n2 n3 body1 body2 0 biquad_passives_split" \
+        "Vbody1 body1 0 0" "Vbody2 body2 0 0" \
+        "Cload1 n1 0 50f" "Cload2 n2 0 50f" "Cload3 n3 0 50f" \
+        {*}[benches::control {op "ac dec 100 100k 1meg"
+            "wrdata pins.txt i(vy1) i(vy2) i(vx) i(vz1) i(vz2) i(vbody1) i(vbody2)"}]]
+    write_text [file join $work pins.sp] [join $lines \n]
+    lappend jobs [list [file join $work pins.sp] [file join $work pins] [concat $kit [netlist_lines $folder {dvcc bias_reference}]]]
+    lappend names pins
 
     set logs [dict create]
     foreach name $names log [ngspice::batch $jobs] {
@@ -240,6 +305,200 @@ test block-missized-sink {a Z1 sink 20 % wide fails fo, q or notch_depth at tt} 
         || [dict get $sinkFigures fo] < 302.385e3 || [dict get $sinkFigures fo] > 334.215e3}
 } -result 1
 
+# TRACKING
+# The tracking bench reads the block through its ports, the tracking deck of
+# the DVCC's sizing drives the DVCC's pins with its Z outputs held at vcm and
+# ideal bias sources. alpha and Zx mean the same in both: alpha1 and alpha2
+# within 0.1 % as vectors (the reference's lines run 1.1 and 1.6 % under the
+# ideal sources, and a bench that counted Zx in alpha would be 2.5 % off),
+# Zx at fo and at 1 kHz within 5 % as vectors.
+proc tracking_figures {} {
+    global work
+    return [tracking::figures [file join $work tracking]]
+}
+
+proc deck_value {name key} {
+    global logs
+    return [benches::echoed [dict get $logs $name] $key]
+}
+
+proc distance {first second} {
+    return [::math::complexnumbers::mod [::math::complexnumbers::- $first $second]]
+}
+
+test block-tracking-alpha {alpha1 and alpha2 of the tracking bench against the tracking deck within 0.1 %} -body {
+    setup_ok
+    set atFo [dict get [tracking_figures] at_fo]
+    set misses {}
+    foreach {name key} {alpha1 a1 alpha2 a2} {
+        set bench [dict get $atFo $key]
+        set deck [deck_value deck_fo $name]
+        if {[distance $bench $deck] > 1e-3} {
+            lappend misses [format "%s %.5f%+.5fj against %.5f%+.5fj" $name {*}$bench {*}$deck]
+        }
+    }
+    set misses
+} -result {}
+
+test block-tracking-zx {Zx at fo and at 1 kHz of the tracking bench against the tracking deck within 5 %} -body {
+    setup_ok
+    set figures [tracking_figures]
+    set misses {}
+    foreach {deck bench} [list deck_fo [dict get $figures at_fo zx] deck_1k [dict get $figures at_low zx]] {
+        set expected [deck_value $deck zx]
+        if {[distance $bench $expected] > 0.05 * [::math::complexnumbers::mod $expected]} {
+            lappend misses [format "%s: Zx %.1f%+.1fj Ohm against %.1f%+.1fj" $deck {*}$bench {*}$expected]
+        }
+    }
+    set misses
+} -result {}
+
+# beta through the ports is the current that each Z output leaves in its
+# node's outer elements over the X current leaving in R2 and the load. The
+# same block with its pins and the resistors' bodies read through 0 V
+# sources gives it by Kirchhoff's law: Z1's pin current less the Y1 gate's
+# and R1's body current, over the X pin's current less R2's body current.
+# The two must agree within 0.01 % at the bench's fo. The deck's beta, with
+# its Z outputs held at vcm, leaves out the current of each node's own
+# conductance and capacitance and is not the same figure.
+proc pin_betas {fo} {
+    global work
+    lassign [gmid::read_wrdata [file join $work pins pins.txt]] header rows
+    if {$header ne {frequency i(vy1) i(vy1) i(vy2) i(vy2) i(vx) i(vx) i(vz1) i(vz1) i(vz2) i(vz2) i(vbody1) i(vbody1) i(vbody2) i(vbody2)}} {
+        error "pins.txt holds $header"
+    }
+    set frequencies {}
+    set first {}
+    set second {}
+    foreach row $rows {
+        lassign [lmap {real imaginary} [lrange $row 1 end] {list $real $imaginary}] y1 y2 x z1 z2 body1 body2
+        set minus ::math::complexnumbers::-
+        set current [$minus $x $body2]
+        lappend frequencies [lindex $row 0]
+        lappend first [::math::complexnumbers::/ [$minus [$minus $z1 $y1] $body1] $current]
+        lappend second [::math::complexnumbers::/ [$minus $z2 $y2] $current]
+    }
+    return [list [ac::at $frequencies $first $fo] [ac::at $frequencies $second $fo]]
+}
+
+test block-tracking-beta {beta1 and beta2 of the tracking bench against the pin and body currents within 0.01 %} -body {
+    setup_ok
+    set figures [tracking_figures]
+    set misses {}
+    foreach name {beta1 beta2} pin [pin_betas [dict get $figures fo]] {
+        set bench [dict get $figures at_fo $name]
+        if {[distance $bench $pin] > 1e-4} {
+            lappend misses [format "%s %.6f%+.6fj against %.6f%+.6fj" $name {*}$bench {*}$pin]
+        }
+    }
+    set misses
+} -result {}
+
+# The sizer's X-port error, Re(Zx) at 1 kHz over R2, against the bench's
+# within 40 %, the allowance that the second simulation gives the sizer's
+# real part of Zx
+test block-tracking-x-error {the sizer's X-port error against the tracking bench's at tt within 40 %} -body {
+    setup_ok
+    set figures [tracking_figures]
+    set bench [expr {100 * [lindex [dict get $figures at_low zx] 0] / [dict get $figures r2]}]
+    miss "X-port error" [dict get $design predicted tt x_error_pct] $bench 0.4
+} -result {}
+
+# STABILITY
+# The impedance at vo3 against the sizer's closed-loop Zx and loop model in
+# the filter's nodal equations, at the flat body as the corner runs see it:
+# the peak's frequency within 15 % and its size within 25 %, the impedance
+# at 3.16 MHz, where Zx sets it, within 25 % as a vector, and the margin of
+# the pole pair around the peak within 5 degrees of the same reading of the
+# model's curve.
+proc model_impedance {} {
+    global design typical work
+    lassign [stability::impedance [file join $work stability impedance.txt]] frequencies
+    lassign [dvcc::setting [dict get $design dvcc sizing] [dict get $design passives] $typical 1] operating filter terms
+    set values [lmap frequency $frequencies {dvcc::vo3_impedance $operating $terms $filter $frequency}]
+    return [list $frequencies $values]
+}
+
+proc impedance_figures {frequencies values} {
+    set index [stability::peak $frequencies $values]
+    set at [lindex $frequencies $index]
+    set kept {}
+    set band {}
+    foreach frequency $frequencies value $values {
+        if {$frequency >= $at / 2 && $frequency <= $at * 2} {
+            lappend kept $frequency
+            lappend band $value
+        }
+    }
+    set fit [biquad::fit $kept [list $band] 0.01 2.0]
+    return [dict create peak_frequency $at peak [::math::complexnumbers::mod [lindex $values $index]] \
+        margin [stability::margin_of [dict get $fit q]] at_3m [ac::at $frequencies $values 3.1623e6]]
+}
+
+test block-stability {the stability bench at tt against the sizer's loop model} -body {
+    setup_ok
+    lassign [stability::impedance [file join $work stability impedance.txt]] frequencies values
+    set bench [stability::figures [file join $work stability]]
+    dict set bench at_3m [ac::at $frequencies $values 3.1623e6]
+    set model [impedance_figures {*}[model_impedance]]
+    set misses [concat [miss "peak frequency" [dict get $bench peak_frequency] [dict get $model peak_frequency] 0.15] \
+        [miss "peak" [dict get $bench peak] [dict get $model peak] 0.25]]
+    if {[distance [dict get $bench at_3m] [dict get $model at_3m]] > 0.25 * [::math::complexnumbers::mod [dict get $model at_3m]]} {
+        lappend misses [format "Z at 3.16 MHz %.0f%+.0fj Ohm against %.0f%+.0fj" {*}[dict get $bench at_3m] {*}[dict get $model at_3m]]
+    }
+    if {abs([dict get $bench margin] - [dict get $model margin]) > 5} {
+        lappend misses [format "margin %.2f against %.2f degrees" [dict get $bench margin] [dict get $model margin]]
+    }
+    set misses
+} -result {}
+
+# ALLPASS
+# The allpass variant against the equation layer with the sizer's terms at
+# the flat body: fo within 0.5 %, Q within 2 % and the phase at fo within 1
+# degree, and the allpass error H(fo) + 1 within 25 % of the layer's as a
+# vector, so that a factor of 2 or a wrong sign misses.
+proc allpass_model {} {
+    global design typical
+    set passives [emitter::allpass [dict get $design passives]]
+    set sizing [dict get $design dvcc sizing]
+    set predicted [dvcc::at_corner $sizing $passives $typical 1]
+    set fo [dict get $predicted fo]
+    lassign [dvcc::setting $sizing $passives $typical 1] operating filter terms
+    set terms [dvcc::terms_of $operating [dvcc::node_terms $operating $sizing $passives] $fo]
+    set response [::math::complexnumbers::/ [lindex [biquad::loaded $filter $terms {vin1 vin3} $fo] 0] \
+        [lindex [biquad::loaded $filter $terms {vin1 vin3} 0] 0]]
+    return [dict create fo $fo q [dict get $predicted q] response $response]
+}
+
+proc allpass_bench {} {
+    global work
+    set figures [allpass::figures [file join $work allpass]]
+    set points [allpass::response [file join $work allpass]]
+    dict set figures response [ac::at [dict keys $points] [dict values $points] [dict get $figures fo]]
+    return $figures
+}
+
+test block-allpass {the allpass variant at tt against the equation layer} -body {
+    setup_ok
+    set bench [allpass_bench]
+    set model [allpass_model]
+    set misses [concat [miss fo [dict get $bench fo] [dict get $model fo] 0.005] \
+        [miss Q [dict get $bench q] [dict get $model q] 0.02]]
+    lassign [dict get $model response] real imaginary
+    set phase [expr {atan2($imaginary, $real) * 180 / acos(-1)}]
+    set phase [expr {$phase - 360 * ($phase > 0)}]
+    if {abs([dict get $bench phase] - $phase) > 1} {
+        lappend misses [format "phase %.2f against %.2f degrees" [dict get $bench phase] $phase]
+    }
+    set one {1.0 0.0}
+    set benchError [::math::complexnumbers::+ [dict get $bench response] $one]
+    set modelError [::math::complexnumbers::+ [dict get $model response] $one]
+    if {[distance $benchError $modelError] > 0.25 * [::math::complexnumbers::mod $modelError]} {
+        lappend misses [format "H(fo) + 1 = %.4f%+.4fj against %.4f%+.4fj" {*}$benchError {*}$modelError]
+    }
+    set misses
+} -result {}
+
 # SUMMARY
 if {$simulated && [catch {
     setup_ok
@@ -275,6 +534,32 @@ if {$simulated && [catch {
     puts [format "Z1 sink 20 %% wide at tt: vo2 at %.4f V against %.4f V, fo %.3f kHz, Q %.4f, notch %.2f dB" \
         [benches::value [dict get $logs sink_ac] v(vo2)] [benches::value [dict get $logs plain_ac] v(vo2)] \
         [expr {[dict get $sinkFigures fo] / 1e3}] [dict get $sinkFigures q] [dict get $sinkFigures notch]]
+    set figures [tracking_figures]
+    foreach {name key} {alpha1 a1 alpha2 a2} {
+        puts [format "tracking at tt: %s %.5f%+.5fj against the deck's %.5f%+.5fj" $name \
+            {*}[dict get $figures at_fo $key] {*}[deck_value deck_fo $name]]
+    }
+    foreach name {beta1 beta2} pin [pin_betas [dict get $figures fo]] {
+        puts [format "tracking at tt: %s %.5f%+.5fj against %.5f%+.5fj from the pins, the deck's %.5f%+.5fj" $name \
+            {*}[dict get $figures at_fo $name] {*}$pin {*}[deck_value deck_fo $name]]
+    }
+    puts [format "tracking at tt: Zx(fo) %.1f%+.1fj Ohm against the deck's %.1f%+.1fj, Zx(1 kHz) %.1f%+.1fj against %.1f%+.1fj, R2 %.3f kOhm" \
+        {*}[dict get $figures at_fo zx] {*}[deck_value deck_fo zx] {*}[dict get $figures at_low zx] {*}[deck_value deck_1k zx] \
+        [expr {[dict get $figures r2] / 1e3}]]
+    puts [format "X-port error at tt: %.3f %% by the bench, %.3f %% by the sizer" \
+        [expr {100 * [lindex [dict get $figures at_low zx] 0] / [dict get $figures r2]}] [dict get $design predicted tt x_error_pct]]
+    set bench [stability::figures [file join $work stability]]
+    set model [impedance_figures {*}[model_impedance]]
+    lassign [stability::impedance [file join $work stability impedance.txt]] frequencies values
+    puts [format "stability at tt: peak %.2f kOhm at %.2f MHz, Q %.4f, margin %.2f degrees; model peak %.2f kOhm at %.2f MHz, margin %.2f degrees; Z at 3.16 MHz %.0f%+.0fj Ohm against %.0f%+.0fj" \
+        [expr {[dict get $bench peak] / 1e3}] [expr {[dict get $bench peak_frequency] / 1e6}] [dict get $bench q] [dict get $bench margin] \
+        [expr {[dict get $model peak] / 1e3}] [expr {[dict get $model peak_frequency] / 1e6}] [dict get $model margin] \
+        {*}[ac::at $frequencies $values 3.1623e6] {*}[dict get $model at_3m]]
+    set bench [allpass_bench]
+    set model [allpass_model]
+    puts [format "allpass at tt: fo %.3f kHz against %.3f, Q %.4f against %.4f, H(fo) %.4f%+.4fj against %.4f%+.4fj, phase %.2f degrees, flatness %.3f dB" \
+        [expr {[dict get $bench fo] / 1e3}] [expr {[dict get $model fo] / 1e3}] [dict get $bench q] [dict get $model q] \
+        {*}[dict get $bench response] {*}[dict get $model response] [dict get $bench phase] [dict get $bench flatness]]
 } message]} {
     puts "no summary of the block's runs: $message"
 }

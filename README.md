@@ -6,7 +6,7 @@ The product point is type (e) of "Voltage-Mode Universal Biquadratic Filter Usin
 
 ## State
 
-The unit transistor cells are drawn and signed off, and the gm/ID tables of their devices are generated. The equation layer gives the transfer functions, the thirteen circuit types, omega_o and Q with tracking errors, the sensitivities of equation (5) and the notch of Vo1 with every term of the notch budget, and is proved on ideal-source decks. The sizer sizes R1, R2, C1 and C2 as whole res_xhigh_po and cap_mim_m3_1 units for any type, fo and Q. For type (e) it also sizes the DVCC's devices and bias currents by gm/ID and the beta-multiplier reference that feeds them, writes the DVCC, the reference and the passives as subcircuits of kit devices with the whole block `dvcc_biquad` around them and the tile counts for the tiler, and predicts every figure of the specification's rows at every corner, which second simulations of kit devices hold at the product point. The R(T) rewrite gives every res_xhigh_po the temperature law that ngspice drops. The product point misses the sizer's X-port rule (|Zx(fo)| 3.2 % of R2 against 2 %), so the sizer ends it with status 2. A sweep of 46 requests (doc/sweep.md) and a few more requests show that in type (e) at Q = 1 the sized DVCC meets every rule of the sizer from 60 to 130 kHz, with the phase margin ending that range below and the X-port rule above. The sign-off runs the block's ac, supply, noise and hd3 benches on its schematic at every corner, the ac bench over 40 mismatch samples, and the ac and supply decks again with the resistor's temperature law applied (bench rt). On the schematic the block meets every binding row that these benches read, while fo without trim leaves its band at every corner but tt once the resistor follows its temperature law (the stretch row fo_all_corners), and two planted faults of the emitter must fail their rows. Everything else of the block, the tracking, stability and allpass benches and the layout first, is still open and listed in `signoff/pending`.
+The unit transistor cells are drawn and signed off, and the gm/ID tables of their devices are generated. The equation layer gives the transfer functions, the thirteen circuit types, omega_o and Q with tracking errors, the sensitivities of equation (5) and the notch of Vo1 with every term of the notch budget, and is proved on ideal-source decks. The sizer sizes R1, R2, C1 and C2 as whole res_xhigh_po and cap_mim_m3_1 units for any type, fo and Q. For type (e) it also sizes the DVCC's devices and bias currents by gm/ID and the beta-multiplier reference that feeds them, writes the DVCC, the reference and the passives as subcircuits of kit devices with the whole block `dvcc_biquad` around them, its allpass variant with R2 at half and the tile counts for the tiler, and predicts every figure of the specification's rows at every corner, which second simulations of kit devices hold at the product point. The R(T) rewrite gives every res_xhigh_po the temperature law that ngspice drops. The product point misses the sizer's X-port rule (|Zx(fo)| 3.2 % of R2 against 2 %), so the sizer ends it with status 2. Beside it the sizer reports the X-port error as the requirements write it, 1/(gm R2), 1.30 % at tt. A sweep of 46 requests (doc/sweep.md) and a few more requests show that in type (e) at Q = 1 the sized DVCC meets every rule of the sizer from 60 to 130 kHz, with the phase margin ending that range below and the X-port rule above. The sign-off runs the block's ac, supply, noise and hd3 benches on its schematic at every corner, the ac bench over 40 mismatch samples, the ac and supply decks again with the resistor's temperature law applied (bench rt), and the tracking bench at every corner, and it runs the stability bench on the block and the allpass bench on its variant at three corners. On the schematic the block meets every binding row that these benches read and the four tracking rows, while fo without trim leaves its band at every corner but tt once the resistor follows its temperature law (the stretch row fo_all_corners), and two planted faults of the emitter must fail their rows. The X loop's margin read from the impedance at vo3 and the allpass variant's flatness and phase miss our own bounds. Everything else of the block, the layout first, is still open and listed in `signoff/pending`.
 
 | Cell | Device | W (um) | L (um) |
 |---|---|---|---|
@@ -38,7 +38,7 @@ It writes build/product/design.tcl, and for type (e) the block dvcc_biquad, its 
 
 ## Sign-off
 
-The project needs the machine's `signoff` command. Its configuration is `signoff/dvcc_biquad.toml`, which includes the locked limits in `signoff/dvcc_biquad.limits.toml`. Open items stand in `signoff/pending`. The sign-off runs the project's own benches from benches/ (the block's ac, supply, noise, hd3 and rt benches, the reference's operating point and the start-up ramp) on the netlists that `make netlist` writes, and plants the faults of tests/cases/faults/ that it lists in copies of the project. The last line of `signoff run signoff/dvcc_biquad.toml` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+The project needs the machine's `signoff` command. Its configuration is `signoff/dvcc_biquad.toml`, which includes the locked limits in `signoff/dvcc_biquad.limits.toml`. Open items stand in `signoff/pending`. The sign-off runs the project's own benches from benches/ (the block's ac, supply, noise, hd3, rt, tracking and stability benches, the allpass bench on the block's variant, the reference's operating point and the start-up ramp) on the netlists that `make netlist` writes, and plants the faults of tests/cases/faults/ that it lists in copies of the project. The last line of `signoff run signoff/dvcc_biquad.toml` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
 ## Tools
 

@@ -19,7 +19,10 @@ The emitter reads a design.tcl and writes these files beside it, each through a 
 |---|---|
 | dvcc.spice, bias_reference.spice, biquad_passives.spice | the three subcircuits |
 | dvcc_biquad.spice | the block, with the ports above |
+| dvcc_biquad_allpass.spice | the allpass variant: the same block around biquad_passives_allpass, written into the same file |
 | tiles.tcl | the tile counts, a Tcl dict of generator and groups |
+
+The allpass variant keeps the product's dvcc and bias_reference and its R1, C1 and C2, and halves R2 at tt and 27 C into whole units and one trim segment (`emitter::allpass`). With R1 = R2 and C1 = C2 that is the allpass condition of type (f), poles at 450.16 kHz and Q = 1.414. At the product point R2 becomes 4 units and a 13.955 um segment. A half R2 that the segment cannot reach is refused. The variant has no tile counts of its own until it has a layout.
 
 `tclsh sizer/emit.tcl DIR` writes them again from DIR/design.tcl alone. A missing design.tcl, one that is no Tcl dict, one without the passives, the DVCC's sizing or the reference's design, a design of another type than (e), and a unit count or trim segment that is not a whole count or a length are refused with a message that names the fault, and nothing is written.
 
@@ -47,6 +50,9 @@ Every bench of the block instantiates it alone with 50 fF on each output and rea
 | noise (benches/noise.tcl with benches/noise.sp) | as ac, .noise at Vo2 from 1 kHz to 1 MHz at 50 points per decade, each res_xhigh_po body given its 4kT/R | vn_lp_uvrms | all eleven |
 | hd3 (benches/hd3.sp, read by benches/hd3.tcl) | as ac, a 10 kHz sine at vin1 and vin3 sized for 200 mVpp at Vo2 | hd3_lp_dbc, and hd3_floor_dbc, hd3_half_drop_db, hd3_reltol_move_db, hd3_at_floor and vo2_mvpp beside it | all eleven |
 | rt (benches/rt.tcl) | the ac and supply decks on the netlist with every res_xhigh_po body at R(T) | fo_khz, q, notch_db and idd_ua | all eleven |
+| tracking (benches/tracking.sp, read by benches/tracking.tcl) | three patterns: type (e), vin3 alone and vin4 alone, 1 V AC, each load on its own 0 V source | alpha1_err_pct, alpha2_err_pct, beta1_err_pct and beta2_err_pct, each \|1 - a\| of the complex ratio at the fitted fo; zx_fo_re_ohm, zx_fo_im_ohm and zx_fo_pct, Zx at fo; x_error_pct, Re(Zx) at 1 kHz over R2; r2_kohm | all eleven |
+| stability (benches/stability.sp, read by benches/stability.tcl) | every input at vcm, 1 A AC into vo3, 1 MHz to 1 GHz at 100 points per decade | z_peak_mhz and z_peak_kohm, the greatest \|Z\| at vo3; loop_q, the Q of a pole pair fitted within a factor of 2 of the peak; margin_deg, the two-pole phase margin of that Q | tt, ss_cold, ff_hot |
+| allpass (benches/allpass.sp, read by benches/allpass.tcl) | the allpass variant, vin1 = vin3 = 1 V AC, vin2 = vin4 = vcm | fo_khz and q of the pole pair as the ac bench fits it; flatness_db, the greatest less the least gain of Vo1 from fo/10 to 10 fo; phase_deg, the phase of Vo1 at fo against its 100 Hz value | tt, ss_cold, ff_hot |
 
 The fit and its notch come from the equation layer (`biquad::fit`, doc/equations.md). A missing or garbled sweep, a passband point that is not at 100 Hz, a fitted fo outside the dense sweep or a Vo2 that does not pass -90 degrees fails the bench. tests/ac.test holds the reading to synthetic responses with known poles and notch.
 
@@ -65,6 +71,20 @@ The third harmonic of the block lies over 60 dB under the row, near where a tran
 ### R(T)
 
 ngspice reads the res_xhigh_po body flat over temperature, so every corner run of the sign-off sees the resistor at its 27 C value (the tool row kit:res_xhigh_po_tc). benches/rt.tcl rewrites every res_xhigh_po of the netlist under test to the body length that gives the card's R(T) at the run's temperature and resistor corner (`rt::rewrite`, doc/reference.md), and runs benches/ac.sp and benches/supply.sp unchanged on the copy, with the ac reading of benches/ac.tcl. Before the block runs, a lone R unit is read in the same header and must lie within 0.5 % of the flat body at that temperature (`rt::judge_reading`), because a model set that applies the body law itself would see it twice. A netlist that is already rewritten, one that includes another file (whose resistors the rewrite would not see), one without res_xhigh_po, and a header whose .temp is not the run's temperature are refused before any run.
+
+### Tracking
+
+The bench reads the DVCC's tracking through the block's ports alone. Every element outside the DVCC hangs from one port source, so the current that leaves each DVCC node into its outer elements is a sum of source currents: the X current is i(vin4) with the vo3 load, the Z1 current i(vin1) + i(vin2) with the vo2 load, and the Z2 current i(vin3) with the vo1 load. beta1 and beta2 are the Z1 and Z2 currents over the X current in type (e). This is the current that each Z output leaves in the filter, so the conductance and capacitance of the DVCC's own node count in it, as they do in the notch.
+
+alpha1, alpha2 and Zx come from Vo3 = a1 Vo2 - a2 Vo1 - Zx Ix over three patterns, solved at every point of the sweep and interpolated at the fitted fo. Two patterns, as the design review proposes, would fold Zx Ix into alpha, about 2.5 % at fo. A set of patterns that does not separate the three unknowns is refused. R2 is read through vin4 at fo, and the X-port error is Re(Zx) from the same solution at 1 kHz over that R2. The fit of the pole pair is the ac bench's, from a wide sweep in the same deck.
+
+### Stability
+
+With every input at vcm a current into vo3 leaves through R2 and the node's capacitance or through the X port. The impedance there peaks near the X loop's crossover, as the closed loop of a two-pole loop does, and the bench fits a pole pair to it within a factor of 2 of the peak. A two-pole loop whose closed loop has quality factor Q has the phase margin acos((sqrt(1 + 4 Q^4) - 1) / (2 Q^2)), and the bench prints that as margin_deg. A peak at either end of the sweep fails the bench. The filter's own pole pair near 315 kHz lies under the sweep, which starts at 1 MHz.
+
+### Allpass
+
+The bench runs the allpass variant as the ac bench runs the block and fits its pole pair. The response is Vo1 over its 100 Hz value, from the dense sweep between 100 kHz and 1 MHz and the wide sweep outside it. The flatness is taken over fo/10 to 10 fo, which the sweeps must span, and the phase is unwrapped from the first point up to fo, where an ideal allpass reads -180 degrees.
 
 ## Figures on the schematic
 
@@ -106,9 +126,37 @@ The same sign-off run read the noise, hd3 and rt benches:
 
 Every corner meets noise_lp, hd3_lp, q_rt, notch_depth_rt and supply_current_rt on the schematic. The noise is greatest at the hot corners (126.32 uVrms at fs_hot against 200). At every corner the third harmonic fell by 12.3 to 13.3 dB at half amplitude and moved by less than 0.001 dB with reltol, and the floor lies 34 to 47 dB under the reading, so each figure is the circuit's own (hd3_at_floor = 0). With R(T) fo moves from 314.85 kHz at tt to 267.6 kHz at -40 C (-15.0 %) and 401.8 kHz at 125 C (+27.6 %), so the stretch row fo_all_corners misses at every corner but tt. The current rises to 30.84 uA at ff_hot, where the flat resistor read 24.21 uA. At tt the rewrite leaves the netlist as it is, and rt reads what ac and supply read.
 
+The sign-off step of .ci/run on a clean clone of COMMIT (2026-12-25, pinned to two cores, SIGNOFF OPEN) read the tracking bench on the schematic:
+
+| Corner | alpha1 error (%) | alpha2 error (%) | beta1 error (%) | beta2 error (%) | Zx(fo) (Ohm) | \|Zx(fo)\| (% of R2) | X-port error (% of R2) | R2 (kOhm) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.0470 | 0.0381 | 0.4961 | 1.3767 | 504.7 + j1129.4 | 2.480 | 1.011 | 49.881 |
+| tt_cold | 0.0535 | 0.0420 | 0.4981 | 1.3651 | 523.3 + j1309.2 | 2.827 | 1.050 | 49.867 |
+| tt_hot | 0.0439 | 0.0378 | 0.4949 | 1.4424 | 507.7 + j993.0 | 2.240 | 1.018 | 49.790 |
+| ss_cold | 0.0537 | 0.0424 | 0.4982 | 1.3596 | 519.7 + j1337.3 | 2.877 | 1.043 | 49.867 |
+| ss_hot | 0.0437 | 0.0377 | 0.4951 | 1.4352 | 505.7 + j1013.1 | 2.274 | 1.014 | 49.790 |
+| ff_cold | 0.0535 | 0.0416 | 0.4979 | 1.3706 | 528.0 + j1281.8 | 2.780 | 1.059 | 49.867 |
+| ff_hot | 0.0441 | 0.0379 | 0.4947 | 1.4497 | 510.7 + j972.5 | 2.206 | 1.024 | 49.790 |
+| sf_cold | 0.0524 | 0.0427 | 0.4986 | 1.3642 | 577.0 + j1296.9 | 2.847 | 1.157 | 49.867 |
+| sf_hot | 0.0451 | 0.0384 | 0.4952 | 1.4408 | 547.0 + j986.5 | 2.266 | 1.097 | 49.790 |
+| fs_cold | 0.0564 | 0.0419 | 0.4978 | 1.3663 | 491.0 + j1322.7 | 2.829 | 0.985 | 49.867 |
+| fs_hot | 0.0452 | 0.0377 | 0.4947 | 1.4443 | 481.7 + j998.1 | 2.226 | 0.966 | 49.790 |
+
+Every corner meets the four tracking rows, with beta2 the largest at 1.45 % (ff_hot) against 3 %. beta1 and beta2 carry the current of the DVCC's own node conductance and capacitance, about 0.5 % and 1.4 %, which the notch sees too. alpha1 and alpha2 stay under 0.06 %. The magnitude of Zx at fo reads 2.21 to 2.88 % of R2, over the 2 % of the X-port rule at every corner, as the sizer predicts (pending sizer:sizing), while the X-port error as the requirements write it, 1/(gm R2), reads 0.97 to 1.16 %.
+
+The same run read the stability and allpass benches at their three corners:
+
+| Corner | Z peak (MHz) | Z peak (kOhm) | Closed-loop Q | Margin (degrees) | Allpass fo (kHz) | Allpass Q | Flatness (dB) | Phase at fo (degrees) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 19.06 | 62.99 | 0.943 | 54.19 | 439.56 | 1.5259 | 1.056 | -184.23 |
+| ss_cold | 17.38 | 61.98 | 0.857 | 58.07 | 438.90 | 1.5546 | 1.346 | -185.18 |
+| ff_hot | 20.42 | 63.59 | 1.023 | 50.91 | 440.91 | 1.5026 | 0.821 | -183.51 |
+
+The margin read from the closed loop misses our own 55 degrees at tt and ff_hot, where the loop broken at the X pair reads 58.5 degrees at tt (dvcc-loop-3 in tests/dvcc.test) and the sizer's model 58.2. The two readings differ because the loop has more than two poles, and the closed-loop figure is the one that the filter sees. The allpass variant's fo lies 2.1 to 2.5 % under 450.16 kHz and its Q 6 to 10 % over 1.414, both inside our own bounds, but its gain is not flat to 0.5 dB and its phase at fo lies 3.5 to 5.2 degrees past -180. The variant keeps the product's cancellation, which was sized for the full R2, and Zx is twice as large against half of R2. The equation layer predicts the same miss at tt, 0.69 dB of gain at fo and -184.20 degrees (block-allpass, below). The stability_margin, allpass_flatness and allpass_phase rows stay on the pending list (bench:stability and bench:allpass).
+
 ## Checks outside the sign-off
 
-tests/block.test runs the ac and supply benches at tt as the sign-off does and holds them to second simulations and to the equation layer, and tests/noise.test, tests/rt_bench.test and tests/hd3.test do the same for the noise, rt and hd3 benches. The figures below are from `make test` in the .ci/run on 86b72d6, apart from the hd3 row, which that run did not print.
+tests/block.test runs the ac, supply, tracking, stability and allpass benches at tt as the sign-off does and holds them to second simulations and to the equation layer, and tests/noise.test, tests/rt_bench.test and tests/hd3.test do the same for the noise, rt and hd3 benches. The figures below are from `make test` in the .ci/run on 86b72d6, apart from the hd3 row, which that run did not print.
 
 | Check | Bench | Against | Test |
 |---|---|---|---|
@@ -120,7 +168,15 @@ tests/block.test runs the ac and supply benches at tt as the sign-off does and h
 | share of each device group in the noise at tt (tt_hot) | Z1 stage 29.9 (30.8) %, Z2 18.0 (18.4) %, X 11.6 (12.0) %, input pairs and mirror 31.6 (30.0) %, R1 and R2 8.8 (8.9) %, tails, bias lines and reference under 0.1 % | the sizer's 31.2 (31.6), 19.0 (19.1), 12.2 (12.6), 28.5 (27.7) and 9.1 (9.0) %, which counts no tails or bias lines | noise-tt-shares and noise-tt_hot-shares, 5 points |
 | rt at tt and 125 C | 30.67 uA, 401.73 kHz | the sizer's 30.44 uA and 400.91 kHz | rt-bench-tt-hot in tests/rt_bench.test, 3 % and 2 % |
 | rt at ll and 125 C, low resistors | 35.44 uA, 526.71 kHz | the sizer's 35.27 uA and 524.78 kHz, and the 40 uA row | rt-bench-ll-hot and rt-bench-ll-hot-limit |
+| alpha1 and alpha2 at tt | 1.00013 - 0.00045j and 0.99998 - 0.00038j | 1.00037 - 0.00017j and 1.00035 - 0.00042j from the tracking deck of tests/dvcc.test, which drives the DVCC's pins with ideal bias sources | block-tracking-alpha, 0.001 as vectors |
+| Zx at fo and at 1 kHz at tt | 504.7 + j1129.4 and 504.4 + j3.6 Ohm | 498.6 + j1112.7 and 502.0 + j3.5 Ohm from the same deck | block-tracking-zx, 5 % as vectors |
+| beta1 and beta2 at tt | 1.00495 - 0.00037j and 1.00992 + 0.00954j | the same from the DVCC's pin currents and the resistor bodies' currents, read through 0 V sources in a copy of the block, by Kirchhoff's law | block-tracking-beta, 0.0001 as vectors |
+| X-port error at tt | 1.011 % of R2 | the sizer's 1.297 % | block-tracking-x-error, 40 % |
+| impedance at vo3 at tt | peak 62.99 kOhm at 19.05 MHz, margin 54.19 degrees, 2112 + j11305 Ohm at 3.16 MHz | the sizer's closed-loop Zx and loop model in the filter's nodal equations (`dvcc::vo3_impedance`): 58.50 kOhm at 20.42 MHz, 58.46 degrees, 2133 + j10611 Ohm | block-stability: 15 % in frequency, 25 % in size, 25 % as a vector, 5 degrees |
+| allpass variant at tt | fo 439.559 kHz, Q 1.5259, phase -184.23 degrees, H(fo) = -1.1103 + 0.0820j | the equation layer with the sizer's terms: 439.194 kHz, 1.5096, -184.20 degrees, -1.0796 + 0.0792j | block-allpass: 0.5 %, 2 %, 1 degree, and H(fo) + 1 within 25 % as a vector, which misses at 27.5 % (tests:miss:block-allpass) |
 | hd3 on a stand-in block whose Vo2 has a known cubic term | -60.02 and -80.00 dBc, falling by 12.02 and 12.04 dB at half amplitude (printed by tests/hd3.test, a run of 2026-12-25 alone) | -60.00 and -80.00 dBc from a3 A^2 / (4 a1) | hd3-cubic60 and hd3-cubic80 in tests/hd3.test, 1 dB |
+
+The tracking deck holds the Z outputs at vcm, so its beta, 1.00055 - 0.00188j at tt, leaves out the current of the node's own conductance and capacitance and is no check of the bench's beta. The stability model takes Zx from the loop's own parts (amplifier pole, mirror doublet and the output device's late zero) and the node terms of the notch budget. It reads the margin 4.3 degrees over the bench and the peak 7 % lower and 7 % higher in frequency.
 
 .pz cannot stand in for the third-pole fit, because on the transistor-level block at tt it returned 1117 poles, 575 of them in the right half-plane, and a nearest pair at 331.7 kHz and Q = 0.90 (a run of 2026-12-25). The reference's lines read 0.0618 uA in the tail line and 0.9842 uA in the sink lines, 1.1 % and 1.6 % under the stand-in sources, which moves fo by 0.02 % and the notch by 0.24 dB. From 50 fF to 500 fF on vo3 e moves by 3.99 - 3.79j %, where the layer gives 3.98 - 4.07j %.
 
