@@ -38,7 +38,7 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - The first CI plan took 78 to 108 minutes on two cores, against 60, because every ngspice start loads the kit in about 5 s.
      - high
      - Runs are counted (about 150). allpass, startup and stability run at tt, ss_cold and ff_hot only, and the hd3 record is the shortest coherent one.
-     - .ci/run prints the time of every step, and the closing note of the unit-cell work gives one run pinned to two cores. With the block's ac and supply benches and two planted faults the sign-off runs 104 ngspice runs, and its step took 148 s pinned to two cores (doc/benches.md, CI time). With the noise, hd3 and rt benches the sign-off step ran 159 ngspice starts and took 214 s pinned to two cores in .ci/run on 86b72d6, whose whole run took 1011 s. With the tracking bench at eleven corners and the allpass and stability benches at three, the sign-off step took STEPTIME s pinned to two cores in .ci/run on COMMIT. The layout's runs are still to come.
+     - .ci/run prints the time of every step, and the closing note of the unit-cell work gives one run pinned to two cores. With the block's ac and supply benches and two planted faults the sign-off runs 104 ngspice runs, and its step took 148 s pinned to two cores (doc/benches.md, CI time). With the noise, hd3 and rt benches the sign-off step ran 159 ngspice starts and took 214 s pinned to two cores in .ci/run on 86b72d6, whose whole run took 1011 s. With the tracking bench at eleven corners and the allpass and stability benches at three, the sign-off step ran 176 ngspice starts and took 168 s pinned to two cores in .ci/run on ce94f81, whose whole run took 766 s. The layout's runs are still to come.
    * - 6
      - The Z1 copy and the X stage inject their current noise into R1 at n2. Small devices give about 290 uVrms at Vo2 from 1 kHz to 1 MHz, against 200 uVrms.
      - medium

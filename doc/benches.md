@@ -126,7 +126,7 @@ The same sign-off run read the noise, hd3 and rt benches:
 
 Every corner meets noise_lp, hd3_lp, q_rt, notch_depth_rt and supply_current_rt on the schematic. The noise is greatest at the hot corners (126.32 uVrms at fs_hot against 200). At every corner the third harmonic fell by 12.3 to 13.3 dB at half amplitude and moved by less than 0.001 dB with reltol, and the floor lies 34 to 47 dB under the reading, so each figure is the circuit's own (hd3_at_floor = 0). With R(T) fo moves from 314.85 kHz at tt to 267.6 kHz at -40 C (-15.0 %) and 401.8 kHz at 125 C (+27.6 %), so the stretch row fo_all_corners misses at every corner but tt. The current rises to 30.84 uA at ff_hot, where the flat resistor read 24.21 uA. At tt the rewrite leaves the netlist as it is, and rt reads what ac and supply read.
 
-The sign-off step of .ci/run on a clean clone of COMMIT (2026-12-25, pinned to two cores, SIGNOFF OPEN) read the tracking bench on the schematic:
+The sign-off step of .ci/run on a clean clone of ce94f81 (2026-12-25, pinned to two cores, SIGNOFF OPEN) read the tracking bench on the schematic:
 
 | Corner | alpha1 error (%) | alpha2 error (%) | beta1 error (%) | beta2 error (%) | Zx(fo) (Ohm) | \|Zx(fo)\| (% of R2) | X-port error (% of R2) | R2 (kOhm) |
 |---|---|---|---|---|---|---|---|---|
@@ -156,7 +156,7 @@ The margin read from the closed loop misses our own 55 degrees at tt and ff_hot,
 
 ## Checks outside the sign-off
 
-tests/block.test runs the ac, supply, tracking, stability and allpass benches at tt as the sign-off does and holds them to second simulations and to the equation layer, and tests/noise.test, tests/rt_bench.test and tests/hd3.test do the same for the noise, rt and hd3 benches. The figures below are from `make test` in the .ci/run on 86b72d6, apart from the hd3 row, which that run did not print.
+tests/block.test runs the ac, supply, tracking, stability and allpass benches at tt as the sign-off does and holds them to second simulations and to the equation layer, and tests/noise.test, tests/rt_bench.test and tests/hd3.test do the same for the noise, rt and hd3 benches. The figures below are from `make test` in the .ci/run on ce94f81, which printed every row.
 
 | Check | Bench | Against | Test |
 |---|---|---|---|
@@ -193,16 +193,16 @@ block-missized-z in tests/block.test shows the second fault at tt: beta1 = 1.083
 
 ## CI time
 
-The sign-off step of the run on 86b72d6 took 214 s pinned to two cores, with 159 ngspice starts:
+The sign-off step of the run on ce94f81 took 168 s pinned to two cores, with 176 ngspice starts:
 
 | Part | Starts | Plan |
 |---|---|---|
-| ac, supply, noise and hd3 at 11 corners | 44 | 66 for ac, rt, noise, hd3, supply and tracking |
+| ac, supply, noise, hd3 and tracking at 11 corners | 55 | 66 for ac, rt, noise, hd3, supply and tracking |
 | rt at 11 corners, the lone R unit, ac and supply each | 33 | |
 | ac mismatch samples | 40 | 40 |
-| startup at 3 corners, three runs each | 9 | 9 for allpass, startup and stability |
+| startup at 3 corners, three runs each, and allpass and stability at 3 corners | 15 | 9 for allpass, startup and stability |
 | reference at 11 corners | 11 | none |
 | faults: q and notch_depth at 11 corners | 22 | 33 |
 | layout rebuilds, DRC, LVS and extraction of the block | 0 | 4 |
 
-Each hd3 start holds its three transient runs, about 13 s at tt on one core, and each rt start about 1 s. The noise, hd3 and rt benches added about 70 s to the step against the run on 76c4e94 (142 s). The whole .ci/run took 1011 s, of which `make test` took 784 s.
+Each hd3 start holds its three transient runs, about 13 s at tt on one core, and each rt start about 1 s, while a tracking, stability or allpass start takes 1 to 2 s. The run on 86b72d6 took 214 s for the step with 17 starts fewer, so the time of a step varies by more than the new benches add. The whole .ci/run took 766 s, of which `make test` took 589 s.
