@@ -74,7 +74,7 @@ ngspice reads the res_xhigh_po body flat over temperature, so every corner run o
 
 ### Tracking
 
-The bench reads the DVCC's tracking through the block's ports alone. Every element outside the DVCC hangs from one port source, so the current that leaves each DVCC node into its outer elements is a sum of source currents: the X current is i(vin4) with the vo3 load, the Z1 current i(vin1) + i(vin2) with the vo2 load, and the Z2 current i(vin3) with the vo1 load. beta1 and beta2 are the Z1 and Z2 currents over the X current in type (e). This is the current that each Z output leaves in the filter, so the conductance and capacitance of the DVCC's own node count in it, as they do in the notch.
+The bench reads the DVCC's tracking through the block's ports alone. Every element outside the DVCC hangs from one port source, apart from the resistors' capacitance to the substrate, which counts with the DVCC's node, so the current that leaves each DVCC node into its outer elements is a sum of source currents: the X current is i(vin4) with the vo3 load, the Z1 current i(vin1) + i(vin2) with the vo2 load, and the Z2 current i(vin3) with the vo1 load. beta1 and beta2 are the Z1 and Z2 currents over the X current in type (e). This is the current that each Z output leaves in the filter, so the conductance and capacitance of the DVCC's own node count in it, as they do in the notch.
 
 alpha1, alpha2 and Zx come from Vo3 = a1 Vo2 - a2 Vo1 - Zx Ix over three patterns, solved at every point of the sweep and interpolated at the fitted fo. Two patterns, as the design review proposes, would fold Zx Ix into alpha, about 2.5 % at fo. A set of patterns that does not separate the three unknowns is refused. R2 is read through vin4 at fo, and the X-port error is Re(Zx) from the same solution at 1 kHz over that R2. The fit of the pole pair is the ac bench's, from a wide sweep in the same deck.
 
@@ -84,7 +84,7 @@ With every input at vcm a current into vo3 leaves through R2 and the node's capa
 
 ### Allpass
 
-The bench runs the allpass variant as the ac bench runs the block and fits its pole pair. The response is Vo1 over its 100 Hz value, from the dense sweep between 100 kHz and 1 MHz and the wide sweep outside it. The flatness is taken over fo/10 to 10 fo, which the sweeps must span, and the phase is unwrapped from the first point up to fo, where an ideal allpass reads -180 degrees.
+The bench runs the allpass variant as the ac bench runs the block and fits its pole pair. The response is Vo1 over its 100 Hz value, from the dense sweep between 100 kHz and 1 MHz and the wide sweep outside it. The flatness is taken over fo/10 to 10 fo, which the sweeps must span, and the phase is unwrapped from the first point up to fo and interpolated there in log frequency, where an ideal allpass reads -180 degrees.
 
 ## Figures on the schematic
 
