@@ -1,4 +1,4 @@
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] sizer]
+source [file join [file dirname [file normalize [info script]]] command.tcl]
 package require biquad
 
 namespace eval ac {
@@ -43,14 +43,14 @@ proc ac::passband {folder} {
     return [lmap values [dict get $low responses] {lindex $values 0}]
 }
 
-# A wrdata file of v(vo1), v(vo2) and v(vo3)
-proc ac::sweep {path} {
+# A wrdata file of the named vectors, v(vo1), v(vo2) and v(vo3) unless told
+proc ac::sweep {path {names {v(vo1) v(vo2) v(vo3)}}} {
     if {![file readable $path]} {
         error "no sweep $path"
     }
     set data [biquad::read_ac $path]
-    if {[dict get $data names] ne {v(vo1) v(vo2) v(vo3)}} {
-        error "$path holds [dict get $data names], not v(vo1) v(vo2) v(vo3)"
+    if {[dict get $data names] ne $names} {
+        error "$path holds [dict get $data names], not $names"
     }
     return $data
 }
@@ -106,13 +106,4 @@ proc ac::main {folder} {
     puts [format "notch90_db = %.5g" [dict get $figures notch90]]
 }
 
-if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
-        puts stderr "ac: SIGNOFF_DIR is not set"
-        exit 1
-    }
-    if {[catch {ac::main $env(SIGNOFF_DIR)} message]} {
-        puts stderr "ac: $message"
-        exit 1
-    }
-}
+bench::main ac ac::main DIR

@@ -13,21 +13,20 @@ proc allpass::response {folder} {
     set dense [ac::sweep [file join $folder dense.txt]]
     set low [lindex [dict get $dense frequencies] 0]
     set high [lindex [dict get $dense frequencies] end]
-    set points {}
+    set below {}
+    set above {}
     foreach frequency [dict get $wide frequencies] value [lindex [dict get $wide responses] 0] {
         if {$frequency < $low} {
-            lappend points $frequency [ac::ratio $value $reference]
+            lappend below $frequency [ac::ratio $value $reference]
+        } elseif {$frequency > $high} {
+            lappend above $frequency [ac::ratio $value $reference]
         }
     }
+    set inside {}
     foreach frequency [dict get $dense frequencies] value [lindex [dict get $dense responses] 0] {
-        lappend points $frequency [ac::ratio $value $reference]
+        lappend inside $frequency [ac::ratio $value $reference]
     }
-    foreach frequency [dict get $wide frequencies] value [lindex [dict get $wide responses] 0] {
-        if {$frequency > $high} {
-            lappend points $frequency [ac::ratio $value $reference]
-        }
-    }
-    return $points
+    return [concat $below $inside $above]
 }
 
 # FLATNESS
@@ -111,13 +110,4 @@ proc allpass::main {folder} {
     puts [format "phase_deg = %.6g" [dict get $figures phase]]
 }
 
-if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
-        puts stderr "allpass: SIGNOFF_DIR is not set"
-        exit 1
-    }
-    if {[catch {allpass::main $env(SIGNOFF_DIR)} message]} {
-        puts stderr "allpass: $message"
-        exit 1
-    }
-}
+bench::main allpass allpass::main DIR

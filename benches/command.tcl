@@ -112,3 +112,17 @@ proc bench::printed {log name} {
     }
     return $value
 }
+
+# ENTRY
+# A bench script that the sign-off runs calls its main with the values of the
+# named SIGNOFF_ variables, and any failure ends it with status 1 under the
+# bench's name. Sourced by another script or a test, it does nothing.
+proc bench::main {name command {names {}}} {
+    if {![info exists ::argv0] || [file normalize $::argv0] ne [file normalize [info script]]} {
+        return
+    }
+    if {[catch {{*}$command {*}[dict values [environment $names]]} message]} {
+        puts stderr "$name: $message"
+        exit 1
+    }
+}

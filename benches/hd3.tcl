@@ -1,4 +1,4 @@
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] sizer]
+source [file join [file dirname [file normalize [info script]]] command.tcl]
 package require gmid
 
 namespace eval hd3 {
@@ -168,13 +168,4 @@ proc hd3::main {folder} {
     }
 }
 
-if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
-        puts stderr "hd3: SIGNOFF_DIR is not set"
-        exit 1
-    }
-    if {[catch {hd3::main $env(SIGNOFF_DIR)} message]} {
-        puts stderr "hd3: $message"
-        exit 1
-    }
-}
+bench::main hd3 hd3::main DIR

@@ -112,9 +112,4 @@ proc noise_bench::main {} {
     puts [format "vn_lp_uvrms = %.6g" $printed]
 }
 
-if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch noise_bench::main message]} {
-        puts stderr "noise: $message"
-        exit 1
-    }
-}
+bench::main noise noise_bench::main

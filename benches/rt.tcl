@@ -55,9 +55,4 @@ proc rt_bench::main {} {
     puts [format "idd_ua = %.6g" [dict get $figures idd]]
 }
 
-if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch rt_bench::main message]} {
-        puts stderr "rt: $message"
-        exit 1
-    }
-}
+bench::main rt rt_bench::main

@@ -1,5 +1,5 @@
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] sizer]
-package require biquad
+source [file join [file dirname [file normalize [info script]]] command.tcl]
+source [file join $bench::root benches ac.tcl]
 
 namespace eval stability {
     variable window 2.0                 ;# fit band around the peak, as a factor
@@ -8,13 +8,7 @@ namespace eval stability {
 # IMPEDANCE
 # The wrdata file of v(vo3) under 1 A, as frequencies and complex Ohm
 proc stability::impedance {path} {
-    if {![file readable $path]} {
-        error "no sweep $path"
-    }
-    set data [biquad::read_ac $path]
-    if {[dict get $data names] ne {v(vo3)}} {
-        error "$path holds [dict get $data names], not v(vo3)"
-    }
+    set data [ac::sweep $path v(vo3)]
     return [list [dict get $data frequencies] [lindex [dict get $data responses] 0]]
 }
 
@@ -78,13 +72,4 @@ proc stability::main {folder} {
     puts [format "margin_deg = %.4g" [dict get $figures margin]]
 }
 
-if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
-        puts stderr "stability: SIGNOFF_DIR is not set"
-        exit 1
-    }
-    if {[catch {stability::main $env(SIGNOFF_DIR)} message]} {
-        puts stderr "stability: $message"
-        exit 1
-    }
-}
+bench::main stability stability::main DIR

@@ -230,9 +230,4 @@ proc startup::main {} {
     puts "started = $flag"
 }
 
-if {[file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch startup::main message]} {
-        puts stderr "startup: $message"
-        exit 1
-    }
-}
+bench::main startup startup::main

@@ -12,13 +12,7 @@ namespace eval tracking {
 # each column's complex values
 proc tracking::pattern {path} {
     variable columns
-    if {![file readable $path]} {
-        error "no sweep $path"
-    }
-    set data [biquad::read_ac $path]
-    if {[dict get $data names] ne $columns} {
-        error "$path holds [dict get $data names], not $columns"
-    }
+    set data [ac::sweep $path $columns]
     set pattern [dict create frequencies [dict get $data frequencies]]
     foreach name $columns values [dict get $data responses] {
         dict set pattern $name $values
@@ -119,8 +113,10 @@ proc tracking::figures {folder} {
     set sweep [patterns $folder ""]
     set frequencies [dict get $sweep type_e frequencies]
     set series [dict create r2 {} beta1 {} beta2 {}]
+    set sweepPoints {}
     for {set index 0} {$index < [llength $frequencies]} {incr index} {
         set points [lmap name $patterns {branches [dict get $sweep $name] $index}]
+        lappend sweepPoints $points
         set typeE [lindex $points 0]
         dict lappend series r2 [::math::complexnumbers::/ \
             [::math::complexnumbers::- [dict get $typeE v3] [dict get $typeE v4]] [dict get $typeE r2]]
@@ -137,8 +133,8 @@ proc tracking::figures {folder} {
     }
 
     set series [dict create a1 {} a2 {} zx {}]
-    for {set index 0} {$index < [llength $frequencies]} {incr index} {
-        set port [x_port [lmap name $patterns {branches [dict get $sweep $name] $index}] $r2]
+    foreach points $sweepPoints {
+        set port [x_port $points $r2]
         foreach name {a1 a2 zx} {
             dict lappend series $name [dict get $port $name]
         }
@@ -183,13 +179,4 @@ proc tracking::main {folder} {
     puts [format "r2_kohm = %.6g" [expr {$r2 / 1e3}]]
 }
 
-if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
-        puts stderr "tracking: SIGNOFF_DIR is not set"
-        exit 1
-    }
-    if {[catch {tracking::main $env(SIGNOFF_DIR)} message]} {
-        puts stderr "tracking: $message"
-        exit 1
-    }
-}
+bench::main tracking tracking::main DIR

@@ -340,15 +340,11 @@ proc dvcc::x_parts {operating} {
 proc dvcc::x_impedance {operating frequency} {
     set parts [x_parts $operating]
     dict with parts {}
-    set ratio [list 1.0 0.0]
-    foreach {value kind} [list $dominant pole $mirror pole $zero zero $late late] {
-        set factor [list 1.0 [expr {$frequency / $value}]]
-        switch $kind {
-            pole {set ratio [::math::complexnumbers::* $ratio $factor]}
-            zero {set ratio [::math::complexnumbers::/ $ratio $factor]}
-            late {set ratio [::math::complexnumbers::/ $ratio [list 1.0 [expr {-$frequency / $value}]]]}
-        }
-    }
+    set poles [::math::complexnumbers::* [list 1.0 [expr {$frequency / $dominant}]] \
+        [list 1.0 [expr {$frequency / $mirror}]]]
+    set zeros [::math::complexnumbers::* [list 1.0 [expr {$frequency / $zero}]] \
+        [list 1.0 [expr {-$frequency / $late}]]]
+    set ratio [::math::complexnumbers::/ $poles $zeros]
     set product [expr {[dict get $operating gm_b] * [dict get $operating output_resistance]
         * [dict get $operating gm_effective]}]
     return [::math::complexnumbers::/ $ratio [list $product 0.0]]

@@ -352,33 +352,23 @@ test ac-main-1 "main prints the five figures as name = number" -setup {
     file delete -force $folder
 } -match regexp -output {^fo_khz = 318\.3\d*\nq = (1|1\.000000\d*|0\.999999\d*)\nnotch_db = 4[78]\.\d+\nfo90_khz = 318\.3\d*\nnotch90_db = 4[89]\.\d+\n$}
 
-proc bench_script {args} {
-    global root
-    set status 0
-    if {[catch {exec env {*}$args [info nameofexecutable] [file join $root benches ac.tcl] 2>@1} output options]} {
-        set status [lindex [dict get $options -errorcode] end]
-        regsub {\nchild process exited abnormally$} $output {} output
-    }
-    return [list $status $output]
-}
-
 test ac-script "run as a script, the bench prints the figures of SIGNOFF_DIR" -setup {
     set folder [bench_folder]
 } -body {
-    lassign [bench_script SIGNOFF_DIR=$folder] status output
+    lassign [bench_script ac SIGNOFF_DIR=$folder] status output
     list $status [lmap line [split $output \n] {lindex $line 0}]
 } -cleanup {
     file delete -force $folder
 } -result {0 {fo_khz q notch_db fo90_khz notch90_db}}
 
 test ac-script-unset "run as a script without SIGNOFF_DIR, the bench fails" -body {
-    bench_script -u SIGNOFF_DIR
+    bench_script ac -u SIGNOFF_DIR
 } -result {1 {ac: SIGNOFF_DIR is not set}}
 
 test ac-script-empty "run as a script on an empty folder, the bench fails" -setup {
     set folder [scratch]
 } -body {
-    bench_script SIGNOFF_DIR=$folder
+    bench_script ac SIGNOFF_DIR=$folder
 } -cleanup {
     file delete -force $folder
 } -match glob -result {1 {ac: no sweep *wide.txt}}

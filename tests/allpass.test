@@ -278,4 +278,26 @@ test allpass-main-1 {main prints fo, Q, the flatness and the phase} -setup {
     file delete -force $folder
 } -match regexp -output {^fo_khz = 450\.16\nq = 1\.414\nflatness_db = (0|\d(\.\d+)?e-1\d)\nphase_deg = -179\.982\n$}
 
+# SCRIPT
+test allpass-script "run as a script, the bench prints the figures of SIGNOFF_DIR" -setup {
+    set folder [allpass_folder 450.16e3 1.414]
+} -body {
+    lassign [bench_script allpass SIGNOFF_DIR=$folder] status output
+    list $status [lmap line [split $output \n] {lindex $line 0}]
+} -cleanup {
+    file delete -force $folder
+} -result {0 {fo_khz q flatness_db phase_deg}}
+
+test allpass-script-unset "run as a script without SIGNOFF_DIR, the bench fails" -body {
+    bench_script allpass -u SIGNOFF_DIR
+} -result {1 {allpass: SIGNOFF_DIR is not set}}
+
+test allpass-script-empty "run as a script on an empty folder, the bench fails" -setup {
+    set folder [scratch]
+} -body {
+    bench_script allpass SIGNOFF_DIR=$folder
+} -cleanup {
+    file delete -force $folder
+} -match glob -result {1 {allpass: no sweep *wide.txt}}
+
 cleanupTests

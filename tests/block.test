@@ -310,7 +310,7 @@ test block-missized-sink {a Z1 sink 20 % wide fails fo, q or notch_depth at tt} 
 # the DVCC's sizing drives the DVCC's pins with its Z outputs held at vcm and
 # ideal bias sources. alpha and Zx mean the same in both: alpha1 and alpha2
 # within 0.1 % as vectors (the reference's lines run 1.1 and 1.6 % under the
-# ideal sources, and a bench that counted Zx in alpha would be 2.5 % off),
+# ideal sources, and a bench that counted Zx in alpha read 2.49 % off at tt),
 # Zx at fo and at 1 kHz within 5 % as vectors.
 proc tracking_figures {} {
     global work

@@ -8,6 +8,18 @@ proc miss {label measured expected tolerance} {
     return {}
 }
 
+# A bench script of benches/ run as the sign-off runs it, with the
+# environment changed by env's arguments, as {status output}
+proc bench_script {name args} {
+    global root
+    set status 0
+    if {[catch {exec env {*}$args [info nameofexecutable] [file join $root benches $name.tcl] 2>@1} output options]} {
+        set status [lindex [dict get $options -errorcode] end]
+        regsub {\nchild process exited abnormally$} $output {} output
+    }
+    return [list $status $output]
+}
+
 # An empty folder of its own under TMPDIR.
 proc scratch {} {
     close [file tempfile folder test]

@@ -110,29 +110,19 @@ vo2_mvpp = 200.00
 hd3: the reading of * dBc does not move as a third harmonic (* dB at half amplitude, * dB at the tighter reltol), so the figure is the floor of the run
 }
 
-proc bench_script {args} {
-    global root
-    set status 0
-    if {[catch {exec env {*}$args [info nameofexecutable] [file join $root benches hd3.tcl] 2>@1} output options]} {
-        set status [lindex [dict get $options -errorcode] end]
-        regsub {\nchild process exited abnormally$} $output {} output
-    }
-    return [list $status $output]
-}
-
 test hd3-script "run as a script, the bench prints the figures of SIGNOFF_DIR" -body {
-    lassign [bench_script SIGNOFF_DIR=[run_folder cubic80]] status output
+    lassign [bench_script hd3 SIGNOFF_DIR=[run_folder cubic80]] status output
     list $status [lmap line [split $output \n] {lindex $line 0}]
 } -result {0 {hd3_lp_dbc hd3_floor_dbc hd3_half_drop_db hd3_reltol_move_db hd3_at_floor vo2_mvpp}}
 
 test hd3-script-unset "run as a script without SIGNOFF_DIR, the bench fails" -body {
-    bench_script -u SIGNOFF_DIR
+    bench_script hd3 -u SIGNOFF_DIR
 } -result {1 {hd3: SIGNOFF_DIR is not set}}
 
 test hd3-script-empty "run as a script on an empty folder, the bench fails" -setup {
     set folder [scratch]
 } -body {
-    bench_script SIGNOFF_DIR=$folder
+    bench_script hd3 SIGNOFF_DIR=$folder
 } -cleanup {
     file delete -force $folder
 } -match glob -result {1 {hd3: no record at *full.txt}}

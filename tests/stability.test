@@ -199,4 +199,26 @@ test stability-main-1 {main prints the peak, Q and margin} -setup {
     file delete -force $folder
 } -match regexp -output {^z_peak_mhz = 25\.119\nz_peak_kohm = 2\nloop_q = 0\.6\nmargin_deg = 71\.18\n$}
 
+# SCRIPT
+test stability-script "run as a script, the bench prints the figures of SIGNOFF_DIR" -setup {
+    set folder [impedance_folder bandpass 25e6 0.6]
+} -body {
+    lassign [bench_script stability SIGNOFF_DIR=$folder] status output
+    list $status [lmap line [split $output \n] {lindex $line 0}]
+} -cleanup {
+    file delete -force $folder
+} -result {0 {z_peak_mhz z_peak_kohm loop_q margin_deg}}
+
+test stability-script-unset "run as a script without SIGNOFF_DIR, the bench fails" -body {
+    bench_script stability -u SIGNOFF_DIR
+} -result {1 {stability: SIGNOFF_DIR is not set}}
+
+test stability-script-empty "run as a script on an empty folder, the bench fails" -setup {
+    set folder [scratch]
+} -body {
+    bench_script stability SIGNOFF_DIR=$folder
+} -cleanup {
+    file delete -force $folder
+} -match glob -result {1 {stability: no sweep *impedance.txt}}
+
 cleanupTests

@@ -452,4 +452,26 @@ test tracking-main-1 {main prints the errors, Zx and R2 of a synthetic folder} -
     file delete -force $folder
 } -match regexp -output {^alpha1_err_pct = 1\.9209\nalpha2_err_pct = 1\.9313\nbeta1_err_pct = 0\.80623\nbeta2_err_pct = 1\.0817\nzx_fo_re_ohm = 140\nzx_fo_im_ohm = 65\nzx_fo_pct = 1\.5435\nx_error_pct = 2\.3\nr2_kohm = 10\n$}
 
+# SCRIPT
+test tracking-script "run as a script, the bench prints the figures of SIGNOFF_DIR" -setup {
+    set folder [tracking_folder flat 1]
+} -body {
+    lassign [bench_script tracking SIGNOFF_DIR=$folder] status output
+    list $status [lmap line [split $output \n] {lindex $line 0}]
+} -cleanup {
+    file delete -force $folder
+} -result {0 {alpha1_err_pct alpha2_err_pct beta1_err_pct beta2_err_pct zx_fo_re_ohm zx_fo_im_ohm zx_fo_pct x_error_pct r2_kohm}}
+
+test tracking-script-unset "run as a script without SIGNOFF_DIR, the bench fails" -body {
+    bench_script tracking -u SIGNOFF_DIR
+} -result {1 {tracking: SIGNOFF_DIR is not set}}
+
+test tracking-script-empty "run as a script on an empty folder, the bench fails" -setup {
+    set folder [scratch]
+} -body {
+    bench_script tracking SIGNOFF_DIR=$folder
+} -cleanup {
+    file delete -force $folder
+} -match glob -result {1 {tracking: no sweep *wide.txt}}
+
 cleanupTests

@@ -76,7 +76,7 @@ ngspice reads the res_xhigh_po body flat over temperature, so every corner run o
 
 The bench reads the DVCC's tracking through the block's ports alone. Every element outside the DVCC hangs from one port source, apart from the resistors' capacitance to the substrate, which counts with the DVCC's node, so the current that leaves each DVCC node into its outer elements is a sum of source currents: the X current is i(vin4) with the vo3 load, the Z1 current i(vin1) + i(vin2) with the vo2 load, and the Z2 current i(vin3) with the vo1 load. beta1 and beta2 are the Z1 and Z2 currents over the X current in type (e). This is the current that each Z output leaves in the filter, so the conductance and capacitance of the DVCC's own node count in it, as they do in the notch.
 
-alpha1, alpha2 and Zx come from Vo3 = a1 Vo2 - a2 Vo1 - Zx Ix over three patterns, solved at every point of the sweep and interpolated at the fitted fo. Two patterns, as the design review proposes, would fold Zx Ix into alpha, about 2.5 % at fo. A set of patterns that does not separate the three unknowns is refused. R2 is read through vin4 at fo, and the X-port error is Re(Zx) from the same solution at 1 kHz over that R2. The fit of the pole pair is the ac bench's, from a wide sweep in the same deck.
+alpha1, alpha2 and Zx come from Vo3 = a1 Vo2 - a2 Vo1 - Zx Ix over three patterns, solved at every point of the sweep and interpolated at the fitted fo. Two patterns, as the design review proposes, would fold Zx Ix into alpha: the tt sweeps of the sign-off read with type (e) and vin3 alone give 2.49 % for both alpha errors, against 0.047 % and 0.038 % from three (a reading of 2026-12-25 outside the tests). A set of patterns that does not separate the three unknowns is refused. R2 is read through vin4 at fo, and the X-port error is Re(Zx) from the same solution at 1 kHz over that R2. The fit of the pole pair is the ac bench's, from a wide sweep in the same deck.
 
 ### Stability
 
