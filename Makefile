@@ -2,8 +2,11 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
 UNIT_CELLS := $(foreach device,nfet pfet,$(foreach length,l0p5 l1p0 l2p0,unit_$(device)_$(length)))
-LAYOUTS := $(UNIT_CELLS:%=build/layout/%.gds)
+SIZED_CELLS := res_unit res_trim_r2 res_trim_rref cap_unit cap_compensation cap_cn1
+GUARD_CELLS := $(foreach kind,psub nwell,guard_$(kind) guard_$(kind)_corner guard_$(kind)_pair guard_$(kind)_ring)
+LAYOUTS := $(foreach cell,$(UNIT_CELLS) $(SIZED_CELLS) $(GUARD_CELLS),build/layout/$(cell).gds)
 PAINTER := layout/build_unit.tcl layout/paint_unit.tcl layout/unit_cells.tcl
+PASSIVE_PAINTER := layout/build_passive.tcl layout/paint_unit.tcl layout/paint_passive.tcl layout/passive_cells.tcl
 
 SIZER := $(wildcard sizer/*.tcl) $(wildcard gmid/tables/*.csv) signoff/dvcc_biquad.limits.toml
 
@@ -23,6 +26,16 @@ build/product/design.tcl: $(SIZER)
 # unit_nfet_l0p5 is built as nfet at 0.5 um
 build/layout/unit_%.gds: $(PAINTER)
 	tclsh layout/build_unit.tcl $(word 1,$(subst _l, ,$*)) $(subst p,.,$(word 2,$(subst _l, ,$*))) build/layout
+
+# The resistors and capacitors take their sizes from the tile counts, and
+# each writes its schematic beside its GDS.
+$(SIZED_CELLS:%=build/layout/%.gds): build/layout/%.gds: $(PASSIVE_PAINTER) build/product/tiles.tcl
+	tclsh layout/build_passive.tcl $* build/layout build/product/tiles.tcl
+
+build/product/tiles.tcl: build/product/design.tcl
+
+$(GUARD_CELLS:%=build/layout/%.gds): build/layout/%.gds: $(PASSIVE_PAINTER)
+	tclsh layout/build_passive.tcl $* build/layout
 
 # The pending list goes first, so that the verdict stays the last line.
 signoff: layout netlist

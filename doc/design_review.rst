@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the block was given, with the specification and the locked limits, to reviewers who had no part in it. They worked concrete cases through it by hand calculation, small ngspice runs of kit devices and linear macromodels, since no transistor-level DVCC existed then. A second set of cases was found later by reading the plan and the specification. Cases 12 to 14 are that set, each checked by the shortest ngspice run that shows it. The plan then moved to the paper's connection (case 12), and cases 15 to 18 come from one more review of the revised plan by a reviewer who had no part in it. Cases 19 to 23 come from a reading, by one more reviewer who had no part in them, of the work that carries the plan from the equation layer to the reference. Nothing was simulated for them; each rests on the probe figures of the plan and on arithmetic. Cases 24 to 28 come from a reading of the work from the sized schematic to the passive leaf cells, again by a reviewer who had no part in it, resting on the sized product point's figures and on arithmetic. Each failing case is listed below with the fix now in the plan and the test or run that covers it. Where that test is not built yet, the pending row that holds it is named.
+The plan of the block was given, with the specification and the locked limits, to reviewers who had no part in it. They worked concrete cases through it by hand calculation, small ngspice runs of kit devices and linear macromodels, since no transistor-level DVCC existed then. A second set of cases was found later by reading the plan and the specification. Cases 12 to 14 are that set, each checked by the shortest ngspice run that shows it. The plan then moved to the paper's connection (case 12), and cases 15 to 18 come from one more review of the revised plan by a reviewer who had no part in it. Cases 19 to 23 come from a reading, by one more reviewer who had no part in them, of the work that carries the plan from the equation layer to the reference. Nothing was simulated for them; each rests on the probe figures of the plan and on arithmetic. Cases 24 to 28 come from a reading of the work from the sized schematic to the passive leaf cells, again by a reviewer who had no part in it, resting on the sized product point's figures and on arithmetic. Cases 29 to 33 come from a reading of the plan's Layout section and of the work that carries the block from the passive cells to its extraction, by one more reviewer who had no part in them, resting on the project's benches and configuration, the sized product point and arithmetic. Each failing case is listed below with the fix now in the plan and the test or run that covers it. Where that test is not built yet, the pending row that holds it is named.
 
 The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the voltage and current tracking factors alpha and beta of the DVCC.
 
@@ -156,5 +156,30 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - high
      - The floor comes from the circuit: the run at half amplitude and at a tenfold tighter reltol.
      - Bench hd3 (benches/hd3.sp with benches/hd3.tcl) runs at full amplitude, at half amplitude and at reltol 1e-4 in one ngspice start, and reports the reading as the floor when it does not fall by 12 +/- 2 dB at half amplitude or moves by more than 1 dB with reltol. The plan gives the fall as 6 dB, but a cubic term's HD3 = a3 A^2 / (4 a1) falls by 12 dB in dBc (the harmonic's own level by 18 dB), and a floor of fixed level rises by 6 dB in dBc. hd3-cubic60 and hd3-cubic80 in tests/hd3.test run the bench's deck on a stand-in block whose Vo2 has a known cubic term and read -60.02 and -80.00 dBc against -60.00 and -80.00 from a3 A^2 / (4 a1), falling by 12.02 and 12.04 dB (a run of tests/hd3.test alone on 2026-12-25, which prints them), and hd3-linear shows a linear stand-in reported as the floor. On the block the sign-off reads -108.98 dBc at most (sf_cold), a fall of 12.3 to 13.3 dB at every corner and a floor 34 to 47 dB under the reading (doc/benches.md).
+   * - 29
+     - The reference bench reads the start-up leg through @m probes inside the reference, and the start-up bench reads each tail through @m probes inside the DVCC. The extraction renames every device, so once either cell has a layout the probe is an ngspice error that voids the run, and the started flag loses its inputs.
+     - high
+     - Before the reference's layout is listed, both benches read only what an extraction keeps: currents in sources placed in each cell's vdd and in the two bias lines, and inner net voltages by their schematic names.
+     - Not built yet. benches/reference.sp and benches/startup.tcl still read the @m probes, which is right while the reference and the DVCC have no layout. The pending row layout:dvcc_biquad holds it.
+   * - 30
+     - The fault entries halved_r2_tiles and missized_z_mirror are built with make netlist, and the layout targets did not depend on tiles.tcl. Once the block has a layout, both rows would be read on the clean extraction and neither fault would be caught.
+     - medium
+     - make's layout targets depend on tiles.tcl, the sizer's subcircuits and the tiler's scripts, and every fault's build remakes the netlist and the layout.
+     - The passive cells' targets in the Makefile depend on build/product/tiles.tcl and on the painter's scripts, so a copy whose tile counts change redraws them. The two fault entries still build with make netlist, which is right while every spec row reads the schematic. The builds that remake the block's layout come with the tiler and the block (pending rows layout:tiler and layout:dvcc_biquad).
+   * - 31
+     - The allpass variant is a cell with rows of its own, and no layout issue drew it. Its rows would fail once they read its extraction, and on the product block's extraction the bench would read type (e) in place of the allpass poles.
+     - medium
+     - The tiler builds the variant from its own tile counts with the same scripts, and it is listed with that layout with the block's.
+     - Not built yet, held by the pending rows layout:tiler and layout:dvcc_biquad. The painter of the passive cells draws a trim segment at any length of the sizer's range (built-trim_shortest and built-trim_longest in tests/passive_cells.test), which the variant's R2 segment of 13.955 um lies within.
+   * - 32
+     - The plan widened one Z1 unit to about 6 um for missized_z_mirror, the Layout section to 7 um. A netlist at one width and a layout at another make LVS of the fault copy fail too.
+     - low
+     - One width, the netlist patch's 7 um, and the tiler part of the patch draws the same unit.
+     - tests/cases/faults/missized_z_mirror.patch writes 7 um, and block-missized-z in tests/block.test reads beta1 and q under it (case 24). The tiler part of the patch is held by the pending row layout:tiler.
+   * - 33
+     - The CI table counted fewer simulations and layout builds than the sign-off makes.
+     - low
+     - The table was recounted from the measured starts, and each layout issue times the sign-off on two cores again.
+     - The time of each step of .ci/run, pinned to two cores, in doc/benches.md (CI time), taken again for the passive cells.
 
 The reviewers also worked these cases and found no fault: the connection reproduces equation (1) for all four inputs and three outputs, the allpass point of 450.16 kHz at Q = 1.414 is right, the input-pair tail keeps at least 0.10 V at fs and -40 C with a 0.8 V input, HD3 at 10 kHz has a large margin, and a shorted reference resistor alone draws 35 to 41 uA.

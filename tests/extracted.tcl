@@ -2,7 +2,21 @@
 
 namespace eval extracted {}
 
-proc extracted::read_devices {path cell} {
+proc extracted::read_devices {path cell {nets 4} {required {w l}}} {
+    set subcircuit [read_subcircuit $path $cell]
+    set devices {}
+    foreach line [dict get $subcircuit lines] {
+        lappend devices [parse_device $line $path $nets $required]
+    }
+    if {![llength $devices]} {
+        error "subcircuit $cell in $path holds no device"
+    }
+    return $devices
+}
+
+# The ports of one subcircuit and its element lines, continuations joined.
+# Only X lines may stand inside it.
+proc extracted::read_subcircuit {path cell} {
     if {![file readable $path]} {
         error "no extracted netlist at $path"
     }
@@ -22,7 +36,8 @@ proc extracted::read_devices {path cell} {
 
     set inside 0
     set found 0
-    set devices {}
+    set ports {}
+    set elements {}
     foreach line $lines {
         set line [string trim $line]
         if {$line eq "" || [string match {\**} $line]} {
@@ -32,7 +47,10 @@ proc extracted::read_devices {path cell} {
         set keyword [string tolower [lindex $words 0]]
         if {$keyword eq ".subckt"} {
             set inside [expr {[lindex $words 1] eq $cell}]
-            set found [expr {$found || $inside}]
+            if {$inside} {
+                set found 1
+                set ports [lrange $words 2 end]
+            }
             continue
         }
         if {$keyword eq ".ends"} {
@@ -45,20 +63,18 @@ proc extracted::read_devices {path cell} {
         if {![string match {[xX]*} $line]} {
             error "unparsed line in $path: $line"
         }
-        lappend devices [parse_device $line $path]
+        lappend elements $line
     }
 
     if {!$found} {
         error "no subcircuit $cell in $path"
     }
-    if {![llength $devices]} {
-        error "subcircuit $cell in $path holds no device"
-    }
-    return $devices
+    return [dict create ports $ports lines $elements]
 }
 
-# A device line is X<name> d g s b <model> key=value ...
-proc extracted::parse_device {line path} {
+# A device line is X<name>, its nets, the model and key=value pairs. A MOS
+# has four nets, a resistor three and a capacitor two.
+proc extracted::parse_device {line path {nets 4} {required {w l}}} {
     set words [regexp -all -inline {\S+} $line]
     set positional {}
     set parameters [dict create]
@@ -72,21 +88,28 @@ proc extracted::parse_device {line path} {
             lappend positional $word
         }
     }
-    if {[llength $positional] != 5} {
-        error "a MOS device needs four nets and a model in $path: $line"
+    if {[llength $positional] != $nets + 1} {
+        error "a device needs $nets nets and a model in $path: $line"
     }
-    foreach key {w l} {
+    foreach key $required {
         if {![dict exists $parameters $key]} {
             error "no $key= on a device in $path: $line"
         }
     }
-    return [dict create name [lindex $words 0] \
-        nets [lrange $positional 0 3] model [lindex $positional 4] \
-        w [dict get $parameters w] l [dict get $parameters l]]
+    set device [dict create name [lindex $words 0] \
+        nets [lrange $positional 0 end-1] model [lindex $positional end]]
+    foreach key {w l} {
+        if {[dict exists $parameters $key]} {
+            dict set device $key [dict get $parameters $key]
+        }
+    }
+    return $device
 }
 
 # Runs Magic's extraction on one GDS cell inside folder, which takes the .ext files.
-proc extracted::extract_gds {gds cell folder} {
+# With parasitics set, the netlist keeps every wiring capacitance, as the
+# sign-off's extraction does, and is no longer a netlist for LVS.
+proc extracted::extract_gds {gds cell folder {parasitics 0}} {
     global env
     set magicrc [file join $env(PDK_ROOT) $env(PDK) libs.tech magic $env(PDK).magicrc]
     file mkdir $folder
@@ -95,7 +118,12 @@ proc extracted::extract_gds {gds cell folder} {
     puts $channel [list gds read [file normalize $gds]]
     puts $channel [list load $cell]
     puts $channel "extract all"
-    puts $channel "ext2spice lvs"
+    if {$parasitics} {
+        puts $channel "ext2spice cthresh 0"
+        puts $channel "ext2spice subcircuit top on"
+    } else {
+        puts $channel "ext2spice lvs"
+    }
     puts $channel [list ext2spice -o $cell.extracted.spice]
     puts $channel "quit -noprompt"
     close $channel

@@ -1,0 +1,1 @@
+generator {tclsh sizer/size.tcl}
