@@ -5,8 +5,8 @@ UNIT_CELLS := $(foreach device,nfet pfet,$(foreach length,l0p5 l1p0 l2p0,unit_$(
 SIZED_CELLS := res_unit res_trim_r2 res_trim_rref cap_unit cap_compensation cap_cn1
 GUARD_CELLS := $(foreach kind,psub nwell,guard_$(kind) guard_$(kind)_corner guard_$(kind)_pair guard_$(kind)_ring)
 LAYOUTS := $(foreach cell,$(UNIT_CELLS) $(SIZED_CELLS) $(GUARD_CELLS),build/layout/$(cell).gds)
-PAINTER := layout/build_unit.tcl layout/paint_unit.tcl layout/unit_cells.tcl
-PASSIVE_PAINTER := layout/build_passive.tcl layout/paint_unit.tcl layout/paint_passive.tcl layout/passive_cells.tcl
+PAINTER := layout/build_unit.tcl layout/paint_unit.tcl layout/unit_cells.tcl layout/magic_paint.tcl
+PASSIVE_PAINTER := layout/build_passive.tcl layout/paint_unit.tcl layout/paint_passive.tcl layout/passive_cells.tcl layout/magic_paint.tcl
 
 SIZER := $(wildcard sizer/*.tcl) $(wildcard gmid/tables/*.csv) signoff/dvcc_biquad.limits.toml
 

@@ -1,6 +1,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here passive_cells.tcl]
 source [file join $here paint_passive.tcl]
+source [file join $here magic_paint.tcl]
 
 proc fail {message} {
     puts stderr "build_passive: $message"
@@ -13,11 +14,9 @@ if {[llength $argv] ni {2 3}} {
 lassign $argv cell output tiles
 
 # CHECK BEFORE ANYTHING IS WRITTEN
-if {![info exists env(PDK_ROOT)] || ![info exists env(PDK)]} {
-    fail "PDK_ROOT and PDK must be set"
-}
 if {[catch {
-    passive_cells::check_kit $env(PDK)
+    passive_cells::check_kit [magic_paint::kit]
+    set magicrc [magic_paint::magicrc]
     if {[dict exists $passive_cells::guards $cell]} {
         set groups {}
     } elseif {$tiles eq ""} {
@@ -34,43 +33,15 @@ if {[catch {
 } message]} {
     fail $message
 }
-set magicrc [file join $env(PDK_ROOT) $env(PDK) libs.tech magic $env(PDK).magicrc]
-if {![file readable $magicrc]} {
-    fail "no Magic set-up for $env(PDK) at $magicrc"
-}
 
 # PAINT AND WRITE
-file mkdir $output
-set gds [file normalize [file join $output $cell.gds]]
-set script [file join $output $cell.paint.tcl]
-set channel [open $script w]
-puts $channel [list source [file join $here paint_unit.tcl]]
-puts $channel [list source [file join $here paint_passive.tcl]]
-puts $channel [join $lines \n]
-puts $channel "select top cell"
-puts $channel "drc check"
-puts $channel "drc catchup"
-puts $channel {set errors [lindex [drc listall count] 1]}
-puts $channel {if {$errors eq ""} {set errors 0}}
-puts $channel {puts "magic drc errors: $errors"}
-puts $channel [list gds write $gds]
-puts $channel "quit -noprompt"
-close $channel
-
-file delete -force $gds [file join $output $cell.spice]
-if {[catch {exec magic -dnull -noconsole -rcfile $magicrc $script 2>@1} log]} {
-    fail "magic failed on $cell:\n$log"
-}
-set logfile [open [file join $output $cell.magic.log] w]
-puts $logfile $log
-close $logfile
-if {![file exists $gds]} {
-    fail "magic wrote no $gds"
-}
-if {![regexp {magic drc errors: (\d+)} $log -> errors]} {
-    fail "no DRC count in the Magic log of $cell"
+file delete -force [file join $output $cell.spice]
+set lines [concat [list [list source [file join $here paint_unit.tcl]] \
+    [list source [file join $here paint_passive.tcl]]] $lines]
+if {[catch {magic_paint::run $cell $output $magicrc $lines} errors]} {
+    fail $errors
 }
 set channel [open [file join $output $cell.spice] w]
 puts $channel $schematic
 close $channel
-puts "$cell: [file tail $gds], Magic DRC errors $errors"
+puts "$cell: $cell.gds, Magic DRC errors $errors"

@@ -41,6 +41,18 @@ proc groups {name} {
     return [passive_cells::read_groups [file join $cases $name.tcl]]
 }
 
+# Tile counts of the case with one size changed, written into folder.
+proc changed_tiles {folder group key value} {
+    set groups [groups tiles]
+    dict set groups $group $key $value
+    file mkdir $folder
+    set path [file join $folder tiles.tcl]
+    set channel [open $path w]
+    puts $channel [list groups $groups]
+    close $channel
+    return $path
+}
+
 close [file tempfile scratch passive_cells]
 file delete $scratch
 file mkdir $scratch
@@ -82,7 +94,9 @@ test describe-capacitor-of-resistor {a resistor group is no capacitor cell} -bod
 
 # Unequal units, with the odd one first and last in the tile counts.
 test units-differ-resistor-later {R1 longer than the other resistor units} -body {
-    passive_cells::describe res_unit [groups res_units_differ]
+    set groups [groups tiles]
+    dict set groups R1 l 14.1
+    passive_cells::describe res_unit $groups
 } -returnCodes error -match glob -result {the groups * differ in size: *5.73 14.095*5.73 14.1*}
 
 test units-differ-resistor-first {the first resistor group longer than the rest} -body {
@@ -92,7 +106,9 @@ test units-differ-resistor-first {the first resistor group longer than the rest}
 } -returnCodes error -match glob -result {the groups rout_x, * differ in size: 5.73 14.1, 5.73 14.095*}
 
 test units-differ-capacitor-second {C2 longer than C1} -body {
-    passive_cells::describe cap_unit [groups cap_units_differ]
+    set groups [groups tiles]
+    dict set groups C2 l 15.7
+    passive_cells::describe cap_unit $groups
 } -returnCodes error -result {the groups C1, C2 differ in size: 15.66 15.66, 15.66 15.7}
 
 test units-differ-capacitor-first {C1 longer than C2} -body {
@@ -102,7 +118,9 @@ test units-differ-capacitor-first {C1 longer than C2} -body {
 } -returnCodes error -result {the groups C1, C2 differ in size: 15.66 15.7, 15.66 15.66}
 
 test garbled-size {a size that is no number is refused} -body {
-    passive_cells::describe cap_unit [groups garbled_size]
+    set groups [groups tiles]
+    dict set groups C2 l 15.66x
+    passive_cells::describe cap_unit $groups
 } -returnCodes error -result {group C2 of the tile counts has a l that is no length: 15.66x}
 
 test missing-size {a group without a width is refused} -body {
@@ -159,7 +177,8 @@ foreach {index cell tiles_name kit pattern} {
 
 test refused-body {a segment no longer than the heads' overlap is refused} -body {
     set folder [file join $scratch refused_body]
-    lassign [build res_trim_r2 $folder [file join $cases trim_too_short.tcl]] code output
+    set path [changed_tiles [file join $scratch short_tiles] R2 trim 0.16]
+    lassign [build res_trim_r2 $folder $path] code output
     list $code [string match {*body of l = 0.16 um is too short*} $output] [glob -nocomplain -directory $folder *.gds]
 } -result {1 1 {}}
 
@@ -195,7 +214,7 @@ test built-ports {the ports of the resistor and capacitor cells as labelled} -bo
 foreach {name length} {trim_shortest 1.0 trim_longest 15.295} {
     test built-$name "a trim segment of $length um is clean in Magic and extracts at its length" -body {
         set folder [file join $scratch $name]
-        set errors [built res_trim_r2 $folder [file join $cases $name.tcl]]
+        set errors [built res_trim_r2 $folder [changed_tiles [file join $scratch ${name}_tiles] R2 trim $length]]
         set netlist [extracted::extract_gds [file join $folder res_trim_r2.gds] res_trim_r2 [file join $folder extract]]
         set device [lindex [extracted::read_devices $netlist res_trim_r2 3 l] 0]
         list $errors [expr {[dict get $device l] + 0.0}]
