@@ -135,4 +135,4 @@ tests/passive_cells.test also builds every resistor and capacitor cell at the pr
 | R | 2000 ohm/sq x (14.095 - 0.0592) / (5.73 - 0.056) = 4947.41 ohm, and two heads of 188.2 / (5.674 + 1.41) ohm at 0.999088, so 5000.49 ohm | 5000.47 ohm at 10 mV | 0.5 % |
 | C | 2.0 fF/um2 x (15.66 + 0.15)^2 = 499.91 fF | 503.43 fF between the plates at 1 MHz | 1 % |
 
-The C unit reads 0.7 % high, of which 3.04 fF is the coupling between the plates described above. The R figure is read at 10 mV because the body's value moves with the voltage across it (5000.47 ohm at 10 mV, 4995.09 ohm at 1 V). These figures are printed by `make test` in the .ci/run named in the closing note of this work.
+The C unit reads 0.7 % high, of which 3.04 fF is the coupling between the plates described above. The R figure is read at 10 mV because the body's value moves with the voltage across it (5000.47 ohm at 10 mV, 4995.09 ohm at 1 V). These figures are printed by `make test` in the .ci/run on 026fb0d.
