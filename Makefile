@@ -4,9 +4,11 @@ export PDK ?= sky130A
 UNIT_CELLS := $(foreach device,nfet pfet,$(foreach length,l0p5 l1p0 l2p0,unit_$(device)_$(length)))
 SIZED_CELLS := res_unit res_trim_r2 res_trim_rref cap_unit cap_compensation cap_cn1
 GUARD_CELLS := $(foreach kind,psub nwell,guard_$(kind) guard_$(kind)_corner guard_$(kind)_pair guard_$(kind)_ring)
-LAYOUTS := $(foreach cell,$(UNIT_CELLS) $(SIZED_CELLS) $(GUARD_CELLS),build/layout/$(cell).gds)
+TILED_CELLS := biquad_passives
+LAYOUTS := $(foreach cell,$(UNIT_CELLS) $(SIZED_CELLS) $(GUARD_CELLS) $(TILED_CELLS),build/layout/$(cell).gds)
 PAINTER := layout/build_unit.tcl layout/paint_unit.tcl layout/unit_cells.tcl layout/magic_paint.tcl
 PASSIVE_PAINTER := layout/build_passive.tcl layout/paint_unit.tcl layout/paint_passive.tcl layout/passive_cells.tcl layout/magic_paint.tcl
+TILER := layout/build_tiled.tcl layout/tiler.tcl layout/placement.tcl layout/spice.tcl layout/paint_unit.tcl layout/paint_passive.tcl layout/passive_cells.tcl layout/magic_paint.tcl
 
 SIZER := $(wildcard sizer/*.tcl) $(wildcard gmid/tables/*.csv) signoff/dvcc_biquad.limits.toml
 
@@ -32,7 +34,12 @@ build/layout/unit_%.gds: $(PAINTER)
 $(SIZED_CELLS:%=build/layout/%.gds): build/layout/%.gds: $(PASSIVE_PAINTER) build/product/tiles.tcl
 	tclsh layout/build_passive.tcl $* build/layout build/product/tiles.tcl
 
-build/product/tiles.tcl: build/product/design.tcl
+build/product/tiles.tcl $(TILED_CELLS:%=build/product/%.spice): build/product/design.tcl
+
+# The tiler lays a cell out from the tile counts and its subcircuit, so a
+# change of either, or of the tiler, redraws it.
+$(TILED_CELLS:%=build/layout/%.gds): build/layout/%.gds: $(TILER) build/product/tiles.tcl build/product/%.spice
+	tclsh layout/build_tiled.tcl $* build/layout build/product/tiles.tcl build/product/$*.spice
 
 $(GUARD_CELLS:%=build/layout/%.gds): build/layout/%.gds: $(PASSIVE_PAINTER)
 	tclsh layout/build_passive.tcl $* build/layout

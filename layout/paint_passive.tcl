@@ -164,38 +164,62 @@ proc paint_passive::body {length} {
     return [expr {$length - $body_delta}]
 }
 
-# One res_xhigh_po of width by length (the model's l), upright, with a head of
-# xpc at each end and a psub tie along the bottom that spans the cell, so
-# that bars abutted side by side keep the 0.48 um gap and share one tie.
-proc paint_passive::resistor {width length} {
+# The metal1 of the two heads of a bar of width by length, as a dict of port
+# name to {x0 y0 x1 y1}: t1 at the bottom, t2 at the top. Pure Tcl, so that
+# the tiler can reach the heads.
+proc paint_passive::heads {width length} {
     variable bar_gap
     variable head
-    variable via_inset
     variable metal_inset
     variable tap
-
     set body [body $length]
-    set cell_width [expr {$width + $bar_gap}]
     set x0 [expr {$bar_gap / 2.0}]
     set x1 [expr {$x0 + $width}]
-
-    strip psub 0 0 $cell_width b 3
-
     set bottom0 [expr {$tap + $bar_gap}]
     set bottom1 [expr {$bottom0 + $head}]
     set top0 [expr {$bottom1 + $body}]
     set top1 [expr {$top0 + $head}]
+    set heads {}
+    foreach {name y0 y1} [list t1 $bottom0 $bottom1 t2 $top0 $top1] {
+        dict set heads $name [list [expr {$x0 + $metal_inset}] [expr {$y0 + $metal_inset}] \
+            [expr {$x1 - $metal_inset}] [expr {$y1 - $metal_inset}]]
+    }
+    return $heads
+}
+
+# The width of a bar's cell, which is its pitch when bars abut side by side.
+proc paint_passive::bar_pitch {width} {
+    variable bar_gap
+    return [expr {$width + $bar_gap}]
+}
+
+# One res_xhigh_po of width by length (the model's l), upright, with a head of
+# xpc at each end and a psub tie along the bottom that spans the cell, so
+# that bars abutted side by side keep the 0.48 um gap and share one tie.
+proc paint_passive::resistor {width length} {
+    variable via_inset
+    variable metal_inset
+
+    strip psub 0 0 [bar_pitch $width] b 3
+    set heads [heads $width $length]
+    set x0 [expr {[lindex [dict get $heads t1] 0] - $metal_inset}]
+    set x1 [expr {$x0 + $width}]
+    set bottom1 [expr {[lindex [dict get $heads t1] 3] + $metal_inset}]
+    set top0 [expr {[lindex [dict get $heads t2] 1] - $metal_inset}]
     paint_unit::rect xres $x0 $bottom1 $x1 $top0
 
-    foreach {name y0 y1 index} [list t1 $bottom0 $bottom1 1 t2 $top0 $top1 2] {
+    set index 1
+    dict for {name metal} $heads {
+        lassign $metal mx0 my0 mx1 my1
+        set y0 [expr {$my0 - $metal_inset}]
+        set y1 [expr {$my1 + $metal_inset}]
         paint_unit::rect xpc $x0 $y0 $x1 $y1
         paint_unit::rect locali $x0 $y0 $x1 $y1
         paint_unit::rect viali [expr {$x0 + $via_inset}] [expr {$y0 + $via_inset}] \
             [expr {$x1 - $via_inset}] [expr {$y1 - $via_inset}]
-        paint_unit::rect metal1 [expr {$x0 + $metal_inset}] [expr {$y0 + $metal_inset}] \
-            [expr {$x1 - $metal_inset}] [expr {$y1 - $metal_inset}]
-        paint_unit::pin $name metal1 [expr {$x0 + $metal_inset}] [expr {$y0 + $metal_inset}] \
-            [expr {$x1 - $metal_inset}] [expr {$y1 - $metal_inset}] $index
+        paint_unit::rect metal1 {*}$metal
+        paint_unit::pin $name metal1 {*}$metal $index
+        incr index
     }
 }
 
@@ -209,20 +233,40 @@ proc paint_passive::resistor {width length} {
 proc paint_passive::capacitor {width length} {
     variable plate_margin
     variable cap_contact
-    variable cap_strip
-    variable top_margin
     set m $plate_margin
     set x1 [expr {$m + $width}]
     set y1 [expr {$m + $length}]
-    set middle [expr {$m + $length / 2.0}]
-    set strip0 [expr {$middle - $cap_strip / 2.0}]
-    set strip1 [expr {$middle + $cap_strip / 2.0}]
+    lassign [top_strip $width $length] strip0 strip1
     paint_unit::rect metal3 0 0 [expr {$x1 + $m}] [expr {$y1 + $m}]
     paint_unit::rect mimcap $m $m $x1 $y1
     paint_unit::rect mimcc [expr {$m + $cap_contact}] $strip0 [expr {$x1 - $cap_contact}] $strip1
-    set plate [list [expr {$m + $cap_contact - $top_margin}] [expr {$strip0 - $top_margin}] \
-        [expr {$x1 - $cap_contact + $top_margin}] [expr {$strip1 + $top_margin}]]
+    set plate [top_plate $width $length]
     paint_unit::rect metal4 {*}$plate
     paint_unit::pin top metal4 {*}$plate 1
     paint_unit::pin bottom metal3 0 $m $m $y1 2
+}
+
+# The lower and upper edge of the mimcc strip across the middle.
+proc paint_passive::top_strip {width length} {
+    variable plate_margin
+    variable cap_strip
+    set middle [expr {$plate_margin + $length / 2.0}]
+    return [list [expr {$middle - $cap_strip / 2.0}] [expr {$middle + $cap_strip / 2.0}]]
+}
+
+# The metal4 of the top plate, {x0 y0 x1 y1}, and the metal3 of the bottom
+# plate, which is the whole cell. Pure Tcl, so that the tiler can reach them.
+proc paint_passive::top_plate {width length} {
+    variable plate_margin
+    variable cap_contact
+    variable top_margin
+    set m $plate_margin
+    lassign [top_strip $width $length] strip0 strip1
+    return [list [expr {$m + $cap_contact - $top_margin}] [expr {$strip0 - $top_margin}] \
+        [expr {$m + $width - $cap_contact + $top_margin}] [expr {$strip1 + $top_margin}]]
+}
+
+proc paint_passive::bottom_plate {width length} {
+    variable plate_margin
+    return [list 0 0 [expr {$width + 2 * $plate_margin}] [expr {$length + 2 * $plate_margin}]]
 }

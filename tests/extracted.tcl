@@ -1,5 +1,7 @@
 # Reads the kit devices of one subcircuit from a netlist that Magic's ext2spice wrote.
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] layout spice.tcl]
+
 namespace eval extracted {}
 
 proc extracted::read_devices {path cell {nets 4} {required {w l}}} {
@@ -14,62 +16,8 @@ proc extracted::read_devices {path cell {nets 4} {required {w l}}} {
     return $devices
 }
 
-# The ports of one subcircuit and its element lines, continuations joined.
-# Only X lines may stand inside it.
 proc extracted::read_subcircuit {path cell} {
-    if {![file readable $path]} {
-        error "no extracted netlist at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    # JOIN CONTINUATION LINES
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string match +* $line] && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-
-    set inside 0
-    set found 0
-    set ports {}
-    set elements {}
-    foreach line $lines {
-        set line [string trim $line]
-        if {$line eq "" || [string match {\**} $line]} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        set keyword [string tolower [lindex $words 0]]
-        if {$keyword eq ".subckt"} {
-            set inside [expr {[lindex $words 1] eq $cell}]
-            if {$inside} {
-                set found 1
-                set ports [lrange $words 2 end]
-            }
-            continue
-        }
-        if {$keyword eq ".ends"} {
-            set inside 0
-            continue
-        }
-        if {!$inside} {
-            continue
-        }
-        if {![string match {[xX]*} $line]} {
-            error "unparsed line in $path: $line"
-        }
-        lappend elements $line
-    }
-
-    if {!$found} {
-        error "no subcircuit $cell in $path"
-    }
-    return [dict create ports $ports lines $elements]
+    return [spice::read_subcircuit $path $cell "extracted netlist"]
 }
 
 # A device line is X<name>, its nets, the model and key=value pairs. A MOS

@@ -1,0 +1,598 @@
+# The tiler's plan of a cell: which leaf cells go where, and the metal that
+# joins them, from the tile counts and the sizer's subcircuit. Pure Tcl: the
+# plan is a list of cells, each a list of steps that build_tiled.tcl hands to
+# Magic. Coordinates are in um on the 5 nm grid.
+#
+# Steps, in order:
+#   leaf CELL KIND WIDTH LENGTH     paint a leaf cell with paint_passive
+#   load CELL                       go on in CELL, a new cell
+#   place CELL X Y                  put CELL's origin at X Y
+#   rect LAYER X0 Y0 X1 Y1
+#   pin NAME LAYER X0 Y0 X1 Y1 INDEX
+
+set tiler_here [file dirname [file normalize [info script]]]
+source [file join $tiler_here placement.tcl]
+source [file join $tiler_here spice.tcl]
+source [file join $tiler_here paint_passive.tcl]
+
+namespace eval tiler {
+    variable resistor  sky130_fd_pr__res_xhigh_po
+    variable capacitor sky130_fd_pr__cap_mim_m3_1
+    variable room        4.0    ;# around each array, for its guard ring
+    variable track       0.5    ;# metal3 track and metal2 stub width
+    variable track_pitch 1.0
+    variable port_gap    3      ;# track levels between two end tracks
+    variable via         0.4    ;# via1 and via2, drawn with their metal
+    variable via3        0.5
+    variable via4        1.6
+    variable capm_space  0.84   ;# capm.2a, between the units of one row
+    variable capm_metal3 1.54   ;# capm.3 0.14 and capm.11 1.34 to the next row's metal3, and 0.06 to spare
+    variable left_bus    2.0    ;# metal5, met5.1 1.6
+    variable left_pitch  5.0
+    variable right_bus   1.0    ;# metal4
+    variable right_pitch 2.0
+    variable pads {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}}
+}
+
+# SUBCIRCUIT
+# The ports and the instances of subcircuit name in a SPICE file, each
+# instance as {name nets model params}.
+proc tiler::read_subcircuit {path name} {
+    set subcircuit [spice::read_subcircuit $path $name "subcircuit file"]
+    if {![llength [dict get $subcircuit ports]]} {
+        error "subcircuit $name in $path has no ports"
+    }
+    set instances {}
+    foreach line [dict get $subcircuit lines] {
+        set words [regexp -all -inline {\S+} $line]
+        set params {}
+        set rest {}
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
+                dict set params $key $value
+            } else {
+                lappend rest $word
+            }
+        }
+        if {[llength $rest] < 2} {
+            error "instance [lindex $words 0] of $name in $path has no nets: $line"
+        }
+        lappend instances [list [lindex $words 0] [lrange $rest 0 end-1] [lindex $rest end] $params]
+    }
+    return [dict create ports [dict get $subcircuit ports] instances $instances]
+}
+
+# The instances of one group: XGROUP_1, XGROUP_2, ... and XGROUP_trim.
+proc tiler::members {subcircuit group} {
+    set found {}
+    foreach instance [dict get $subcircuit instances] {
+        if {[regexp "^\[Xx\]${group}_(\\d+|trim)\$" [lindex $instance 0]]} {
+            lappend found $instance
+        }
+    }
+    return $found
+}
+
+# A resistor group as the chain that the subcircuit writes: the nets at its
+# two ends, its body net and the l of each bar in chain order.
+proc tiler::chain {subcircuit group} {
+    variable resistor
+    set bars [members $subcircuit $group]
+    if {![llength $bars]} {
+        error "the subcircuit has no instance of group $group"
+    }
+    set lengths {}
+    set bodies {}
+    set previous ""
+    foreach bar $bars {
+        lassign $bar name nets model params
+        if {$model ne $resistor || [llength $nets] != 3 || ![dict exists $params l]} {
+            error "$name is no $resistor with three nets and an l"
+        }
+        lassign $nets t1 t2 body
+        if {$previous ne "" && $t1 ne $previous} {
+            error "$name does not follow the chain of $group: it starts on $t1, not $previous"
+        }
+        set previous $t2
+        lappend lengths [dict get $params l]
+        lappend bodies $body
+    }
+    if {[llength [lsort -unique $bodies]] != 1} {
+        error "the bars of $group sit on more than one body net: [lsort -unique $bodies]"
+    }
+    return [dict create start [lindex $bars 0 1 0] end $previous body [lindex $bodies 0] lengths $lengths]
+}
+
+# A capacitor group: its top and bottom nets and its count.
+proc tiler::plates {subcircuit group} {
+    variable capacitor
+    set units [members $subcircuit $group]
+    if {![llength $units]} {
+        error "the subcircuit has no instance of group $group"
+    }
+    set nets [lsort -unique [lmap unit $units {lindex $unit 1}]]
+    if {[llength $nets] != 1 || [llength [lindex $nets 0]] != 2} {
+        error "the units of $group do not share one top and one bottom net: $nets"
+    }
+    foreach unit $units {
+        if {[lindex $unit 2] ne $capacitor} {
+            error "[lindex $unit 0] is no $capacitor"
+        }
+    }
+    lassign [lindex $nets 0] top bottom
+    return [dict create top $top bottom $bottom count [llength $units]]
+}
+
+# TILE COUNTS
+# The groups of the tile counts that belong to cell and are of device.
+proc tiler::groups_of {groups cell device} {
+    set names {}
+    dict for {name entry} $groups {
+        if {[dict exists $entry cell] && [dict get $entry cell] eq $cell &&
+            [dict exists $entry device] && [dict get $entry device] eq $device} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+# The same, refused where the cell has none.
+proc tiler::matched {groups cell device} {
+    set names [groups_of $groups $cell $device]
+    if {![llength $names]} {
+        error "the tile counts give $cell no group of $device"
+    }
+    return $names
+}
+
+proc tiler::number {value what} {
+    if {![string is double -strict $value] || $value < 0} {
+        error "$what is no length: '$value'"
+    }
+    return $value
+}
+
+proc tiler::coordinate {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc tiler::rect {layer x0 y0 x1 y1} {
+    return [list rect $layer [coordinate $x0] [coordinate $y0] [coordinate $x1] [coordinate $y1]]
+}
+
+# A square contact of the given size centred on x y, with a pad of each of
+# its two metals around it, so that a contact at the end of a wire keeps its
+# enclosure in every direction. Returns a list of steps.
+proc tiler::contact {layer size x y} {
+    variable pads
+    lassign [dict get $pads $layer] lower upper
+    set steps {}
+    foreach {metal grow} [list $lower 0.1 $upper [expr {$layer eq "via4" ? 0.15 : 0.1}]] {
+        set h [expr {$size / 2.0 + $grow}]
+        lappend steps [rect $metal [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
+    }
+    set h [expr {$size / 2.0}]
+    lappend steps [rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
+    return $steps
+}
+
+# Intervals {low high key} on levels, lowest level first, so that no two on
+# one level overlap. Returns a dict of key to level.
+proc tiler::levels {intervals} {
+    set ends {}
+    set result {}
+    foreach interval [lsort -real -index 0 [lsort -real -index 1 $intervals]] {
+        lassign $interval low high key
+        set level 0
+        while {$level < [llength $ends] && [lindex $ends $level] >= $low} {
+            incr level
+        }
+        if {$level == [llength $ends]} {
+            lappend ends $high
+        } else {
+            lset ends $level $high
+        }
+        dict set result $key $level
+    }
+    return $result
+}
+
+# RESISTOR ARRAY
+# The bars of the resistor groups of a cell in one row, from placement::bars,
+# joined in chain order by metal3 tracks above and below the row, with a
+# metal2 stub from each head to its track. A group's chain runs through its
+# bars from left to right, the trim segment last, so its joins alternate
+# between the tops and the bottoms. The free head at each end of a chain has
+# a track of its own to the array's left edge. Returns {steps ports bbox}:
+# ports is a list of {net side y} at the left edge x = -room.
+proc tiler::bar_array {cell groups subcircuit} {
+    variable room
+    variable track
+    variable track_pitch
+    variable via
+
+    set names [matched $groups $cell $tiler::resistor]
+    set counts [placement::counts_of $groups $names]
+    set trim ""
+    set ends 0
+    set sizes {}
+    set chains {}
+    foreach name $names {
+        set entry [dict get $groups $name]
+        set units [dict get $counts $name]
+        set length [number [dict get $entry l] "l of $name"]
+        set width [number [dict get $entry w] "w of $name"]
+        lappend sizes [list $width $length]
+        set segment [expr {[dict exists $entry trim] ? [number [dict get $entry trim] "trim of $name"] : 0}]
+        set chain [chain $subcircuit $name]
+        set expected [expr {$units + ($segment > 0)}]
+        if {[llength [dict get $chain lengths]] != $expected} {
+            error "group $name has $expected bars in the tile counts and [llength [dict get $chain lengths]] in the subcircuit"
+        }
+        foreach l [lrange [dict get $chain lengths] 0 $units-1] {
+            if {abs($l - $length) > 1e-6} {
+                error "a unit of $name is l = $l in the subcircuit and $length in the tile counts"
+            }
+        }
+        if {$segment > 0} {
+            if {$trim ne ""} {
+                error "both $trim and $name have a trim segment; a bar array holds one"
+            }
+            set trim $name
+            if {abs([lindex [dict get $chain lengths] end] - $segment) > 1e-6} {
+                error "the trim segment of $name is l = [lindex [dict get $chain lengths] end] in the subcircuit and $segment in the tile counts"
+            }
+        }
+        if {[dict exists $entry dummies] && [string is integer -strict [dict get $entry dummies]]} {
+            set ends [expr {max($ends, [dict get $entry dummies])}]
+        }
+        dict set chains $name $chain
+    }
+    if {[llength [lsort -unique $sizes]] != 1} {
+        error "the resistor groups of $cell differ in unit size: [lsort -unique $sizes]"
+    }
+    lassign [lindex $sizes 0] width length
+    set slots [placement::bars $counts $trim $ends]
+
+    # Where each group's chain runs.
+    set at {}
+    set index 0
+    foreach slot $slots {
+        if {$slot eq "trim"} {
+            dict lappend at $trim $index
+        } elseif {$slot ne "dummy"} {
+            dict lappend at $slot $index
+        }
+        incr index
+    }
+    if {$trim ne ""} {
+        # the segment goes after the units of its group
+        set list [dict get $at $trim]
+        dict set at $trim [concat [lsort -integer [lrange $list 0 end-1]] [lindex $list end]]
+    }
+
+    # Joins and ends, side by side.
+    set wires {}
+    set ports {}
+    foreach name $names {
+        set bars [dict get $at $name]
+        set n [llength $bars]
+        for {set i 1} {$i < $n} {incr i} {
+            set side [expr {$i % 2 ? "top" : "bottom"}]
+            set a [lindex $bars $i-1]
+            set b [lindex $bars $i]
+            lappend wires [list $side $a $b ""]
+        }
+        set chain [dict get $chains $name]
+        set last_side [expr {$n == 1 ? "top" : (($n - 1) % 2 ? "bottom" : "top")}]
+        lappend wires [list bottom -1 [lindex $bars 0] [dict get $chain start]]
+        lappend wires [list $last_side -1 [lindex $bars end] [dict get $chain end]]
+    }
+    # The joins take the levels nearest the bars; each end track runs on a
+    # level of its own beyond them, port_gap levels apart, because the ends
+    # run side by side to the left edge and couple along their length.
+    set level {}
+    foreach side {top bottom} {
+        set intervals {}
+        set ends {}
+        set key 0
+        foreach wire $wires {
+            if {[lindex $wire 0] eq $side} {
+                if {[lindex $wire 3] eq ""} {
+                    lappend intervals [list [lindex $wire 1] [lindex $wire 2] $key]
+                } else {
+                    lappend ends $key
+                }
+            }
+            incr key
+        }
+        set levels [levels $intervals]
+        set next [expr {[dict size $levels] ? [tcl::mathfunc::max {*}[dict values $levels]] + $tiler::port_gap : 0}]
+        foreach key $ends {
+            dict set levels $key $next
+            incr next $tiler::port_gap
+        }
+        dict set level $side $levels
+    }
+
+    # Geometry.
+    set pitch [paint_passive::bar_pitch $width]
+    set unit_heads [paint_passive::heads $width $length]
+    set trim_heads [expr {$trim eq "" ? "" : [paint_passive::heads $width [dict get $groups $trim trim]]}]
+    set top [expr {[lindex [dict get $unit_heads t2] 3] + 0.2}]
+    set unit_cell res_unit
+    set trim_cell [expr {$trim eq "" ? "" : "res_trim_[string tolower $trim]"}]
+    set steps [list [list leaf $unit_cell resistor $width $length]]
+    if {$trim ne ""} {
+        lappend steps [list leaf $trim_cell resistor $width [dict get $groups $trim trim]]
+    }
+    lappend steps [list load ${cell}_bars]
+    set index 0
+    foreach slot $slots {
+        set x [expr {$index * $pitch}]
+        lappend steps [list place [expr {$slot eq "trim" ? $trim_cell : $unit_cell}] [coordinate $x] 0]
+        if {$slot eq "dummy"} {
+            # both heads on the bar's own tie
+            lassign [dict get $unit_heads t1] hx0
+            lappend steps [rect metal1 [expr {$x + $hx0}] 0 [expr {$x + $hx0 + 0.6}] [lindex [dict get $unit_heads t2] 3]]
+        }
+        incr index
+    }
+    set key 0
+    set bottom_levels [expr {[llength [dict values [dict get $level bottom]]] ? [tcl::mathfunc::max {*}[dict values [dict get $level bottom]]] + 1 : 0}]
+    foreach wire $wires {
+        lassign $wire side a b net
+        set lv [dict get $level $side $key]
+        set y [expr {$side eq "top" ? $top + $room + $lv * $track_pitch : -($room + $lv * $track_pitch)}]
+        set half [expr {$track / 2.0}]
+        set x1 [expr {($b + 0.5) * $pitch + $half}]
+        set x0 [expr {$a < 0 ? -$room : ($a + 0.5) * $pitch - $half}]
+        lappend steps [rect metal3 $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]]
+        foreach bar [list $a $b] {
+            if {$bar < 0} {
+                continue
+            }
+            set heads [expr {[lindex $slots $bar] eq "trim" ? $trim_heads : $unit_heads}]
+            set head [dict get $heads [expr {$side eq "top" ? "t2" : "t1"}]]
+            set xc [expr {($bar + 0.5) * $pitch}]
+            set yh [expr {([lindex $head 1] + [lindex $head 3]) / 2.0}]
+            lappend steps {*}[contact via1 $via $xc $yh]
+            lappend steps {*}[contact via2 $via $xc $y]
+            lappend steps [rect metal2 [expr {$xc - $half}] [expr {min($y, $yh) - $half}] \
+                [expr {$xc + $half}] [expr {max($y, $yh) + $half}]]
+        }
+        if {$net ne ""} {
+            lappend ports [list $net $side [coordinate $y]]
+        }
+        incr key
+    }
+    set lowest [expr {-($room + ($bottom_levels - 1) * $track_pitch) - $track / 2.0}]
+    set bars_right [expr {[llength $slots] * $pitch}]
+    return [dict create steps $steps ports $ports slots $slots \
+        body [dict get [dict get $chains [lindex $names 0]] body] \
+        low [coordinate $lowest] tie [coordinate 0.205] right [coordinate $bars_right]]
+}
+
+# CAPACITOR ARRAY
+# The capacitor groups of a cell as placement::grid lays them out: each row
+# of one group, its units joined in metal3 (bottom plate) and metal4 (top
+# plate); a row of dummy units above and below with both plates on the
+# dummy supply. Top plates and the dummies reach metal5 buses at the left,
+# bottom plates metal4 buses at the right. Returns {steps left right top}:
+# left and right are dicts of net to the bus's centre x, top the buses' upper
+# end.
+proc tiler::cap_array {cell groups subcircuit supply} {
+    variable room
+    variable capm_space
+    variable capm_metal3
+    variable left_bus
+    variable left_pitch
+    variable right_bus
+    variable right_pitch
+    variable via3
+    variable via4
+
+    set names [matched $groups $cell $tiler::capacitor]
+    set counts [placement::counts_of $groups $names]
+    set nets {}
+    set sizes {}
+    foreach name $names {
+        set plates [plates $subcircuit $name]
+        if {[dict get $plates count] != [dict get $counts $name]} {
+            error "group $name has [dict get $counts $name] units in the tile counts and [dict get $plates count] in the subcircuit"
+        }
+        dict set nets $name $plates
+        set entry [dict get $groups $name]
+        lappend sizes [list [number [dict get $entry w] "w of $name"] [number [dict get $entry l] "l of $name"]]
+    }
+    if {[llength [lsort -unique $sizes]] != 1} {
+        error "the capacitor groups of $cell differ in unit size: [lsort -unique $sizes]"
+    }
+    lassign [lindex $sizes 0] width length
+    set rows [placement::grid $counts]
+
+    set px [expr {$width + $capm_space}]
+    set py [expr {$length + $capm_metal3}]
+    lassign [paint_passive::bottom_plate $width $length] -> -> side
+    lassign [paint_passive::top_plate $width $length] tx0 ty0 tx1 ty1
+    set strip_y [expr {($ty0 + $ty1) / 2.0}]
+    set columns [llength [lindex $rows 0]]
+    set right_edge [expr {($columns - 1) * $px + $side}]
+    set upper [expr {([llength $rows] - 1) * $py + $side}]
+
+    # The supply's bus goes second, between the first group's top plates and
+    # the others', as a shield between the two high-impedance nets.
+    set order [linsert [lmap name $names {dict get $nets $name top}] 1 $supply]
+    set left {}
+    set bus 0
+    foreach net $order {
+        dict set left $net [expr {-($room + $left_bus / 2.0 + $bus * $left_pitch)}]
+        incr bus
+    }
+    set right {}
+    set bus 0
+    foreach name $names {
+        dict set right [dict get $nets $name bottom] [expr {$right_edge + $room + $right_bus / 2.0 + $bus * $right_pitch}]
+        incr bus
+    }
+
+    set steps [list [list leaf cap_unit capacitor $width $length] [list load ${cell}_caps]]
+    set r 0
+    foreach row $rows {
+        set y [expr {$r * $py}]
+        set used {}
+        set c 0
+        foreach slot $row {
+            if {$slot ne "empty"} {
+                lappend used $c
+                lappend steps [list place cap_unit [coordinate [expr {$c * $px}]] [coordinate $y]]
+            }
+            incr c
+        }
+        set groups_here [lsort -unique [lmap c $used {lindex $row $c}]]
+        if {[llength $groups_here] != 1 || [lindex $used end] - [lindex $used 0] + 1 != [llength $used]} {
+            error "row $r of the capacitor grid is not one run of one group: $row"
+        }
+        set first [lindex $used 0]
+        set last [lindex $used end]
+        for {set c $first} {$c < $last} {incr c} {
+            lappend steps [rect metal3 [expr {$c * $px + $side}] $y [expr {($c + 1) * $px}] [expr {$y + $side}]]
+            lappend steps [rect metal4 [expr {$c * $px + $tx1}] [expr {$y + $ty0}] [expr {($c + 1) * $px + $tx0}] [expr {$y + $ty1}]]
+        }
+        set group [lindex $groups_here 0]
+        if {$group eq "dummy"} {
+            set top_net $supply
+        } else {
+            set top_net [dict get $nets $group top]
+            set bottom_net [dict get $nets $group bottom]
+        }
+        # the top plate to its bus at the left
+        set xb [dict get $left $top_net]
+        set yc [expr {$y + $strip_y}]
+        lappend steps [rect metal4 [expr {$xb - $via4 / 2.0}] [expr {$y + $ty0}] [expr {$first * $px + $tx0}] [expr {$y + $ty1}]]
+        lappend steps {*}[contact via4 $via4 $xb $yc]
+        if {$group eq "dummy"} {
+            # the bottom plate onto the top plate's wire, beside the array
+            set xv [expr {-$room / 2.0}]
+            lappend steps [rect metal3 [expr {$xv - $via3}] [expr {$yc - $via3}] [expr {$first * $px}] [expr {$yc + $via3}]]
+            lappend steps {*}[contact via3 $via3 $xv $yc]
+        } else {
+            # the bottom plate to its bus at the right
+            set xb [dict get $right $bottom_net]
+            set yb [expr {$y + $side / 2.0}]
+            lappend steps [rect metal3 [expr {$last * $px + $side}] [expr {$yb - 1.0}] [expr {$xb + $right_bus / 2.0}] [expr {$yb + 1.0}]]
+            lappend steps {*}[contact via3 $via3 $xb $yb]
+        }
+        incr r
+    }
+    dict for {net x} $left {
+        lappend steps [rect metal5 [expr {$x - $left_bus / 2.0}] 0 [expr {$x + $left_bus / 2.0}] $upper]
+    }
+    dict for {net x} $right {
+        lappend steps [rect metal4 [expr {$x - $right_bus / 2.0}] 0 [expr {$x + $right_bus / 2.0}] $upper]
+    }
+    return [dict create steps $steps left $left right $right top [coordinate $upper] rows $rows \
+        right_edge [coordinate $right_edge] nets $nets]
+}
+
+# BIQUAD PASSIVES
+# The capacitor array at the origin and the bar array above it, room for a
+# guard ring around each. The bar array's ends reach the buses of the
+# capacitor array where they share a net, and its tie reaches the supply bus;
+# every other port is labelled where its metal ends. Each port of the
+# subcircuit is labelled once, on metal of the top cell.
+proc tiler::biquad_passives {groups subcircuit_path} {
+    variable room
+    variable track_pitch
+    variable via
+    variable via3
+    variable via4
+    variable left_bus
+    variable right_bus
+    set cell biquad_passives
+    set subcircuit [read_subcircuit $subcircuit_path $cell]
+    set ports [dict get $subcircuit ports]
+
+    set bars [bar_array $cell $groups $subcircuit]
+    set supply [dict get $bars body]
+    if {$supply ni $ports} {
+        error "the bars' body net $supply is no port of $cell"
+    }
+    set caps [cap_array $cell $groups $subcircuit $supply]
+    set placed [concat [groups_of $groups $cell $tiler::resistor] [groups_of $groups $cell $tiler::capacitor]]
+    foreach instance [dict get $subcircuit instances] {
+        if {![regexp {^[Xx](\w+)_(\d+|trim)$} [lindex $instance 0] -> group] || $group ni $placed} {
+            error "instance [lindex $instance 0] of $cell belongs to no group that the tile counts place"
+        }
+    }
+    set left [dict get $caps left]
+    set right [dict get $caps right]
+
+    set y_bars [expr {[dict get $caps top] + 2 * $room - [dict get $bars low] + 0.5}]
+    set y_bars [coordinate $y_bars]
+    set steps [list [list load $cell] [list place ${cell}_caps 0 0] [list place ${cell}_bars 0 $y_bars]]
+    set labels {}
+    set reach {}
+
+    # The bar array's ports.
+    foreach port [dict get $bars ports] {
+        lassign $port net side y
+        set y [expr {$y_bars + $y}]
+        if {[dict exists $left $net]} {
+            set xb [dict get $left $net]
+            lappend steps [rect metal3 $xb [expr {$y - 0.25}] [expr {-$room}] [expr {$y + 0.25}]]
+            lappend steps {*}[contact via3 $via3 $xb $y]
+            lappend steps [rect metal4 [expr {$xb - $via3 / 2.0}] $y [expr {$xb + $via3 / 2.0}] [expr {$y + 2.0}]]
+            lappend steps {*}[contact via4 $via4 $xb [expr {$y + 2.0}]]
+            dict lappend reach $net [expr {$y + 2.0 + $via4 / 2.0}]
+        } elseif {$net in $ports && ![dict exists $labels $net]} {
+            dict set labels $net [list metal3 [expr {-$room}] [expr {$y - 0.25}] [expr {-$room + 1.0}] [expr {$y + 0.25}]]
+        } elseif {$net in $ports} {
+            error "port $net ends on more than one track of the bar array"
+        } else {
+            error "the end net $net of a resistor chain is no port of $cell and reaches no bus"
+        }
+    }
+
+    # The bars' tie to the supply bus, stepping up from metal1 to metal5.
+    set xs [dict get $left $supply]
+    set yt [expr {$y_bars + [dict get $bars tie]}]
+    lappend steps [rect metal1 [expr {$xs - $via / 2.0}] [expr {$yt - 0.205}] 0.5 [expr {$yt + 0.205}]]
+    lappend steps {*}[contact via1 $via $xs $yt]
+    lappend steps [rect metal2 [expr {$xs - $via / 2.0}] $yt [expr {$xs + $via / 2.0}] [expr {$yt + 1.0}]]
+    lappend steps {*}[contact via2 $via $xs [expr {$yt + 1.0}]]
+    lappend steps [rect metal3 [expr {$xs - $via3 / 2.0}] [expr {$yt + 1.0}] [expr {$xs + $via3 / 2.0}] [expr {$yt + 2.0}]]
+    lappend steps {*}[contact via3 $via3 $xs [expr {$yt + 2.0}]]
+    lappend steps [rect metal4 [expr {$xs - $via3 / 2.0}] [expr {$yt + 2.0}] [expr {$xs + $via3 / 2.0}] [expr {$yt + 3.2}]]
+    lappend steps {*}[contact via4 $via4 $xs [expr {$yt + 3.2}]]
+    dict lappend reach $supply [expr {$yt + 3.2 + $via4 / 2.0}]
+
+    # Buses that run on up to the bar array, and the labels of the buses.
+    set top [dict get $caps top]
+    dict for {net x} $left {
+        set end $top
+        if {[dict exists $reach $net]} {
+            set end [tcl::mathfunc::max {*}[dict get $reach $net]]
+            lappend steps [rect metal5 [expr {$x - $left_bus / 2.0}] $top [expr {$x + $left_bus / 2.0}] $end]
+        }
+        if {$net in $ports} {
+            dict set labels $net [list metal5 [expr {$x - $left_bus / 2.0}] [expr {$end - $left_bus}] [expr {$x + $left_bus / 2.0}] $end]
+        }
+    }
+    dict for {net x} $right {
+        if {$net in $ports} {
+            dict set labels $net [list metal4 [expr {$x - $right_bus / 2.0}] [expr {$top - $right_bus}] [expr {$x + $right_bus / 2.0}] $top]
+        }
+    }
+    set index 1
+    foreach net $ports {
+        if {![dict exists $labels $net]} {
+            error "port $net of $cell reaches no metal of the layout"
+        }
+        lassign [dict get $labels $net] layer x0 y0 x1 y1
+        lappend steps [rect $layer $x0 $y0 $x1 $y1]
+        lappend steps [list pin $net $layer {*}[lrange [rect $layer $x0 $y0 $x1 $y1] 2 end] $index]
+        incr index
+    }
+    return [concat [dict get $bars steps] [dict get $caps steps] $steps]
+}

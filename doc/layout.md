@@ -1,0 +1,89 @@
+# Tiled layout
+
+The tiler builds a cell of the block from the leaf cells of doc/cells.md. It reads the tile counts (build/product/tiles.tcl) and the sizer's subcircuit of the cell, places each matched set in its own array and joins the units as the subcircuit connects them. The nets come from the subcircuit and the counts and sizes from the tile counts, so a design that the sizer writes at another fo or Q builds with the same scripts. biquad_passives is the first cell that it builds. The guard rings around its arrays are still to come (pending row layout:guard_check), and the room that they need is left around every array.
+
+| Script | Task |
+|---|---|
+| layout/placement.tcl | placement order of the matched sets, pure Tcl |
+| layout/tiler.tcl | the plan of a cell: leaf cells, where they go and the metal that joins them, pure Tcl |
+| layout/build_tiled.tcl | hands the plan to Magic, which paints the leaf cells with layout/paint_passive.tcl and writes build/layout/CELL.gds |
+
+`make layout` runs `tclsh layout/build_tiled.tcl biquad_passives build/layout build/product/tiles.tcl build/product/biquad_passives.spice`. The target depends on the tile counts, the subcircuit and every script above, so a fault copy whose patch reaches any of them draws the cell again. The build refuses a kit other than sky130A, missing or garbled tile counts or subcircuit, tile counts whose units differ from the subcircuit's instances, a resistor group that is not one series chain, and a subcircuit instance of a group that the tile counts do not place. It then writes nothing.
+
+## biquad_passives
+
+The cell holds one array of bars for R1 and R2 and one array of C units for C1 and C2, with the bars above the capacitors.
+
+### Bar array
+
+The bars stand side by side at the pitch of the res_unit cell (6.21 um), so their substrate ties join into one strip along the bottom. The order from left to right at the product point is:
+
+    dummy  R1 R2 R1 R2 ... R2 R1  trim  dummy
+
+R1's ten units and R2's nine alternate over 19 slots that mirror about the centre slot, so both groups have their centroid on that slot. placement::line builds such a line for any two counts. Slot i and slot N-1-i form a pair, each pair goes whole to one group, and the pairs are dealt from the ends inward to whichever group is furthest behind its share. A group with an odd count takes the centre slot of an odd line, and two odd groups on an even line share its centre pair, which moves their centroids apart by half a pitch over their counts. R2's trim segment stands at the right end and is not part of the centroid. A dummy bar stands at each end with both heads strapped in metal1 to its own tie, so all three of its terminals are on vss and LVS drops it.
+
+Each group runs as a chain through its own bars from left to right, the segment last, as the subcircuit writes it. The joins alternate between the tops and the bottoms of the bars. A join is a metal3 track above or below the bars, reached from each head by a metal2 stub. Joins that do not overlap share a track. The free head at each end of a chain has a track of its own out to the array's left edge, three track pitches from the next one, because these tracks run side by side along the whole array. The tracks start 4 um away from the bars to leave room for the guard ring.
+
+### Capacitor array
+
+The C units sit in rows of one group each. placement::grid orders the rows as a mirror-symmetric line of their own, so at the product point the rows from bottom to top are:
+
+| Row | Units |
+|---|---|
+| 6 | 10 dummy |
+| 5 | 10 C1 |
+| 4 | 10 C2 |
+| 3 | 10 C2 |
+| 2 | 10 C1 |
+| 1 | 10 dummy |
+
+The row length is chosen as the one of least cost, where the cost is the log of the aspect ratio, twice the distance between the groups' centroids in pitches, and the share of empty slots. A group that does not fill its rows leaves one short row, its row nearest the centre, with its units centred. Lengths whose centroids lie more than half a pitch apart are not used. The pitch is 16.5 um along a row, which keeps the kit's 0.84 um between capm of one row, and 17.2 um between rows. Between rows of different nets the metal3 of one row must stay 1.34 um from the capm of the next (capm.11), which sets the larger pitch.
+
+In each row the metal3 bottom plates are joined into one plate and the metal4 strips of the top plates into one line. The top plates (n2 for C1 and n1 for C2, the schematic's first terminal) run to metal5 buses at the left. The bottom plates (vin2 and vin3) run to metal4 buses at the right. The vss bus lies between the two top-plate buses to shield n1 from n2, which had 7.1 fF between them when the two buses were neighbours.
+
+We use a partial ring of dummy units, a full dummy row above and below the array and none at the row ends. Each row holds a single group across the whole width of the array, so the units at the two side edges belong to C1 and C2 in the same number and the side edge acts on both groups alike. Only the top and bottom rows would see an edge that the other group does not, and the dummy rows take that place. A full ring would add 12 more units at the product point, about 3,400 um2. The dummy rows have both plates on vss, joined by a via3 beside the array, so LVS drops them.
+
+### Top cell
+
+The bar array is placed above the capacitor array, with room for both guard rings between them. n2 leaves the bar array on its end track and reaches the C1 top-plate bus through a via3 and a via4 stack. The bars' substrate tie steps up from metal1 to the vss bus in metal5. The ports are labelled on metal in the top cell, where their wires end:
+
+| Port | Layer | Place |
+|---|---|---|
+| vin1, vin4, n3 | metal3 | left end of the chain's end track |
+| n1, n2, vss | metal5 | top of the bus at the left |
+| vin2, vin3 | metal4 | top of the bus at the right |
+
+## Checks
+
+The sign-off runs drc, lvs and pex on biquad_passives as build/layout/biquad_passives.gds against build/product/biquad_passives.spice. LVS matches 60 devices and the eight ports after series merging, which also shows that the 22 dummy bars and C units were dropped.
+
+tests/tiler.test holds the placement order without Magic. It checks the centroid of each group within half a pitch in both axes, R1's ten units against R2's nine with the segment in both orders, and unequal C groups (42 against 96, and 23 against 91) in both orders. It also checks a spread of exactly half a pitch (passes) and of 0.583 pitch (fails) in x and in y, and refuses a count of zero, a negative or garbled count, an empty set and a missing group. The plan is checked against the sizer's subcircuit of the product point (tests/cases/tiler, written by the sizer): the units placed, each port labelled once in the subcircuit's order, every coordinate on the 5 nm grid, a dummy strap on each end bar, and the refusals above. The same test builds the product point and a second design of the sizer (`-fo 100e3 -q 1 -type e`, 64 units each of C1 and C2) clean in Magic's DRC.
+
+The planted fault cut_mim_spacing (tests/cases/faults/cut_mim_spacing.patch) draws one C unit 0.4 um to the left, 0.44 um of capm from its neighbour, and must fail drc of biquad_passives in the sign-off.
+
+## Figures
+
+At the product point biquad_passives is drawn 187.44 um wide and 152.135 um high, 28,516 um2. The capacitor array with its buses takes 187.44 by 101.94 um and the bar array with its tracks 140.745 by 41.745 um. The second design of the sizer at 100 kHz (64 units each of C1 and C2, in 14 rows of 11 with four empty slots) is drawn 203.94 by 289.735 um, 59,089 um2. A third design at Q = 1.5 (C1 of 42 units against C2 of 96, with one short row) takes 68,211 um2. Both built with the same scripts and passed drc, lvs and pex of the sign-off in one run each, with a configuration that listed only that cell, on the tiler of CICOMMIT.
+
+tests/tiler.test extracts the product point's layout with Magic, every wiring capacitance kept, and runs it in ngspice at tt and 27 C. R1 and R2 are read at 10 mV, and C1 and C2 at 1 MHz between their plates with every other port held at ground. The hand figures take the R unit and the C unit of doc/cells.md, and the trim segment by the same formula, 2000 ohm/sq x (13.81 - 0.0592) / 5.674 plus 53.08 ohm of heads:
+
+| Element | By hand | Extracted | Tolerance |
+|---|---|---|---|
+| R1 | 10 x 5000.49 = 50004.9 ohm | 50004.8 ohm | 0.5 % |
+| R2 | 9 x 5000.49 + 4900.0 = 49904.4 ohm | 49904.4 ohm | 0.5 % |
+| C1 | 20 x 499.91 = 9998.2 fF | 10063.0 fF | 1 % |
+| C2 | 20 x 499.91 = 9998.2 fF | 10062.9 fF | 1 % |
+
+C1 and C2 read 0.65 % high, the coupling between the plates that Magic counts under each top-plate strip (3.04 fF a unit, doc/cells.md) and along the strips that join a row.
+
+The wiring capacitance inside the cell, summed from the extraction's capacitors at each node:
+
+| Node | Total (fF) | To its own capacitor's bottom plate | To vss | To other ports | Inside the chains |
+|---|---|---|---|---|---|
+| n1 | 88.84 | 64.32 (vin3) | 23.73 | 0.80 | 0 |
+| n2 | 100.26 | 64.71 (vin2) | 30.40 | 3.89 | 1.26 |
+| n3 | 5.09 | | 3.24 | 1.53 | 0.32 |
+
+The part to the own bottom plate lies across C1 or C2 and adds to it, as the C row of the table above shows. What loads n1 and n2 toward ground is the part to vss, mostly their metal5 bus beside the vss bus and the top-plate strips. n1 carries 24.5 fF of wiring besides its capacitor, before the block adds its own routing. The reader of these figures is held once to a hand calculation. One metal3 wire of 100 by 0.5 um extracts to 8.857 fF, and the kit's Magic figures give 12.37 aF/um2 over 50 um2 and 40.99 aF/um of fringe along 201 um, also 8.857 fF.
+
+These figures are printed by tests/tiler.test in the .ci/run on CICOMMIT.
