@@ -63,7 +63,7 @@ The planted fault cut_mim_spacing (tests/cases/faults/cut_mim_spacing.patch) dra
 
 ## Figures
 
-At the product point biquad_passives is drawn 187.44 um wide and 152.135 um high, 28,516 um2. The capacitor array with its buses takes 187.44 by 101.94 um and the bar array with its tracks 140.745 by 41.745 um. The second design of the sizer at 100 kHz (64 units each of C1 and C2, in 14 rows of 11 with four empty slots) is drawn 203.94 by 289.735 um, 59,089 um2. A third design at Q = 1.5 (C1 of 42 units against C2 of 96, with one short row) takes 68,211 um2. Both built with the same scripts and passed drc, lvs and pex of the sign-off in one run each, with a configuration that listed only that cell, on the tiler of CICOMMIT.
+At the product point biquad_passives is drawn 187.44 um wide and 152.135 um high, 28,516 um2. The capacitor array with its buses takes 187.44 by 101.94 um and the bar array with its tracks 140.745 by 41.745 um. The second design of the sizer at 100 kHz (64 units each of C1 and C2, in 14 rows of 11 with four empty slots) is drawn 203.94 by 289.735 um, 59,089 um2. A third design at Q = 1.5 (C1 of 42 units against C2 of 96, with one short row) takes 68,211 um2. Both built with the same scripts and passed drc, lvs and pex of the sign-off in one run each, with a configuration that listed only that cell, on the tiler of adb9790.
 
 tests/tiler.test extracts the product point's layout with Magic, every wiring capacitance kept, and runs it in ngspice at tt and 27 C. R1 and R2 are read at 10 mV, and C1 and C2 at 1 MHz between their plates with every other port held at ground. The hand figures take the R unit and the C unit of doc/cells.md, and the trim segment by the same formula, 2000 ohm/sq x (13.81 - 0.0592) / 5.674 plus 53.08 ohm of heads:
 
@@ -86,4 +86,4 @@ The wiring capacitance inside the cell, summed from the extraction's capacitors 
 
 The part to the own bottom plate lies across C1 or C2 and adds to it, as the C row of the table above shows. What loads n1 and n2 toward ground is the part to vss, mostly their metal5 bus beside the vss bus and the top-plate strips. n1 carries 24.5 fF of wiring besides its capacitor, before the block adds its own routing. The reader of these figures is held once to a hand calculation. One metal3 wire of 100 by 0.5 um extracts to 8.857 fF, and the kit's Magic figures give 12.37 aF/um2 over 50 um2 and 40.99 aF/um of fringe along 201 um, also 8.857 fF.
 
-These figures are printed by tests/tiler.test in the .ci/run on CICOMMIT.
+These figures are printed by tests/tiler.test in the .ci/run on adb9790.
