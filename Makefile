@@ -12,7 +12,7 @@ TILER := layout/build_tiled.tcl layout/tiler.tcl layout/placement.tcl layout/spi
 
 SIZER := $(wildcard sizer/*.tcl) $(wildcard gmid/tables/*.csv) signoff/dvcc_biquad.limits.toml
 
-.PHONY: all layout netlist signoff test sweep tables clean
+.PHONY: all layout guard netlist signoff test sweep tables clean
 
 all: signoff
 
@@ -44,8 +44,12 @@ $(TILED_CELLS:%=build/layout/%.gds): build/layout/%.gds: $(TILER) build/product/
 $(GUARD_CELLS:%=build/layout/%.gds): build/layout/%.gds: $(PASSIVE_PAINTER)
 	tclsh layout/build_passive.tcl $* build/layout
 
+# Every tiled cell must hold each of its arrays inside a closed guard ring.
+guard: $(TILED_CELLS:%=build/layout/%.gds)
+	for cell in $(TILED_CELLS); do tclsh layout/guard_check.tcl build/layout/$$cell.gds $$cell || exit 1; done
+
 # The pending list goes first, so that the verdict stays the last line.
-signoff: layout netlist
+signoff: layout guard netlist
 	@echo "Open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending; echo
 	signoff run signoff/dvcc_biquad.toml
 

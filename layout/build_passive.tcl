@@ -4,8 +4,7 @@ source [file join $here paint_passive.tcl]
 source [file join $here magic_paint.tcl]
 
 proc fail {message} {
-    puts stderr "build_passive: $message"
-    exit 1
+    magic_paint::fail build_passive $message
 }
 
 if {[llength $argv] ni {2 3}} {

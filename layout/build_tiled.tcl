@@ -11,8 +11,7 @@ source [file join $here passive_cells.tcl]
 source [file join $here magic_paint.tcl]
 
 proc fail {message} {
-    puts stderr "build_tiled: $message"
-    exit 1
+    magic_paint::fail build_tiled $message
 }
 
 # The Magic lines of a plan's steps.
@@ -22,15 +21,19 @@ proc magic_lines {steps} {
         set rest [lrange $step 1 end]
         switch -- [lindex $step 0] {
             leaf {
-                lassign $rest cell kind width length
-                lappend lines [list load $cell -force] [list paint_passive::$kind $width $length]
+                lappend lines [list load [lindex $rest 0] -force] [list paint_passive::[lindex $rest 1] {*}[lrange $rest 2 end]]
             }
             load {
                 lappend lines [list load [lindex $rest 0] -force]
             }
             place {
-                lassign $rest cell x y
-                lappend lines [list getcell $cell child 0 0 parent ${x}um ${y}um]
+                # a turned piece goes by its lower left corner, as paint_passive places it
+                lassign $rest cell x y turn
+                if {$turn ne "" && $turn} {
+                    lappend lines [list getcell $cell 90 parent ${x}um ${y}um]
+                } else {
+                    lappend lines [list getcell $cell child 0 0 parent ${x}um ${y}um]
+                }
             }
             rect {
                 lappend lines [list paint_unit::rect {*}$rest]

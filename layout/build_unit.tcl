@@ -3,8 +3,7 @@ source [file join $here unit_cells.tcl]
 source [file join $here magic_paint.tcl]
 
 proc fail {message} {
-    puts stderr "build_unit: $message"
-    exit 1
+    magic_paint::fail build_unit $message
 }
 
 if {[llength $argv] != 3} {

@@ -1,5 +1,11 @@
 namespace eval magic_paint {}
 
+# A script's message on stderr and exit 1.
+proc magic_paint::fail {script message} {
+    puts stderr "$script: $message"
+    exit 1
+}
+
 # The kit that PDK names, with PDK_ROOT set beside it.
 proc magic_paint::kit {} {
     global env

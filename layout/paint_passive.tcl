@@ -110,6 +110,16 @@ proc paint_passive::place {cell x y {turn 0}} {
 }
 
 proc paint_passive::ring {kind columns rows} {
+    variable tap
+    foreach piece [ring_pieces $kind $columns $rows] {
+        place {*}$piece
+    }
+    label_supply $kind $tap
+}
+
+# The pieces of a closed ring whose tap starts at the origin, as {cell x y
+# turn}. Pure Tcl, so that the tiler can place the same ring.
+proc paint_passive::ring_pieces {kind columns rows} {
     variable segment
     variable tap
     set offset [offset $kind]
@@ -117,22 +127,23 @@ proc paint_passive::ring {kind columns rows} {
     set corner guard_${kind}_corner
     set right [expr {$tap + $columns * $segment}]
     set top [expr {$tap + $rows * $segment}]
+    set pieces {}
     foreach x [list 0 $right] {
         foreach y [list 0 $top] {
-            place $corner [expr {$x - $offset}] [expr {$y - $offset}]
+            lappend pieces [list $corner [expr {$x - $offset}] [expr {$y - $offset}] 0]
         }
     }
     for {set i 0} {$i < $columns} {incr i} {
         set x [expr {$tap + $i * $segment - $offset}]
-        place $piece $x [expr {-$offset}]
-        place $piece $x [expr {$top - $offset}]
+        lappend pieces [list $piece $x [expr {-$offset}] 0]
+        lappend pieces [list $piece $x [expr {$top - $offset}] 0]
     }
     for {set j 0} {$j < $rows} {incr j} {
         set y [expr {$tap + $j * $segment - $offset}]
-        place $piece [expr {-$offset}] $y 1
-        place $piece [expr {$right - $offset}] $y 1
+        lappend pieces [list $piece [expr {-$offset}] $y 1]
+        lappend pieces [list $piece [expr {$right - $offset}] $y 1]
     }
-    label_supply $kind $tap
+    return $pieces
 }
 
 proc paint_passive::pair {kind} {

@@ -4,9 +4,10 @@
 # Magic. Coordinates are in um on the 5 nm grid.
 #
 # Steps, in order:
-#   leaf CELL KIND WIDTH LENGTH     paint a leaf cell with paint_passive
+#   leaf CELL PROC ARGS...          paint a leaf cell with paint_passive::PROC
 #   load CELL                       go on in CELL, a new cell
-#   place CELL X Y                  put CELL's origin at X Y
+#   place CELL X Y ?TURN?           put CELL's origin at X Y, or turned by 90
+#                                   degrees with its lower left corner there
 #   rect LAYER X0 Y0 X1 Y1
 #   pin NAME LAYER X0 Y0 X1 Y1 INDEX
 
@@ -22,6 +23,7 @@ namespace eval tiler {
     variable track       0.5    ;# metal3 track and metal2 stub width
     variable track_pitch 1.0
     variable port_gap    3      ;# track levels between two end tracks
+    variable clearance   1.0    ;# from an array to the inner edge of its guard ring
     variable via         0.4    ;# via1 and via2, drawn with their metal
     variable via3        0.5
     variable via4        1.6
@@ -197,6 +199,49 @@ proc tiler::levels {intervals} {
     return $result
 }
 
+# GUARD RING
+# A closed ring of guard pieces of kind around the box x0 y0 x1 y1, at least
+# clearance away from it. The pieces are 2 um segments, so the ring takes
+# the next whole number of them along each side. Returns {steps outline},
+# the outline being the ring's outer tap edge.
+proc tiler::ring {kind x0 y0 x1 y1} {
+    variable clearance
+    set segment $paint_passive::segment
+    set tap $paint_passive::tap
+    set columns [expr {int(ceil(($x1 - $x0 + 2 * $clearance) / $segment - 1e-9))}]
+    set rows [expr {int(ceil(($y1 - $y0 + 2 * $clearance) / $segment - 1e-9))}]
+    set left [expr {floor(($columns * $segment - ($x1 - $x0)) / 2.0 * 200) / 200.0}]
+    set below [expr {floor(($rows * $segment - ($y1 - $y0)) / 2.0 * 200) / 200.0}]
+    set ox [expr {$x0 - $left - $tap}]
+    set oy [expr {$y0 - $below - $tap}]
+    set steps {}
+    foreach piece [paint_passive::ring_pieces $kind $columns $rows] {
+        lassign $piece cell x y turn
+        lappend steps [list place $cell [coordinate [expr {$ox + $x}]] [coordinate [expr {$oy + $y}]] $turn]
+    }
+    set outline [list $ox $oy [expr {$ox + 2 * $tap + $columns * $segment}] [expr {$oy + 2 * $tap + $rows * $segment}]]
+    return [list $steps [lmap value $outline {coordinate $value}]]
+}
+
+proc tiler::guard_leaves {kind} {
+    return [list [list leaf guard_$kind guard $kind] [list leaf guard_${kind}_corner corner $kind]]
+}
+
+# Steps from metal1 at x y up to metal5, one via a step, each a little higher.
+proc tiler::stair {x y} {
+    variable via
+    variable via3
+    variable via4
+    set steps [contact via1 $via $x $y]
+    lappend steps [rect metal2 [expr {$x - $via / 2.0}] $y [expr {$x + $via / 2.0}] [expr {$y + 1.0}]]
+    lappend steps {*}[contact via2 $via $x [expr {$y + 1.0}]]
+    lappend steps [rect metal3 [expr {$x - $via3 / 2.0}] [expr {$y + 1.0}] [expr {$x + $via3 / 2.0}] [expr {$y + 2.0}]]
+    lappend steps {*}[contact via3 $via3 $x [expr {$y + 2.0}]]
+    lappend steps [rect metal4 [expr {$x - $via3 / 2.0}] [expr {$y + 2.0}] [expr {$x + $via3 / 2.0}] [expr {$y + 3.2}]]
+    lappend steps {*}[contact via4 $via4 $x [expr {$y + 3.2}]]
+    return $steps
+}
+
 # RESISTOR ARRAY
 # The bars of the resistor groups of a cell in one row, from placement::bars,
 # joined in chain order by metal3 tracks above and below the row, with a
@@ -326,7 +371,9 @@ proc tiler::bar_array {cell groups subcircuit} {
     if {$trim ne ""} {
         lappend steps [list leaf $trim_cell resistor $width [dict get $groups $trim trim]]
     }
-    lappend steps [list load ${cell}_bars]
+    lappend steps {*}[guard_leaves psub] [list load ${cell}_bars]
+    lassign [ring psub 0 0 [expr {[llength $slots] * $pitch}] $top] ring_steps
+    lappend steps {*}$ring_steps
     set index 0
     foreach slot $slots {
         set x [expr {$index * $pitch}]
@@ -436,7 +483,18 @@ proc tiler::cap_array {cell groups subcircuit supply} {
         incr bus
     }
 
-    set steps [list [list leaf cap_unit capacitor $width $length] [list load ${cell}_caps]]
+    set steps [list [list leaf cap_unit capacitor $width $length] {*}[guard_leaves psub] [list load ${cell}_caps]]
+
+    # the ring, tied to the supply's bus from its lower left corner
+    lassign [ring psub 0 0 $right_edge $upper] ring_steps outline
+    lappend steps {*}$ring_steps
+    lassign $outline rx0 ry0
+    set tap $paint_passive::tap
+    set xs [dict get $left $supply]
+    set ys [expr {$ry0 + $tap / 2.0}]
+    lappend steps [rect metal1 [expr {$xs - $via3 / 2.0}] $ry0 [expr {$rx0 + $tap}] [expr {$ry0 + $tap}]]
+    lappend steps {*}[stair $xs $ys]
+    set bus_low [expr {$ys - $via4 / 2.0}]
     set r 0
     foreach row $rows {
         set y [expr {$r * $py}]
@@ -486,7 +544,8 @@ proc tiler::cap_array {cell groups subcircuit supply} {
         incr r
     }
     dict for {net x} $left {
-        lappend steps [rect metal5 [expr {$x - $left_bus / 2.0}] 0 [expr {$x + $left_bus / 2.0}] $upper]
+        set low [expr {$net eq $supply ? $bus_low : 0}]
+        lappend steps [rect metal5 [expr {$x - $left_bus / 2.0}] $low [expr {$x + $left_bus / 2.0}] $upper]
     }
     dict for {net x} $right {
         lappend steps [rect metal4 [expr {$x - $right_bus / 2.0}] 0 [expr {$x + $right_bus / 2.0}] $upper]
@@ -558,13 +617,7 @@ proc tiler::biquad_passives {groups subcircuit_path} {
     set xs [dict get $left $supply]
     set yt [expr {$y_bars + [dict get $bars tie]}]
     lappend steps [rect metal1 [expr {$xs - $via / 2.0}] [expr {$yt - 0.205}] 0.5 [expr {$yt + 0.205}]]
-    lappend steps {*}[contact via1 $via $xs $yt]
-    lappend steps [rect metal2 [expr {$xs - $via / 2.0}] $yt [expr {$xs + $via / 2.0}] [expr {$yt + 1.0}]]
-    lappend steps {*}[contact via2 $via $xs [expr {$yt + 1.0}]]
-    lappend steps [rect metal3 [expr {$xs - $via3 / 2.0}] [expr {$yt + 1.0}] [expr {$xs + $via3 / 2.0}] [expr {$yt + 2.0}]]
-    lappend steps {*}[contact via3 $via3 $xs [expr {$yt + 2.0}]]
-    lappend steps [rect metal4 [expr {$xs - $via3 / 2.0}] [expr {$yt + 2.0}] [expr {$xs + $via3 / 2.0}] [expr {$yt + 3.2}]]
-    lappend steps {*}[contact via4 $via4 $xs [expr {$yt + 3.2}]]
+    lappend steps {*}[stair $xs $yt]
     dict lappend reach $supply [expr {$yt + 3.2 + $via4 / 2.0}]
 
     # Buses that run on up to the bar array, and the labels of the buses.

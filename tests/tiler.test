@@ -236,6 +236,12 @@ test plan-dummy-bars {each dummy bar has a strap of metal1 from its tie to its t
     set straps
 } -result {0.44 130.85}
 
+test plan-rings {each array gets a closed ring of segments and four corners} -body {
+    set plan [plan]
+    list [llength [steps_of $plan place guard_psub]] [llength [steps_of $plan place guard_psub_corner]] \
+        [llength [lsearch -all -index 4 [steps_of $plan place guard_psub] 1]]
+} -result {434 8 126}
+
 # BUILD
 proc build {folder tiles_path subcircuit_path {kit sky130A} {cell biquad_passives}} {
     global root
@@ -282,6 +288,22 @@ test build-second-design {a second design of the sizer, at 100 kHz, builds with 
     lassign [build [file join $folder layout] [file join $folder tiles.tcl] [file join $folder biquad_passives.spice]] code output
     list $code [regexp {Magic DRC errors 0} $output] [dict get $groups C1 units] [dict get $groups C2 units]
 } -result {0 1 64 64}
+
+proc guard {gds folder} {
+    global root
+    set code [catch {exec tclsh [file join $root layout guard_check.tcl] $gds biquad_passives $folder 2>@1} output]
+    return [list $code $output]
+}
+
+test guard-product {the product point's arrays sit inside closed rings on vss} -body {
+    lassign [guard [file join $scratch product biquad_passives.gds] [file join $scratch guard_product]] code output
+    list $code [regexp -all {closed psub ring on vss} $output]
+} -result {0 2}
+
+test guard-second-design {so do the arrays of the second design} -body {
+    lassign [guard [file join $scratch fo100 layout biquad_passives.gds] [file join $scratch guard_fo100]] code output
+    list $code [regexp -all {closed psub ring on vss} $output]
+} -result {0 2}
 
 # EXTRACTED VALUES
 # R1 and R2 at 10 mV and C1 and C2 at 1 MHz on Magic's extraction with every

@@ -1,0 +1,1 @@
+guard_case::array 10 10

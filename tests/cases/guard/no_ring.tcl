@@ -1,0 +1,1 @@
+guard_case::bare 10 10

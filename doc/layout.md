@@ -1,12 +1,14 @@
 # Tiled layout
 
-The tiler builds a cell of the block from the leaf cells of doc/cells.md. It reads the tile counts (build/product/tiles.tcl) and the sizer's subcircuit of the cell, places each matched set in its own array and joins the units as the subcircuit connects them. The nets come from the subcircuit and the counts and sizes from the tile counts, so a design that the sizer writes at another fo or Q builds with the same scripts. biquad_passives is the first cell that it builds. The guard rings around its arrays are still to come (pending row layout:guard_check), and the room that they need is left around every array.
+The tiler builds a cell of the block from the leaf cells of doc/cells.md. It reads the tile counts (build/product/tiles.tcl) and the sizer's subcircuit of the cell, places each matched set in its own array and joins the units as the subcircuit connects them. The nets come from the subcircuit and the counts and sizes from the tile counts, so a design that the sizer writes at another fo or Q builds with the same scripts. biquad_passives is the first cell that it builds, with a guard ring around each of its arrays.
 
 | Script | Task |
 |---|---|
 | layout/placement.tcl | placement order of the matched sets, pure Tcl |
 | layout/tiler.tcl | the plan of a cell: leaf cells, where they go and the metal that joins them, pure Tcl |
 | layout/build_tiled.tcl | hands the plan to Magic, which paints the leaf cells with layout/paint_passive.tcl and writes build/layout/CELL.gds |
+| layout/guard_rings.tcl | the guard-ring check on a flat layout, pure Tcl |
+| layout/guard_check.tcl | reads a built GDS back in Magic and runs the guard-ring check on it |
 
 `make layout` runs `tclsh layout/build_tiled.tcl biquad_passives build/layout build/product/tiles.tcl build/product/biquad_passives.spice`. The target depends on the tile counts, the subcircuit and every script above, so a fault copy whose patch reaches any of them draws the cell again. The build refuses a kit other than sky130A, missing or garbled tile counts or subcircuit, tile counts whose units differ from the subcircuit's instances, a resistor group that is not one series chain, and a subcircuit instance of a group that the tile counts do not place. It then writes nothing.
 
@@ -53,6 +55,39 @@ The bar array is placed above the capacitor array, with room for both guard ring
 | n1, n2, vss | metal5 | top of the bus at the left |
 | vin2, vin3 | metal4 | top of the bus at the right |
 
+## Guard rings
+
+Every array that the tiler places sits inside a closed ring of the guard pieces of doc/cells.md, a substrate tie ring (guard_psub and guard_psub_corner) around the bars and around the C units. The ring keeps at least 1 um from the array's cells and takes the next whole number of 2 um segments along each side, so at the product point the bars' ring is 70 by 11 segments and the capacitors' ring 84 by 52. Both rings lie inside the 4 um of room that the tracks and buses leave, and the metal2 stubs and the metal3 and metal4 wires cross them above metal1.
+
+Both rings are tied to vss on metal. The bars' ring meets the metal1 that joins the bars' tie to the vss bus, where that wire crosses the ring's left side. The capacitors' ring has a metal1 wire of its own from its lower left corner to the vss bus, stepped up from via1 to via4 under the bus. N-well tie rings around PMOS arrays come with the transistor arrays of the DVCC and the reference.
+
+## Guard-ring check
+
+A removed ring segment changes no extracted netlist, so LVS cannot see it. The guard-ring check reads the built layout instead:
+
+    tclsh layout/guard_check.tcl build/layout/biquad_passives.gds biquad_passives
+
+Magic reads the GDS back, flattens the cell and saves it as .mag, and layout/guard_rings.tcl works on that file inside the same Magic run. The rule is:
+
+- An array is a group of devices (res_xhigh_po bodies, MiM capacitors, nfets and pfets) that lie within 2 um of one another.
+- Its ring is the p+ or n+ tap, contacts included, that lies outside the array and within 10 um of it. The tap's outline must enclose the array, or the array has no ring.
+- The space around the array's centre is flooded on a grid cut at every edge of that tap, with diagonal steps allowed. If the flood reaches the edge of the 10 um window, the ring is open, and the check gives the gap as the last cell of the way out inside the ring's outline. Two taps that meet only at a point, as where a corner piece is missing, leave the ring open.
+- A closed ring needs a tap contact near its outer edge with an mcon up to metal1. Magic's getnode names the net there, which must be vss for a substrate tie ring and vdd for an n-well tie ring. An array with any pfet needs an n-well tie ring and every other array a substrate tie ring.
+
+The check prints one line for each array and exits 1 on any fault, on a missing or unreadable layout, on a cell that the layout does not hold and on a Magic run that ends without its verdict. `make guard` runs it on every tiled cell after `make layout`, and `make` and .ci/run run it before the sign-off.
+
+The check does not see:
+
+- the width of the ring, the number of its contacts or the continuity of its metal1, because one contact up to metal1 on the supply is enough for it;
+- a ring further than 10 um from its array, which it reports as no ring;
+- a ring around two arrays at once, or taps of the array's own cells that close the loop, such as the bars' tie strip if it reached around them;
+- devices other than the four kinds above;
+- the well under an n-well tie ring.
+
+tests/guard_check.test draws eight small layouts from tests/cases/guard (a C unit of 5 um inside a ring of 4 by 4 segments, or bare) and runs the check on them. A closed ring on vss passes. A ring without one segment fails with the gap inside that segment's place, a ring without its upper right corner fails at that corner, a ring labelled vdd fails on its net, and a C unit with one lone segment below it fails as having no ring. Of two arrays with one ring open, in either order, the open one fails at its gap and the other passes. A missing layout, a file that is no GDS and a layout without the named cell each fail. The test also holds the reader of the flat layout, the banding of the tap and the flood to short cases without Magic. tests/tiler.test runs the check on the product point's layout and on the second design at 100 kHz, and both pass.
+
+The planted fault removed_guard_segment (tests/cases/faults/removed_guard_segment.patch) leaves the second segment of the bottom side out of the capacitors' ring. Its [[fault]] entry builds the layout again and runs the check, which must print "guard ring open around". In a copy with that patch the check reports the gap at 1.220 -1.235 um.
+
 ## Checks
 
 The sign-off runs drc, lvs and pex on biquad_passives as build/layout/biquad_passives.gds against build/product/biquad_passives.spice. LVS matches 60 devices and the eight ports after series merging, which also shows that the 22 dummy bars and C units were dropped.
@@ -63,7 +98,7 @@ The planted fault cut_mim_spacing (tests/cases/faults/cut_mim_spacing.patch) dra
 
 ## Figures
 
-At the product point biquad_passives is drawn 187.44 um wide and 152.135 um high, 28,516 um2. The capacitor array with its buses takes 187.44 by 101.94 um and the bar array with its tracks 140.745 by 41.745 um. The second design of the sizer at 100 kHz (64 units each of C1 and C2, in 14 rows of 11 with four empty slots) is drawn 203.94 by 289.735 um, 59,089 um2. A third design at Q = 1.5 (C1 of 42 units against C2 of 96, with one short row) takes 68,211 um2. Both built with the same scripts and passed drc, lvs and pex of the sign-off in one run each, with a configuration that listed only that cell, on the tiler of adb9790.
+At the product point biquad_passives is drawn 187.44 um wide and 154.17 um high with its guard rings, 28,898 um2. The capacitor array with its ring and buses takes 187.44 by 105.54 um and the bar array with its ring and tracks 142.85 by 41.745 um. The second design of the sizer at 100 kHz (64 units each of C1 and C2, in 14 rows of 11 with four empty slots) is drawn 203.94 by 291.97 um, 59,544 um2. A third design at Q = 1.5 (C1 of 42 units against C2 of 96, with one short row) takes 68,794 um2. Both built with the same scripts, passed drc, lvs and pex of the sign-off in one run each, with a configuration that listed only that cell, and passed the guard-ring check, on the tiler of NEWCOMMIT. Before the rings (the tiler of adb9790) the product point took 28,516 um2, the second design 59,089 um2 and the third 68,211 um2.
 
 tests/tiler.test extracts the product point's layout with Magic, every wiring capacitance kept, and runs it in ngspice at tt and 27 C. R1 and R2 are read at 10 mV, and C1 and C2 at 1 MHz between their plates with every other port held at ground. The hand figures take the R unit and the C unit of doc/cells.md, and the trim segment by the same formula, 2000 ohm/sq x (13.81 - 0.0592) / 5.674 plus 53.08 ohm of heads:
 
@@ -80,10 +115,10 @@ The wiring capacitance inside the cell, summed from the extraction's capacitors 
 
 | Node | Total (fF) | To its own capacitor's bottom plate | To vss | To other ports | Inside the chains |
 |---|---|---|---|---|---|
-| n1 | 88.84 | 64.32 (vin3) | 23.73 | 0.80 | 0 |
-| n2 | 100.26 | 64.71 (vin2) | 30.40 | 3.89 | 1.26 |
-| n3 | 5.09 | | 3.24 | 1.53 | 0.32 |
+| n1 | 88.65 | 64.32 (vin3) | 23.53 | 0.80 | 0 |
+| n2 | 101.68 | 64.71 (vin2) | 31.82 | 3.89 | 1.26 |
+| n3 | 5.33 | | 3.48 | 1.53 | 0.32 |
 
-The part to the own bottom plate lies across C1 or C2 and adds to it, as the C row of the table above shows. What loads n1 and n2 toward ground is the part to vss, mostly their metal5 bus beside the vss bus and the top-plate strips. n1 carries 24.5 fF of wiring besides its capacitor, before the block adds its own routing. The reader of these figures is held once to a hand calculation. One metal3 wire of 100 by 0.5 um extracts to 8.857 fF, and the kit's Magic figures give 12.37 aF/um2 over 50 um2 and 40.99 aF/um of fringe along 201 um, also 8.857 fF.
+The part to the own bottom plate lies across C1 or C2 and adds to it, as the C row of the table above shows. What loads n1 and n2 toward ground is the part to vss, mostly their metal5 bus beside the vss bus and the top-plate strips. n1 carries 24.3 fF of wiring besides its capacitor, before the block adds its own routing. The guard rings moved these figures by at most 1.42 fF (n2 to vss), from 88.84, 100.26 and 5.09 fF in all at n1, n2 and n3 on adb9790. The reader of these figures is held once to a hand calculation. One metal3 wire of 100 by 0.5 um extracts to 8.857 fF, and the kit's Magic figures give 12.37 aF/um2 over 50 um2 and 40.99 aF/um of fringe along 201 um, also 8.857 fF.
 
-These figures are printed by tests/tiler.test in the .ci/run on adb9790.
+These figures are printed by tests/tiler.test in the .ci/run on NEWCOMMIT.
