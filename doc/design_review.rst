@@ -165,7 +165,7 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - The fault entries halved_r2_tiles and missized_z_mirror are built with make netlist, and the layout targets did not depend on tiles.tcl. Once the block has a layout, both rows would be read on the clean extraction and neither fault would be caught.
      - medium
      - make's layout targets depend on tiles.tcl, the sizer's subcircuits and the tiler's scripts, and every fault's build remakes the netlist and the layout.
-     - The passive cells' targets in the Makefile depend on build/product/tiles.tcl and on the painter's scripts, and the target of biquad_passives on the tile counts, its subcircuit and every script of the tiler, so a copy whose patch reaches any of them redraws the cell. Every fault entry, halved_r2_tiles, missized_z_mirror and cut_mim_spacing, builds with ``make netlist layout``, and all three are caught in the sign-off of the .ci/run on adb9790 (faults 3 of 3). removed_guard_segment, whose patch leaves one segment out of a ring in the tiler, builds the same way and runs the guard-ring check as its command (doc/layout.md), and the four are caught in the sign-off of the .ci/run on NEWCOMMIT (faults 4 of 4). The DVCC, the reference and the block get their layouts later (pending rows layout:tiler and layout:dvcc_biquad), and the same builds remake them.
+     - The passive cells' targets in the Makefile depend on build/product/tiles.tcl and on the painter's scripts, and the target of biquad_passives on the tile counts, its subcircuit and every script of the tiler, so a copy whose patch reaches any of them redraws the cell. Every fault entry, halved_r2_tiles, missized_z_mirror and cut_mim_spacing, builds with ``make netlist layout``, and all three are caught in the sign-off of the .ci/run on adb9790 (faults 3 of 3). removed_guard_segment, whose patch leaves one segment out of a ring in the tiler, builds the same way and runs the guard-ring check as its command (doc/layout.md), and the four are caught in the sign-off of the .ci/run on 9a31106 (faults 4 of 4). The DVCC, the reference and the block get their layouts later (pending rows layout:tiler and layout:dvcc_biquad), and the same builds remake them.
    * - 31
      - The allpass variant is a cell with rows of its own, and no layout issue drew it. Its rows would fail once they read its extraction, and on the product block's extraction the bench would read type (e) in place of the allpass poles.
      - medium

@@ -210,3 +210,5 @@ Each hd3 start holds its three transient runs, about 13 s at tt on one core, and
 With the passive leaf cells in the sign-off, the .ci/run on 026fb0d took 1318 s pinned to two cores: `make test` 957 s, `make layout` 25 s for the 20 leaf cells, and the sign-off step 335 s, of which drc, lvs and pex of those cells took 28 s, spec 282 s with the same starts as above, and faults 52 s. Other work ran on the machine's other cores during that run; the same starts took 168 s of sign-off on ce94f81, so the spec step's time is the part that moved, not the new cells.
 
 With biquad_passives tiled and its fault cut_mim_spacing added, the .ci/run on adb9790 took 1161 s pinned to two cores: `make test` 855 s, `make layout` 23 s, and the sign-off step 283 s, of which drc, lvs and pex of the 21 laid-out cells took 27 s, spec 239 s and faults 44 s for three entries, each of which builds the netlist and the layout again.
+
+With the guard rings, the guard-ring check and the fault removed_guard_segment, the .ci/run on 9a31106 took 1447 s pinned to two cores: `make test` 1089 s, `make layout` 29 s, `make guard` 24 s and the sign-off step 305 s, of which faults took 66 s for four entries. Two other jobs ran on the machine's other cores during this run, which is the most likely reason why `make test` took 234 s more than on adb9790 while its tests grew by 25 short ones.

@@ -98,7 +98,7 @@ The planted fault cut_mim_spacing (tests/cases/faults/cut_mim_spacing.patch) dra
 
 ## Figures
 
-At the product point biquad_passives is drawn 187.44 um wide and 154.17 um high with its guard rings, 28,898 um2. The capacitor array with its ring and buses takes 187.44 by 105.54 um and the bar array with its ring and tracks 142.85 by 41.745 um. The second design of the sizer at 100 kHz (64 units each of C1 and C2, in 14 rows of 11 with four empty slots) is drawn 203.94 by 291.97 um, 59,544 um2. A third design at Q = 1.5 (C1 of 42 units against C2 of 96, with one short row) takes 68,794 um2. Both built with the same scripts, passed drc, lvs and pex of the sign-off in one run each, with a configuration that listed only that cell, and passed the guard-ring check, on the tiler of NEWCOMMIT. Before the rings (the tiler of adb9790) the product point took 28,516 um2, the second design 59,089 um2 and the third 68,211 um2.
+At the product point biquad_passives is drawn 187.44 um wide and 154.17 um high with its guard rings, 28,898 um2. The capacitor array with its ring and buses takes 187.44 by 105.54 um and the bar array with its ring and tracks 142.85 by 41.745 um. The second design of the sizer at 100 kHz (64 units each of C1 and C2, in 14 rows of 11 with four empty slots) is drawn 203.94 by 291.97 um, 59,544 um2. A third design at Q = 1.5 (C1 of 42 units against C2 of 96, with one short row) takes 68,794 um2. Both built with the same scripts, passed drc, lvs and pex of the sign-off in one run each, with a configuration that listed only that cell, and passed the guard-ring check, on the tiler of 9a31106. Before the rings (the tiler of adb9790) the product point took 28,516 um2, the second design 59,089 um2 and the third 68,211 um2.
 
 tests/tiler.test extracts the product point's layout with Magic, every wiring capacitance kept, and runs it in ngspice at tt and 27 C. R1 and R2 are read at 10 mV, and C1 and C2 at 1 MHz between their plates with every other port held at ground. The hand figures take the R unit and the C unit of doc/cells.md, and the trim segment by the same formula, 2000 ohm/sq x (13.81 - 0.0592) / 5.674 plus 53.08 ohm of heads:
 
@@ -121,4 +121,4 @@ The wiring capacitance inside the cell, summed from the extraction's capacitors 
 
 The part to the own bottom plate lies across C1 or C2 and adds to it, as the C row of the table above shows. What loads n1 and n2 toward ground is the part to vss, mostly their metal5 bus beside the vss bus and the top-plate strips. n1 carries 24.3 fF of wiring besides its capacitor, before the block adds its own routing. The guard rings moved these figures by at most 1.42 fF (n2 to vss), from 88.84, 100.26 and 5.09 fF in all at n1, n2 and n3 on adb9790. The reader of these figures is held once to a hand calculation. One metal3 wire of 100 by 0.5 um extracts to 8.857 fF, and the kit's Magic figures give 12.37 aF/um2 over 50 um2 and 40.99 aF/um of fringe along 201 um, also 8.857 fF.
 
-These figures are printed by tests/tiler.test in the .ci/run on NEWCOMMIT.
+These figures are printed by tests/tiler.test in the .ci/run on 9a31106.
