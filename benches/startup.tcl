@@ -4,8 +4,8 @@ namespace eval startup {
     variable vcm 0.9                ;# V, signal ground
     variable load 50f               ;# on every output
     variable ramp 10e-6             ;# s, vdd from 0 V
-    # The DVCC's tails come up through the decoupled lines well after the
-    # reference (within 5 % at 41 us at ss_cold), so the run lasts 200 us.
+    # The DVCC's draw comes up through the decoupled lines well after the
+    # reference's (within 5 % at 38 us at ss_cold), so the run lasts 200 us.
     variable stop 200e-6            ;# s
     variable step 50e-9             ;# s, largest step of the ramp run
     variable band 0.05              ;# of the draw at the intended point
@@ -14,28 +14,30 @@ namespace eval startup {
 source [file join $startup::root benches command.tcl]
 
 # FLAG
-# figures: the reference's draw at the end of the ramp run and at the
-# intended point, each DVCC tail's whole current, n1, n2, n3 and vcm at the
-# end (A and V). sizer: the reference's draw and the tail current that the
-# sizer gives at the corner. Returns 1 when the block came up at its
-# intended point. No single test is enough, because a dead reference can
-# leave the filter nodes near vcm and the filter has a second DC solution.
+# figures: the draws of the reference and of the DVCC from their vdd pins at
+# the end of the ramp run and at the intended point, and n1, n2, n3 and vcm at
+# the end (A and V). sizer: the two draws that the sizer gives at the corner.
+# Returns 1 when the block came up at its intended point. No single test is
+# enough, because a dead reference can leave the filter nodes near vcm and the
+# filter has a second DC solution.
 proc startup::started {figures sizer} {
     variable band
     variable nodeBand
-    foreach name {draw intended tail_y tail_x n1 n2 n3 vcm} {
+    foreach name {draw intended dvcc dvcc_intended n1 n2 n3 vcm} {
         set $name [number $figures $name figure]
     }
-    foreach name {draw tail} {
+    foreach name {draw dvcc} {
         set sized($name) [number $sizer $name "sizer's value"]
         if {$sized($name) <= 0} {
             error "the sizer's $name is not positive: $sized($name)"
         }
     }
 
-    set ok [expr {abs($draw - $intended) <= $band * abs($intended) && $draw > 0.5 * $sized(draw)}]
-    foreach tail [list $tail_y $tail_x] {
-        set ok [expr {$ok && $tail > 0.5 * $sized(tail)}]
+    # One tail of the DVCC off takes 2 of its 16 uA at tt, which the half
+    # bound alone would pass, so the DVCC is held to its intended draw too.
+    set ok 1
+    foreach {end point} [list $draw $intended $dvcc $dvcc_intended] name {draw dvcc} {
+        set ok [expr {$ok && abs($end - $point) <= $band * abs($point) && $end > 0.5 * $sized($name)}]
     }
     foreach node [list $n1 $n2 $n3] {
         set ok [expr {$ok && abs($node - $vcm) <= $nodeBand}]
@@ -56,7 +58,8 @@ proc startup::number {values name what} {
 
 # SIZER VALUES
 # The flat figures, because the corner runs see the resistor body flat. The
-# tail's sized current at tt scales with the reference's leg.
+# DVCC's draw at tt (its two tails and three output stages) scales with the
+# reference's leg, as the sizer scales the block's current.
 proc startup::sizer_values {path corner} {
     if {![file readable $path]} {
         error "no design at $path, run make netlist"
@@ -64,29 +67,31 @@ proc startup::sizer_values {path corner} {
     set channel [open $path]
     set design [read $channel]
     close $channel
+    if {[catch {dict size $design}]} {
+        error "the design at $path is no Tcl dict"
+    }
     foreach keys [list [list reference figures $corner flat draw] [list reference figures $corner flat ratio] \
-            {dvcc sizing tail_current} {dvcc sizing tail_units}] {
+            {dvcc typical dvcc_current}] {
         if {![dict exists $design {*}$keys]} {
             error "no [join $keys { }] in $path"
         }
     }
     set figures [dict get $design reference figures $corner flat]
-    set sizing [dict get $design dvcc sizing]
     return [dict create draw [dict get $figures draw] \
-        tail [expr {[dict get $sizing tail_current] * [dict get $figures ratio]}] \
-        units [dict get $sizing tail_units]]
+        dvcc [expr {[dict get $design dvcc typical dvcc_current] * [dict get $figures ratio]}]]
 }
 
 # DECKS
-# Type (e) with every input at vcm and the reference's draw through Vref.
+# Type (e) with every input at vcm, the reference's draw through Vref and the
+# DVCC's through Vdvcc.
 proc startup::deck {title supply extra control} {
     global env
     variable vcm
     variable load
     set lines [list "* $title" ".include \"$env(SIGNOFF_HEADER)\"" ".include \"$env(SIGNOFF_NETLIST)\"" \
         $supply "Vcm vcm 0 $vcm" "Vin1 vin1 vcm 0" "Vin2 vin2 vcm 0" "Vin3 vin3 vcm 0" "Vin4 vin4 vcm 0" \
-        "Vref vdd ref_vdd 0" \
-        "Xdvcc n2 n1 n3 n2 n1 vcm vdd 0 bias_tail bias_sink dvcc" \
+        "Vref vdd ref_vdd 0" "Vdvcc vdd dvcc_vdd 0" \
+        "Xdvcc n2 n1 n3 n2 n1 vcm dvcc_vdd 0 bias_tail bias_sink dvcc" \
         "Xref ref_vdd 0 bias_tail bias_sink bias_reference" \
         "Xpass vin1 vin2 vin3 vin4 n1 n2 n3 0 biquad_passives" \
         "Cload1 n1 0 $load" "Cload2 n2 0 $load" "Cload3 n3 0 $load"]
@@ -177,8 +182,7 @@ proc startup::main {} {
     # Its ng, pg and src are the nodesets of the intended point. At tt,
     # ss_cold and ff_hot it finds the running reference with or without the
     # start-up leg. Where it finds the dead one, started reads 0 either way.
-    # The inner nodes and the @m probes are named as in the schematic, so the
-    # bench will need --schematic once there is an extracted netlist.
+    # The layout labels these nets, so they keep their names after extraction.
     set log [simulate $folder plain [deck "plain operating point" "Vdd vdd 0 {vdd}" {} \
         {op "let ng = v(xref.ng)" "let pg = v(xref.pg)" "let src = v(xref.src)" "print ng pg src"}]]
     set nodesets {}
@@ -191,34 +195,30 @@ proc startup::main {} {
 
     # INTENDED OPERATING POINT
     set log [simulate $folder intended [deck "intended operating point" "Vdd vdd 0 {vdd}" \
-        [list ".nodeset [join $nodesets]"] {op "let draw = i(vref)" "print draw"}]]
+        [list ".nodeset [join $nodesets]"] {op "let draw = i(vref)" "let dvcc = i(vdvcc)" "print draw dvcc"}]]
     set intended [bench::printed $log draw]
+    set dvccIntended [bench::printed $log dvcc]
 
     # RAMP
     # The run starts from the operating point at 0 V, with no nodeset.
-    set tails {}
-    foreach tail {y x} {
-        lappend tails "@m.xdvcc.xtail_${tail}_1.msky130_fd_pr__nfet_01v8\[id\]"
-    }
-    set vectors [list "i(vref)" "v(n1)" "v(n2)" "v(n3)" {*}$tails]
+    set vectors [list "i(vref)" "i(vdvcc)" "v(n1)" "v(n2)" "v(n3)"]
     simulate $folder ramp [deck "vdd ramp" "Vdd vdd 0 pwl(0 0 $ramp {vdd})" {} [list \
         "save [join $vectors]" "tran $step $stop" "set wr_singlescale" "set wr_vecnames" \
         "wrdata ramp.txt [join $vectors]"]]
     set rows [rows [file join $folder ramp.txt] [expr {[llength $vectors] + 1}]]
-    lassign [lindex $rows end] end draw n1 n2 n3 tailY tailX
+    lassign [lindex $rows end] end draw dvcc n1 n2 n3
     if {abs($end - $stop) > $step} {
         error "the ramp run ended at $end s, not $stop s"
     }
 
     # FIGURES
-    set units [dict get $sizer units]
-    set figures [dict create draw $draw intended $intended n1 $n1 n2 $n2 n3 $n3 vcm $vcm \
-        tail_y [expr {$tailY * $units}] tail_x [expr {$tailX * $units}]]
+    set figures [dict create draw $draw intended $intended dvcc $dvcc dvcc_intended $dvccIntended \
+        n1 $n1 n2 $n2 n3 $n3 vcm $vcm]
     set flag [started $figures $sizer]
     set settled [settle $rows $intended]
     set channel [open [file join $folder startup.txt] w]
     puts $channel [dict merge $figures [dict create sizer_draw [dict get $sizer draw] \
-        sizer_tail [dict get $sizer tail] settle $settled started $flag]]
+        sizer_dvcc [dict get $sizer dvcc] settle $settled started $flag]]
     close $channel
 
     # A draw that never settles is a missed figure, printed as a failed measure.

@@ -6,6 +6,7 @@ lappend auto_path [file join $root sizer]
 package require dvcc
 package require rt
 source [file join $root tests compare.tcl]
+source [file join $root benches reference.tcl]
 
 proc read_text {path} {
     set channel [open $path]
@@ -323,6 +324,98 @@ test reference-netlist-4 {M2's bodies and every decoupling unit sit on vss} -bod
         [regexp -all -line {^Xdecouple_(tail|sink)_\d+ bias_\1 vss sky130_fd_pr__cap_mim_m3_1 } $netlist]
 } -result {32 12}
 
+# BENCH READERS
+# The product's start-up devices and the deck's nets that they are copied onto
+set copied [list \
+    "Xstartup_pulldown_1_copy pulldown_drain copy_ng 0 0 sky130_fd_pr__nfet_01v8 w=4.0 l=2" \
+    "Xstartup_inject_1_copy inject_drain copy_start 0 0 sky130_fd_pr__nfet_01v8 w=4.0 l=2"]
+
+proc copy_error {text} {
+    catch {reference_bench::copy_lines $text} message
+    return $message
+}
+
+test reference-bench-1 {the product's pull-down and injector are copied onto the deck's nets} -body {
+    reference_bench::copy_lines $netlist
+} -result $copied
+
+test reference-bench-2 {every unit of a device is copied} -body {
+    set twice [string map [list "Xstartup_inject_1 pg start vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=2" \
+        "Xstartup_inject_1 pg start vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=2\nXstartup_inject_2 pg start vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=2"] $netlist]
+    lindex [reference_bench::copy_lines $twice] end
+} -result {Xstartup_inject_2_copy inject_drain copy_start 0 0 sky130_fd_pr__nfet_01v8 w=4.0 l=2}
+
+test reference-bench-3 {a reference without the pull-down or without the injector fails} -body {
+    list [copy_error [regsub -line {^Xstartup_pulldown_1 .*$} $netlist {}]] \
+        [copy_error [regsub -line {^Xstartup_inject_1 .*$} $netlist {}]]
+} -result {{no startup_pulldown in the reference} {no startup_inject in the reference}}
+
+test reference-bench-4 {a w or l that is garbled, missing or given twice fails} -body {
+    list [copy_error [string map {"start ng vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=2" "start ng vss vss sky130_fd_pr__nfet_01v8 w=4.0u l=2"} $netlist]] \
+        [copy_error [string map {"pg start vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=2" "pg start vss vss sky130_fd_pr__nfet_01v8 w=4.0 nf=1"} $netlist]] \
+        [copy_error [string map {"pg start vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=2" "pg start vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=2 L=1"} $netlist]]
+} -result [list \
+    {the start-up device's w is no length: Xstartup_pulldown_1 start ng vss vss sky130_fd_pr__nfet_01v8 w=4.0u l=2} \
+    {the start-up device has 0 values of l: Xstartup_inject_1 pg start vss vss sky130_fd_pr__nfet_01v8 w=4.0 nf=1} \
+    {the start-up device has 2 values of l: Xstartup_inject_1 pg start vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=2 L=1}]
+
+test reference-bench-5 {a device on a net that the deck does not copy fails} -body {
+    copy_error [string map {"Xstartup_pulldown_1 start ng vss vss" "Xstartup_pulldown_1 start ng vdd vss"} $netlist]
+} -result {the start-up device is on vdd, which the deck does not copy: Xstartup_pulldown_1 start ng vdd vss sky130_fd_pr__nfet_01v8 w=4.0 l=2}
+
+test reference-bench-6 {a short line and a continued line fail} -body {
+    list [copy_error [string map {"pg start vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=2" "pg start vss vss w=4.0 l=2"} $netlist]] \
+        [copy_error [string map {"pg start vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=2" "pg start vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=2\n+ m=2"} $netlist]]
+} -result {{unparsed start-up device: Xstartup_inject_1 pg start vss vss w=4.0 l=2} {a continuation of a start-up device is not read: + m=2}}
+
+test reference-bench-7 {every copied net must stand in the netlist's reference} -body {
+    set missing {}
+    foreach net {ng pg start} {
+        catch {reference_bench::check_labels [regsub -all "\\m$net\\M" $netlist renamed]} message
+        lappend missing $message
+    }
+    catch {reference_bench::check_labels [string map {".subckt bias_reference" ".subckt other"} $netlist]} message
+    list [reference_bench::check_labels $netlist] {*}$missing $message
+} -result {{} {the netlist's bias_reference holds no net ng} {the netlist's bias_reference holds no net pg} {the netlist's bias_reference holds no net start} {no subcircuit bias_reference in the netlist}}
+
+set printed "idd_ua = 1.773941e+01\niref_ua = 2.030711e+00\nidvcc_ua = 1.570870e+01\nitail_na = 6.178361e+01\nisink_na = 9.842482e+02\nipulldown_na = 1.810027e-03\niinject_na = 1.131401e-03\nistart_na = 2.941428e-03"
+
+test reference-bench-8 {the figures are read from the deck's output} -body {
+    dict get [reference_bench::figures $printed] istart_na
+} -result 2.941428e-03
+
+test reference-bench-9 {a missing or garbled figure fails} -body {
+    set results {}
+    foreach text [list [regsub -line {^iinject_na = .*$} $printed {}] [string map {2.941428e-03 nan} $printed] \
+            [string map {1.570870e+01 1.57087uA} $printed]] {
+        catch {reference_bench::figures $text} message
+        lappend results $message
+    }
+    set results
+} -result {{no iinject_na in the ngspice output} {istart_na is not a number: nan} {idvcc_ua is not a number: 1.57087uA}}
+
+test reference-bench-10 {the bench fails without its header} -body {
+    set folder [scratch]
+    try {
+        bench_script reference -u SIGNOFF_HEADER SIGNOFF_CORNER=tt SIGNOFF_DIR=$folder SIGNOFF_NETLIST=[file join $folder cells.spice]
+    } finally {
+        file delete -force $folder
+    }
+} -result {1 {reference: SIGNOFF_HEADER is not set}}
+
+test reference-bench-11 {the bench fails without the sizer's reference} -body {
+    set folder [scratch]
+    set saved $reference_bench::schematic
+    try {
+        write_text [file join $folder cells.spice] $netlist
+        set reference_bench::schematic [file join $folder bias_reference.spice]
+        reference_bench::run tt $folder [file join $folder header.spice] [file join $folder cells.spice]
+    } finally {
+        set reference_bench::schematic $saved
+        file delete -force $folder
+    }
+} -returnCodes error -match glob -result {no reference at *bias_reference.spice, run make netlist}
+
 # SECOND SIMULATION
 # The product is sized once. The reference alone (its lines into one diode
 # unit each) runs through the R(T) rewrite at tt -40, 27 and 125 C, at ll
@@ -333,7 +426,7 @@ set setupError {}
 set simulated 0
 
 proc second_simulation {} {
-    global root folder design logs setupError corners
+    global root folder design logs setupError corners benchFigures
     set corners {
         tt_cold {name tt_cold process tt temp -40} tt {name tt process tt temp 27}
         tt_hot {name tt_hot process tt temp 125} ll_hot {name ll_hot process ll temp 125}
@@ -392,9 +485,40 @@ proc second_simulation {} {
                 [ngspice::kit_lines $section $temperature]]
             lappend names block_$name
         }
+
+        # The block as the reference bench wires it at tt, flat body, read
+        # through the device probes that the bench read before its copies
+        set cells [file join $folder cells.spice]
+        write_text $cells [join [dict values $texts] \n]
+        write_text [file join $folder probes_tt.sp] [join [list \
+            "start-up leg through its device probes at tt" ".include $cells" \
+            "Vdd vdd 0 1.8" "Vcm vcm 0 0.9" "Vref vdd ref_vdd 0" \
+            "Xdvcc n2 n1 n3 n2 n1 vcm vdd 0 bias_tail bias_sink dvcc" \
+            "Xref ref_vdd 0 bias_tail bias_sink bias_reference" \
+            "Xpassives vcm vcm vcm vcm n1 n2 n3 0 biquad_passives" \
+            "Cload1 n1 0 50f" "Cload2 n2 0 50f" "Cload3 n3 0 50f" \
+            ".control" "op" \
+            "let pulldown = @m.xref.xstartup_pulldown_1.msky130_fd_pr__nfet_01v8\[id\]" \
+            "let inject = @m.xref.xstartup_inject_1.msky130_fd_pr__nfet_01v8\[id\]" \
+            "let pg = v(xref.pg)" "let draw = i(vref)" \
+            {echo "pulldown = $&pulldown"} {echo "inject = $&inject"} {echo "pg = $&pg"} {echo "draw = $&draw"} \
+            ".endc" ".end"] \n]
+        lappend jobs [list [file join $folder probes_tt.sp] [file join $folder run_probes_tt] [ngspice::kit_lines tt 27]]
+        lappend names probes_tt
+
         set logs {}
         foreach name $names log [ngspice::batch $jobs 2] {
             dict set logs $name $log
+        }
+
+        set header [file join $folder header_tt.spice]
+        write_text $header [join [concat [ngspice::kit_lines tt 27] {{.param vdd=1.8}}] \n]
+        set saved $reference_bench::schematic
+        try {
+            set reference_bench::schematic [file join $folder bias_reference.spice]
+            set benchFigures [reference_bench::run tt [file join $folder bench_tt] $header $cells]
+        } finally {
+            set reference_bench::schematic $saved
         }
     } message]} {
         set setupError $message
@@ -473,6 +597,39 @@ test reference-block-3 {the block's current and a tail at tt 27 C against the si
     concat [miss current [figure block_tt idd] [dict get $design reference block tt rt] 0.05] \
         [miss tail [figure block_tt tail] [dict get $design dvcc sizing tail_current] 0.08] \
         [miss n1 [figure block_tt n1] 0.9 0.01]
+} -result {}
+
+# REFERENCE BENCH AGAINST ITS PROBES
+# Once running at tt the leg sits at ngspice's floor. The pull-down carries
+# gmin of the pull-up's drain junction, 1e-12 S across 1.8 V, and its copy sits
+# at the same start voltage. The injector's copy is read at its drain, which
+# adds the junction's gmin across v(pg) that its [id] leaves out. A copy on the
+# wrong net or a factor of 2 misses by far more than 5 %.
+set gmin 1e-12
+
+proc bench_figure {name} {
+    global benchFigures
+    setup_ok
+    return [dict get $benchFigures $name]
+}
+
+test reference-bench-12 {at tt the copies read the start-up devices, the injector with its junction's gmin} -body {
+    set pulldown [figure probes_tt pulldown]
+    set inject [expr {[figure probes_tt inject] + $gmin * [figure probes_tt pg]}]
+    puts [format "start-up leg at tt: copies %.4g + %.4g pA, probes %.4g + %.4g pA, gmin across v(pg) %.4g pA" \
+        [expr {1e3 * [bench_figure ipulldown_na]}] [expr {1e3 * [bench_figure iinject_na]}] \
+        [expr {1e12 * $pulldown}] [expr {1e12 * [figure probes_tt inject]}] [expr {1e12 * $gmin * [figure probes_tt pg]}]]
+    concat [miss pull-down [bench_figure ipulldown_na] [expr {1e9 * $pulldown}] 0.05] \
+        [miss injector [bench_figure iinject_na] [expr {1e9 * $inject}] 0.05] \
+        [miss leg [bench_figure istart_na] [expr {1e9 * ($pulldown + $inject)}] 0.05]
+} -result {}
+
+# Vref and Vdvcc carry every current from vdd, and the DVCC's two tails and
+# three output stages are 16 uA at tt
+test reference-bench-13 {at tt the block's draw is the reference's and the DVCC's, each near its figure} -body {
+    concat [miss split [bench_figure idd_ua] [expr {[bench_figure iref_ua] + [bench_figure idvcc_ua]}] 1e-6] \
+        [miss reference [bench_figure iref_ua] [expr {1e6 * [figure probes_tt draw]}] 1e-6] \
+        [miss dvcc [bench_figure idvcc_ua] [expr {1e6 * [dict get $design dvcc typical dvcc_current]}] 0.05]
 } -result {}
 
 # The sizer's own files at the product point

@@ -7,8 +7,8 @@ source [file join $root benches startup.tcl]
 
 # FLAG
 # A block that came up at tt, in A and V, and the sizer's values there.
-set running {draw 2.03e-6 intended 2.03e-6 tail_y 1.9e-6 tail_x 1.9e-6 n1 0.899 n2 0.9 n3 0.9 vcm 0.9}
-set sized {draw 2.06e-6 tail 2.0e-6}
+set running {draw 2.03e-6 intended 2.03e-6 dvcc 15.7e-6 dvcc_intended 15.7e-6 n1 0.899 n2 0.9 n3 0.9 vcm 0.9}
+set sized {draw 2.06e-6 dvcc 16.0e-6}
 
 proc flag {args} {
     global running sized
@@ -34,15 +34,25 @@ test startup-4 {the draw at half the sizer's value decides} -body {
     list [flag draw $above intended $above] [flag draw $below intended $below]
 } -result {1 0}
 
-test startup-5 {each tail at half its sized current decides} -body {
-    set above [expr {0.5 * 2.0e-6 * 1.01}]
-    set below [expr {0.5 * 2.0e-6 * 0.99}]
-    list [flag tail_y $above] [flag tail_y $below] [flag tail_x $above] [flag tail_x $below]
-} -result {1 0 1 0}
+test startup-5 {the DVCC's draw at half the sizer's value decides} -body {
+    set above [expr {0.5 * 16.0e-6 * 1.01}]
+    set below [expr {0.5 * 16.0e-6 * 0.99}]
+    list [flag dvcc $above dvcc_intended $above] [flag dvcc $below dvcc_intended $below]
+} -result {1 0}
 
-test startup-6 {one dead tail reads 0 in either order} -body {
-    list [flag tail_y 1.9e-6 tail_x 1e-9] [flag tail_y 1e-9 tail_x 1.9e-6]
+test startup-31 {the DVCC's draw just inside 5 % of its intended draw reads 1} -body {
+    list [flag dvcc [expr {15.7e-6 * 1.049}]] [flag dvcc [expr {15.7e-6 * 0.951}]]
+} -result {1 1}
+
+test startup-32 {the DVCC's draw just outside 5 % of its intended draw reads 0} -body {
+    list [flag dvcc [expr {15.7e-6 * 1.051}]] [flag dvcc [expr {15.7e-6 * 0.949}]]
 } -result {0 0}
+
+# One tail of two off takes 2 of the DVCC's 16 uA and stays above the half.
+test startup-6 {a DVCC with one tail off, and either draw dead with the other running, read 0} -body {
+    list [flag dvcc [expr {15.7e-6 * 14 / 16}]] \
+        [flag dvcc 1e-10 dvcc_intended 1e-10] [flag draw 1e-10 intended 1e-10]
+} -result {0 0 0}
 
 test startup-7 {each node just inside 50 mV of vcm reads 1} -body {
     set flags {}
@@ -63,14 +73,15 @@ test startup-8 {each node just outside 50 mV of vcm reads 0} -body {
 # A dead reference can pass the node test and its own 5 %, and the second
 # DC solution passes the reference's tests.
 test startup-9 {a dead reference and the second DC solution read 0} -body {
-    list [flag draw 1.88e-10 intended 1.9e-10 tail_y 1.3e-11 tail_x 1.3e-11 n1 0.899] \
+    list [flag draw 1.88e-10 intended 1.9e-10 dvcc 4.1e-10 dvcc_intended 4.2e-10 n1 0.899] \
         [flag n1 1.77]
 } -result {0 0}
 
 # BAD FIGURES
 test startup-10 {a missing figure fails} -body {
-    startup::started [dict remove $running tail_x] $sized
-} -returnCodes error -result {no figure tail_x}
+    list [catch {startup::started [dict remove $running dvcc] $sized} message] $message \
+        [catch {startup::started [dict remove $running dvcc_intended] $sized} message] $message
+} -result {1 {no figure dvcc} 1 {no figure dvcc_intended}}
 
 test startup-11 {a garbled figure fails} -body {
     flag n2 0.9V
@@ -86,15 +97,53 @@ test startup-13 {an empty figure fails} -body {
 
 test startup-14 {a missing sizer's value fails} -body {
     startup::started $running {draw 2.06e-6}
-} -returnCodes error -result {no sizer's value tail}
+} -returnCodes error -result {no sizer's value dvcc}
 
 test startup-15 {a sizer's value of zero fails} -body {
-    startup::started $running {draw 0 tail 2.0e-6}
-} -returnCodes error -result {the sizer's draw is not positive: 0}
+    list [catch {startup::started $running {draw 0 dvcc 16.0e-6}} message] $message \
+        [catch {startup::started $running {draw 2.06e-6 dvcc -16.0e-6}} message] $message
+} -result {1 {the sizer's draw is not positive: 0} 1 {the sizer's dvcc is not positive: -16.0e-6}}
+
+test startup-33 {a garbled sizer's value fails} -body {
+    startup::started $running {draw 2.06e-6 dvcc 16uA}
+} -returnCodes error -result {sizer's value dvcc is not a number: 16uA}
 
 test startup-26 {a figure beyond double range fails} -body {
     flag n1 1e400
 } -returnCodes error -result {figure n1 is not a number: 1e400}
+
+# SIZER VALUES
+proc sizer_values {text corner} {
+    set folder [scratch]
+    set path [file join $folder design.tcl]
+    try {
+        set channel [open $path w]
+        puts $channel $text
+        close $channel
+        return [startup::sizer_values $path $corner]
+    } finally {
+        file delete -force $folder
+    }
+}
+
+set design {reference {figures {ss_cold {flat {leg 0.396e-6 ratio 0.79 draw 1.63e-6}}}} dvcc {typical {dvcc_current 16e-6 current 18.06e-6}}}
+
+test startup-34 {the DVCC's value is its draw at tt times the reference's flat ratio} -body {
+    set values [sizer_values $design ss_cold]
+    list [dict get $values draw] [format %.4g [dict get $values dvcc]]
+} -result {1.63e-6 1.264e-05}
+
+test startup-35 {a design without the DVCC's draw or the corner fails} -body {
+    list [catch {sizer_values [dict remove $design dvcc] ss_cold} message] $message \
+        [catch {sizer_values $design ff_hot} message] $message
+} -match glob -result {1 {no dvcc typical dvcc_current in *design.tcl} 1 {no reference figures ff_hot flat draw in *design.tcl}}
+
+test startup-36 {a missing design and one that is no dict fail} -body {
+    set folder [scratch]
+    file delete $folder
+    list [catch {startup::sizer_values [file join $folder design.tcl] tt} message] $message \
+        [catch {sizer_values "reference figures tt" tt} message] $message
+} -match glob -result {1 {no design at *design.tcl, run make netlist} 1 {the design at *design.tcl is no Tcl dict}}
 
 # SETTLING
 # Rows of time and draw. The draw enters the band between 2 and 3 us, and
@@ -244,6 +293,27 @@ test startup-21 {the product starts at tt} -body {
     exec make -C $project netlist 2>@1
     started_at $project tt
 } -result {tt 1}
+
+# The sizer's block current less the reference's draw is the DVCC's own
+test startup-37 {the product's DVCC value is the block's current less the reference's draw} -body {
+    set channel [open [file join $project build product design.tcl]]
+    set product [read $channel]
+    close $channel
+    set misses {}
+    foreach corner {tt ss_cold ff_hot} {
+        set values [startup::sizer_values [file join $project build product design.tcl] $corner]
+        set dvcc [expr {[dict get $product reference block $corner flat] - [dict get $product reference figures $corner flat draw]}]
+        lappend misses {*}[miss "DVCC at $corner" [dict get $values dvcc] $dvcc 1e-9]
+    }
+    return $misses
+} -result {}
+
+test startup-38 {at tt the DVCC ends the ramp within 5 % of the sizer's value} -body {
+    set channel [open [file join $project build startup tt startup.txt]]
+    set figures [read $channel]
+    close $channel
+    miss DVCC [dict get $figures dvcc] [dict get $figures sizer_dvcc] 0.05
+} -result {}
 
 test startup-22 {the bench fails without a header} -body {
     bench $project tt {SIGNOFF_HEADER {}}
