@@ -124,7 +124,7 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - The started flag asked for the bias current within 5 % of its final value and n1, n2 and n3 near vcm. A reference that never starts has a final value of zero, and with no current every filter node sits at vcm through R1 and R2, so a dead block passes.
      - high
      - The flag needs the reference current within 5 % of the operating point found from the intended solution and above half of the sizer's value at that corner, every DVCC tail above half of its sized current, and the filter nodes near vcm.
-     - ``startup::started`` in benches/startup.tcl takes the draw of the reference after the ramp against the draw at the operating point found from the intended solution (an operating point with nodesets at the intended nodes), and against half of the sizer's draw at that corner, each DVCC tail against half of its sized current at that corner, and n1, n2 and n3 against vcm. startup-1 to -8 in tests/startup.test hold each of these just inside and just outside its limit, and unequal tails in both orders, and a missing or garbled figure fails. The fault without the start-up leg reads started = 0 at tt and ss_cold (startup-25): with it the reference stays dead and n1 sits near 0 V, while n2 and n3 stay at vcm.
+     - ``startup::started`` in benches/startup.tcl takes the draw of the reference after the ramp against the draw at the operating point found from the intended solution (an operating point with nodesets at the intended nodes), and against half of the sizer's draw at that corner, and n1, n2 and n3 against vcm. Since case 29 the DVCC's draw through a source in its vdd pin stands for the two tails: it is held above half of the sizer's value for the DVCC at that corner and, because one tail off takes only 2 of its 16 uA, within 5 % of its own draw at the intended point. startup-2 to -8, -31 and -32 in tests/startup.test hold each of these just inside and just outside its limit, startup-6 a DVCC with one tail off and either draw dead with the other running, and a missing or garbled figure or sizer's value fails. The fault without the start-up leg reads started = 0 at tt and ss_cold (startup-25): with it the reference stays dead and n1 sits near 0 V, while n2 and n3 stay at vcm.
    * - 23
      - R1 and R2 are whole numbers of one R unit, but the Zx cancellation shortens R2 by 1 to 3 %, which a unit of several kOhm cannot reach, and the halved_r2_tiles fault would miss a trim part.
      - medium
@@ -160,7 +160,7 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - The reference bench reads the start-up leg through @m probes inside the reference, and the start-up bench reads each tail through @m probes inside the DVCC. The extraction renames every device, so once either cell has a layout the probe is an ngspice error that voids the run, and the started flag loses its inputs.
      - high
      - Before the reference's layout is listed, both benches read only what an extraction keeps: currents in sources placed in each cell's vdd and in the two bias lines, and inner net voltages by their schematic names.
-     - Not built yet. benches/reference.sp and benches/startup.tcl still read the @m probes, which is right while the reference and the DVCC have no layout. The pending row layout:dvcc_biquad holds it.
+     - Both benches read only sources of their own and labelled nets. The startup bench reads the DVCC's draw through Vdvcc in its vdd pin in place of the tail probes (case 22). The reference bench (benches/reference.tcl) copies the voltages of ng, start and pg onto a lone pull-down and a lone injector sized from the sizer's subcircuit, each behind its own 0 V source, and refuses a netlist whose reference lacks one of those nets. reference-bench-12 in tests/reference.test holds the copies at tt to the device probes that the bench read before, within 5 % for each device once ngspice's gmin across the injector's drain junction is added, and the sign-off on 85b1082 reads every other figure of both benches as before to the last printed digit (Bias reference, Benches). startup-25 still catches the fault without the start-up leg. The rows on the cells' extraction wait for the layouts, held by the pending rows layout:tiler and layout:dvcc_biquad.
    * - 30
      - The fault entries halved_r2_tiles and missized_z_mirror are built with make netlist, and the layout targets did not depend on tiles.tcl. Once the block has a layout, both rows would be read on the clean extraction and neither fault would be caught.
      - medium

@@ -102,42 +102,92 @@ The tests hold the leg within 15 % of the hand figure and 5 % of the sizer, the 
 
 ## Benches
 
-Two benches of the sign-off (signoff/dvcc_biquad.toml) run on the three subcircuits that `make netlist` writes, wired as the type (e) block with every input at vcm and 50 fF on every output.
+Two benches of the sign-off (signoff/dvcc_biquad.toml) run on the three subcircuits that `make netlist` writes, wired as the type (e) block with every input at vcm and 50 fF on every output. The extraction of a cell renames its devices, so both benches read only what it keeps:
 
-- reference (benches/reference.sp) is an operating point at every locked corner. It prints the reference's draw (iref_ua, through a 0 V source in its vdd pin), the two lines (itail_na, isink_na), the start-up leg once running (istart_na, the drain currents of the pull-down and the injector) and the whole block from vdd (idd_ua). The row startup_leg (50 nA) holds the start-up leg at every corner. The whole block's current is held by the specification's supply_current row on the block's supply bench (doc/benches.md), which reads the same figure.
-- startup (benches/startup.tcl, a command bench) ramps vdd from 0 V to 1.8 V in 10 us without a nodeset and runs 200 us. It first finds the intended operating point, an operating point with nodesets at the reference's nodes from a plain operating point and at vcm for n1, n2 and n3. It prints settle_us, the time after which the reference's draw stays within 5 % of its draw at the intended point, and started. started is 1 only if, at the end of the 200 us run, the draw is within 5 % of the intended draw and above half of the sizer's draw at that corner (flat body), each DVCC tail is above half of its sized current there, and n1, n2 and n3 are within 50 mV of vcm. A dead reference leaves n2 and n3 at vcm, and the filter has a second DC solution, so no one of these alone is enough. The rows startup_flag and startup_settle (our own 50 us bound) run at tt, ss_cold and ff_hot, with that reason in the rows.
+- currents in 0 V sources that the bench places in each cell's vdd pin (Vref for the reference, Vdvcc for the DVCC) and in the two bias lines between them (Vtail, Vsink),
+- the reference's inner nets ng, pg, src and start by their schematic names, which the layout will label.
+
+The two benches therefore run unchanged once the reference and the DVCC have layouts.
+
+- reference (benches/reference.tcl, a command bench that runs the deck benches/reference.sp) is an operating point at every locked corner. It prints the whole block's draw from vdd (idd_ua), the reference's (iref_ua) and the DVCC's (idvcc_ua), the two lines (itail_na, isink_na) and the start-up leg once running (istart_na). The row startup_leg (50 nA) holds the start-up leg at every corner. The whole block's current is held by the specification's supply_current row on the block's supply bench (Block and benches, Benches), which reads the same figure.
+- startup (benches/startup.tcl, a command bench) ramps vdd from 0 V to 1.8 V in 10 us without a nodeset and runs 200 us. It first finds the intended operating point, an operating point with nodesets at ng, pg and src from a plain operating point and at vcm for n1, n2 and n3. It prints settle_us, the time after which the reference's draw stays within 5 % of its draw at the intended point, and started. The rows startup_flag and startup_settle (our own 50 us bound) run at tt, ss_cold and ff_hot, with that reason in the rows.
+
+### Start-up leg
+
+The pull-down and the injector are copied in the deck. E sources put the voltages of ng, start and pg on a lone pull-down (drain on start, gate on ng) and a lone injector (drain on pg, gate on start), each with its source and body at ground and its drain behind its own 0 V source. istart_na is the sum of the magnitudes of the two drain currents, which are printed as well (ipulldown_na, iinject_na). The copies take the model and every parameter of the start-up devices from the sizer's build/product/bias_reference.spice, one copy per unit, so no size is written into the bench. A missing device, a w or l that is missing, garbled or given twice, a continued line and a device on a net that the deck does not copy fail the bench. Before the run the bench checks that the netlist's bias_reference holds ng, pg and start. An E source on a net that is not there controls from a node of its own, which a plain run refuses as singular but which reads 0 V under a shunt option, and the copy would then read a plausible current.
+
+Once running at tt and every cold corner, the leg sits at ngspice's floor, and the copies show what it is made of. The pull-down carries 1.810 pA, about gmin (1e-12 S) of the pull-up's drain junction across 1.8 V, and its copy, at the same start voltage (0.86 uV at tt), carries the same. The injector's copy is read at its drain terminal, which adds gmin across its drain junction at v(pg) that the device's [id] leaves out. So the copies read 0.7 to 1.1 pA above the device probes that the bench read before. tests/reference.test runs the bench at tt on the schematic and, as a second simulation, the same block through those probes (reference-bench-12). Each device is compared on its own, the injector's probe with gmin times v(pg) added, within 5 %, which a factor of 2, a swapped sign or a copy on a wrong net misses by far. The same test run holds idd_ua to iref_ua plus idvcc_ua within 1e-6, and the DVCC's draw within 5 % of the sizer's (reference-bench-13). reference-bench-12 printed, in `make test` on 85b1082:
+
+| Device at tt | Copy in the bench (pA) | Probe [id] (pA) | Probe and gmin v(pg) (pA) |
+|---|---|---|---|
+| pull-down | 1.810 | 1.810 | 1.810 |
+| injector | 1.131 | 0.264 | 1.122 |
+| start-up leg | 2.941 | 2.074 | 2.932 |
+
+v(pg) reads 0.858 V there, and the pull-down's drain junction adds nothing because start sits at 0.86 uV.
+
+### Started flag
+
+started is 1 only if, at the end of the 200 us run:
+
+- the reference's draw is within 5 % of its draw at the intended point and above half of the sizer's draw at that corner,
+- the DVCC's draw through Vdvcc is within 5 % of its draw at the intended point and above half of the sizer's value at that corner,
+- n1, n2 and n3 are within 50 mV of vcm.
+
+A dead reference leaves n2 and n3 at vcm, and the filter has a second DC solution, so no one of these alone is enough (Design review, case 22). The sizer's values are flat-body figures of build/product/design.tcl, because the corner runs see the resistor body flat. The reference's is `reference figures CORNER flat draw`. The DVCC's is its draw at tt (`dvcc typical dvcc_current`, two tails and three output stages, 16.0 uA) times the reference's leg ratio at the corner (`reference figures CORNER flat ratio`), which is how the sizer scales the block's current, and it equals the block's flat current less the reference's flat draw (startup-37).
+
+The DVCC's draw replaces the two tail probes, which were each held above half of the sized tail current. The half bound is kept for the sum, but one tail off takes only 2 of the 16 uA (12.5 %), which that bound passes. The DVCC is therefore also held within 5 % of its own draw at the intended point, as the reference is, which one tail off misses and which leaves the model error of the sizer out (the DVCC reads 5.5 % under the sizer at ss_cold). At ss_cold its draw enters that band 38 us into the run, so the 200 us run leaves a wide margin.
+
+### Figures
 
 Every row of these benches is a stretch row while the block has no layout, so the sign-off prints it and it gates nothing. The sign-off judges a row on a cell without a layout twice, as the row (which fails until there is a layout) and as the row on the schematic, and the locked pending list has no place for the first. tests/startup.test holds the flag and the fault in `make test`.
 
-`signoff run signoff/dvcc_biquad.toml` on 2026-12-25 (SIGNOFF OPEN, every own row met on the schematic) read, with the resistor body flat as in every corner run of the sign-off:
+`signoff run signoff/dvcc_biquad.toml --only spec` on 85b1082 (SIGNOFF PARTIAL, every own row of these benches met on the schematic) read, with the resistor body flat as in every corner run of the sign-off:
 
-| Corner | Reference draw (uA) | Tail line (nA) | Sink line (nA) | Start-up leg (nA) | Block from vdd (uA) | Sizer, flat (uA) |
-|---|---|---|---|---|---|---|
-| tt | 2.031 | 61.8 | 984 | 0.002 | 17.74 | 18.06 |
-| tt_cold | 1.570 | 47.7 | 760 | 0.002 | 13.63 | 14.33 |
-| tt_hot | 2.738 | 83.4 | 1328 | 0.233 | 24.06 | 23.78 |
-| ss_cold | 1.562 | 47.5 | 757 | 0.002 | 13.53 | 14.29 |
-| ss_hot | 2.727 | 83.1 | 1323 | 0.103 | 23.93 | 23.74 |
-| ff_cold | 1.578 | 48.0 | 764 | 0.002 | 13.72 | 14.36 |
-| ff_hot | 2.751 | 83.8 | 1334 | 0.550 | 24.21 | 23.81 |
-| sf_cold | 1.567 | 47.6 | 759 | 0.002 | 13.65 | 14.40 |
-| sf_hot | 2.735 | 83.3 | 1326 | 0.126 | 24.08 | 23.85 |
-| fs_cold | 1.573 | 47.8 | 762 | 0.002 | 13.61 | 14.26 |
-| fs_hot | 2.745 | 83.7 | 1332 | 0.778 | 24.06 | 23.70 |
+| Corner | Reference draw (uA) | DVCC draw (uA) | Sizer's DVCC, flat (uA) | Tail line (nA) | Sink line (nA) | Start-up leg (nA) | Block from vdd (uA) | Sizer's block, flat (uA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.031 | 15.71 | 16.00 | 61.8 | 984 | 0.0029 | 17.74 | 18.06 |
+| tt_cold | 1.570 | 12.06 | 12.69 | 47.7 | 760 | 0.0026 | 13.63 | 14.33 |
+| tt_hot | 2.738 | 21.32 | 21.06 | 83.4 | 1328 | 0.234 | 24.06 | 23.78 |
+| ss_cold | 1.562 | 11.97 | 12.66 | 47.5 | 757 | 0.0025 | 13.53 | 14.29 |
+| ss_hot | 2.727 | 21.20 | 21.03 | 83.1 | 1323 | 0.104 | 23.93 | 23.74 |
+| ff_cold | 1.578 | 12.15 | 12.72 | 48.0 | 764 | 0.0026 | 13.72 | 14.36 |
+| ff_hot | 2.751 | 21.46 | 21.09 | 83.8 | 1334 | 0.551 | 24.21 | 23.81 |
+| sf_cold | 1.567 | 12.08 | 12.75 | 47.6 | 759 | 0.0025 | 13.65 | 14.40 |
+| sf_hot | 2.735 | 21.35 | 21.13 | 83.3 | 1326 | 0.127 | 24.08 | 23.85 |
+| fs_cold | 1.573 | 12.03 | 12.63 | 47.8 | 762 | 0.0026 | 13.61 | 14.26 |
+| fs_hot | 2.745 | 21.32 | 20.99 | 83.7 | 1332 | 0.779 | 24.06 | 23.70 |
 
-| Corner | settle_us | started |
-|---|---|---|
-| tt | 8.0 | 1 |
-| ss_cold | 10.03 | 1 |
-| ff_hot | 7.47 | 1 |
+The reference's draw, the lines and the block read as they did with the device probes, to the last printed digit. Only the start-up leg moved. The bench with the probes, run as `signoff sim signoff/dvcc_biquad.toml reference` on 9a31106, read:
 
-The start-up leg reads 1.8 to 2.1 pA at every cold corner and at tt, close to ngspice's least conductance of 1e-12 S times 1.8 V, so it is most likely the simulator's floor rather than the devices' leakage. The sizer puts the block 5 % high at the cold corners and 1 to 2 % low at the hot ones. Its reference draw from the tables reads 4 % over ngspice at -40 C, and the DVCC's tails read 5 % under their sized current at tt (above).
+| Corner | Start-up leg with probes (nA) | With copies (nA) | Moved (pA) |
+|---|---|---|---|
+| tt | 0.00207 | 0.00294 | +0.87 |
+| tt_cold, ss_cold, ff_cold, sf_cold, fs_cold | 0.00181 | 0.00252 to 0.00260 | +0.71 to +0.79 |
+| tt_hot | 0.2331 | 0.2341 | +1.04 (0.4 %) |
+| ss_hot | 0.1033 | 0.1043 | +1.03 (1.0 %) |
+| ff_hot | 0.5502 | 0.5513 | +1.04 (0.2 %) |
+| sf_hot | 0.1256 | 0.1266 | +0.99 (0.8 %) |
+| fs_hot | 0.7777 | 0.7787 | +1.08 (0.1 %) |
 
-The fault tests/cases/faults/no_startup_leg.patch (a deliberate test bug) writes the reference without its three start-up devices. startup-25 in tests/startup.test applies it to a copy of the project, runs `make netlist` there and the startup bench at tt and ss_cold, and holds that started reads 0 at one of them at least. It printed 0 at both in `make test` on 2026-12-25. At ff_hot the reference without its start-up leg still starts on leakage (started 1, settled in 53 us, in a run of the startup bench on the patched copy on 2026-12-25). A [[fault]] entry of the sign-off cannot hold it yet, because a planted fault acts only on binding rows.
+The move is gmin across the injector's drain junction, about 1 pA at v(pg), which is 40 % of the floor at tt and the cold corners and at most 1 % where the leg carries its own current at 125 C. The sizer puts the block 5 % high at the cold corners and 1 to 2 % low at the hot ones, and the DVCC alone 4.5 to 5.5 % high and 0.8 to 1.7 % low. Its reference draw from the tables reads 4 % over ngspice at -40 C, and the DVCC's tails read 5 % under their sized current at tt (Second simulation).
+
+| Corner | settle_us | started | Reference draw at the end (uA) | At the intended point (uA) | DVCC draw at the end (uA) | At the intended point (uA) | Sizer's DVCC (uA) |
+|---|---|---|---|---|---|---|---|
+| tt | 8.0 | 1 | 2.0307 | 2.0307 | 15.709 | 15.709 | 16.000 |
+| ss_cold | 10.03 | 1 | 1.5624 | 1.5624 | 11.973 | 11.971 | 12.662 |
+| ff_hot | 7.47 | 1 | 2.7510 | 2.7510 | 21.457 | 21.457 | 21.095 |
+
+settle_us and started read as they did with the tail probes (the same `signoff sim` of startup on 9a31106), where the tails read 1.903, 1.406 and 2.668 uA each against the sized 2.000, 1.583 and 2.637 uA.
+
+### Fault without the start-up leg
+
+The fault tests/cases/faults/no_startup_leg.patch (a deliberate test bug) writes the reference without its three start-up devices. startup-25 in tests/startup.test applies it to a copy of the project, runs `make netlist` there and the startup bench at tt and ss_cold, and holds that started reads 0 at one of them at least. It read 0 at both in `make test` on 85b1082. At ff_hot the reference without its start-up leg still starts on leakage (started 1, settled in 53 us, in a run of the startup bench on the patched copy on 2026-12-25). A [[fault]] entry of the sign-off cannot hold it yet, because a planted fault acts only on binding rows. The reference bench is not run on that copy. reference-bench-3 and -7 in tests/reference.test hold that it refuses a reference without the pull-down, the injector or the net start.
 
 ## Not covered yet
 
 - The reference is not laid out, so its rows in the sign-off are stretch rows that hold the schematic.
+- The copies of the start-up leg take their sizes from the sizer's subcircuit and not from the extraction, so a start-up device drawn at another size is left to LVS.
 - The start-up bound of the sizer leaves out the body effect of the pull-up.
 - The leg current is simulated through the rewrite only in the five runs above. Mismatch of the leg current (1.82 % sigma) is the sizer's figure alone.
 - The decoupling is sized by a pole rule and not weighed against the X to Z coupling in the notch budget.
