@@ -21,7 +21,7 @@ proc magic_lines {steps} {
         set rest [lrange $step 1 end]
         switch -- [lindex $step 0] {
             leaf {
-                lappend lines [list load [lindex $rest 0] -force] [list paint_passive::[lindex $rest 1] {*}[lrange $rest 2 end]]
+                lappend lines [list load [lindex $rest 0] -force] [lrange $rest 1 end]
             }
             load {
                 lappend lines [list load [lindex $rest 0] -force]
@@ -40,6 +40,10 @@ proc magic_lines {steps} {
             }
             pin {
                 lappend lines [list paint_unit::pin {*}$rest]
+            }
+            label {
+                lassign $rest name layer x0 y0 x1 y1
+                lappend lines [list box values ${x0}um ${y0}um ${x1}um ${y1}um] [list label $name c $layer]
             }
             default {
                 error "the plan holds a step that is none of the tiler's: $step"

@@ -34,6 +34,11 @@ set script [file join $folder guard_check.magic.tcl]
 set channel [open $script w]
 puts $channel [list source [file join $here guard_rings.tcl]]
 puts $channel [string map [list @GDS@ [list [file normalize $gds]] @CELL@ [list $cell] @FLAT@ [list $flat]] {
+# A search for a supply's name stops at its first label, because tracing the
+# whole of vss through a flat layout takes seconds a probe.
+foreach supply [dict values $guard_rings::supply] {
+    getnode abort $supply
+}
 proc probe {x y layer} {
     select clear
     box values ${x}um ${y}um [expr {$x + 0.01}]um [expr {$y + 0.01}]um

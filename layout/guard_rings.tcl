@@ -4,9 +4,9 @@
 
 namespace eval guard_rings {
     variable unit    0.005   ;# um per unit of a .mag written at magscale 1 2
-    variable gap     2.0     ;# devices closer than this belong to one array
+    variable gap     8.0     ;# devices closer than this belong to one array
     variable reach  10.0     ;# um around an array in which its ring is looked for
-    variable band    1.0     ;# a ring contact lies this close to the ring's outer edge
+    variable band    0.5     ;# a ring contact lies this close outside the ring's inner edge
     variable devices {xpolyres mimcap nmos pmos nmoslvt pmoslvt}
     variable taps {psub {psubdiff psubdiffcont} nwell {nsubdiff nsubdiffcont}}
     variable supply {psub vss nwell vdd}
@@ -193,7 +193,8 @@ proc guard_rings::bands {rects window} {
 # one lets it out, and the gap is the last cell of the way out that lies
 # inside the outline of the ring. The flood also steps diagonally, because
 # two taps that meet only at a point, as where a corner piece is missing,
-# leave the ring open. Returns {closed} or {open X Y}.
+# leave the ring open. Returns {closed X0 Y0 X1 Y1} with the outline of the
+# flooded space, which is the inside of the ring, or {open X Y}.
 proc guard_rings::flood {bands window start} {
     lassign $window wx0 wy0 wx1 wy1
     set xs [list $wx0 $wx1]
@@ -230,9 +231,14 @@ proc guard_rings::flood {bands window start} {
     set from($si,$sj) ""
     set queue [list [list $si $sj]]
     set head 0
+    lassign [list $si $sj $si $sj] imin jmin imax jmax
     while {$head < [llength $queue]} {
         lassign [lindex $queue $head] i j
         incr head
+        set imin [expr {min($imin, $i)}]
+        set imax [expr {max($imax, $i)}]
+        set jmin [expr {min($jmin, $j)}]
+        set jmax [expr {max($jmax, $j)}]
         if {$i == 0 || $j == 0 || $i == $nx - 1 || $j == $ny - 1} {
             return [list open {*}[gap_place $xs $ys [array get from] $i $j $bands]]
         }
@@ -245,7 +251,7 @@ proc guard_rings::flood {bands window start} {
             }
         }
     }
-    return closed
+    return [list closed [lindex $xs $imin] [lindex $ys $jmin] [lindex $xs $imax+1] [lindex $ys $jmax+1]]
 }
 
 proc guard_rings::cell_of {edges value} {
@@ -347,14 +353,16 @@ proc guard_rings::check {layout probe} {
             continue
         }
 
-        # the ring's contacts up to metal1
-        lassign $outline ox0 oy0 ox1 oy1
+        # the ring's contacts up to metal1, just outside the flooded space
+        lassign [lrange $result 1 4] fx0 fy0 fx1 fy1
         set contact ""
         set type ""
         foreach tap $contacts {
             lassign $tap kind_of rect
             lassign $rect cx0 cy0 cx1 cy1
-            if {$cx0 > $ox0 + $band && $cy0 > $oy0 + $band && $cx1 < $ox1 - $band && $cy1 < $oy1 - $band} {
+            set inside [expr {$cx0 >= $fx0 && $cy0 >= $fy0 && $cx1 <= $fx1 && $cy1 <= $fy1}]
+            set near [expr {$cx1 > $fx0 - $band && $cy1 > $fy0 - $band && $cx0 < $fx1 + $band && $cy0 < $fy1 + $band}]
+            if {$inside || !$near} {
                 continue
             }
             foreach via [rects $layout viali] {

@@ -115,8 +115,40 @@ proc paint_unit::device {type width length} {
     }
 
     # PORTS
-    pin d metal1 [expr {$column_x0(1) - 0.03}] 0 [expr {$column_x1(1) + 0.03}] $w 1
-    pin g metal1 $gate_x0(1) [expr {$pad_y0 - 0.06}] $gate_x1(1) [expr {$pad_y1 + 0.06}] 2
-    pin s metal1 [expr {$column_x0(2) - 0.03}] 0 [expr {$column_x1(2) + 0.03}] $w 3
-    pin b metal1 0.06 [expr {$tap_contact_y0 - 0.06}] [expr {$right - 0.06}] [expr {$tap_contact_y1 + 0.06}] 4
+    set index 1
+    dict for {name box} [terminals $width $length] {
+        pin $name metal1 {*}$box $index
+        incr index
+    }
+}
+
+# The metal1 of the unit's ports d, g, s and b as {x0 y0 x1 y1}, in the
+# order of their port numbers. Pure Tcl, so that the tiler can reach them.
+proc paint_unit::terminals {width length} {
+    variable contact
+    variable contact_gap
+    variable pitch_extra
+    variable gate_pad
+    variable tap_gap
+    variable tap_height
+    set pitch [expr {$length + $pitch_extra}]
+    set right [expr {$pitch_extra + 3 * $pitch}]
+    set gate_x0 [expr {$pitch_extra + $pitch}]
+    set pad_y0 [expr {$width + $gate_pad}]
+    set tap_y0 [expr {-$tap_gap - $tap_height}]
+    set terminals {}
+    foreach {name i} {d 1 s 2} {
+        set x0 [expr {$contact_gap + $i * $pitch}]
+        dict set terminals $name [list [expr {$x0 - 0.03}] 0 [expr {$x0 + $contact + 0.03}] $width]
+    }
+    set g [list $gate_x0 [expr {$pad_y0 - 0.06}] [expr {$gate_x0 + $length}] [expr {$pad_y0 + $contact + 0.06}]]
+    set b [list 0.06 [expr {$tap_y0 + 0.06}] [expr {$right - 0.06}] [expr {-$tap_gap - 0.06}]]
+    return [dict create d [dict get $terminals d] g $g s [dict get $terminals s] b $b]
+}
+
+# The width of a unit's diffusion and tap, which the well and implants
+# overhang.
+proc paint_unit::span {length} {
+    variable pitch_extra
+    return [expr {$pitch_extra + 3 * ($length + $pitch_extra)}]
 }

@@ -129,6 +129,22 @@ proc placement::bars {counts trim ends} {
     return [concat $dummies $slots $dummies]
 }
 
+# ROW
+# Groups that match nothing side by side, in the order given, with ends
+# dummy units at each end.
+proc placement::row {counts ends} {
+    check_counts $counts
+    if {![string is integer -strict $ends] || $ends < 0} {
+        error "dummy units at each end must be a whole number, not '$ends'"
+    }
+    set slots {}
+    dict for {name count} $counts {
+        lappend slots {*}[lrepeat $count $name]
+    }
+    set dummies [lrepeat $ends dummy]
+    return [concat $dummies $slots $dummies]
+}
+
 # GRID
 # The matched groups in whole rows of one group each, the rows in a
 # mirror-symmetric line of their own, and a row of dummies above and below.

@@ -4,16 +4,18 @@
 # Magic. Coordinates are in um on the 5 nm grid.
 #
 # Steps, in order:
-#   leaf CELL PROC ARGS...          paint a leaf cell with paint_passive::PROC
+#   leaf CELL PROC ARGS...          paint a leaf cell with PROC
 #   load CELL                       go on in CELL, a new cell
 #   place CELL X Y ?TURN?           put CELL's origin at X Y, or turned by 90
 #                                   degrees with its lower left corner there
 #   rect LAYER X0 Y0 X1 Y1
 #   pin NAME LAYER X0 Y0 X1 Y1 INDEX
+#   label NAME LAYER X0 Y0 X1 Y1     a net's name, no port
 
 set tiler_here [file dirname [file normalize [info script]]]
 source [file join $tiler_here placement.tcl]
 source [file join $tiler_here spice.tcl]
+source [file join $tiler_here paint_unit.tcl]
 source [file join $tiler_here paint_passive.tcl]
 
 namespace eval tiler {
@@ -23,7 +25,11 @@ namespace eval tiler {
     variable track       0.5    ;# metal3 track and metal2 stub width
     variable track_pitch 1.0
     variable port_gap    3      ;# track levels between two end tracks
-    variable clearance   1.0    ;# from an array to the inner edge of its guard ring
+    variable clearance   {psub 1.0 nwell 2.0}   ;# array to the ring's tap, n-well spacing 1.27 between wells
+    variable unit_gap    0.44   ;# between the diffusions of two units side by side
+    variable trunk       1.0    ;# metal4 trunk of a net beside the stacked arrays
+    variable trunk_pitch 2.0
+    variable stack_gap   6.0    ;# keeps the devices of two arrays over 8 um apart for the guard-ring check
     variable via         0.4    ;# via1 and via2, drawn with their metal
     variable via3        0.5
     variable via4        1.6
@@ -205,7 +211,7 @@ proc tiler::levels {intervals} {
 # the next whole number of them along each side. Returns {steps outline},
 # the outline being the ring's outer tap edge.
 proc tiler::ring {kind x0 y0 x1 y1} {
-    variable clearance
+    set clearance [dict get $tiler::clearance $kind]
     set segment $paint_passive::segment
     set tap $paint_passive::tap
     set columns [expr {int(ceil(($x1 - $x0 + 2 * $clearance) / $segment - 1e-9))}]
@@ -224,11 +230,12 @@ proc tiler::ring {kind x0 y0 x1 y1} {
 }
 
 proc tiler::guard_leaves {kind} {
-    return [list [list leaf guard_$kind guard $kind] [list leaf guard_${kind}_corner corner $kind]]
+    return [list [list leaf guard_$kind paint_passive::guard $kind] [list leaf guard_${kind}_corner paint_passive::corner $kind]]
 }
 
-# Steps from metal1 at x y up to metal5, one via a step, each a little higher.
-proc tiler::stair {x y} {
+# Steps from metal1 at x y up to metal4 or metal5, one via a step, each a
+# little higher.
+proc tiler::stair {x y {top metal5}} {
     variable via
     variable via3
     variable via4
@@ -237,8 +244,10 @@ proc tiler::stair {x y} {
     lappend steps {*}[contact via2 $via $x [expr {$y + 1.0}]]
     lappend steps [rect metal3 [expr {$x - $via3 / 2.0}] [expr {$y + 1.0}] [expr {$x + $via3 / 2.0}] [expr {$y + 2.0}]]
     lappend steps {*}[contact via3 $via3 $x [expr {$y + 2.0}]]
-    lappend steps [rect metal4 [expr {$x - $via3 / 2.0}] [expr {$y + 2.0}] [expr {$x + $via3 / 2.0}] [expr {$y + 3.2}]]
-    lappend steps {*}[contact via4 $via4 $x [expr {$y + 3.2}]]
+    if {$top eq "metal5"} {
+        lappend steps [rect metal4 [expr {$x - $via3 / 2.0}] [expr {$y + 2.0}] [expr {$x + $via3 / 2.0}] [expr {$y + 3.2}]]
+        lappend steps {*}[contact via4 $via4 $x [expr {$y + 3.2}]]
+    }
     return $steps
 }
 
@@ -367,12 +376,12 @@ proc tiler::bar_array {cell groups subcircuit} {
     set top [expr {[lindex [dict get $unit_heads t2] 3] + 0.2}]
     set unit_cell res_unit
     set trim_cell [expr {$trim eq "" ? "" : "res_trim_[string tolower $trim]"}]
-    set steps [list [list leaf $unit_cell resistor $width $length]]
+    set steps [list [list leaf $unit_cell paint_passive::resistor $width $length]]
     if {$trim ne ""} {
-        lappend steps [list leaf $trim_cell resistor $width [dict get $groups $trim trim]]
+        lappend steps [list leaf $trim_cell paint_passive::resistor $width [dict get $groups $trim trim]]
     }
     lappend steps {*}[guard_leaves psub] [list load ${cell}_bars]
-    lassign [ring psub 0 0 [expr {[llength $slots] * $pitch}] $top] ring_steps
+    lassign [ring psub 0 0 [expr {[llength $slots] * $pitch}] $top] ring_steps ring_outline
     lappend steps {*}$ring_steps
     set index 0
     foreach slot $slots {
@@ -415,9 +424,168 @@ proc tiler::bar_array {cell groups subcircuit} {
     }
     set lowest [expr {-($room + ($bottom_levels - 1) * $track_pitch) - $track / 2.0}]
     set bars_right [expr {[llength $slots] * $pitch}]
+    set top_levels [expr {[dict size [dict get $level top]] ? [tcl::mathfunc::max {*}[dict values [dict get $level top]]] + 1 : 0}]
+    set highest [expr {$top + $room + ($top_levels - 1) * $track_pitch + $track / 2.0}]
+    lassign $ring_outline -> -> ring_right
     return [dict create steps $steps ports $ports slots $slots \
         body [dict get [dict get $chains [lindex $names 0]] body] \
-        low [coordinate $lowest] tie [coordinate 0.205] right [coordinate $bars_right]]
+        low [coordinate $lowest] tie [coordinate 0.205] right [coordinate $bars_right] \
+        extent [list [expr {-$room}] [coordinate $lowest] $ring_right [coordinate [expr {max($highest, [lindex $ring_outline 3])}]]]]
+}
+
+# TRANSISTOR ARRAY
+# The units of the transistor groups in names, drawn with the unit cells of
+# paint_unit: a pair as placement::grid lays it out (style grid) or
+# interleaved in one row (style line), and groups that match nothing side by
+# side in one row (style row), with dummy units at the ends. A unit's d, g
+# and s reach metal3 tracks above its row, one for each net of the row, by
+# metal2 stubs; a terminal on the body's net is strapped to the body strip in
+# metal1, as is every terminal of a dummy unit. The tracks end at the array's
+# left edge, x = -room, and the body strips run on across the guard ring,
+# which ties them. Returns {steps ports extent body kind}: ports is a list of
+# {net y}, extent the outline of the ring.
+proc tiler::unit_array {cell name names style groups subcircuit} {
+    variable room
+    variable track
+    variable track_pitch
+    variable via
+    variable unit_gap
+
+    # sizes and units
+    set sizes {}
+    set ends 0
+    foreach group $names {
+        if {![dict exists $groups $group]} {
+            error "the tile counts have no group $group"
+        }
+        set entry [dict get $groups $group]
+        lappend sizes [list [dict get $entry device] [number [dict get $entry w] "w of $group"] [number [dict get $entry l] "l of $group"]]
+        if {[dict exists $entry dummies] && [string is integer -strict [dict get $entry dummies]]} {
+            set ends [expr {max($ends, [dict get $entry dummies])}]
+        }
+    }
+    if {[llength [lsort -unique $sizes]] != 1} {
+        error "the groups [join $names {, }] differ in device or size: [lsort -unique $sizes]"
+    }
+    lassign [lindex $sizes 0] device width length
+    set type [expr {[string match *pfet* $device] ? "pfet" : "nfet"}]
+    set unit_cell unit_${type}_l[string map {. p} [format %.1f $length]]
+    set counts [placement::counts_of $groups $names]
+    set units {}
+    foreach group $names {
+        set found [lsort -dictionary -index 0 [members $subcircuit $group]]
+        if {[llength $found] != [dict get $counts $group]} {
+            error "group $group has [dict get $counts $group] units in the tile counts and [llength $found] in the subcircuit"
+        }
+        foreach instance $found {
+            lassign $instance instance_name nets model params
+            if {$model ne $device || [llength $nets] != 4} {
+                error "$instance_name is no $device with four nets"
+            }
+        }
+        dict set units $group $found
+    }
+    switch -- $style {
+        grid { set rows [placement::grid $counts] }
+        line { set rows [list [placement::bars $counts "" $ends]] }
+        row { set rows [list [placement::row $counts $ends]] }
+        default { error "no array style $style" }
+    }
+    set bodies [lsort -unique [lmap instance [concat {*}[dict values $units]] {lindex $instance 1 3}]]
+    if {[llength $bodies] != 1} {
+        error "the units of [join $names {, }] sit on more than one body net: $bodies"
+    }
+    set body [lindex $bodies 0]
+
+    # geometry of the unit
+    set terminals [paint_unit::terminals $width $length]
+    set span [paint_unit::span $length]
+    set pitch [expr {$span + $unit_gap}]
+    lassign [dict get $terminals b] bx0 by0 bx1 by1
+    set unit_top [lindex [dict get $terminals g] 3]
+    set unit_bottom [expr {$by0 - 0.1}]
+
+    set steps [list [list leaf $unit_cell paint_unit::device $type $width $length] \
+        {*}[guard_leaves [expr {$type eq "pfet" ? "nwell" : "psub"}]] [list load ${cell}_$name]]
+    set ports {}
+    set taken {}
+    set y [expr {-$unit_bottom}]
+    foreach row $rows {
+        # the row's units and their nets
+        set placed {}
+        set column 0
+        foreach slot $row {
+            if {$slot ne "empty"} {
+                set x [expr {$column * $pitch}]
+                if {$slot eq "dummy"} {
+                    set nets [list $body $body $body $body]
+                } else {
+                    dict incr taken $slot
+                    set index [dict get $taken $slot]
+                    set nets [lindex [dict get $units $slot] $index-1 1]
+                }
+                lappend placed [list $x $nets]
+                lappend steps [list place $unit_cell [coordinate $x] [coordinate $y]]
+            }
+            incr column
+        }
+        set row_nets {}
+        foreach unit $placed {
+            foreach net [lrange [lindex $unit 1] 0 2] {
+                if {$net ne $body && $net ni $row_nets} {
+                    lappend row_nets $net
+                }
+            }
+        }
+        set row_nets [lsort $row_nets]
+        set track_y {}
+        set k 0
+        foreach net $row_nets {
+            dict set track_y $net [expr {$y + $unit_top + 1.0 + $k * $track_pitch}]
+            incr k
+        }
+
+        # terminals to the tracks or to the body strip
+        set reach {}
+        foreach unit $placed {
+            lassign $unit x nets
+            foreach terminal {d g s} net [lrange $nets 0 2] {
+                lassign [dict get $terminals $terminal] tx0 ty0 tx1 ty1
+                set xc [expr {$x + ($tx0 + $tx1) / 2.0}]
+                if {$net eq $body} {
+                    set strap [expr {$terminal eq "g" ? 0.1 : ($tx1 - $tx0) / 2.0}]
+                    lappend steps [rect metal1 [expr {$xc - $strap}] [expr {$y + $by0}] [expr {$xc + $strap}] [expr {$y + $ty1}]]
+                    continue
+                }
+                set yt [dict get $track_y $net]
+                set yh [expr {$y + ($terminal eq "g" ? ($ty0 + $ty1) / 2.0 : ($ty0 + $ty1) / 2.0)}]
+                lappend steps {*}[contact via1 $via $xc $yh]
+                lappend steps {*}[contact via2 $via $xc $yt]
+                lappend steps [rect metal2 [expr {$xc - $track / 2.0}] $yh [expr {$xc + $track / 2.0}] $yt]
+                dict set reach $net [expr {max([expr {[dict exists $reach $net] ? [dict get $reach $net] : -1e9}], $xc)}]
+            }
+        }
+        dict for {net yt} $track_y {
+            lappend steps [rect metal3 [expr {-$room}] [expr {$yt - $track / 2.0}] \
+                [expr {[dict get $reach $net] + $track / 2.0}] [expr {$yt + $track / 2.0}]]
+            lappend ports [list $net [coordinate $yt]]
+        }
+
+        # the body strip across the row and out across the ring, and one
+        # n-well under a row of PMOS units, whose own wells lie too close
+        set last [lindex $placed end 0]
+        lappend steps [rect metal1 [expr {-$room + 0.2}] [expr {$y + $by0}] [expr {$last + $bx1}] [expr {$y + $by1}]]
+        if {$type eq "pfet"} {
+            lappend steps [rect nwell -0.18 [expr {$y + $by0 - 0.24}] [expr {$last + $span + 0.18}] [expr {$y + $width + 0.18}]]
+        }
+        set y [expr {$y + $unit_top + 1.0 + [llength $row_nets] * $track_pitch + 0.5 - $unit_bottom}]
+    }
+    set kind [expr {$type eq "pfet" ? "nwell" : "psub"}]
+    set right [expr {([llength [lindex $rows 0]] - 1) * $pitch + $span}]
+    set top [expr {$y + $unit_bottom - 0.5}]
+    lassign [ring $kind -0.2 0 [expr {$right + 0.2}] $top] ring_steps outline
+    lappend steps {*}$ring_steps
+    return [dict create steps $steps ports $ports extent $outline body $body kind $kind]
 }
 
 # CAPACITOR ARRAY
@@ -483,7 +651,7 @@ proc tiler::cap_array {cell groups subcircuit supply} {
         incr bus
     }
 
-    set steps [list [list leaf cap_unit capacitor $width $length] {*}[guard_leaves psub] [list load ${cell}_caps]]
+    set steps [list [list leaf cap_unit paint_passive::capacitor $width $length] {*}[guard_leaves psub] [list load ${cell}_caps]]
 
     # the ring, tied to the supply's bus from its lower left corner
     lassign [ring psub 0 0 $right_edge $upper] ring_steps outline
@@ -548,10 +716,21 @@ proc tiler::cap_array {cell groups subcircuit supply} {
         lappend steps [rect metal5 [expr {$x - $left_bus / 2.0}] $low [expr {$x + $left_bus / 2.0}] $upper]
     }
     dict for {net x} $right {
-        lappend steps [rect metal4 [expr {$x - $right_bus / 2.0}] 0 [expr {$x + $right_bus / 2.0}] $upper]
+        set low 0
+        if {$net eq $supply} {
+            # a bottom plate on the supply is tied to the ring's lower right corner
+            set rx1 [lindex $outline 2]
+            lappend steps [rect metal1 [expr {$rx1 - $tap}] $ry0 [expr {$x + $via3 / 2.0}] [expr {$ry0 + $tap}]]
+            lappend steps {*}[stair $x $ys metal4]
+            set low [expr {$ys - $via3 / 2.0}]
+        }
+        lappend steps [rect metal4 [expr {$x - $right_bus / 2.0}] $low [expr {$x + $right_bus / 2.0}] $upper]
     }
+    set far [expr {[tcl::mathfunc::max {*}[dict values $right]] + $right_bus / 2.0}]
+    set near [expr {[tcl::mathfunc::min {*}[dict values $left]] - $left_bus / 2.0}]
     return [dict create steps $steps left $left right $right top [coordinate $upper] rows $rows \
-        right_edge [coordinate $right_edge] nets $nets]
+        right_edge [coordinate $right_edge] nets $nets \
+        extent [list [coordinate $near] [coordinate [expr {$ry0 - 0.5}]] [coordinate $far] [coordinate [lindex $outline 3]]]]
 }
 
 # BIQUAD PASSIVES
@@ -648,4 +827,205 @@ proc tiler::biquad_passives {groups subcircuit_path} {
         incr index
     }
     return [concat [dict get $bars steps] [dict get $caps steps] $steps]
+}
+
+# BIAS REFERENCE
+# The arrays stacked from the bottom: NMOS, then PMOS, each matched pair in
+# its own array (a grid where the counts differ, one interleaved row where
+# they agree) and the groups that match nothing in one row of each device,
+# then the bars of the reference resistor and the decoupling capacitors.
+# Every net that leaves an array runs on a metal4 trunk of its own at the
+# left, where the ports and the inner nets are labelled, so that an
+# extraction keeps their names.
+proc tiler::bias_reference {groups subcircuit_path} {
+    variable room
+    variable via
+    variable via3
+    variable via4
+    variable trunk
+    variable trunk_pitch
+    variable stack_gap
+    set cell bias_reference
+    set subcircuit [read_subcircuit $subcircuit_path $cell]
+    set ports [dict get $subcircuit ports]
+
+    # arrays of transistors
+    set arrays {}
+    foreach device {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8} {
+        set names [groups_of $groups $cell $device]
+        set alone {}
+        set done {}
+        foreach group $names {
+            set partner [expr {[dict exists $groups $group matched] ? [dict get $groups $group matched] : ""}]
+            if {$partner eq "" || $partner ni $names} {
+                lappend alone $group
+                continue
+            }
+            if {$group in $done} {
+                continue
+            }
+            lappend done $group $partner
+            set style [expr {[dict get $groups $group units] == [dict get $groups $partner units] ? "line" : "grid"}]
+            lappend arrays [list $group [list $group $partner] $style]
+        }
+        if {[llength $alone]} {
+            lappend arrays [list [lindex $alone 0] $alone row]
+        }
+    }
+
+    set steps {}
+    set placed {}
+    foreach array $arrays {
+        lassign $array name members style
+        set result [unit_array $cell $name $members $style $groups $subcircuit]
+        lappend steps {*}[dict get $result steps]
+        lappend placed [list ${cell}_$name $result]
+    }
+    set bars [bar_array $cell $groups $subcircuit]
+    lappend steps {*}[dict get $bars steps]
+    set supply [dict get $bars body]
+    set caps [cap_array $cell $groups $subcircuit $supply]
+    lappend steps {*}[dict get $caps steps]
+
+    # every instance is a placed unit, a dummy finger of one, a bar or a C unit
+    foreach instance [dict get $subcircuit instances] {
+        set instance_name [lindex $instance 0]
+        if {![regexp {^[Xx](\w+?)_(\d+|trim)(_dummy[12])?$} $instance_name -> group k finger] ||
+                ![dict exists $groups $group] || [dict get $groups $group cell] ne $cell} {
+            error "instance $instance_name of $cell belongs to no group that the tile counts place"
+        }
+    }
+
+    # the stack, the decoupling next to the lines, whose transistors come
+    # last, with room above it for its buses' turns
+    set turns [expr {([dict size [dict get $caps left]] + 1) * 4.0}]
+    set y 0.0
+    set offsets {}
+    set left 0.0
+    foreach item [concat $placed [list [list ${cell}_caps $caps] [list ${cell}_bars $bars]]] {
+        lassign $item array_cell result
+        lassign [dict get $result extent] x0 y0 x1 y1
+        if {$array_cell eq "${cell}_caps"} {
+            set y1 [expr {$y1 + $turns}]
+        }
+        set at [coordinate [expr {$y - $y0}]]
+        dict set offsets $array_cell $at
+        set y [expr {$at + $y1 + $stack_gap}]
+        set left [expr {min($left, $x0)}]
+    }
+
+    # trunks
+    set nets {}
+    foreach net [concat $ports [list $supply]] {
+        if {$net ni $nets} {
+            lappend nets $net
+        }
+    }
+    foreach item $placed {
+        foreach port [dict get [lindex $item 1] ports] {
+            if {[lindex $port 0] ni $nets} {
+                lappend nets [lindex $port 0]
+            }
+        }
+    }
+    set trunks {}
+    set index 0
+    foreach net $nets {
+        dict set trunks $net [coordinate [expr {$left - $room - $trunk / 2.0 - $index * $trunk_pitch}]]
+        incr index
+    }
+    set top [list [list load $cell]]
+    set reach {}
+    foreach item [concat $placed [list [list ${cell}_bars $bars] [list ${cell}_caps $caps]]] {
+        lappend top [list place [lindex $item 0] 0 [dict get $offsets [lindex $item 0]]]
+    }
+
+    # tracks of the transistor arrays and the bars onto the trunks
+    foreach item [concat $placed [list [list ${cell}_bars $bars]]] {
+        lassign $item array_cell result
+        set dy [dict get $offsets $array_cell]
+        foreach port [dict get $result ports] {
+            set net [lindex $port 0]
+            set yt [expr {$dy + [lindex $port end]}]
+            set xt [dict get $trunks $net]
+            lappend top [rect metal3 $xt [expr {$yt - 0.25}] [expr {-$room}] [expr {$yt + 0.25}]]
+            lappend top {*}[contact via3 $via3 $xt $yt]
+            dict lappend reach $net $yt
+        }
+    }
+
+    # rings and the bars' tie onto the supply trunks
+    foreach item $placed {
+        lassign $item array_cell result
+        set dy [dict get $offsets $array_cell]
+        lassign [dict get $result extent] rx0 ry0
+        set net [expr {[dict get $result kind] eq "nwell" ? [dict get $result body] : $supply}]
+        if {![dict exists $trunks $net]} {
+            error "the ring of $array_cell is tied to $net, which has no trunk"
+        }
+        set xt [dict get $trunks $net]
+        set yr [expr {$dy + $ry0 + 0.205}]
+        lappend top [rect metal1 [expr {$xt - 0.3}] [expr {$yr - 0.205}] [expr {$rx0 + 0.41}] [expr {$yr + 0.205}]]
+        lappend top {*}[stair $xt $yr metal4]
+        dict lappend reach $net $yr [expr {$yr + 2.0}]
+    }
+    set dy [dict get $offsets ${cell}_bars]
+    set yr [expr {$dy + [dict get $bars tie]}]
+    set xt [dict get $trunks $supply]
+    lappend top [rect metal1 [expr {$xt - 0.3}] [expr {$yr - 0.205}] 0.5 [expr {$yr + 0.205}]]
+    lappend top {*}[stair $xt $yr metal4]
+    dict lappend reach $supply $yr [expr {$yr + 2.0}]
+
+    # the capacitors' buses up and over to the trunks
+    set dy [dict get $offsets ${cell}_caps]
+    set count [dict size [dict get $caps left]]
+    set index 0
+    foreach {net x} [dict get $caps left] {
+        if {![dict exists $trunks $net]} {
+            error "the capacitors' bus $net has no trunk"
+        }
+    }
+    set order [lsort -real -stride 2 -index 1 -decreasing [dict get $caps left]]
+    foreach {net x} $order {
+        # the bus nearest the array turns highest, so that no turn crosses a bus
+        set yb [expr {$dy + [dict get $caps top] + ($count - $index) * 4.0}]
+        set xt [dict get $trunks $net]
+        lappend top [rect metal5 [expr {$x - 1.0}] [expr {$dy + [dict get $caps top]}] [expr {$x + 1.0}] [expr {$yb + 1.0}]]
+        lappend top [rect metal5 [expr {$xt - 1.0}] [expr {$yb - 1.0}] [expr {$x + 1.0}] [expr {$yb + 1.0}]]
+        lappend top {*}[contact via4 $via4 $xt $yb]
+        dict lappend reach $net $yb
+        incr index
+    }
+    foreach {net x} [dict get $caps right] {
+        if {$net ne $supply} {
+            error "the capacitors' bottom plates are on $net, which only the supply may be here"
+        }
+    }
+
+    # trunks and their labels
+    set index 1
+    dict for {net xt} $trunks {
+        if {![dict exists $reach $net]} {
+            error "net $net of $cell reaches no trunk"
+        }
+        set low [expr {[tcl::mathfunc::min {*}[dict get $reach $net]] - 1.0}]
+        set high [expr {[tcl::mathfunc::max {*}[dict get $reach $net]] + 1.0}]
+        lappend top [rect metal4 [expr {$xt - $trunk / 2.0}] $low [expr {$xt + $trunk / 2.0}] $high]
+    }
+    foreach net $nets {
+        set xt [dict get $trunks $net]
+        set high [expr {[tcl::mathfunc::max {*}[dict get $reach $net]] + 1.0}]
+        set box [list [expr {$xt - $trunk / 2.0}] [expr {$high - 1.0}] [expr {$xt + $trunk / 2.0}] $high]
+        if {$net in $ports} {
+            lappend top [list pin $net metal4 {*}[lrange [rect metal4 {*}$box] 2 end] [expr {[lsearch -exact $ports $net] + 1}]]
+        } else {
+            lappend top [list label $net metal4 {*}[lrange [rect metal4 {*}$box] 2 end]]
+        }
+    }
+    foreach net $ports {
+        if {![dict exists $trunks $net]} {
+            error "port $net of $cell reaches no metal of the layout"
+        }
+    }
+    return [concat $steps $top]
 }

@@ -100,7 +100,7 @@ test bands-merge {contacts along a side add no bands} -body {
 
 test flood-closed {a closed ring holds the flood} -body {
     guard_rings::flood [guard_rings::bands [square_ring] {-5 -5 15 15}] {-5 -5 15 15} {5 5}
-} -result closed
+} -result {closed 0.41 0.41 9.59 9.59}
 
 test flood-gap {a gap in the bottom side lets the flood out there} -body {
     set rects [concat [square_ring bottom] {{0 0 4 0.41} {6 0 10 0.41}}]

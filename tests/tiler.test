@@ -30,7 +30,8 @@ proc changed {path from to} {
     if {[string first $from $text] < 0} {
         error "$from is not in $path"
     }
-    set copy [file join $scratch changed_[file tail $path]]
+    global changes
+    set copy [file join $scratch changed_[incr changes]_[file tail $path]]
     set channel [open $copy w]
     puts -nonewline $channel [string map [list $from $to] $text]
     close $channel
@@ -242,6 +243,32 @@ test plan-rings {each array gets a closed ring of segments and four corners} -bo
         [llength [lsearch -all -index 4 [steps_of $plan place guard_psub] 1]]
 } -result {434 8 126}
 
+# BIAS REFERENCE PLAN
+set reference [file join $cases bias_reference.spice]
+
+test plan-reference {the reference's arrays hold every unit, and its ports and inner nets are named on metal} -body {
+    set plan [tiler::bias_reference [passive_cells::read_groups $tiles] $reference]
+    set units 0
+    foreach group {core_m1 core_m2 core_m3 core_m4 startup_pullup startup_pulldown startup_inject line_tail line_sink} {
+        incr units [dict get [passive_cells::read_groups $tiles] $group units]
+    }
+    set placed [expr {[llength [steps_of $plan place unit_nfet_l2p0]] + [llength [steps_of $plan place unit_pfet_l2p0]]}]
+    list [expr {$placed > $units}] [llength [steps_of $plan place res_unit]] [llength [steps_of $plan place res_trim_rref]] \
+        [lmap pin [steps_of $plan pin] {list [lindex $pin 1] [lindex $pin end]}] \
+        [lsort [lmap label [steps_of $plan label] {lindex $label 1}]]
+} -result {1 23 1 {{vdd 1} {vss 2} {bias_tail 3} {bias_sink 4}} {ng pg src start}}
+
+test plan-reference-dummy-fingers {the dummy fingers of a unit belong to it, and an instance of no group is refused} -body {
+    set path [changed $reference "Xline_tail_1 bias_tail pg vdd vdd" "Xline_tail_1_dummy1 bias_tail vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=2\nXline_tail_1 bias_tail pg vdd vdd"]
+    set other [changed $reference "Xline_tail_1 bias_tail pg vdd vdd" "Xspare_1 bias_tail vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=2\nXline_tail_1 bias_tail pg vdd vdd"]
+    list [llength [tiler::bias_reference [passive_cells::read_groups $tiles] $path]] \
+        [refused {tiler::bias_reference [passive_cells::read_groups $tiles] $other}]
+} -match glob -result {[1-9]* {instance Xspare_1 of bias_reference belongs to no group that the tile counts place}}
+
+test plan-reference-units-differ {tile counts whose units differ from the reference's instances are refused} -body {
+    refused {tiler::bias_reference [passive_cells::read_groups [changed $tiles "w 4.0 l 2 units 16 dummies 2" "w 4.0 l 2 units 15 dummies 2"]] $reference}
+} -result {group line_sink has 15 units in the tile counts and 16 in the subcircuit}
+
 # BUILD
 proc build {folder tiles_path subcircuit_path {kit sky130A} {cell biquad_passives}} {
     global root
@@ -304,6 +331,23 @@ test guard-second-design {so do the arrays of the second design} -body {
     lassign [guard [file join $scratch fo100 layout biquad_passives.gds] [file join $scratch guard_fo100]] code output
     list $code [regexp -all {closed psub ring on vss} $output]
 } -result {0 2}
+
+test build-reference {the product point's bias_reference is drawn clean in Magic's DRC, every array inside a closed ring on its supply} -body {
+    set folder [file join $scratch product]
+    lassign [build $folder $tiles $reference sky130A bias_reference] code output
+    set code [catch {exec tclsh [file join $root layout guard_check.tcl] [file join $folder bias_reference.gds] \
+        bias_reference [file join $scratch guard_reference] 2>@1} guard]
+    list $code [regexp {Magic DRC errors 0} $output] [regexp -all {closed psub ring on vss} $guard] \
+        [regexp -all {closed nwell ring on vdd} $guard]
+} -result {0 1 4 2}
+
+test build-second-reference {the second design's bias_reference builds with the same scripts, clean in Magic's DRC and the guard-ring check} -body {
+    set folder [file join $scratch fo100]
+    lassign [build [file join $folder layout] [file join $folder tiles.tcl] [file join $folder bias_reference.spice] sky130A bias_reference] code output
+    set code [catch {exec tclsh [file join $root layout guard_check.tcl] [file join $folder layout bias_reference.gds] \
+        bias_reference [file join $scratch guard_reference_fo100] 2>@1} guard]
+    list $code [regexp {Magic DRC errors 0} $output] [regexp {guard rings PASS} $guard]
+} -result {0 1 1}
 
 # EXTRACTED VALUES
 # R1 and R2 at 10 mV and C1 and C2 at 1 MHz on Magic's extraction with every
@@ -443,6 +487,62 @@ test wiring-garbled {a capacitance that is no number fails the wiring reader} -b
 test wiring-missing {a missing netlist fails the wiring reader} -body {
     catch {wiring [file join $scratch none.spice] {n1}}
 } -result 1
+
+# The reference alone, its lines held at 0.55 V, as extracted and as the
+# sizer wrote it, at tt and 27 C: its draw and the two lines' currents.
+proc reference_currents {netlist} {
+    global env scratch
+    set deck [file join $scratch reference_[file tail [file rootname $netlist]].sp]
+    set channel [open $deck w]
+    puts $channel "bias_reference alone"
+    puts $channel ".lib [file join $env(PDK_ROOT) $env(PDK) libs.tech combined sky130.lib.spice] tt"
+    puts $channel ".include $netlist"
+    puts $channel ".temp 27"
+    puts $channel "Vdd vdd 0 1.8"
+    puts $channel "Vtail bias_tail 0 0.55"
+    puts $channel "Vsink bias_sink 0 0.55"
+    puts $channel "Xref vdd 0 bias_tail bias_sink bias_reference"
+    puts $channel ".control"
+    puts $channel "set num_threads=1"
+    puts $channel "op"
+    puts $channel "let draw_ua = -i(vdd) * 1e6"
+    puts $channel "let tail_na = i(vtail) * 1e9"
+    puts $channel "let sink_na = i(vsink) * 1e9"
+    puts $channel "print draw_ua tail_na sink_na"
+    puts $channel ".endc"
+    puts $channel ".end"
+    close $channel
+    set code [catch {exec ngspice -b $deck 2>@1} log]
+    if {$code || [regexp -nocase {error|could not find} $log]} {
+        error "ngspice failed on the reference:\n$log"
+    }
+    set values {}
+    foreach name {draw_ua tail_na sink_na} {
+        if {![regexp "\\m$name = (\\S+)" $log -> value] || ![string is double -strict $value]} {
+            error "no $name in the ngspice output:\n$log"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+test reference-values {the extracted reference draws what its schematic draws at tt, and its bias lines' wiring} -body {
+    global reference
+    set folder [file join $scratch product]
+    set netlist [extracted::extract_gds [file join $folder bias_reference.gds] bias_reference [file join $folder extract_reference] 1]
+    set extracted [reference_currents $netlist]
+    set schematic [reference_currents $reference]
+    set result {}
+    foreach name {draw_ua tail_na sink_na} {
+        puts [format "reference %s extracted: %.4f against %.4f on the schematic" $name [dict get $extracted $name] [dict get $schematic $name]]
+        lappend result [expr {abs([dict get $extracted $name] / [dict get $schematic $name] - 1) < 0.01}]
+    }
+    dict for {node figures} [wiring $netlist {bias_tail bias_sink}] {
+        set parts [lmap {other farad} [dict get $figures to] {format "%s %.2f" $other [expr {$farad * 1e15}]}]
+        puts "wiring at $node: [format %.2f [expr {[dict get $figures total] * 1e15}]] fF, to [join $parts {, }]"
+    }
+    set result
+} -result {1 1 1}
 
 file delete -force $scratch
 cleanupTests
