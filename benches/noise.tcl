@@ -3,14 +3,15 @@ source [file join [file dirname [file normalize [info script]]] command.tcl]
 namespace eval noise_bench {
     variable closure 0.01           ;# device totals against the whole, in power
 
-    # Device groups by instance name inside the block, first match wins.
-    # A flat extracted netlist falls into other.
+    # Device groups by instance name inside the block, first match wins. A
+    # unit's dummy fingers go with it. A flat extracted netlist falls into
+    # other.
     variable groups {
-        z1 {^xdvcc\.x(output|sink|rout|rsink)_z1_\d+$}
-        z2 {^xdvcc\.x(output|sink|rout|rsink)_z2_\d+$}
-        x {^xdvcc\.x(output|sink|rout|rsink)_x_\d+$}
-        input {^xdvcc\.x(pair|load)_\w+_\d+$}
-        tails {^xdvcc\.xtail_\w+_\d+$}
+        z1 {^xdvcc\.x(output|sink|rout|rsink)_z1_\d+(_dummy[12])?$}
+        z2 {^xdvcc\.x(output|sink|rout|rsink)_z2_\d+(_dummy[12])?$}
+        x {^xdvcc\.x(output|sink|rout|rsink)_x_\d+(_dummy[12])?$}
+        input {^xdvcc\.x(pair|load)_\w+_\d+(_dummy[12])?$}
+        tails {^xdvcc\.xtail_\w+_\d+(_dummy[12])?$}
         resistors {^xpassives\.}
         bias {^(xdvcc|xreference)\.}
     }

@@ -71,8 +71,8 @@ proc emitter::read_design {path} {
 proc emitter::files {design generator} {
     set passives [dict get $design passives]
     set parts [list \
-        dvcc.spice [dvcc::netlist [dict get $design dvcc sizing]] \
-        bias_reference.spice [reference::netlist [dict get $design reference design]] \
+        dvcc.spice [with_dummies [dvcc::netlist [dict get $design dvcc sizing]]] \
+        bias_reference.spice [with_dummies [reference::netlist [dict get $design reference design]]] \
         biquad_passives.spice [passives::netlist $passives]]
     set files {}
     foreach {name text} $parts {
@@ -117,56 +117,149 @@ proc emitter::allpass {passives} {
     return $passives
 }
 
+# DUMMY FINGERS
+# Each unit transistor is followed by the two dummy fingers of its unit cell,
+# named after it. They share diffusion with the unit's drain and source, so
+# LVS keeps them and the simulations carry their overlap and leakage.
+proc emitter::with_dummies {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        lappend lines $line
+        if {[string match {[*.]*} $line] || ![regexp {\ssky130_fd_pr__[np]fet_01v8\s} "$line "]} {
+            continue
+        }
+        if {![regexp {^(X\S+_\d+) (\S+) \S+ (\S+) (\S+) (sky130_fd_pr__[np]fet_01v8 w=\S+ l=\S+)$} $line \
+                -> name drain source body device]} {
+            error "a transistor line that is no unit: $line"
+        }
+        lappend lines "${name}_dummy1 $drain $body $body $body $device" \
+            "${name}_dummy2 $source $body $body $body $device"
+    }
+    return [join $lines \n]
+}
+
+# The instance lines of one subcircuit without the dummy fingers, once every
+# unit transistor is found with exactly its two, on its drain or source and
+# its body, of its device and size, and every dummy with its unit.
+proc emitter::without_dummies {cell lines} {
+    set units [dict create]
+    set dummies [dict create]
+    set kept {}
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[regexp {^X(\S+_\d+)_dummy([12])$} [lindex $fields 0] -> unit finger]} {
+            if {[dict exists $dummies $unit $finger]} {
+                error "dummy$finger of X$unit is written twice in $cell: $line"
+            }
+            dict set dummies $unit $finger $fields
+            continue
+        }
+        lappend kept $line
+        if {[lsearch -regexp $fields {^sky130_fd_pr__[np]fet_01v8$}] < 0} {
+            continue
+        }
+        if {[llength $fields] != 8 || ![regexp {^X(\S+_\d+)$} [lindex $fields 0] -> unit]
+                || ![regexp {^sky130_fd_pr__[np]fet_01v8$} [lindex $fields 5]]
+                || ![string match w=* [lindex $fields 6]] || ![string match l=* [lindex $fields 7]]} {
+            error "a transistor line that is no unit in $cell: $line"
+        }
+        dict set units $unit $fields
+    }
+
+    dict for {unit fields} $units {
+        lassign $fields name drain gate source body device width length
+        foreach finger {1 2} net [list $drain $source] {
+            if {![dict exists $dummies $unit $finger]} {
+                error "X$unit in $cell has no dummy$finger"
+            }
+            set dummy [dict get $dummies $unit $finger]
+            if {[lrange $dummy 1 4] ne [list $net $body $body $body]} {
+                error "X${unit}_dummy$finger in $cell is not on $net $body $body $body: [join $dummy { }]"
+            }
+            if {[llength $dummy] != 8 || [lindex $dummy 5] ne $device
+                    || ![same_size [lindex $dummy 6] $width] || ![same_size [lindex $dummy 7] $length]} {
+                error "X${unit}_dummy$finger in $cell is not $device $width $length: [join $dummy { }]"
+            }
+        }
+    }
+    dict for {unit fingers} $dummies {
+        if {![dict exists $units $unit]} {
+            error "X${unit}_dummy[lindex [dict keys $fingers] 0] in $cell has no unit"
+        }
+    }
+    return $kept
+}
+
+# w= or l= of a dummy against its unit's, as numbers
+proc emitter::same_size {field expected} {
+    set value [lindex [split $field =] 1]
+    set wanted [lindex [split $expected =] 1]
+    return [expr {[string range $field 0 1] eq [string range $expected 0 1]
+        && [string is double -strict $value] && [string is double -strict $wanted] && $value == $wanted}]
+}
+
 # TILE COUNTS
 # One entry for every group of unit instances in the subcircuits' texts,
-# named as the instances are without their index. A resistor chain's trim
+# named as the instances are without their index. A unit transistor's dummy
+# fingers belong to its unit cell and are no units. A resistor chain's trim
 # segment goes with its chain. Matched groups share one array, whose two end
 # dummies they split. C1 and C2 get a ring of dummy units, and a capacitor
 # that is no whole C unit gets none.
 proc emitter::tiles {texts} {
     variable matched
-    set unitC [dict get $passives::units C]
     set groups [dict create]
     foreach text $texts {
-        set cell ""
-        foreach line [split $text \n] {
-            if {[regexp {^\.subckt (\S+)} $line -> cell]} {
-                continue
-            }
-            if {[string trim $line] eq "" || [string match {[*.]*} $line]} {
-                continue
-            }
-            if {![regexp {^X(\S+?)_(\d+|trim)\s.*\s(sky130_fd_pr__\S+)\s+w=(\S+)\s+l=(\S+)\s*$} $line \
-                    -> group index device w l]} {
-                if {![regexp {^X(\S+)\s.*\s(sky130_fd_pr__cap_mim_m3_1)\s+w=(\S+)\s+l=(\S+)\s*$} $line -> group device w l]} {
-                    error "an instance line that the tile counts cannot read: $line"
+        dict for {cell lines} [instances $text] {
+            foreach line [without_dummies $cell $lines] {
+                if {![regexp {^X(\S+?)_(\d+|trim)\s.*\s(sky130_fd_pr__\S+)\s+w=(\S+)\s+l=(\S+)\s*$} $line \
+                        -> group index device w l]} {
+                    if {![regexp {^X(\S+)\s.*\s(sky130_fd_pr__cap_mim_m3_1)\s+w=(\S+)\s+l=(\S+)\s*$} $line -> group device w l]} {
+                        error "an instance line that the tile counts cannot read: $line"
+                    }
+                    dict set groups $group [dict create cell $cell device $device w $w l $l units 1 dummies 0 matched {}]
+                    continue
                 }
-                dict set groups $group [dict create cell $cell device $device w $w l $l units 1 dummies 0 matched {}]
-                continue
-            }
-            if {$index eq "trim"} {
-                dict set groups $group trim $l
-                continue
-            }
-            if {![dict exists $groups $group]} {
-                set partner [expr {[dict exists $matched $group] ? [dict get $matched $group] : ""}]
-                set dummies [expr {$partner eq "" ? 2 : 1}]
-                if {$device eq "sky130_fd_pr__cap_mim_m3_1"} {
-                    set dummies [expr {$partner eq "" ? 0 : "ring"}]
+                if {$index eq "trim"} {
+                    dict set groups $group trim $l
+                    continue
                 }
-                dict set groups $group [dict create cell $cell device $device w $w l $l units 0 \
-                    dummies $dummies matched $partner]
-                if {[string match *res_xhigh_po $device]} {
-                    dict set groups $group trim 0
+                if {![dict exists $groups $group]} {
+                    set partner [expr {[dict exists $matched $group] ? [dict get $matched $group] : ""}]
+                    set dummies [expr {$partner eq "" ? 2 : 1}]
+                    if {$device eq "sky130_fd_pr__cap_mim_m3_1"} {
+                        set dummies [expr {$partner eq "" ? 0 : "ring"}]
+                    }
+                    dict set groups $group [dict create cell $cell device $device w $w l $l units 0 \
+                        dummies $dummies matched $partner]
+                    if {[string match *res_xhigh_po $device]} {
+                        dict set groups $group trim 0
+                    }
                 }
+                if {[dict get $groups $group w] != $w || [dict get $groups $group l] != $l} {
+                    error "the units of $group differ in size: $line"
+                }
+                dict set groups $group units [expr {[dict get $groups $group units] + 1}]
             }
-            if {[dict get $groups $group w] != $w || [dict get $groups $group l] != $l} {
-                error "the units of $group differ in size: $line"
-            }
-            dict set groups $group units [expr {[dict get $groups $group units] + 1}]
         }
     }
     return $groups
+}
+
+# Instance lines of each subcircuit in a text, by its name
+proc emitter::instances {text} {
+    set cells [dict create]
+    set cell ""
+    foreach line [split $text \n] {
+        if {[regexp {^\.subckt (\S+)} $line -> cell]} {
+            dict set cells $cell {}
+            continue
+        }
+        if {[string trim $line] eq "" || [string match {[*.]*} $line]} {
+            continue
+        }
+        dict lappend cells $cell $line
+    }
+    return $cells
 }
 
 # WRITING

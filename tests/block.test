@@ -79,6 +79,15 @@ proc bench_copy {bench name from to} {
     return $path
 }
 
+# The options that the sign-off puts on every run
+proc signoff_options {} {
+    global root
+    if {![regexp -line {^options = "([^"]*)"$} [read_text [file join $root signoff dvcc_biquad.toml]] -> options]} {
+        error "no options for ngspice in signoff/dvcc_biquad.toml"
+    }
+    return $options
+}
+
 proc block_runs {} {
     global root folder faulty work design logs
     # status 2 names the unmet x_port rule
@@ -110,6 +119,9 @@ proc block_runs {} {
     set supply [bench_copy supply supply "print idd_ua" [join $probes \n]]
     lappend jobs [list $supply [file join $work supply] [concat $kit [netlist_lines $folder]]]
     lappend names supply
+    lappend jobs [list [file join $root benches supply.sp] [file join $work supply_sf_cold] \
+        [concat [ngspice::kit_lines sf -40] [list ".option [signoff_options]"] [netlist_lines $folder]]]
+    lappend names supply_sf_cold
 
     # the DVCC with stand-in bias sources
     set spice [file join $work standin.spice]
@@ -142,7 +154,7 @@ proc block_runs {} {
 
     # a Z1 sink 20 % wide, with the operating point of vo2 printed
     set text [read_text [file join $folder dvcc.spice]]
-    if {[regsub -all -line {^(Xsink_z1_\d+ .*) w=4 } $text {\1 w=4.8 } text] == 0} {
+    if {[regsub -all -line {^(Xsink_z1_\d+(_dummy[12])? .*) w=4 } $text {\1 w=4.8 } text] == 0} {
         error "no Z1 sink of 4 um in dvcc.spice"
     }
     set sink [file join $work sink]
@@ -282,6 +294,17 @@ foreach {name load} {ac_0f 0 ac_150f 150e-15 ac_500f 500e-15} {
 test block-supply {the supply bench at tt against the sizer's current within 5 %} -body {
     setup_ok
     miss current [benches::value [dict get $logs supply] idd_ua] [expr {1e6 * [dict get $design predicted tt current_flat]}] 0.05
+} -result {}
+
+# From zero, Newton iteration at sf and -40 C ends in a DC solution of the
+# kit's resistor model far outside the rails (Rref's inner nodes near -1 kV,
+# 1.95 mA from vdd). The sign-off starts every operating point from gmin
+# stepping, and with its options the supply bench must read the block near
+# the sizer's current there, which runs 5 % high at the cold corners.
+test block-supply-sf-cold {the supply bench at sf_cold with the sign-off's options against the sizer within 10 %} -body {
+    setup_ok
+    miss current [benches::value [dict get $logs supply_sf_cold] idd_ua] \
+        [expr {1e6 * [dict get $design predicted sf_cold current_flat]}] 0.10
 } -result {}
 
 # PLANTED FAULT

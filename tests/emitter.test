@@ -161,7 +161,8 @@ test emitter-tiles-matched {the input pairs, X with Z1, the mirror, the tails an
 } -result {{C1 C2} {R1 R2} {core_m1 core_m2} {core_m3 core_m4} {load_diode load_out} {output_x output_z1} {pair_vcm pair_x} {pair_y1 pair_y2} {rout_x rout_z1} {tail_x tail_y}}
 
 # Each instance of the three subcircuits is counted once: as a unit, as a
-# trim segment or as a capacitor of its own size.
+# trim segment, as a capacitor of its own size or as one of the two dummy
+# fingers of a unit transistor.
 test emitter-tiles-every-instance {the tile counts hold every instance of the netlists} -body {
     set instances 0
     foreach name {dvcc.spice bias_reference.spice biquad_passives.spice} {
@@ -169,7 +170,8 @@ test emitter-tiles-every-instance {the tile counts hold every instance of the ne
     }
     set counted 0
     dict for {name entry} [tile_groups $product] {
-        incr counted [dict get $entry units]
+        set fingers [expr {[string match *fet_01v8 [dict get $entry device]] ? 3 : 1}]
+        incr counted [expr {$fingers * [dict get $entry units]}]
         if {[dict exists $entry trim] && [dict get $entry trim] != 0} {
             incr counted
         }
@@ -185,7 +187,7 @@ test emitter-tiles-own-size {the capacitors that are no whole C unit carry their
 } -result {{w 6.92 l 6.92 units 1 dummies 0} {w 8.36 l 8.36 units 1 dummies 0} {w 15.66 l 15.66 units 2 dummies 0}}
 
 test emitter-tiles-sizes {units of one group that differ in size are refused} -body {
-    emitter::tiles [list ".subckt dvcc a b\nXoutput_z1_1 z1 amp s vdd sky130_fd_pr__pfet_01v8 w=4 l=2\nXoutput_z1_2 z1 amp s vdd sky130_fd_pr__pfet_01v8 w=7 l=2\n.ends dvcc"]
+    emitter::tiles [list [emitter::with_dummies ".subckt dvcc a b\nXoutput_z1_1 z1 amp s vdd sky130_fd_pr__pfet_01v8 w=4 l=2\nXoutput_z1_2 z1 amp s vdd sky130_fd_pr__pfet_01v8 w=7 l=2\n.ends dvcc"]]
 } -returnCodes error -result {the units of output_z1 differ in size: Xoutput_z1_2 z1 amp s vdd sky130_fd_pr__pfet_01v8 w=7 l=2}
 
 test emitter-tiles-element {an element that is no subcircuit instance is refused} -body {
@@ -195,6 +197,143 @@ test emitter-tiles-element {an element that is no subcircuit instance is refused
 test emitter-tiles-unread {an instance line without a kit device and size is refused} -body {
     emitter::tiles [list ".subckt dvcc a b\nXpair_y1_1 amp y1 tail vss nfet_stand_in\n.ends dvcc"]
 } -returnCodes error -result {an instance line that the tile counts cannot read: Xpair_y1_1 amp y1 tail vss nfet_stand_in}
+
+# DUMMY FINGERS
+# Read here from the written files, apart from the emitter's own reader:
+# every unit transistor followed by dummy1 on its drain and dummy2 on its
+# source, gate and far side on its body, of its device and size.
+test emitter-dummies-beside-units {every unit of dvcc and bias_reference has exactly its two dummies, right after it} -body {
+    set problems {}
+    foreach name {dvcc.spice bias_reference.spice} {
+        set lines [spice_lines $name]
+        set units 0
+        for {set index 0} {$index < [llength $lines]} {incr index} {
+            set fields [regexp -all -inline {\S+} [lindex $lines $index]]
+            if {[lsearch -regexp $fields {fet_01v8$}] < 0} {
+                continue
+            }
+            if {[string match *_dummy* [lindex $fields 0]]} {
+                lappend problems "$name: [lindex $fields 0] stands apart from its unit"
+                continue
+            }
+            incr units
+            lassign $fields unit drain gate source body device width length
+            set expected [list [list ${unit}_dummy1 $drain $body $body $body $device $width $length] \
+                [list ${unit}_dummy2 $source $body $body $body $device $width $length]]
+            set written [lmap line [lrange $lines $index+1 $index+2] {regexp -all -inline {\S+} $line}]
+            if {$written ne $expected} {
+                lappend problems "$name: $unit is followed by [join [lmap line $written {join $line { }}] { / }]"
+            }
+            incr index 2
+        }
+        if {$units == 0} {
+            lappend problems "$name: no unit transistor"
+        }
+    }
+    set problems
+} -result {}
+
+# At the product point: 100 units in dvcc (pairs 8, tails 64, mirror 2,
+# outputs 12, sinks 12, bias legs 2), of which 14 are PMOS, and 76 in
+# bias_reference (core 56, start-up 3, lines 17), of which 34 are PMOS, each
+# with two dummies.
+test emitter-dummies-counts {devices per subcircuit, every unit transistor three times} -body {
+    lmap name {dvcc bias_reference biquad_passives} {
+        set counts [dict create nfet 0 pfet 0 dummies 0 res 0 cap 0]
+        foreach line [spice_lines $name.spice] {
+            if {[regexp {^X\S+_dummy[12] } $line]} {
+                dict incr counts dummies
+            }
+            foreach kind {nfet pfet res cap} {
+                if {[regexp "\\ssky130_fd_pr__${kind}_\\S+\\s" $line]} {
+                    dict incr counts $kind
+                }
+            }
+        }
+        list $name $counts
+    }
+} -result {{dvcc {nfet 258 pfet 42 dummies 200 res 31 cap 2}} {bias_reference {nfet 126 pfet 102 dummies 152 res 20 cap 10}} {biquad_passives {nfet 0 pfet 0 dummies 0 res 20 cap 40}}}
+
+test emitter-dummies-written {a unit is written with its two dummies, named after it} -body {
+    emitter::with_dummies "* SINK Z1\nXsink_z1_3 z1 bias_sink sink_z1 vss sky130_fd_pr__nfet_01v8 w=4 l=2\nXrsink_z1_1 sink_z1 rsink_z1_1 vss sky130_fd_pr__res_xhigh_po w=5.73 l=14.095"
+} -result {* SINK Z1
+Xsink_z1_3 z1 bias_sink sink_z1 vss sky130_fd_pr__nfet_01v8 w=4 l=2
+Xsink_z1_3_dummy1 z1 vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=2
+Xsink_z1_3_dummy2 sink_z1 vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=2
+Xrsink_z1_1 sink_z1 rsink_z1_1 vss sky130_fd_pr__res_xhigh_po w=5.73 l=14.095}
+
+test emitter-dummies-no-unit {a transistor that is no numbered unit is refused by the writer} -body {
+    emitter::with_dummies "Xsink_z1 z1 bias_sink sink_z1 vss sky130_fd_pr__nfet_01v8 w=4 l=2"
+} -returnCodes error -result {a transistor line that is no unit: Xsink_z1 z1 bias_sink sink_z1 vss sky130_fd_pr__nfet_01v8 w=4 l=2}
+
+# The tile counts are the reader that pairs each dummy with its unit. One
+# output unit of dvcc, its dummies changed line by line.
+set unitLine {Xoutput_x_1 x amp source_x vdd sky130_fd_pr__pfet_01v8 w=4 l=2}
+set drainDummy {Xoutput_x_1_dummy1 x vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2}
+set sourceDummy {Xoutput_x_1_dummy2 source_x vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2}
+
+proc read_unit {args} {
+    emitter::tiles [list [join [concat {{.subckt dvcc x amp vdd}} $args {{.ends dvcc}}] \n]]
+}
+
+test emitter-dummies-read {a unit with both dummies, in either order, is one unit of its group} -body {
+    list [dict get [read_unit $unitLine $drainDummy $sourceDummy] output_x units] \
+        [dict get [read_unit $sourceDummy $unitLine $drainDummy] output_x units]
+} -result {1 1}
+
+test emitter-dummies-missing-drain {a unit without its drain dummy is refused} -body {
+    read_unit $unitLine $sourceDummy
+} -returnCodes error -result {Xoutput_x_1 in dvcc has no dummy1}
+
+test emitter-dummies-missing-source {a unit without its source dummy is refused} -body {
+    read_unit $unitLine $drainDummy
+} -returnCodes error -result {Xoutput_x_1 in dvcc has no dummy2}
+
+test emitter-dummies-swapped-net {a drain dummy on the source is refused} -body {
+    read_unit $unitLine [string map {" x vdd" " source_x vdd"} $drainDummy] $sourceDummy
+} -returnCodes error -result {Xoutput_x_1_dummy1 in dvcc is not on x vdd vdd vdd: Xoutput_x_1_dummy1 source_x vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2}
+
+test emitter-dummies-gate-net {a dummy whose gate is not on the body is refused} -body {
+    read_unit $unitLine $drainDummy [string map {"source_x vdd" "source_x amp"} $sourceDummy]
+} -returnCodes error -result {Xoutput_x_1_dummy2 in dvcc is not on source_x vdd vdd vdd: Xoutput_x_1_dummy2 source_x amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2}
+
+test emitter-dummies-size {a dummy of another width, length or device is refused} -body {
+    lmap change {{w=4 w=7} {l=2 l=1} {pfet nfet}} {
+        catch {read_unit $unitLine $drainDummy [string map $change $sourceDummy]} message
+        set message
+    }
+} -result {{Xoutput_x_1_dummy2 in dvcc is not sky130_fd_pr__pfet_01v8 w=4 l=2: Xoutput_x_1_dummy2 source_x vdd vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=2} {Xoutput_x_1_dummy2 in dvcc is not sky130_fd_pr__pfet_01v8 w=4 l=2: Xoutput_x_1_dummy2 source_x vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1} {Xoutput_x_1_dummy2 in dvcc is not sky130_fd_pr__pfet_01v8 w=4 l=2: Xoutput_x_1_dummy2 source_x vdd vdd vdd sky130_fd_pr__nfet_01v8 w=4 l=2}}
+
+test emitter-dummies-same-size {a size written otherwise but equal is the unit's} -body {
+    dict get [read_unit $unitLine $drainDummy [string map {w=4 w=4.0} $sourceDummy]] output_x units
+} -result 1
+
+test emitter-dummies-twice {a dummy written twice is refused} -body {
+    read_unit $unitLine $drainDummy $sourceDummy $sourceDummy
+} -returnCodes error -result "dummy2 of Xoutput_x_1 is written twice in dvcc: $sourceDummy"
+
+test emitter-dummies-orphan {a dummy without its unit is refused} -body {
+    read_unit $unitLine $drainDummy $sourceDummy [string map {_1_ _2_} $drainDummy]
+} -returnCodes error -result {Xoutput_x_2_dummy1 in dvcc has no unit}
+
+test emitter-dummies-garbled {a dummy line cut short is refused} -body {
+    read_unit $unitLine $drainDummy [lrange $sourceDummy 0 5]
+} -returnCodes error -result {Xoutput_x_1_dummy2 in dvcc is not sky130_fd_pr__pfet_01v8 w=4 l=2: Xoutput_x_1_dummy2 source_x vdd vdd vdd sky130_fd_pr__pfet_01v8}
+
+# The emitter reads its own texts for the tile counts before it writes any
+# file, so a writer that drops a dummy fails there.
+test emitter-dummies-refused-write {a dvcc netlist made without one dummy fails the emitter} -setup {
+    rename emitter::with_dummies emitter::with_dummies_kept
+    proc emitter::with_dummies {text} {
+        regsub -line {^Xtail_x_7_dummy2 .*\n} [emitter::with_dummies_kept $text] {} text
+        return $text
+    }
+} -body {
+    emitter::files $design test
+} -cleanup {
+    rename emitter::with_dummies {}
+    rename emitter::with_dummies_kept emitter::with_dummies
+} -returnCodes error -result {Xtail_x_7 in dvcc has no dummy2}
 
 # COMMAND
 test emitter-emit-same {emit.tcl writes the sizer's files again from design.tcl alone} -setup {

@@ -208,6 +208,12 @@ foreach {index device group} {
     12 r.xdut.xdvcc.rxrleg_3_body bias
     13 m.xdut.xdvcc.xbias_sink_1.msky130_fd_pr__nfet_01v8 bias
     14 m.xdut.x12.msky130_fd_pr__nfet_01v8 other
+    15 m.xdut.xdvcc.xoutput_z1_1_dummy1.msky130_fd_pr__pfet_01v8 z1
+    16 m.xdut.xdvcc.xsink_x_4_dummy2.msky130_fd_pr__nfet_01v8 x
+    17 m.xdut.xdvcc.xpair_vcm_2_dummy1.msky130_fd_pr__nfet_01v8 input
+    18 m.xdut.xdvcc.xtail_x_32_dummy2.msky130_fd_pr__nfet_01v8 tails
+    19 m.xdut.xdvcc.xbias_tail_1_dummy1.msky130_fd_pr__nfet_01v8 bias
+    20 m.xdut.xdvcc.xoutput_z1_1_dummy3.msky130_fd_pr__pfet_01v8 bias
 } {
     test noise-group-$index "$device goes to $group" -body {
         group_of $device
