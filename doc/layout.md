@@ -1,6 +1,6 @@
 # Tiled layout
 
-The tiler builds a cell of the block from the leaf cells of doc/cells.md. It reads the tile counts (build/product/tiles.tcl) and the sizer's subcircuit of the cell, places each matched set in its own array and joins the units as the subcircuit connects them. The nets come from the subcircuit and the counts and sizes from the tile counts, so a design that the sizer writes at another fo or Q builds with the same scripts. biquad_passives is the first cell that it builds, with a guard ring around each of its arrays.
+The tiler builds a cell of the block from the leaf cells of doc/cells.md. It reads the tile counts (build/product/tiles.tcl) and the sizer's subcircuit of the cell, places each matched set in its own array and joins the units as the subcircuit connects them. The nets come from the subcircuit and the counts and sizes from the tile counts, so a design that the sizer writes at another fo or Q builds with the same scripts. It builds biquad_passives and bias_reference, with a guard ring around each of their arrays.
 
 | Script | Task |
 |---|---|
@@ -55,6 +55,25 @@ The bar array is placed above the capacitor array, with room for both guard ring
 | n1, n2, vss | metal5 | top of the bus at the left |
 | vin2, vin3 | metal4 | top of the bus at the right |
 
+## bias_reference
+
+The reference is built from the unit cells of doc/cells.md (unit_nfet_l2p0 and unit_pfet_l2p0), the R units and its trim segment, and C units. The tiler groups its transistors by device. A matched pair forms an array of its own, as a grid of rows where the counts differ and as one interleaved row where they agree, and the groups that match nothing form one row of each device with dummy units at both ends. The arrays are stacked from the bottom, each inside its own guard ring, with the decoupling next to the row of the bias lines:
+
+| Array | Groups | Placement | Ring |
+|---|---|---|---|
+| core_m1 | core_m1 (8) with core_m2 (32) | rows of 8 from the bottom: dummy, M2, M2, M1, M2, M2, dummy | substrate |
+| startup_pulldown | startup_pulldown, startup_inject | one row: 2 dummy, pull-down, injector, 2 dummy | substrate |
+| core_m3 | core_m3 with core_m4 (8 each) | one row, alternating and mirrored about its centre, a dummy at each end | n-well |
+| startup_pullup | startup_pullup, line_tail, line_sink (16) | one row: 2 dummy, pull-up, tail line, 16 sink line, 2 dummy | n-well |
+| caps | decouple_sink (8), decouple_tail (2) | rows of 4: dummy, sink, tail (centred), sink, dummy | substrate |
+| bars | rref (19) and its trim segment | 2 dummy, 19 bars, the segment, 2 dummy | substrate |
+
+Each array is named after its first group. A unit's d, g and s reach metal3 tracks above its row through metal2 stubs, one track for each net of the row, and a terminal on the body's net (the sources of M1, M3, M4 and the lines) is strapped to the body strip in metal1, as is every terminal of a dummy unit. The units of a PMOS row share one n-well, because the wells of two units side by side would lie closer than the kit's n-well spacing. The body strips run out across the ring, which ties them to vss or vdd.
+
+Every net that leaves an array runs on a metal4 trunk of its own at the left of the stack. The ports vdd, vss, bias_tail and bias_sink are labelled on their trunks, and so are the inner nets ng, pg, src and start, so that an extraction keeps their names and the benches can read them. The decoupling's metal5 buses turn over to the trunks above the capacitors, the one nearest the array turning highest, so that no turn crosses a bus. Each ring is tied from its lower left corner to its supply's trunk.
+
+The dummy fingers of every unit cell share diffusion with the unit's drain or source, so LVS keeps them. The sizer writes them into the subcircuit beside each unit, and the tiler takes X<group>_<k>_dummy1 and _dummy2 as part of unit k.
+
 ## Guard rings
 
 Every array that the tiler places sits inside a closed ring of the guard pieces of doc/cells.md, a substrate tie ring (guard_psub and guard_psub_corner) around the bars and around the C units. The ring keeps at least 1 um from the array's cells and takes the next whole number of 2 um segments along each side, so at the product point the bars' ring is 70 by 11 segments and the capacitors' ring 84 by 52. Both rings lie inside the 4 um of room that the tracks and buses leave, and the metal2 stubs and the metal3 and metal4 wires cross them above metal1.
@@ -69,17 +88,18 @@ A removed ring segment changes no extracted netlist, so LVS cannot see it. The g
 
 Magic reads the GDS back, flattens the cell and saves it as .mag, and layout/guard_rings.tcl works on that file inside the same Magic run. The rule is:
 
-- An array is a group of devices (res_xhigh_po bodies, MiM capacitors, nfets and pfets) that lie within 2 um of one another.
+- An array is a group of devices (res_xhigh_po bodies, MiM capacitors, nfets and pfets) that lie within 8 um of one another. The rows of a transistor array lie closer than that, and the tiler stacks the arrays of a cell 6 um apart outside their rings, which keeps the devices of two arrays further apart.
 - Its ring is the p+ or n+ tap, contacts included, that lies outside the array and within 10 um of it. The tap's outline must enclose the array, or the array has no ring.
 - The space around the array's centre is flooded on a grid cut at every edge of that tap, with diagonal steps allowed. If the flood reaches the edge of the 10 um window, the ring is open, and the check gives the gap as the last cell of the way out inside the ring's outline. Two taps that meet only at a point, as where a corner piece is missing, leave the ring open.
-- A closed ring needs a tap contact near its outer edge with an mcon up to metal1. Magic's getnode names the net there, which must be vss for a substrate tie ring and vdd for an n-well tie ring. An array with any pfet needs an n-well tie ring and every other array a substrate tie ring.
+- A closed ring needs a tap contact within 0.5 um outside the flooded space, which is the ring's inner edge, with an mcon up to metal1. Magic's getnode names the net there (its search stops at the first label of a supply, because tracing all of vss through a flat layout took 8 s a probe), which must be vss for a substrate tie ring and vdd for an n-well tie ring. An array with any pfet needs an n-well tie ring and every other array a substrate tie ring.
 
 The check prints one line for each array and exits 1 on any fault, on a missing or unreadable layout, on a cell that the layout does not hold and on a Magic run that ends without its verdict. `make guard` runs it on every tiled cell after `make layout`, and `make` and .ci/run run it before the sign-off.
 
 The check does not see:
 
 - the width of the ring, the number of its contacts or the continuity of its metal1, because one contact up to metal1 on the supply is enough for it;
-- a ring further than 10 um from its array, which it reports as no ring;
+- a ring further than 10 um from its array, which it reports as no ring, and rows of one array more than 8 um apart, which it takes as arrays of their own whose ring then reads as open;
+- a net that a supply's label shares with another, because the search for the name stops at the supply's label;
 - a ring around two arrays at once, or taps of the array's own cells that close the loop, such as the bars' tie strip if it reached around them;
 - devices other than the four kinds above;
 - the well under an n-well tie ring.
