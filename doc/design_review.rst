@@ -88,7 +88,7 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - A 1 % Zx rule needs a loop gain of 100 at fo and a crossover near 32 MHz, above the n3 pole at fo C2/Cn3 (21 MHz for 150 fF). A two-pole model gives 44 degrees of margin, and 32 degrees with 300 fF.
      - high
      - Zx and Cn3 are one vector line of the notch budget, since an inductive Zx cancels Cn3. The crossover is placed near the n3 pole, Cn3 is held under 200 fF, and the magnitude of Zx at fo meets the 2 % rule.
-     - equations-notch-cancel and equations-notch-figure-notch_cn3_150f_zx in tests/equations.test: with Zx = 383 + j720 Ohm, 150 fF at n3 gives 41.97 dB in the layer and on the ideal-source deck, where 150 fF alone gives 33.60 dB and that Zx alone 36.2 dB, against 36.1 dB in the plan. The sizer holds Zx and Cn3 as one line and 55 degrees at every corner. Capacitance at n3 costs margin, so the sizer cancels the imaginary part of e at n1 instead (dvcc-cancel-1), and the product point misses the 2 % rule: the magnitude of Zx(fo) is 2.53 % of R2 at tt by the sizer and 2.46 % in ngspice (dvcc-tracking-2), 3.21 % at ll_hot, pending sizer:sizing with three recorded attempts. The ac bench with 0, 50 and 150 fF on vo3 is held to the equation layer as in case 9. The sign-off's tracking bench reads Zx(fo) at 2.21 to 2.88 % of R2 over the eleven corners, and the stability bench a margin equivalent of 54.19 degrees at tt, 58.07 at ss_cold and 50.91 at ff_hot from the impedance at vo3 (doc/benches.md), against our own 55 degrees: pending bench:stability. block-stability in tests/block.test holds that impedance at tt to the sizer's closed-loop Zx and loop model (``dvcc::vo3_impedance``): peak 62.99 kOhm at 19.05 MHz against 58.50 kOhm at 20.42 MHz, margin 54.19 against 58.46 degrees.
+     - equations-notch-cancel and equations-notch-figure-notch_cn3_150f_zx in tests/equations.test: with Zx = 383 + j720 Ohm, 150 fF at n3 gives 41.97 dB in the layer and on the ideal-source deck, where 150 fF alone gives 33.60 dB and that Zx alone 36.2 dB, against 36.1 dB in the plan. The sizer holds Zx and Cn3 as one line and 55 degrees at every corner. Capacitance at n3 costs margin, so the sizer cancels the imaginary part of e at n1 instead (dvcc-cancel-1), and the product point misses the 2 % rule: the magnitude of Zx(fo) is 2.53 % of R2 at tt by the sizer and 2.46 % in ngspice (dvcc-tracking-2), 3.21 % at ll_hot, pending sizer:sizing with three recorded attempts. The ac bench with 0, 50 and 150 fF on vo3 is held to the equation layer as in case 9. The sign-off's tracking bench reads Zx(fo) at 2.21 to 2.88 % of R2 over the eleven corners, and the stability bench a margin equivalent of 54.19 degrees at tt, 58.07 at ss_cold and 50.91 at ff_hot from the impedance at vo3 (doc/benches.md), against our own 55 degrees: pending bench:stability. block-stability in tests/block.test holds that impedance at tt to the sizer's closed-loop Zx and loop model (``dvcc::vo3_impedance``): peak 62.99 kOhm at 19.05 MHz against 58.50 kOhm at 20.42 MHz, margin 54.19 against 58.46 degrees. With the dummy fingers in the netlists the bench reads 51.35, 55.10 and 47.93 degrees at the three corners, and block-stability misses by 7.1 degrees against 5, the listed miss tests:miss:block-stability (Block and benches, With the dummy fingers).
    * - 16
      - alpha1 and alpha2 both follow the ratio of the two tail currents, which the plan gave no area. A 10 um2 tail at gm/ID 10 spreads by 1.8 %, and all 40 samples then hold 25 dB with a probability of 0.33 to 0.75.
      - medium

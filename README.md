@@ -6,7 +6,7 @@ The product point is type (e) of "Voltage-Mode Universal Biquadratic Filter Usin
 
 ## State
 
-The unit transistor cells and the passive cells (the R and C units, the trim segments and the odd capacitors at their sizes, and the guard-ring pieces) are drawn and checked in the sign-off, and the gm/ID tables of their devices are generated. The tiler lays out biquad_passives, R1 and R2 as one common-centroid array of bars and C1 and C2 as one common-centroid array of C units, from the tile counts and the sizer's subcircuit, with a substrate tie ring around each array, and it is clean in drc, lvs and pex. The project's guard-ring check reads the built layout back in Magic and finds each array's ring closed and on its supply. The other two cells and the block are not laid out yet. The equation layer gives the transfer functions, the thirteen circuit types, omega_o and Q with tracking errors, the sensitivities of equation (5) and the notch of Vo1 with every term of the notch budget, and is proved on ideal-source decks. The sizer sizes R1, R2, C1 and C2 as whole res_xhigh_po and cap_mim_m3_1 units for any type, fo and Q. For type (e) it also sizes the DVCC's devices and bias currents by gm/ID and the beta-multiplier reference that feeds them, writes the DVCC, the reference and the passives as subcircuits of kit devices with the whole block `dvcc_biquad` around them, its allpass variant with R2 at half and the tile counts for the tiler, and predicts every figure of the specification's rows at every corner, which second simulations of kit devices hold at the product point. The R(T) rewrite gives every res_xhigh_po the temperature law that ngspice drops. The product point misses the sizer's X-port rule (|Zx(fo)| 3.2 % of R2 against 2 %), so the sizer ends it with status 2. Beside it the sizer reports the X-port error as the requirements write it, 1/(gm R2), 1.30 % at tt. A sweep of 46 requests (doc/sweep.md) and a few more requests show that in type (e) at Q = 1 the sized DVCC meets every rule of the sizer from 60 to 130 kHz, with the phase margin ending that range below and the X-port rule above. The sign-off runs the block's ac, supply, noise and hd3 benches on its schematic at every corner, the ac bench over 40 mismatch samples, the ac and supply decks again with the resistor's temperature law applied (bench rt), and the tracking bench at every corner, and it runs the stability bench on the block and the allpass bench on its variant at three corners. On the schematic the block meets every binding row that these benches read and the four tracking rows, while fo without trim leaves its band at every corner but tt once the resistor follows its temperature law (the stretch row fo_all_corners), and two planted faults of the emitter must fail their rows. The X loop's margin read from the impedance at vo3 and the allpass variant's flatness and phase miss our own bounds. Everything else of the block, the layout first, is still open and listed in `signoff/pending`.
+The unit transistor cells and the passive cells (the R and C units, the trim segments and the odd capacitors at their sizes, and the guard-ring pieces) are drawn and checked in the sign-off, and the gm/ID tables of their devices are generated. The tiler lays out biquad_passives, R1 and R2 as one common-centroid array of bars and C1 and C2 as one common-centroid array of C units, from the tile counts and the sizer's subcircuit, with a substrate tie ring around each array, and it is clean in drc, lvs and pex. The project's guard-ring check reads the built layout back in Magic and finds each array's ring closed and on its supply. The other two cells and the block are not laid out yet. The equation layer gives the transfer functions, the thirteen circuit types, omega_o and Q with tracking errors, the sensitivities of equation (5) and the notch of Vo1 with every term of the notch budget, and is proved on ideal-source decks. The sizer sizes R1, R2, C1 and C2 as whole res_xhigh_po and cap_mim_m3_1 units for any type, fo and Q. For type (e) it also sizes the DVCC's devices and bias currents by gm/ID and the beta-multiplier reference that feeds them, writes the DVCC, the reference and the passives as subcircuits of kit devices (each unit transistor with the two dummy fingers of its cell) with the whole block `dvcc_biquad` around them, its allpass variant with R2 at half and the tile counts for the tiler, and predicts every figure of the specification's rows at every corner, which second simulations of kit devices hold at the product point. The R(T) rewrite gives every res_xhigh_po the temperature law that ngspice drops. The product point misses the sizer's X-port rule (|Zx(fo)| 3.2 % of R2 against 2 %), so the sizer ends it with status 2. Beside it the sizer reports the X-port error as the requirements write it, 1/(gm R2), 1.30 % at tt. A sweep of 46 requests (doc/sweep.md) and a few more requests show that in type (e) at Q = 1 the sized DVCC meets every rule of the sizer from 60 to 130 kHz, with the phase margin ending that range below and the X-port rule above. The sign-off runs the block's ac, supply, noise and hd3 benches on its schematic at every corner, the ac bench over 40 mismatch samples, the ac and supply decks again with the resistor's temperature law applied (bench rt), and the tracking bench at every corner, and it runs the stability bench on the block and the allpass bench on its variant at three corners. On the schematic the block meets every binding row that these benches read and the four tracking rows, while fo without trim leaves its band at every corner but tt once the resistor follows its temperature law (the stretch row fo_all_corners), and two planted faults of the emitter must fail their rows. The X loop's margin read from the impedance at vo3 and the allpass variant's flatness and phase miss our own bounds. Everything else of the block, the layout first, is still open and listed in `signoff/pending`.
 
 | Cell | Device | W (um) | L (um) |
 |---|---|---|---|

@@ -1,6 +1,6 @@
 # Block and benches
 
-The block `dvcc_biquad` is one subcircuit around the three that the sizer sizes: the DVCC in its type (e) connection, the bias reference that feeds its two bias lines, and the passives R1, R2, C1 and C2. The emitter (package `emitter`, sizer/emitter.tcl) writes it at the product point into build/product when `make netlist` runs the sizer. Every element inside is a kit device, one instance per unit, with no multiplier and nothing ideal.
+The block `dvcc_biquad` is one subcircuit around the three that the sizer sizes: the DVCC in its type (e) connection, the bias reference that feeds its two bias lines, and the passives R1, R2, C1 and C2. The emitter (package `emitter`, sizer/emitter.tcl) writes it at the product point into build/product when `make netlist` runs the sizer. Every element inside is a kit device, one instance per unit, with no multiplier and nothing ideal, and every unit transistor stands with the two dummy fingers of its unit cell.
 
 | Port | Direction | Net inside |
 |---|---|---|
@@ -23,6 +23,8 @@ The emitter reads a design.tcl and writes these files beside it, each through a 
 | tiles.tcl | the tile counts, a Tcl dict of generator and groups |
 
 The allpass variant keeps the product's dvcc and bias_reference and its R1, C1 and C2, and halves R2 at tt and 27 C into whole units and one trim segment (`emitter::allpass`). With R1 = R2 and C1 = C2 that is the allpass condition of type (f), poles at 450.16 kHz and Q = 1.414. At the product point R2 becomes 4 units and a 13.955 um segment. A half R2 that the segment cannot reach is refused. The variant has no tile counts of its own until it has a layout.
+
+Each unit transistor of dvcc and bias_reference is followed by the two dummy fingers of its unit cell, as the unit cells' schematics hold them. They are named after the unit, so that `Xtail_x_7 tail_x bias_tail vss vss sky130_fd_pr__nfet_01v8 w=4 l=2` is followed by `Xtail_x_7_dummy1 tail_x vss vss vss` and `Xtail_x_7_dummy2 vss vss vss vss`, both of the unit's device and size. The fingers share diffusion with the unit's drain and source, so LVS keeps them and the simulations carry their overlap capacitance and leakage. A finger whose inner side is on the body's net is written too, as the cell holds it. The whole dummy units at the arrays' ends (dummies in the tile counts below) have every terminal on one supply and are not written. At the product point dvcc holds 100 units with 200 fingers and bias_reference 76 units with 152 fingers. The tile counts are made from the texts before any file is written, and they pair every finger with its unit by name. A unit without both fingers, a finger on another net or of another device or size, a finger written twice and a finger without its unit are refused, and nothing is written.
 
 `tclsh sizer/emit.tcl DIR` writes them again from DIR/design.tcl alone. A missing design.tcl, one that is no Tcl dict, one without the passives, the DVCC's sizing or the reference's design, a design of another type than (e), and a unit count or trim segment that is not a whole count or a length are refused with a message that names the fault, and nothing is written.
 
@@ -57,6 +59,8 @@ Every bench of the block instantiates it alone with 50 fF on each output and rea
 The fit and its notch come from the equation layer (`biquad::fit`, doc/equations.md). A missing or garbled sweep, a passband point that is not at 100 Hz, a fitted fo outside the dense sweep or a Vo2 that does not pass -90 degrees fails the bench. tests/ac.test holds the reading to synthetic responses with known poles and notch.
 
 The reference's operating point and the start-up ramp run on the three subcircuits wired as the block (doc/reference.md).
+
+Every operating point of the sign-off starts from gmin stepping (`options = "noopiter"` under [spice] in signoff/dvcc_biquad.toml). The kit's res_xhigh_po body turns to a negative resistance near 100 V across a unit, so the block has DC solutions in ngspice far outside the rails. Newton iteration from zero ended in one at sf_cold in the first sign-off run with the dummy fingers (Rref's inner nodes near -1 kV and 1.95 mA from vdd, `signoff run --only spec` on 2026-12-25 before the option). With gmin stepping the other ten corners read the same figures to a part in 1e9. block-supply-sf-cold in tests/block.test runs the supply bench at sf_cold with the sign-off's options and holds it within 10 % of the sizer, which lies 5 % high at the cold corners.
 
 ### Noise
 
@@ -154,6 +158,48 @@ The same run read the stability and allpass benches at their three corners:
 
 The margin read from the closed loop misses our own 55 degrees at tt and ff_hot, where the loop broken at the X pair reads 58.5 degrees at tt (dvcc-loop-3 in tests/dvcc.test) and the sizer's model 58.2. The two readings differ because the loop has more than two poles, and the closed-loop figure is the one that the filter sees. The allpass variant's fo lies 2.1 to 2.5 % under 450.16 kHz and its Q 6 to 10 % over 1.414, both inside our own bounds, but its gain is not flat to 0.5 dB and its phase at fo lies 3.5 to 5.2 degrees past -180. The variant keeps the product's cancellation, which was sized for the full R2, and Zx is twice as large against half of R2. The equation layer predicts the same miss at tt, 0.69 dB of gain at fo and -184.20 degrees (block-allpass, below). The stability_margin, allpass_flatness and allpass_phase rows stay on the pending list (bench:stability and bench:allpass).
 
+### With the dummy fingers
+
+Since 77242a8 the netlists hold the dummy fingers of every unit transistor (Emitter, above). `signoff run signoff/dvcc_biquad.toml` on 77242a8 (SIGNOFF OPEN, pinned to two cores) moved the figures of the spec rows against the runs above, on 86b72d6 for Q, notch and supply and on ce94f81 for beta2:
+
+| Corner | Q | Notch (dB) | Supply (uA) | Notch with R(T) (dB) | Supply with R(T) (uA) | beta2 error (%) |
+|---|---|---|---|---|---|---|
+| tt | 1.0028 to 1.0022 | 48.00 to 47.32 | 17.74 | 48.00 to 47.32 | 17.74 | 1.377 to 1.442 |
+| tt_cold | 1.0065 to 1.0059 | 43.25 to 44.23 | 13.63 | 45.16 to 45.73 | 11.55 | 1.365 to 1.432 |
+| tt_hot | 0.9992 to 0.9983 | 49.76 to 46.49 | 24.06 to 24.19 | 51.54 to 50.61 | 30.67 to 30.80 | 1.442 to 1.506 |
+| ss_cold | 1.0072 to 1.0066 | 42.43 to 43.41 | 13.53 | 44.29 to 44.98 | 11.47 | 1.360 to 1.429 |
+| ss_hot | 0.9997 to 0.9989 | 49.88 to 46.79 | 23.93 to 24.02 | 50.34 to 50.20 | 30.51 to 30.60 | 1.435 to 1.500 |
+| ff_cold | 1.0058 to 1.0053 | 44.15 to 45.11 | 13.72 to 13.73 | 46.10 to 46.50 | 11.63 to 11.64 | 1.371 to 1.434 |
+| ff_hot | 0.9987 to 0.9978 | 49.48 to 46.11 | 24.21 to 24.39 | 52.77 to 50.79 | 30.84 to 31.02 | 1.450 to 1.511 |
+| sf_cold | 1.0056 to 1.0050 | 45.31 to 46.63 | 13.65 | 47.63 to 48.21 | 11.57 | 1.364 to 1.429 |
+| sf_hot | 0.9985 to 0.9976 | 50.41 to 46.38 | 24.08 to 24.31 | 56.83 to 52.72 | 30.70 to 30.93 | 1.441 to 1.503 |
+| fs_cold | 1.0072 to 1.0066 | 42.08 to 42.94 | 13.61 | 43.82 to 44.40 | 11.53 | 1.366 to 1.435 |
+| fs_hot | 0.9996 to 0.9988 | 49.00 to 46.31 | 24.06 to 24.14 | 49.24 to 48.98 | 30.65 to 30.72 | 1.444 to 1.508 |
+
+The fingers' capacitance at n1, n2 and n3 moves e (by about -0.15j % at tt, Sizer notes, Dummy fingers), which leaves the notch 2.7 to 4.0 dB shallower at the hot corners and 0.9 to 1.3 dB deeper at the cold ones, and beta2, which carries the node's own current, rises by 0.06 to 0.07 points. At 125 C the supply reads up to 0.23 uA more, as the reference's lines do (Bias reference, Dummy fingers). fo at tt moved from 314.85 to 314.58 kHz, and fo with R(T) by -0.08 to -0.09 % at every corner. The noise moved by 0.05 uVrms at most (126.27 uVrms at fs_hot), HD3 by 0.14 dB at most (-108.97 dBc at sf_cold), Q with R(T) by 0.0010 at most, alpha1 and alpha2 by 0.005 points at most (0.053 % at fs_cold) and beta1 by 0.002 points. Over the 40 mismatch samples the notch reads 29.95 dB at least (sample 1), 40.20 dB on average, 62.18 dB at most and 7.37 dB sigma, against 31.88, 43.71, 58.90 and 6.46 dB. Every binding row is still met on the schematic.
+
+The stability bench's margin fell by 2.8 to 3.0 degrees, to 51.35 at tt, 55.10 at ss_cold and 47.93 at ff_hot. The allpass variant's fo fell by 0.3 to 0.4 kHz (438.50 to 440.58 kHz), its Q moved by 0.0013 at most, its flatness by 0.03 dB at most (0.80 to 1.34 dB) and its phase at fo by 0.11 degrees at most (-183.40 to -185.14 degrees). The same run caught both planted faults of the netlist, with Q from 1.615 to 1.688 under halved_r2_tiles and a notch from 19.27 to 20.91 dB (Q 1.090 to 1.106) under missized_z_mirror, against the Planted faults table below.
+
+`make test` on 77242a8 moved the checks below against the .ci/run on ce94f81. alpha1, alpha2, the X-port error and the noise shares moved by less than the last digit given in the table.
+
+| Check | ce94f81 | 77242a8 |
+|---|---|---|
+| ac bench at tt: fo, Q, notch | 314.852 kHz, 1.0028, 48.00 dB | 314.578 kHz, 1.0022, 47.32 dB |
+| fit with a third real pole: fo, pole | 314.777 kHz, 4.69 MHz | 314.491 kHz, 5.72 MHz |
+| stand-in bias sources: fo, Q, notch | 314.923 kHz, 1.0025, 48.24 dB | 314.650 kHz, 1.0018, 47.19 dB |
+| notch with 0, 150 and 500 fF on vo3 | 41.14, 38.63, 25.41 dB | 42.19, 37.56, 25.20 dB |
+| noise at Vo2 at tt and tt_hot | 110.08, 126.08 uVrms | 110.03, 126.04 uVrms |
+| rt at tt and 125 C | 30.67 uA, 401.73 kHz | 30.80 uA, 401.39 kHz |
+| rt at ll and 125 C | 35.44 uA, 526.71 kHz | 35.57 uA, 526.21 kHz |
+| Zx at fo, bench and tracking deck | 504.7 + j1129.4, 498.6 + j1112.7 Ohm | 504.4 + j1145.1, 498.2 + j1129.4 Ohm |
+| beta2 at tt | 1.00992 + 0.00954j | 1.00992 + 0.01046j |
+| impedance at vo3 at tt: peak, margin, Z at 3.16 MHz | 62.99 kOhm at 19.05 MHz, 54.19 degrees, 2112 + j11305 Ohm | 64.92 kOhm at 18.20 MHz, 51.35 degrees, 2152 + j11494 Ohm |
+| allpass variant at tt: fo, Q, phase, H(fo) | 439.559 kHz, 1.5259, -184.23 degrees, -1.1103 + 0.0820j | 439.174 kHz, 1.5263, -184.18 degrees, -1.1098 + 0.0811j |
+| missized_z_mirror at tt: fo, Q, notch | 315.04 kHz, 1.0973, 20.12 dB | 314.77 kHz, 1.0965, 20.19 dB |
+| Z1 sink 20 % wide at tt: fo, Q, notch | 314.43 kHz, 1.0010, 58.16 dB | 314.14 kHz, 1.0003, 51.38 dB |
+
+The sizer's figures in the right column of the checks did not move. block-stability now misses, 51.35 degrees against the model's 58.46 with 5 allowed, and is listed as tests:miss:block-stability. Dropping the fingers of one group at a time from the netlist (runs of the stability bench at tt outside the tests) gives back 1.3 degrees for the output devices and sinks, 1.0 for the tails, 0.4 for the input pairs and nothing for the mirror load. The model has no tail node, and counting the fingers at its other nodes would change the sizing (Sizer notes, Dummy fingers). block-allpass still misses, at 27.0 % against 25 %.
+
 ## Checks outside the sign-off
 
 tests/block.test runs the ac, supply, tracking, stability and allpass benches at tt as the sign-off does and holds them to second simulations and to the equation layer, and tests/noise.test, tests/rt_bench.test and tests/hd3.test do the same for the noise, rt and hd3 benches. The figures below are from `make test` in the .ci/run on ce94f81, which printed every row.
@@ -187,7 +233,7 @@ Each fault is a patch in tests/cases/faults/ that the sign-off applies to a copy
 | Fault | Patch | Must fail | Sign-off run above |
 |---|---|---|---|
 | halved_r2_tiles | R2 written as four units and half its trim segment (6.905 um), in the passives' netlist and the tile counts | spec:q | Q from 1.616 to 1.686 at the eleven corners |
-| missized_z_mirror | the first of Z1's four output units written 7 um wide instead of 4 um in the DVCC's netlist | spec:notch_depth | notch from 19.19 to 20.84 dB at the eleven corners, with Q from 1.091 to 1.107 in the same runs |
+| missized_z_mirror | the first of Z1's four output units written 7 um wide instead of 4 um in the DVCC's netlist, with its two dummy fingers | spec:notch_depth | notch from 19.19 to 20.84 dB at the eleven corners, with Q from 1.091 to 1.107 in the same runs |
 
 block-missized-z in tests/block.test shows the second fault at tt: beta1 = 1.0833 - 0.0023j on the tracking copies, and on the block fo 315.04 kHz, Q 1.0973 (inside the q row) and a notch of 20.12 dB. A Z1 sink 20 % wide moves vo2 from 0.9000 V to 0.8855 V at tt and leaves fo at 314.43 kHz, Q at 1.0010 and the notch at 58.16 dB, so no row catches it. block-missized-sink holds that case and is listed as the miss tests:miss:block-missized-sink.
 

@@ -1,6 +1,6 @@
 # Bias reference
 
-The reference is a beta multiplier in weak inversion with a res_xhigh_po resistor, and it feeds the DVCC's two bias legs through PMOS mirror lines. The sizer sizes it from the DVCC's bias currents (package `reference`, sizer/reference.tcl) and writes it as the subcircuit `bias_reference` of kit devices, one instance per unit, to build/product/bias_reference.spice.
+The reference is a beta multiplier in weak inversion with a res_xhigh_po resistor, and it feeds the DVCC's two bias legs through PMOS mirror lines. The sizer sizes it from the DVCC's bias currents (package `reference`, sizer/reference.tcl) and writes it as the subcircuit `bias_reference` of kit devices, one instance per unit and each unit transistor with the two dummy fingers of its cell, to build/product/bias_reference.spice.
 
 ## Circuit
 
@@ -134,6 +134,22 @@ Every row of these benches is a stretch row while the block has no layout, so th
 The start-up leg reads 1.8 to 2.1 pA at every cold corner and at tt, close to ngspice's least conductance of 1e-12 S times 1.8 V, so it is most likely the simulator's floor rather than the devices' leakage. The sizer puts the block 5 % high at the cold corners and 1 to 2 % low at the hot ones. Its reference draw from the tables reads 4 % over ngspice at -40 C, and the DVCC's tails read 5 % under their sized current at tt (above).
 
 The fault tests/cases/faults/no_startup_leg.patch (a deliberate test bug) writes the reference without its three start-up devices. startup-25 in tests/startup.test applies it to a copy of the project, runs `make netlist` there and the startup bench at tt and ss_cold, and holds that started reads 0 at one of them at least. It printed 0 at both in `make test` on 2026-12-25. At ff_hot the reference without its start-up leg still starts on leakage (started 1, settled in 53 us, in a run of the startup bench on the patched copy on 2026-12-25). A [[fault]] entry of the sign-off cannot hold it yet, because a planted fault acts only on binding rows.
+
+## Dummy fingers
+
+Since 77242a8 the subcircuit holds the two dummy fingers of every unit. At DC only their leakage counts, and at 125 C it raises the leg current, and with it both lines and the whole block, by up to 0.9 %. A run of the reference bench at ff_hot with the fingers in one subcircuit at a time (outside the tests) puts all of that rise in bias_reference. Against the figures above, a copy of tests/reference.test that prints its figures and `signoff run signoff/dvcc_biquad.toml`, both on 77242a8, read:
+
+| Figure | Above | With the fingers |
+|---|---|---|
+| leg through the rewrite at tt, ll and ff, 125 C | 0.852, 0.985, 0.855 uA | 0.855, 0.988, 0.860 uA |
+| block from vdd through the rewrite, ll 125 C | 35.44 uA | 35.57 uA |
+| reference draw at tt_hot, ss_hot, ff_hot, sf_hot and fs_hot | 2.738, 2.727, 2.751, 2.735, 2.745 uA | 2.753, 2.738, 2.772, 2.761, 2.754 uA |
+| tail and sink lines at ff_hot | 83.8, 1334 nA | 84.5, 1344 nA |
+| block from vdd at the same five corners | 24.06, 23.93, 24.21, 24.08, 24.06 uA | 24.19, 24.02, 24.39, 24.31, 24.14 uA |
+| start-up leg at tt and the cold corners | 1.8 to 2.1 pA | 3.8 to 4.0 pA |
+| settle_us at tt, ss_cold and ff_hot | 8.0, 10.03, 7.47 | 10.08, 10.22, 10.0 |
+
+The legs at -40 C and 27 C, the block and the tail at tt, and every other figure of tt and the cold corners moved by under 0.1 %. The start-up leg at the hot corners moved by 2 % at most, and it still reads 0.54 nA at ff_hot in the sign-off. The ramp settles later, most likely from the fingers' capacitance on pg and ng, and every corner still starts. Through the rewrite at ff 125 C the start-up leg reads 0.29 nA with the fingers and without them (the same copy on 9a31106), against the 0.23 nA above, so the fingers are not what moved it.
 
 ## Not covered yet
 
