@@ -114,6 +114,8 @@ The sign-off runs drc, lvs and pex on biquad_passives as build/layout/biquad_pas
 
 tests/tiler.test holds the placement order without Magic. It checks the centroid of each group within half a pitch in both axes, R1's ten units against R2's nine with the segment in both orders, and unequal C groups (42 against 96, and 23 against 91) in both orders. It also checks a spread of exactly half a pitch (passes) and of 0.583 pitch (fails) in x and in y, and refuses a count of zero, a negative or garbled count, an empty set and a missing group. The plan is checked against the sizer's subcircuit of the product point (tests/cases/tiler, written by the sizer): the units placed, each port labelled once in the subcircuit's order, every coordinate on the 5 nm grid, a dummy strap on each end bar, and the refusals above. The same test builds the product point and a second design of the sizer (`-fo 100e3 -q 1 -type e`, 64 units each of C1 and C2) clean in Magic's DRC.
 
+The sign-off also runs drc, lvs and pex on bias_reference against build/product/bias_reference.spice, whose every unit stands with its two dummy fingers. The planted fault shorted_ref_resistor (tests/cases/faults/shorted_ref_resistor.patch) joins the reference resistor's two end tracks with metal3 at the left edge of its array, and lvs of bias_reference must fail: in a copy with that patch it reported the nfet count one short, no res_xhigh_po and the net src unmatched. tests/tiler.test holds the reference's plan (every unit placed, the 19 bars with two dummy bars at each end and the segment, the four ports in order and the four inner nets labelled), refuses an instance of no group and tile counts that differ from the subcircuit, and builds the product point's reference and the second design's clean in Magic's DRC and the guard-ring check.
+
 The planted fault cut_mim_spacing (tests/cases/faults/cut_mim_spacing.patch) draws one C unit 0.4 um to the left, 0.44 um of capm from its neighbour, and must fail drc of biquad_passives in the sign-off.
 
 ## Figures
@@ -142,3 +144,20 @@ The wiring capacitance inside the cell, summed from the extraction's capacitors 
 The part to the own bottom plate lies across C1 or C2 and adds to it, as the C row of the table above shows. What loads n1 and n2 toward ground is the part to vss, mostly their metal5 bus beside the vss bus and the top-plate strips. n1 carries 24.3 fF of wiring besides its capacitor, before the block adds its own routing. The guard rings moved these figures by at most 1.42 fF (n2 to vss), from 88.84, 100.26 and 5.09 fF in all at n1, n2 and n3 on adb9790. The reader of these figures is held once to a hand calculation. One metal3 wire of 100 by 0.5 um extracts to 8.857 fF, and the kit's Magic figures give 12.37 aF/um2 over 50 um2 and 40.99 aF/um of fringe along 201 um, also 8.857 fF.
 
 These figures are printed by tests/tiler.test in the .ci/run on 9a31106.
+
+### bias_reference
+
+At the product point bias_reference is drawn 205.005 um wide and 281.09 um high with its guard rings and trunks, 57,625 um2. The stack is tall because each array keeps its own ring and 6 um from the next, and wide because the lines row holds 22 units in one row. The second design at 100 kHz (17 decoupling units in place of 10) takes the same outline, and its biquad_passives and bias_reference passed drc, lvs and pex of the sign-off and the guard-ring check in one run on 21eaa6a, with a configuration that listed only those two cells.
+
+tests/tiler.test extracts the product point's reference with Magic, every wiring capacitance kept, and runs it alone at tt and 27 C with both lines held at 0.55 V, against the sizer's subcircuit:
+
+| Figure | Extracted | Schematic |
+|---|---|---|
+| draw from vdd | 2.0338 uA | 2.0338 uA |
+| tail line | 61.7039 nA | 61.7038 nA |
+| sink line | 987.2625 nA | 987.2610 nA |
+
+The wiring capacitance of the two bias lines inside the cell is 42.46 fF at bias_tail (24.34 fF to vss, 11.94 fF to bias_sink, 3.83 fF to ng) and 97.88 fF at bias_sink (51.17 fF to vss, 17.33 fF to vdd, 14.82 fF to pg, 11.94 fF to bias_tail). Both lines are held by their decoupling capacitors of 1 and 4 pF. These figures are printed by tests/tiler.test in the .ci/run on CICOMMIT.
+
+In the block, `signoff sim signoff/dvcc_biquad.toml reference --corner tt` on 21eaa6a read the extracted reference and biquad_passives with the DVCC's schematic at 2.031 uA of reference draw, 61.792 and 984.39 nA on the lines and 0.0049 nA in the start-up leg, the schematic's figures to the last digit but 0.001 nA on the tail line and 0.00002 nA on the leg. The startup bench on the same netlists started at tt and settled in 23.64 us, against 10.08 us on the schematic, inside our own 50 us. At ss_cold the extracted reference has not started after the 200 us ramp (started 0, doc/reference.md, Not covered yet), the one figure of the reference that its extraction moves past a bound.
+
