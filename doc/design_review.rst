@@ -160,12 +160,12 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - The reference bench reads the start-up leg through @m probes inside the reference, and the start-up bench reads each tail through @m probes inside the DVCC. The extraction renames every device, so once either cell has a layout the probe is an ngspice error that voids the run, and the started flag loses its inputs.
      - high
      - Before the reference's layout is listed, both benches read only what an extraction keeps: currents in sources placed in each cell's vdd and in the two bias lines, and inner net voltages by their schematic names.
-     - Both benches read only sources of their own and labelled nets. The startup bench reads the DVCC's draw through Vdvcc in its vdd pin in place of the tail probes (case 22). The reference bench (benches/reference.tcl) copies the voltages of ng, start and pg onto a lone pull-down and a lone injector sized from the sizer's subcircuit, each behind its own 0 V source, and refuses a netlist whose reference lacks one of those nets. reference-bench-12 in tests/reference.test holds the copies at tt to the device probes that the bench read before, within 5 % for each device once ngspice's gmin across the injector's drain junction is added, and the sign-off on 85b1082 reads every other figure of both benches as before to the last printed digit (Bias reference, Benches). startup-25 still catches the fault without the start-up leg. Since the reference is laid out, both benches read its extraction, with its inner nets labelled by the tiler (doc/layout.md), and the DVCC's schematic in the sign-off of the .ci/run on CICOMMIT. Their rows stay stretch rows until the DVCC has a layout (pending rows layout:tiler and layout:dvcc_biquad). On that extraction the started flag reads 0 at ss_cold, where the reference has not started after the 200 us ramp, pending bench:startup.
+     - Both benches read only sources of their own and labelled nets. The startup bench reads the DVCC's draw through Vdvcc in its vdd pin in place of the tail probes (case 22). The reference bench (benches/reference.tcl) copies the voltages of ng, start and pg onto a lone pull-down and a lone injector sized from the sizer's subcircuit, each behind its own 0 V source, and refuses a netlist whose reference lacks one of those nets. reference-bench-12 in tests/reference.test holds the copies at tt to the device probes that the bench read before, within 5 % for each device once ngspice's gmin across the injector's drain junction is added, and the sign-off on 85b1082 reads every other figure of both benches as before to the last printed digit (Bias reference, Benches). startup-25 still catches the fault without the start-up leg. Since the reference is laid out, both benches read its extraction, with its inner nets labelled by the tiler (doc/layout.md), and the DVCC's schematic in the sign-off of the .ci/run on 6f455fb. Their rows stay stretch rows until the DVCC has a layout (pending rows layout:tiler and layout:dvcc_biquad). On that extraction the started flag reads 0 at ss_cold, where the reference has not started after the 200 us ramp, pending bench:startup.
    * - 30
      - The fault entries halved_r2_tiles and missized_z_mirror are built with make netlist, and the layout targets did not depend on tiles.tcl. Once the block has a layout, both rows would be read on the clean extraction and neither fault would be caught.
      - medium
      - make's layout targets depend on tiles.tcl, the sizer's subcircuits and the tiler's scripts, and every fault's build remakes the netlist and the layout.
-     - The passive cells' targets in the Makefile depend on build/product/tiles.tcl and on the painter's scripts, and the target of biquad_passives on the tile counts, its subcircuit and every script of the tiler, so a copy whose patch reaches any of them redraws the cell. Every fault entry, halved_r2_tiles, missized_z_mirror and cut_mim_spacing, builds with ``make netlist layout``, and all three are caught in the sign-off of the .ci/run on adb9790 (faults 3 of 3). removed_guard_segment, whose patch leaves one segment out of a ring in the tiler, builds the same way and runs the guard-ring check as its command (doc/layout.md), and the four are caught in the sign-off of the .ci/run on 9a31106 (faults 4 of 4). The target of bias_reference depends on the same files, and shorted_ref_resistor, whose patch joins the reference resistor's two end tracks in the tiler, builds the same way and must fail lvs of bias_reference. The five entries are caught in the sign-off of the .ci/run on CICOMMIT (faults 5 of 5). The DVCC and the block get their layouts later (pending rows layout:tiler and layout:dvcc_biquad), and the same builds remake them.
+     - The passive cells' targets in the Makefile depend on build/product/tiles.tcl and on the painter's scripts, and the target of biquad_passives on the tile counts, its subcircuit and every script of the tiler, so a copy whose patch reaches any of them redraws the cell. Every fault entry, halved_r2_tiles, missized_z_mirror and cut_mim_spacing, builds with ``make netlist layout``, and all three are caught in the sign-off of the .ci/run on adb9790 (faults 3 of 3). removed_guard_segment, whose patch leaves one segment out of a ring in the tiler, builds the same way and runs the guard-ring check as its command (doc/layout.md), and the four are caught in the sign-off of the .ci/run on 9a31106 (faults 4 of 4). The target of bias_reference depends on the same files, and shorted_ref_resistor, whose patch joins the reference resistor's two end tracks in the tiler, builds the same way and must fail lvs of bias_reference. The five entries are caught in the sign-off of the .ci/run on 6f455fb (faults 5 of 5). The DVCC and the block get their layouts later (pending rows layout:tiler and layout:dvcc_biquad), and the same builds remake them.
    * - 31
      - The allpass variant is a cell with rows of its own, and no layout issue drew it. Its rows would fail once they read its extraction, and on the product block's extraction the bench would read type (e) in place of the allpass poles.
      - medium

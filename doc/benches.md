@@ -258,3 +258,5 @@ With the passive leaf cells in the sign-off, the .ci/run on 026fb0d took 1318 s 
 With biquad_passives tiled and its fault cut_mim_spacing added, the .ci/run on adb9790 took 1161 s pinned to two cores: `make test` 855 s, `make layout` 23 s, and the sign-off step 283 s, of which drc, lvs and pex of the 21 laid-out cells took 27 s, spec 239 s and faults 44 s for three entries, each of which builds the netlist and the layout again.
 
 With the guard rings, the guard-ring check and the fault removed_guard_segment, the .ci/run on 9a31106 took 1447 s pinned to two cores: `make test` 1089 s, `make layout` 29 s, `make guard` 24 s and the sign-off step 305 s, of which faults took 66 s for four entries. Two other jobs ran on the machine's other cores during this run, which is the most likely reason why `make test` took 234 s more than on adb9790 while its tests grew by 25 short ones.
+
+With bias_reference laid out and listed, its fault shorted_ref_resistor, the dummy fingers in the netlists and the rewritten reference and startup benches, the .ci/run on 6f455fb took 1598 s pinned to two cores: `make test` 1165 s (1570 passed and five listed misses), `make layout` 23 s, `make guard` 2 s and the sign-off step 408 s, of which drc, lvs and pex of the 22 laid-out cells took 31 s, spec 352 s and faults 54 s for five entries.
