@@ -104,7 +104,7 @@ The check does not see:
 - devices other than the four kinds above;
 - the well under an n-well tie ring.
 
-tests/guard_check.test draws eight small layouts from tests/cases/guard (a C unit of 5 um inside a ring of 4 by 4 segments, or bare) and runs the check on them. A closed ring on vss passes. A ring without one segment fails with the gap inside that segment's place, a ring without its upper right corner fails at that corner, a ring labelled vdd fails on its net, and a C unit with one lone segment below it fails as having no ring. Of two arrays with one ring open, in either order, the open one fails at its gap and the other passes. A missing layout, a file that is no GDS and a layout without the named cell each fail. The test also holds the reader of the flat layout, the banding of the tap and the flood to short cases without Magic. tests/tiler.test runs the check on the product point's layout and on the second design at 100 kHz, and both pass.
+tests/guard_check.test draws seven small layouts from tests/cases/guard (a C unit of 5 um inside a ring of 4 by 4 segments, or bare) and runs the check on them. A closed ring on vss passes. A ring without one segment fails with the gap inside that segment's place, a ring without its upper right corner fails at that corner, a ring labelled vdd fails on its net, and a C unit with one lone segment below it fails as having no ring. Of two arrays with one ring open, in either order, the open one fails at its gap and the other passes. A missing layout, a file that is no GDS and a layout without the named cell each fail. The test also holds the reader of the flat layout, the banding of the tap and the flood to short cases without Magic. tests/tiler.test runs the check on the product point's layout and on the second design at 100 kHz, and both pass.
 
 The planted fault removed_guard_segment (tests/cases/faults/removed_guard_segment.patch) leaves the second segment of the bottom side out of the capacitors' ring. Its [[fault]] entry builds the layout again and runs the check, which must print "guard ring open around". In a copy with that patch the check reports the gap at 1.220 -1.235 um.
 
