@@ -257,8 +257,9 @@ proc tiler::stair {x y {top metal5}} {
 # metal2 stub from each head to its track. A group's chain runs through its
 # bars from left to right, the trim segment last, so its joins alternate
 # between the tops and the bottoms. The free head at each end of a chain has
-# a track of its own to the array's left edge. Returns {steps ports bbox}:
-# ports is a list of {net side y} at the left edge x = -room.
+# a track of its own to the array's left edge. Returns a dict: steps, ports
+# as a list of {net side y} at the left edge x = -room, the body net, the
+# tie's and the lowest track's y and the extent with the ring and tracks.
 proc tiler::bar_array {cell groups subcircuit} {
     variable room
     variable track

@@ -130,6 +130,26 @@ test check-no-array {a layout without devices fails} -body {
     guard_rings::check [dict create layers {metal1 {{0 0 1 1}}}] {apply {{x y layer} {return vss}}}
 } -result {1 {{no array of devices in the layout}}}
 
+# A pfet inside a closed square ring whose one contact has an mcon, as a
+# flat layout: tap of kind psub or nwell.
+proc ring_layout {tap {mcon 1}} {
+    lassign [dict get $guard_rings::taps $tap] diffusion contact
+    set layers [dict create pmos {{4 4 6 6}} $diffusion [square_ring] $contact {{0.12 2 0.29 2.17}}]
+    if {$mcon} {
+        dict set layers viali {{0.12 2 0.29 2.17}}
+    }
+    return [dict create layers $layers]
+}
+
+test check-wrong-tie {a pfet array inside a substrate tie ring fails, inside an n-well tie ring on vdd it passes} -body {
+    list [guard_rings::check [ring_layout psub] {apply {{x y layer} {return vss}}}] \
+        [lindex [guard_rings::check [ring_layout nwell] {apply {{x y layer} {return vdd}}}] 0]
+} -result {{1 {{guard ring around array 1 (pmos, 4.000 4.000 to 6.000 6.000 um) is psub tie, where its devices need nwell tie}}} 0}
+
+test check-no-contact {a closed ring without an mcon on its contacts fails} -body {
+    guard_rings::check [ring_layout nwell 0] {apply {{x y layer} {return vdd}}}
+} -result {1 {{guard ring around array 1 (pmos, 4.000 4.000 to 6.000 6.000 um) has no contact up to metal1}}}
+
 # TEST LAYOUTS (Magic)
 test case-closed {a closed ring on vss passes} -body {
     lassign [check [case_layout closed] case] code output

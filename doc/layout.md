@@ -91,7 +91,7 @@ Magic reads the GDS back, flattens the cell and saves it as .mag, and layout/gua
 - An array is a group of devices (res_xhigh_po bodies, MiM capacitors, nfets and pfets) that lie within 8 um of one another. The rows of a transistor array lie closer than that, and the tiler stacks the arrays of a cell 6 um apart outside their rings, which keeps the devices of two arrays further apart.
 - Its ring is the p+ or n+ tap, contacts included, that lies outside the array and within 10 um of it. The tap's outline must enclose the array, or the array has no ring.
 - The space around the array's centre is flooded on a grid cut at every edge of that tap, with diagonal steps allowed. If the flood reaches the edge of the 10 um window, the ring is open, and the check gives the gap as the last cell of the way out inside the ring's outline. Two taps that meet only at a point, as where a corner piece is missing, leave the ring open.
-- A closed ring needs a tap contact within 0.5 um outside the flooded space, which is the ring's inner edge, with an mcon up to metal1. Magic's getnode names the net there (its search stops at the first label of a supply, because tracing all of vss through a flat layout took 8 s a probe), which must be vss for a substrate tie ring and vdd for an n-well tie ring. An array with any pfet needs an n-well tie ring and every other array a substrate tie ring.
+- A closed ring needs a tap contact within 0.5 um outside the flooded space, which is the ring's inner edge, with an mcon up to metal1. Magic's getnode names the net there (its search stops at the first label of a supply, because tracing all of vss through a flat layout took 8 s a probe), which must be vss for a substrate tie ring and vdd for an n-well tie ring. An array whose devices are mostly pfets needs an n-well tie ring, and every other array a substrate tie ring.
 
 The check prints one line for each array and exits 1 on any fault, on a missing or unreadable layout, on a cell that the layout does not hold and on a Magic run that ends without its verdict. `make guard` runs it on every tiled cell after `make layout`, and `make` and .ci/run run it before the sign-off.
 
@@ -120,7 +120,7 @@ The planted fault cut_mim_spacing (tests/cases/faults/cut_mim_spacing.patch) dra
 
 ## Figures
 
-At the product point biquad_passives is drawn 187.44 um wide and 154.17 um high with its guard rings, 28,898 um2. The capacitor array with its ring and buses takes 187.44 by 105.54 um and the bar array with its ring and tracks 142.85 by 41.745 um. The second design of the sizer at 100 kHz (64 units each of C1 and C2, in 14 rows of 11 with four empty slots) is drawn 203.94 by 291.97 um, 59,544 um2. A third design at Q = 1.5 (C1 of 42 units against C2 of 96, with one short row) takes 68,794 um2. Both built with the same scripts, passed drc, lvs and pex of the sign-off in one run each, with a configuration that listed only that cell, and passed the guard-ring check, on the tiler of 9a31106. Before the rings (the tiler of adb9790) the product point took 28,516 um2, the second design 59,089 um2 and the third 68,211 um2.
+At the product point biquad_passives is drawn 187.44 um wide and 154.17 um high with its guard rings, 28,898 um2 (area_um2 of the sign-off in the .ci/run on 6f455fb). The capacitor array with its ring and buses takes 187.44 by 105.54 um and the bar array with its ring and tracks 142.85 by 41.745 um, the bounding boxes of their cells in that run's GDS as KLayout reads them. The second design of the sizer at 100 kHz (64 units each of C1 and C2, in 14 rows of 11 with four empty slots) is drawn 203.94 by 291.97 um, 59,544 um2. A third design at Q = 1.5 (C1 of 42 units against C2 of 96, with one short row) takes 68,794 um2. Both built with the same scripts, passed drc, lvs and pex of the sign-off in one run each, with a configuration that listed only that cell, and passed the guard-ring check, on the tiler of 9a31106. Before the rings (the tiler of adb9790) the product point took 28,516 um2, the second design 59,089 um2 and the third 68,211 um2.
 
 tests/tiler.test extracts the product point's layout with Magic, every wiring capacitance kept, and runs it in ngspice at tt and 27 C. R1 and R2 are read at 10 mV, and C1 and C2 at 1 MHz between their plates with every other port held at ground. The hand figures take the R unit and the C unit of doc/cells.md, and the trim segment by the same formula, 2000 ohm/sq x (13.81 - 0.0592) / 5.674 plus 53.08 ohm of heads:
 
@@ -147,7 +147,7 @@ These figures are printed by tests/tiler.test in the .ci/run on 9a31106.
 
 ### bias_reference
 
-At the product point bias_reference is drawn 205.005 um wide and 281.09 um high with its guard rings and trunks, 57,625 um2. The stack is tall because each array keeps its own ring and 6 um from the next, and wide because the lines row holds 22 units in one row. The second design at 100 kHz (17 decoupling units in place of 10) takes the same outline, and its biquad_passives and bias_reference passed drc, lvs and pex of the sign-off and the guard-ring check in one run on 21eaa6a, with a configuration that listed only those two cells.
+At the product point bias_reference is drawn 205.005 um wide and 281.09 um high with its guard rings and trunks, 57,625 um2 (area_um2 of the sign-off in the .ci/run on 6f455fb). The stack is tall because each array keeps its own ring and 6 um from the next, and wide because the lines row holds 22 units in one row. The second design at 100 kHz (17 decoupling units in place of 10) takes the same outline, and its biquad_passives and bias_reference passed drc, lvs and pex of the sign-off and the guard-ring check in one run on 21eaa6a, with a configuration that listed only those two cells.
 
 tests/tiler.test extracts the product point's reference with Magic, every wiring capacitance kept, and runs it alone at tt and 27 C with both lines held at 0.55 V, against the sizer's subcircuit:
 
