@@ -181,5 +181,10 @@ The circuit nodes are n1 (Vo1), n2 (Vo2) and n3 (Vo3). a and b stand for the vol
      - low
      - The table was recounted from the measured starts, and each layout issue times the sign-off on two cores again.
      - The time of each step of .ci/run, pinned to two cores, in doc/benches.md (CI time), taken again for the passive cells and for the tiled biquad_passives with its third fault.
+   * - 34
+     - No document stated what may drive the inputs, load the outputs or supply the block, and the start-up miss named ss_cold alone.
+     - low
+     - Stated in the port table (Block and benches), README and Bias reference.
+     - Documents alone, no run.
 
 The reviewers also worked these cases and found no fault: the connection reproduces equation (1) for all four inputs and three outputs, the allpass point of 450.16 kHz at Q = 1.414 is right, the input-pair tail keeps at least 0.10 V at fs and -40 C with a 0.8 V input, HD3 at 10 kHz has a large margin, and a shorted reference resistor alone draws 35 to 41 uA.

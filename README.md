@@ -1,6 +1,6 @@
 # decade biquad sizer
 
-The product is `dvcc_biquad`, a voltage-mode universal biquad on sky130A built from one differential voltage current conveyor (DVCC), two grounded capacitors and two resistors. It has four inputs and three outputs and runs from a single 1.8 V supply with the signal ground at 0.9 V. A Tcl sizer turns a biquad specification (fo, Q and circuit type) into a sized netlist and tile counts, and Magic Tcl scripts paint and tile the layout. Only nfet_01v8, pfet_01v8, res_xhigh_po and cap_mim_m3_1 of the kit are used.
+The product is `dvcc_biquad`, a voltage-mode universal biquad on sky130A built from one differential voltage current conveyor (DVCC), two grounded capacitors and two resistors. It has four inputs and three outputs and runs from a single 1.8 V supply with the signal ground at 0.9 V. The figures hold at 1.8 V. At 1.62 V with sf devices at -40 C the notch over mismatch fails the 25 dB row. Each output drives a buffer input of at most 50 fF, the load of every bench, and vo3 takes no resistive load. More capacitance on vo1 or vo3 makes the notch shallower. A Tcl sizer turns a biquad specification (fo, Q and circuit type) into a sized netlist and tile counts, and Magic Tcl scripts paint and tile the layout. Only nfet_01v8, pfet_01v8, res_xhigh_po and cap_mim_m3_1 of the kit are used.
 
 The product point is type (e) of "Voltage-Mode Universal Biquadratic Filter Using Single DVCC" (Section 2), with R1 = R2 = 50 kOhm and C1 = C2 = 10 pF. It gives fo = 318.3 kHz and Q = 1, with the notch at Vo1, the lowpass at Vo2 and the highpass at Vo3.
 

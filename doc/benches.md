@@ -2,14 +2,16 @@
 
 The block `dvcc_biquad` is one subcircuit around the three that the sizer sizes: the DVCC in its type (e) connection, the bias reference that feeds its two bias lines, and the passives R1, R2, C1 and C2. The emitter (package `emitter`, sizer/emitter.tcl) writes it at the product point into build/product when `make netlist` runs the sizer. Every element inside is a kit device, one instance per unit, with no multiplier and nothing ideal, and every unit transistor stands with the two dummy fingers of its unit cell.
 
-| Port | Direction | Net inside |
-|---|---|---|
-| vin1 to vin4 | input | far ends of R1, C1, C2 and R2 |
-| vo1 | output | n1, Y2 and Z2 of the DVCC, C2 |
-| vo2 | output | n2, Y1 and Z1 of the DVCC, R1 and C1 |
-| vo3 | output | n3, X of the DVCC, R2 |
-| vcm | input | the DVCC's ground input, 0.9 V |
-| vdd, vss | supply | 1.8 V and 0 V, every body and substrate tie |
+| Port | Direction | Net inside | Source or load |
+|---|---|---|---|
+| vin1 to vin4 | input | far ends of R1, C1, C2 and R2 | driven from a low impedance, as in every bench |
+| vo1 | output | n1, Y2 and Z2 of the DVCC, C2 | a buffer input of at most 50 fF, the load of every bench |
+| vo2 | output | n2, Y1 and Z1 of the DVCC, R1 and C1 | a buffer input of at most 50 fF, the load of every bench |
+| vo3 | output | n3, X of the DVCC, R2 | a buffer input of at most 50 fF, the load of every bench, and no resistive load |
+| vcm | input | the DVCC's ground input, 0.9 V | |
+| vdd, vss | supply | 1.8 V and 0 V, every body and substrate tie | |
+
+A source resistance at vin1 and vin3 adds to R1 and to the branch of C2 and moves the poles off the zero of Vo1, so the notch row holds only from a low-impedance source. More capacitance on vo1 or vo3 also makes the notch shallower.
 
 ## Emitter
 

@@ -159,5 +159,5 @@ tests/tiler.test extracts the product point's reference with Magic, every wiring
 
 The wiring capacitance of the two bias lines inside the cell is 42.46 fF at bias_tail (24.34 fF to vss, 11.94 fF to bias_sink, 3.83 fF to ng) and 97.88 fF at bias_sink (51.17 fF to vss, 17.33 fF to vdd, 14.82 fF to pg, 11.94 fF to bias_tail). Both lines are held by their decoupling capacitors of 1 and 4 pF. These figures are printed by tests/tiler.test in the .ci/run on 6f455fb.
 
-In the block, `signoff sim signoff/dvcc_biquad.toml reference --corner tt` on 21eaa6a read the extracted reference and biquad_passives with the DVCC's schematic at 2.031 uA of reference draw, 61.792 and 984.39 nA on the lines and 0.0049 nA in the start-up leg, the schematic's figures to the last digit but 0.001 nA on the tail line and 0.00002 nA on the leg. The startup bench on the same netlists started at tt and settled in 23.64 us, against 10.08 us on the schematic, inside our own 50 us. At ss_cold the extracted reference has not started after the 200 us ramp (started 0, doc/reference.md, Not covered yet), the one figure of the reference that its extraction moves past a bound.
+In the block, `signoff sim signoff/dvcc_biquad.toml reference --corner tt` on 21eaa6a read the extracted reference and biquad_passives with the DVCC's schematic at 2.031 uA of reference draw, 61.792 and 984.39 nA on the lines and 0.0049 nA in the start-up leg, the schematic's figures to the last digit but 0.001 nA on the tail line and 0.00002 nA on the leg. The startup bench on the same netlists started at tt and settled in 23.64 us, against 10.08 us on the schematic, inside our own 50 us. At every -40 C corner the block with the extracted reference does not start within the 200 us run (Bias reference, Not covered yet), the one figure of the reference that its extraction moves past a bound.
 

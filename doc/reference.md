@@ -202,7 +202,7 @@ The legs at -40 C and 27 C, the block and the tail at tt, and every other figure
 
 ## Not covered yet
 
-- The reference is laid out (Tiled layout, bias_reference), and its benches read its extraction with the DVCC's schematic, so their rows stay stretch rows until the DVCC has a layout. On that extraction the reference does not start within the 200 us ramp at ss_cold: after 200 us it draws 4.8 nA, with pg at 0.98 V, ng at 0.27 V and start at 0.44 V and still moving, where the schematic with the same fingers starts in 10.22 us (`signoff sim signoff/dvcc_biquad.toml startup --corner ss_cold` and the same ramp deck with the schematic reference, on 21eaa6a). The cause is not found yet, and the miss is listed as bench:startup in signoff/pending.
+- The reference is laid out (Tiled layout, bias_reference), and its benches read its extraction with the DVCC's schematic, so their rows stay stretch rows until the DVCC has a layout. On that extraction the block does not start within the 200 us run of the startup bench at any -40 C corner (tt_cold, ss_cold, sf_cold and fs_cold). At ss_cold the reference draws 4.8 nA after 200 us, where the schematic with the same fingers starts in 10.22 us (`signoff sim signoff/dvcc_biquad.toml startup --corner ss_cold` and the same ramp deck with the schematic reference, on 21eaa6a). The cause is the extracted wiring capacitance at pg, most of it the coupling between ng and pg. No row of the specification sets a start-up time. The miss is listed as bench:startup in signoff/pending.
 - The copies of the start-up leg take their sizes from the sizer's subcircuit and not from the extraction, so a start-up device drawn at another size is left to LVS.
 - The start-up bound of the sizer leaves out the body effect of the pull-up.
 - The leg current is simulated through the rewrite only in the five runs above. Mismatch of the leg current (1.82 % sigma) is the sizer's figure alone.
